@@ -1,0 +1,290 @@
+"""Figures of the lna2460 ngspice benches, printed as `name = number`."""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+SYSTEM_OHMS = 50.0
+
+BAND_24 = (23.5e9, 24.5e9)
+BAND_60 = (59e9, 61e9)
+PASSBANDS = (BAND_24, BAND_60)
+NOTCH_HZ = 40e9
+STABILITY_RANGE = (1e9, 100e9)
+SUPPLY_LF_RANGE = (10e6, 2e9)
+
+# Grid points come from a floating point sweep, so band edges get this slack.
+FREQUENCY_TOLERANCE = 1e6
+
+TONES_HZ = (24e9, 40e9, 60e9)
+TONE_WINDOW = 250e-12
+STEP_UNIFORMITY = 0.01
+SAMPLES_PER_PERIOD = 8
+GAIN_LIMIT_DB = 9.0
+REJECTION_LIMIT_DB = 20.0
+
+# wrdata writes every value in %e form, so a value cut short by truncation mostly fails this.
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)[eE][+-]?\d+")
+
+
+class FigureError(Exception):
+    """Input that yields no trustworthy figure."""
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file by name. The first name given is the scale and must rise."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except FileNotFoundError:
+        raise FigureError(f"{path}: file is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise FigureError(f"{path}: cannot read ({error})") from None
+    if not text.strip():
+        raise FigureError(f"{path}: file is empty")
+    if not text.endswith("\n"):
+        raise FigureError(f"{path}: last line is unterminated, file truncated")
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    names = lines[0][1]
+    if any(NUMBER.fullmatch(name) for name in names):
+        raise FigureError(f"{path}: first line holds numbers, not column names")
+    if len(set(names)) != len(names):
+        raise FigureError(f"{path}: repeated column names {' '.join(names)}")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise FigureError(f"{path}: no column {', '.join(missing)} (has {', '.join(names)})")
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise FigureError(f"{path}: line {number} has {len(fields)} values, expected {len(names)}")
+        for name, field in zip(names, fields):
+            if not NUMBER.fullmatch(field) or not math.isfinite(float(field)):
+                raise FigureError(f"{path}: line {number}, column {name}: '{field}' is not a finite number")
+        rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise FigureError(f"{path}: {len(rows)} data rows, too short")
+    data = np.array(rows)
+    table = {name: data[:, names.index(name)] for name in columns}
+    scale = columns[0]
+    if np.any(np.diff(table[scale]) <= 0):
+        raise FigureError(f"{path}: {scale} does not rise strictly")
+    return table
+
+
+def db(ratio):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(ratio))
+
+
+def complex_column(table, name):
+    return table[f"{name}_re"] + 1j * table[f"{name}_im"]
+
+
+def band_values(frequency, values, band):
+    """Values within a band, edges included. The sweep must span the band."""
+    low, high = band
+    name = f"{low / 1e9:g}-{high / 1e9:g} GHz"
+    if frequency[0] > low + FREQUENCY_TOLERANCE or frequency[-1] < high - FREQUENCY_TOLERANCE:
+        raise FigureError(f"sweep {frequency[0] / 1e9:g}-{frequency[-1] / 1e9:g} GHz does not span {name}")
+    inside = (frequency >= low - FREQUENCY_TOLERANCE) & (frequency <= high + FREQUENCY_TOLERANCE)
+    if not np.any(inside):
+        raise FigureError(f"no sweep point in {name}")
+    return values[inside]
+
+
+def band_worst(frequency, values, worst, bands=PASSBANDS):
+    """Worst value over all bands, by np.min or np.max."""
+    return float(worst(np.concatenate([band_values(frequency, values, band) for band in bands])))
+
+
+def value_at(frequency, values, target):
+    """Value at the grid point within tolerance, else linear interpolation between neighbours."""
+    nearest = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[nearest] - target) <= FREQUENCY_TOLERANCE:
+        return float(values[nearest])
+    if not frequency[0] < target < frequency[-1]:
+        raise FigureError(f"sweep does not reach {target / 1e9:g} GHz")
+    return float(np.interp(target, frequency, values))
+
+
+def mu_factor(s11, s21, s12, s22):
+    """Edwards-Sinsky mu, above 1 for an unconditionally stable two-port."""
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore"):
+        return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def rejection(gain_24, gain_60, gain_40):
+    return min(gain_24, gain_60) - gain_40
+
+
+def noise_figure_db(inoise):
+    """NF of input-referred noise density across a 290 K source resistor."""
+    return 10 * np.log10(inoise**2 / (4 * BOLTZMANN * REFERENCE_KELVIN * SYSTEM_OHMS))
+
+
+def trapezoid(values, time):
+    return np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time))
+
+
+def last_part(time, values, length):
+    """Samples of the last `length` seconds, the window start interpolated onto the grid."""
+    start = time[-1] - length
+    inside = time > start
+    return (np.concatenate([[start], time[inside]]),
+            np.concatenate([[np.interp(start, time, values)], values[inside]]))
+
+
+def average_power(time, vcc, ivcc):
+    """Mean of vcc * ivcc over the last half of the record, in W."""
+    length = (time[-1] - time[0]) / 2
+    window_time, power = last_part(time, vcc * ivcc, length)
+    return trapezoid(power, window_time) / length
+
+
+def check_uniform(time):
+    steps = np.diff(time)
+    step = float(np.median(steps))
+    if np.max(np.abs(steps - step)) > STEP_UNIFORMITY * step:
+        raise FigureError(f"time step varies beyond {STEP_UNIFORMITY:.0%} of {step:g} s")
+    if step > 1 / (SAMPLES_PER_PERIOD * max(TONES_HZ)):
+        raise FigureError(f"time step {step:g} s is too coarse for {max(TONES_HZ) / 1e9:g} GHz")
+    if time[-1] - time[0] < TONE_WINDOW - STEP_UNIFORMITY * step:
+        raise FigureError(f"record of {time[-1] - time[0]:g} s is shorter than {TONE_WINDOW:g} s")
+
+
+def tone_amplitudes(time, values, frequencies=TONES_HZ, window=TONE_WINDOW):
+    """Complex tone amplitudes over the last `window` seconds, each tone on whole periods.
+
+    The trapezoid over the closed window equals the single-bin DFT of its N samples on a
+    uniform grid, and keeps the weights right when the grid is slightly uneven.
+    """
+    window_time, samples = last_part(time, values, window)
+    phasors = (np.exp(-2j * np.pi * frequency * window_time) for frequency in frequencies)
+    return np.array([2 / window * trapezoid(samples * phasor, window_time) for phasor in phasors])
+
+
+def tone_gain_db(output, source):
+    """Transducer gain of a 50 ohm source EMF to the voltage across a 50 ohm load."""
+    return float(db(2 * output / source))
+
+
+def sparam_figures(table):
+    frequency = table["frequency"]
+    s11, s21, s12, s22 = (complex_column(table, name) for name in ("s11", "s21", "s12", "s22"))
+    s21_db = db(s21)
+    s21_min = band_worst(frequency, s21_db, np.min)
+    return {
+        "s21_min_db": s21_min,
+        "rejection_db": s21_min - value_at(frequency, s21_db, NOTCH_HZ),
+        "s11_max_db": band_worst(frequency, db(s11), np.max),
+        "mu_min": float(np.min(band_values(frequency, mu_factor(s11, s21, s12, s22), STABILITY_RANGE))),
+        "imbalance_db": abs(float(np.mean(band_values(frequency, s21_db, BAND_24))
+                                  - np.mean(band_values(frequency, s21_db, BAND_60)))),
+        "s21_23p5_db": value_at(frequency, s21_db, BAND_24[0]),
+        "s21_24p5_db": value_at(frequency, s21_db, BAND_24[1]),
+        "s21_59_db": value_at(frequency, s21_db, BAND_60[0]),
+        "s21_61_db": value_at(frequency, s21_db, BAND_60[1]),
+    }
+
+
+def noise_figures(table):
+    frequency, inoise = table["frequency"], table["inoise"]
+    if np.any(inoise <= 0):
+        raise FigureError("inoise is not positive everywhere")
+    nf_db = noise_figure_db(inoise)
+    # NF below 0 dB means the source resistor is not at 290 K or not noisy, so stop.
+    if band_worst(frequency, nf_db, np.min) < -0.01:
+        raise FigureError("noise below that of the 290 K source alone, check the source resistor")
+    return {"nf_max_db": band_worst(frequency, nf_db, np.max)}
+
+
+def supply_lf_figures(table):
+    transfer_db = db(complex_column(table, "transfer"))
+    return {"transfer_lf_db": float(np.max(band_values(table["frequency"], transfer_db, SUPPLY_LF_RANGE)))}
+
+
+def supply_band_figures(table):
+    return {"transfer_band_db": band_worst(table["frequency"], db(complex_column(table, "transfer")), np.max)}
+
+
+def power_figures(table):
+    power = average_power(table["time"], table["vcc"], table["ivcc"])
+    if power <= 0:
+        raise FigureError(f"average supply power {power:g} W is not positive, check the current sign")
+    return {"supply_mw": power * 1e3}
+
+
+def concurrent_figures(table):
+    time = table["time"]
+    check_uniform(time)
+    output = tone_amplitudes(time, table["rfout"])
+    source = tone_amplitudes(time, table["source"])
+    for frequency, amplitude in zip(TONES_HZ, np.abs(source)):
+        if amplitude < 1e-3 * np.max(np.abs(source)):
+            raise FigureError(f"source holds no {frequency / 1e9:g} GHz tone")
+    gain_24, gain_40, gain_60 = (tone_gain_db(out, src) for out, src in zip(output, source))
+    rejection_db = rejection(gain_24, gain_60, gain_40)
+    return {
+        "gain_24_db": gain_24,
+        "gain_40_db": gain_40,
+        "gain_60_db": gain_60,
+        "rejection_db": rejection_db,
+        "margin_db": min(gain_24 - GAIN_LIMIT_DB, gain_60 - GAIN_LIMIT_DB, rejection_db - REJECTION_LIMIT_DB),
+    }
+
+
+SPARAM_COLUMNS = ("frequency", "s11_re", "s11_im", "s21_re", "s21_im", "s12_re", "s12_im", "s22_re", "s22_im")
+TRANSFER_COLUMNS = ("frequency", "transfer_re", "transfer_im")
+
+BENCHES = {
+    "sparam": [("sparam.dat", SPARAM_COLUMNS, sparam_figures)],
+    "noise": [("noise.dat", ("frequency", "inoise"), noise_figures)],
+    "supply": [("supply_lf.dat", TRANSFER_COLUMNS, supply_lf_figures),
+               ("supply_band.dat", TRANSFER_COLUMNS, supply_band_figures)],
+    "power": [("power.dat", ("time", "vcc", "ivcc"), power_figures)],
+    "concurrent": [("concurrent.dat", ("time", "rfout", "source"), concurrent_figures)],
+}
+
+
+def bench_figures(bench, folder):
+    """All figures of one bench, or FigureError naming the file at fault."""
+    figures = {}
+    for file_name, columns, figure_function in BENCHES[bench]:
+        path = os.path.join(folder, file_name)
+        table = read_table(path, columns)
+        try:
+            found = figure_function(table)
+        except FigureError as error:
+            raise FigureError(f"{path}: {error}") from None
+        for name, value in found.items():
+            if not math.isfinite(value):
+                raise FigureError(f"{path}: figure {name} is not finite ({value})")
+        figures.update(found)
+    return figures
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="folder of the data files (default $SIGNOFF_DIR, else here)")
+    options = parser.parse_args(arguments)
+    folder = options.dir or os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    try:
+        figures = bench_figures(options.bench, folder)
+    except FigureError as error:
+        print(f"figures.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

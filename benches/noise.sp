@@ -1,0 +1,25 @@
+lna2460 noise figure, both passbands
+.include cells/lna2460.sp
+.include benches/environment.sp
+vin source 0 dc 0 ac 1
+rsource source rfin 50
+* A noisy load would add 1/G to F.
+rload rfout 0 50 noisy=0
+
+.control
+set num_threads=1
+op
+.include benches/operating_point.sp
+
+* source resistor at 290 K at every corner
+* Neither temp= nor dtemp with temper gave 4kT0R here, so the corner's temperature is read back.
+let celsius = @rload[temp]
+alter rsource dtemp = 16.85 - celsius
+noise v(rfout) vin lin 386 23g 61.5g
+setplot noise1
+let inoise = inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise
+.endc
+.end

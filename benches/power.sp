@@ -1,0 +1,19 @@
+lna2460 supply power, no RF
+.include cells/lna2460.sp
+.include benches/environment.sp
+rsource rfin 0 50
+rload rfout 0 50
+
+.control
+set num_threads=1
+op
+.include benches/operating_point.sp
+tran 10p 20n
+* The reference current is drawn from vcc too, so it counts.
+let vcc = v(vcc)
+let ivcc = -i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata power.dat vcc ivcc
+.endc
+.end
