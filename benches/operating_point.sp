@@ -2,6 +2,9 @@
 * These print from the operating point, so a wrong bias shows in every bench.
 let ic1_ma = -1000*i(l.xdut.xload1.xparallel.lcoil)
 let ic2_ma = -1000*i(l.xdut.xload2.xparallel.lcoil)
+let iref_ma = 1000*i(vreference)
+let ic1_ratio = ic1_ma/(10*iref_ma)
+let ic2_ratio = ic2_ma/(10*iref_ma)
 let vce1_v = v(xdut.x1) - v(xdut.e1)
 let vce2_v = v(xdut.x2) - v(xdut.e2)
-print ic1_ma ic2_ma vce1_v vce2_v
+print ic1_ma ic2_ma iref_ma ic1_ratio ic2_ratio vce1_v vce2_v

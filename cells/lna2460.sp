@@ -5,14 +5,14 @@ xbias iref b1 b2 vss lna_bias
 
 * stage 1
 xstage1 b1 e1 x1 c1 vr1 vcc vss base_ground1 filter_ground1 rail_ground1 lna_cascode1
-xnotch1 x1_edge vss lna_notch inductance=101p side=9.3u
-xload1 c1_edge vr1 lna_load parallel=119p parallel_side=0.8u series=177p series_side=7.6u
+xnotch1 x1_edge vss lna_notch inductance=221p capacitance=70f
+xload1 c1_edge vr1 lna_load parallel=119p parallel_capacitance=15f series=210p series_capacitance=85f
 xinterstage c1_edge b2_edge e2_edge vss lna_interstage
 
 * stage 2
 xstage2 b2 e2 x2 c2 vr2 vcc vss base_ground2 filter_ground2 rail_ground2 lna_cascode2
-xnotch2 x2_edge vss lna_notch inductance=297p side=5.6u
-xload2 c2_edge vr2 lna_load parallel=132p parallel_side=6.3u series=358p series_side=7.2u
+xnotch2 x2_edge vss lna_notch inductance=280p capacitance=52f
+xload2 c2_edge vr2 lna_load parallel=152p parallel_capacitance=52f series=372p series_capacitance=78f
 xoutput c2_edge rfout vss lna_output
 
 * route inside the core, 0.5 pH/um

@@ -9,11 +9,11 @@ xcb c base x vss npn13G2 Nx=10
 xrbase vcc base vss rppd w=1u l=1.68u
 xcbase base base_ground cap_cmim w=36.5u l=36.5u
 
-* load rail filter, two sections of 25 ohm and 3 pF, 175 mV of drop
+* load rail filter, two sections of 40 ohm and 3 pF, 280 mV of drop
 * Ripple on vr reaches the collector almost whole, since the collector is a current source. The
 * return inductance holds each cap near 3 ohm at 60 GHz, so one section is not enough.
-xrfilter vcc filter vss rppd w=8u l=0.5u
+xrfilter vcc filter vss rppd w=5u l=0.5u
 xcfilter filter filter_ground cap_cmim w=44.7u l=44.7u
-xrrail filter vr vss rppd w=8u l=0.5u
+xrrail filter vr vss rppd w=5u l=0.5u
 xcrail vr rail_ground cap_cmim w=44.7u l=44.7u
 .ends lna_cascode1

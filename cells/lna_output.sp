@@ -1,7 +1,7 @@
 * dual-band output L-section
 .subckt lna_output c rfout vss
-xcblock c a cap_cmim w=10u l=10u
-xlseries a rfout coil inductance=172p f1=24g f2=60g
+xcblock c a cap_cmim w=9.45u l=9.45u
+xlseries a rfout coil inductance=176p f1=24g f2=60g
 * holds rfout at vss
-xlshunt rfout vss coil inductance=636p f1=24g f2=60g
+xlshunt rfout vss coil inductance=786p f1=24g f2=60g
 .ends lna_output

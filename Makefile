@@ -1,0 +1,26 @@
+PYTHON ?= python3
+CONFIG := signoff/lna2460.toml
+BENCHES := sparam noise supply power concurrent
+
+.PHONY: setup sim test pytest signoff clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# main benches at typical, one line of figures each
+sim:
+	@for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt --out build/sim/$$bench | grep "^$$bench tt:" || exit 1; \
+	done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# signoff ends OPEN while rows stand in signoff/pending, and exits non-zero only on FAIL or ERROR
+signoff:
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build
