@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lna2460.toml
 BENCHES := sparam noise supply power concurrent
 
-.PHONY: setup sim test pytest signoff clean
+.PHONY: setup sim test pytest signoff datasheet studies plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -24,3 +24,7 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# rewrites the result tables from the last signoff run
+datasheet:
+	$(PYTHON) doc/tables.py README.md doc/datasheet.md

@@ -4,6 +4,8 @@ xinput rfin b1_edge e1_edge vss lna_input
 xbias iref b1 b2 vss lna_bias
 
 * stage 1
+* Notch coils of 200 pH or more keep a high reactance at the cascode node in both passbands, so the
+* CB base noise does not reach the collector. The loads add their own 40 GHz zeros.
 xstage1 b1 e1 x1 c1 vr1 vcc vss base_ground1 filter_ground1 rail_ground1 lna_cascode1
 xnotch1 x1_edge vss lna_notch inductance=221p capacitance=70f
 xload1 c1_edge vr1 lna_load parallel=119p parallel_capacitance=15f series=210p series_capacitance=85f
@@ -37,9 +39,11 @@ lrail_return2 rail_ground2 vss 10p
 
 * estimated wire loads
 cwire_b1 b1 vss 5f
+cwire_e1 e1 vss 3f
 cwire_x1 x1 vss 5f
 cwire_c1 c1 vss 5f
 cwire_b2 b2 vss 5f
+cwire_e2 e2 vss 3f
 cwire_x2 x2 vss 5f
 cwire_c2 c2 vss 5f
 .ends lna2460

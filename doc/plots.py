@@ -1,0 +1,167 @@
+"""Datasheet plots of lna2460 from schematic runs, written into doc/."""
+
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from figures import (PASSBANDS, SPARAM_COLUMNS, TONES_HZ, FigureError, band_values,  # noqa: E402
+                     check_uniform, complex_column, db, noise_figure_db, read_table)
+
+CONFIG = "signoff/lna2460.toml"
+LIMITS = "signoff/lna2460.limits.toml"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+COLORS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+RUNS = [("sparam", corner) for corner in CORNERS] + [("noise", corner) for corner in CORNERS] + [("concurrent", "tt")]
+COLUMNS = {"sparam": SPARAM_COLUMNS, "noise": ("frequency", "inoise"), "concurrent": ("time", "rfout", "source")}
+DATA_FILES = {"sparam": "sparam.dat", "noise": "noise.dat", "concurrent": "concurrent.dat"}
+
+LOAD_OHMS = 50.0
+SPECTRUM_WINDOW = 500e-12
+SPECTRUM_PADDING = 8
+SPECTRUM_FLOOR_DBM = -130
+LIMIT_STYLE = {"color": "0.3", "linestyle": "--", "linewidth": 1.2}
+SAVE = {"dpi": 100, "metadata": {"Software": None}}
+
+
+def simulate(run):
+    """Data folder of one fresh bench run."""
+    bench, corner = run
+    out = os.path.join("build", "plots", f"{bench}_{corner}")
+    shutil.rmtree(os.path.join(ROOT, out), ignore_errors=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", out]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    # Exit 1 also means a row missed, and --corner puts single-corner rows at every corner, so a
+    # miss is left for the plot to show and a failed run is told by a row not measured.
+    if result.returncode not in (0, 1) or "not measured" in result.stdout:
+        raise FigureError(f"{' '.join(command)} exited {result.returncode}\n{result.stdout}{result.stderr}")
+    return os.path.join(ROOT, out, "spec", bench, corner)
+
+
+def spec_limit(specs, name, side):
+    return next(row[side] for row in specs if row["name"] == name)
+
+
+def corner_labels(corners):
+    return {row["name"]: f"{row['name']}, {row['vdd']:g} V, {row['temp']:g} °C" for row in corners}
+
+
+def shade_passbands(axes):
+    for low, high in PASSBANDS:
+        axes.axvspan(low / 1e9, high / 1e9, color="tab:orange", alpha=0.15, linewidth=0)
+
+
+def plot_gain_match(sparams, labels, s21_min, s11_max):
+    figure, (gain_axes, match_axes) = plt.subplots(2, 1, sharex=True, figsize=(8, 5))
+    for corner, table in sparams.items():
+        frequency = table["frequency"] / 1e9
+        style = {"color": COLORS[corner], "linewidth": 1}
+        gain_axes.plot(frequency, db(complex_column(table, "s21")), label=labels[corner], **style)
+        match_axes.plot(frequency, db(complex_column(table, "s11")), **style)
+    gain_axes.axhline(s21_min, label="limit in the shaded passbands", **LIMIT_STYLE)
+    match_axes.axhline(s11_max, **LIMIT_STYLE)
+    for axes in (gain_axes, match_axes):
+        shade_passbands(axes)
+        axes.grid(alpha=0.3)
+    gain_axes.set_ylabel("S21 (dB)")
+    match_axes.set_ylabel("S11 (dB)")
+    match_axes.set_xlabel("Frequency (GHz)")
+    match_axes.set_xlim(0, 100)
+    gain_axes.legend(title="Schematic runs", fontsize=8, title_fontsize=8, loc="lower center", ncol=2)
+    figure.tight_layout()
+    return figure
+
+
+def plot_noise_figure(noises, labels, nf_max):
+    figure, band_axes = plt.subplots(1, 2, sharey=True, figsize=(8, 5))
+    for axes, band in zip(band_axes, PASSBANDS):
+        for corner, table in noises.items():
+            frequency = band_values(table["frequency"], table["frequency"], band) / 1e9
+            nf_db = noise_figure_db(band_values(table["frequency"], table["inoise"], band))
+            axes.plot(frequency, nf_db, color=COLORS[corner], linewidth=1.5, label=labels[corner])
+        axes.axhline(nf_max, label="limit", **LIMIT_STYLE)
+        axes.set_xlim(band[0] / 1e9, band[1] / 1e9)
+        axes.set_xlabel("Frequency (GHz)")
+        axes.grid(alpha=0.3)
+    band_axes[0].set_ylabel("Noise figure (dB)")
+    band_axes[0].set_ylim(0, nf_max + 1)
+    band_axes[1].legend(title="Schematic runs", fontsize=8, title_fontsize=8, loc="lower right")
+    figure.tight_layout()
+    return figure
+
+
+def spectrum_dbm(time, values, ohms):
+    """Tone power into `ohms` over the last SPECTRUM_WINDOW, periodic Hann window, zero padded."""
+    check_uniform(time)
+    count = int(round(SPECTRUM_WINDOW / np.median(np.diff(time))))
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    amplitude = 2 * np.abs(np.fft.rfft(values[-count:] * window, SPECTRUM_PADDING * count)) / np.sum(window)
+    frequency = np.fft.rfftfreq(SPECTRUM_PADDING * count, np.median(np.diff(time)))
+    with np.errstate(divide="ignore"):
+        return frequency, 10 * np.log10(amplitude**2 / (2 * ohms) / 1e-3)
+
+
+def plot_spectrum(table, label):
+    time = table["time"]
+    frequency, output_dbm = spectrum_dbm(time, table["rfout"], LOAD_OHMS)
+    # The power available from an EMF behind 50 ohm equals that of the EMF across 200 ohm.
+    _, source_dbm = spectrum_dbm(time, table["source"], 4 * LOAD_OHMS)
+    shown = frequency <= 100e9
+    figure, axes = plt.subplots(figsize=(8, 5))
+    axes.plot(frequency[shown] / 1e9, source_dbm[shown], color="0.6", linewidth=1, label="available from the source")
+    axes.plot(frequency[shown] / 1e9, output_dbm[shown], color="black", linewidth=1.2, label="output into 50 Ω")
+    for tone in TONES_HZ:
+        level = float(np.interp(tone, frequency, output_dbm))
+        axes.annotate(f"{tone / 1e9:g} GHz\n{level:.1f} dBm", (tone / 1e9, level), xytext=(0, 8),
+                      textcoords="offset points", ha="center", va="bottom", fontsize=9)
+    axes.set_xlim(0, 100)
+    axes.set_ylim(SPECTRUM_FLOOR_DBM, 0)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Power (dBm)")
+    axes.grid(alpha=0.3)
+    axes.legend(title=f"Schematic run, {label}", fontsize=8, title_fontsize=8, loc="upper right")
+    figure.tight_layout()
+    return figure
+
+
+def main():
+    with open(os.path.join(ROOT, LIMITS), "rb") as stream:
+        limits = tomllib.load(stream)
+    labels = corner_labels(limits["corner"])
+    try:
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            folders = list(pool.map(simulate, RUNS))
+        tables = {run: read_table(os.path.join(folder, DATA_FILES[run[0]]), COLUMNS[run[0]])
+                  for run, folder in zip(RUNS, folders)}
+        noises = {corner: tables["noise", corner] for corner in CORNERS}
+        if any(np.any(table["inoise"] <= 0) for table in noises.values()):
+            raise FigureError("inoise is not positive everywhere")
+        figures = {
+            "gain_match.png": plot_gain_match({corner: tables["sparam", corner] for corner in CORNERS}, labels,
+                                              spec_limit(limits["spec"], "s21_min", "min"),
+                                              spec_limit(limits["spec"], "s11_max", "max")),
+            "noise_figure.png": plot_noise_figure(noises, labels, spec_limit(limits["spec"], "nf_max", "max")),
+            "concurrent_spectrum.png": plot_spectrum(tables["concurrent", "tt"], labels["tt"]),
+        }
+    except FigureError as error:
+        print(f"plots.py: {error}", file=sys.stderr)
+        return 1
+    for name, figure in figures.items():
+        path = os.path.join(ROOT, "doc", name)
+        figure.savefig(path, **SAVE)
+        print(f"{os.path.relpath(path, ROOT)}: {os.path.getsize(path)} bytes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

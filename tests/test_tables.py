@@ -1,0 +1,56 @@
+"""Result tables rendered from a signoff values file."""
+
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "doc"))
+
+import tables  # noqa: E402
+
+
+def rendered(values="values.csv"):
+    return tables.render(tables.tomllib.loads((CASES / "tables.toml").read_text())["spec"],
+                         tables.read_values(CASES / values))
+
+
+def test_corner_row_keeps_each_corner_in_its_column():
+    line = next(line for line in rendered().splitlines() if line.startswith("| gain |"))
+    assert line == "| gain | ≥ 9 | dB | 12.5 |  | 9.5 |  |"
+
+
+def test_mismatch_range_is_least_and_greatest_whatever_the_order():
+    line = next(line for line in rendered().splitlines() if line.startswith("| gain_mismatch |"))
+    assert line.endswith("| 3 | 10 | 13 |")
+
+
+def test_block_replaces_only_the_marked_part():
+    text = f"head\n{tables.BEGIN}\nold\n{tables.END}\ntail\n"
+    assert tables.replace_block(text, "new", "doc") == "head\nnew\ntail\n"
+
+
+def test_document_without_block_fails():
+    with pytest.raises(SystemExit):
+        tables.replace_block("no block here", "new", "doc")
+
+
+def test_missing_values_file_fails():
+    with pytest.raises(FileNotFoundError):
+        tables.read_values(CASES / "absent.csv")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(SystemExit):
+        rendered("values_garbled.csv")
+
+
+def test_document_without_block_is_left_untouched(tmp_path):
+    document = tmp_path / "notes.md"
+    document.write_text("no block here\n")
+    with pytest.raises(SystemExit):
+        tables.main(["--values", str(CASES / "values.csv"), "--config", str(CASES / "tables.toml"),
+                     str(document)])
+    assert document.read_text() == "no block here\n"
