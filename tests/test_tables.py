@@ -51,6 +51,6 @@ def test_document_without_block_is_left_untouched(tmp_path):
     document = tmp_path / "notes.md"
     document.write_text("no block here\n")
     with pytest.raises(SystemExit):
-        tables.main(["--values", str(CASES / "values.csv"), "--config", str(CASES / "tables.toml"),
-                     str(document)])
+        tables.main([str(document), "--values", str(CASES / "values.csv"),
+                     "--config", str(CASES / "tables.toml")])
     assert document.read_text() == "no block here\n"
