@@ -28,3 +28,11 @@ clean:
 # rewrites the result tables from the last signoff run
 datasheet:
 	$(PYTHON) doc/tables.py README.md doc/datasheet.md
+
+# study sweeps on copies under build/study, tables in doc/studies.md
+studies:
+	$(PYTHON) benches/study.py
+
+# redraws the datasheet plots from fresh schematic runs in build/plots
+plots:
+	$(PYTHON) doc/plots.py

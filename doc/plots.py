@@ -8,15 +8,15 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+from PIL import Image
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from figures import (PASSBANDS, SPARAM_COLUMNS, TONES_HZ, FigureError, band_values,  # noqa: E402
-                     check_uniform, complex_column, db, noise_figure_db, read_table)
+from figures import (FREQUENCY_TOLERANCE, PASSBANDS, SPARAM_COLUMNS, TONES_HZ, FigureError,  # noqa: E402
+                     band_values, check_uniform, complex_column, db, noise_figure_db, read_table)
 
 CONFIG = "signoff/lna2460.toml"
 LIMITS = "signoff/lna2460.limits.toml"
@@ -28,10 +28,8 @@ DATA_FILES = {"sparam": "sparam.dat", "noise": "noise.dat", "concurrent": "concu
 
 LOAD_OHMS = 50.0
 SPECTRUM_WINDOW = 500e-12
-SPECTRUM_PADDING = 8
 SPECTRUM_FLOOR_DBM = -130
 LIMIT_STYLE = {"color": "0.3", "linestyle": "--", "linewidth": 1.2}
-SAVE = {"dpi": 100, "metadata": {"Software": None}}
 
 
 def simulate(run):
@@ -44,8 +42,21 @@ def simulate(run):
     # Exit 1 also means a row missed, and --corner puts single-corner rows at every corner, so a
     # miss is left for the plot to show and a failed run is told by a row not measured.
     if result.returncode not in (0, 1) or "not measured" in result.stdout:
-        raise FigureError(f"{' '.join(command)} exited {result.returncode}\n{result.stdout}{result.stderr}")
+        raise FigureError(f"{' '.join(command)} failed, exit {result.returncode}\n{result.stdout}{result.stderr}")
     return os.path.join(ROOT, out, "spec", bench, corner)
+
+
+def new_figure():
+    figure = Figure(figsize=(8, 5), dpi=100, layout="constrained")
+    FigureCanvasAgg(figure)
+    return figure
+
+
+def save(figure, path):
+    """A 256-colour PNG, with no version or date in it."""
+    figure.canvas.draw()
+    pixels = Image.frombuffer("RGBA", figure.canvas.get_width_height(), figure.canvas.buffer_rgba())
+    pixels.convert("RGB").quantize(256).save(path, optimize=True)
 
 
 def spec_limit(specs, name, side):
@@ -58,11 +69,12 @@ def corner_labels(corners):
 
 def shade_passbands(axes):
     for low, high in PASSBANDS:
-        axes.axvspan(low / 1e9, high / 1e9, color="tab:orange", alpha=0.15, linewidth=0)
+        axes.axvspan(low / 1e9, high / 1e9, color="tab:orange", alpha=0.3, linewidth=0)
 
 
 def plot_gain_match(sparams, labels, s21_min, s11_max):
-    figure, (gain_axes, match_axes) = plt.subplots(2, 1, sharex=True, figsize=(8, 5))
+    figure = new_figure()
+    gain_axes, match_axes = figure.subplots(2, 1, sharex=True)
     for corner, table in sparams.items():
         frequency = table["frequency"] / 1e9
         style = {"color": COLORS[corner], "linewidth": 1}
@@ -77,13 +89,14 @@ def plot_gain_match(sparams, labels, s21_min, s11_max):
     match_axes.set_ylabel("S11 (dB)")
     match_axes.set_xlabel("Frequency (GHz)")
     match_axes.set_xlim(0, 100)
-    gain_axes.legend(title="Schematic runs", fontsize=8, title_fontsize=8, loc="lower center", ncol=2)
-    figure.tight_layout()
+    match_axes.legend(*gain_axes.get_legend_handles_labels(), title="Schematic runs", fontsize=8, title_fontsize=8,
+                      loc="lower right", ncol=2)
     return figure
 
 
 def plot_noise_figure(noises, labels, nf_max):
-    figure, band_axes = plt.subplots(1, 2, sharey=True, figsize=(8, 5))
+    figure = new_figure()
+    band_axes = figure.subplots(1, 2, sharey=True)
     for axes, band in zip(band_axes, PASSBANDS):
         for corner, table in noises.items():
             frequency = band_values(table["frequency"], table["frequency"], band) / 1e9
@@ -91,22 +104,23 @@ def plot_noise_figure(noises, labels, nf_max):
             axes.plot(frequency, nf_db, color=COLORS[corner], linewidth=1.5, label=labels[corner])
         axes.axhline(nf_max, label="limit", **LIMIT_STYLE)
         axes.set_xlim(band[0] / 1e9, band[1] / 1e9)
+        axes.set_xticks(np.linspace(band[0], band[1], 5) / 1e9)
         axes.set_xlabel("Frequency (GHz)")
         axes.grid(alpha=0.3)
     band_axes[0].set_ylabel("Noise figure (dB)")
     band_axes[0].set_ylim(0, nf_max + 1)
-    band_axes[1].legend(title="Schematic runs", fontsize=8, title_fontsize=8, loc="lower right")
-    figure.tight_layout()
+    figure.legend(*band_axes[0].get_legend_handles_labels(), title="Schematic runs", fontsize=8, title_fontsize=8,
+                  loc="outside lower center", ncol=3)
     return figure
 
 
 def spectrum_dbm(time, values, ohms):
-    """Tone power into `ohms` over the last SPECTRUM_WINDOW, periodic Hann window, zero padded."""
+    """Tone power into `ohms` over the last SPECTRUM_WINDOW, periodic Hann window."""
     check_uniform(time)
     count = int(round(SPECTRUM_WINDOW / np.median(np.diff(time))))
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
-    amplitude = 2 * np.abs(np.fft.rfft(values[-count:] * window, SPECTRUM_PADDING * count)) / np.sum(window)
-    frequency = np.fft.rfftfreq(SPECTRUM_PADDING * count, np.median(np.diff(time)))
+    amplitude = 2 * np.abs(np.fft.rfft(values[-count:] * window)) / np.sum(window)
+    frequency = np.fft.rfftfreq(count, np.median(np.diff(time)))
     with np.errstate(divide="ignore"):
         return frequency, 10 * np.log10(amplitude**2 / (2 * ohms) / 1e-3)
 
@@ -116,21 +130,22 @@ def plot_spectrum(table, label):
     frequency, output_dbm = spectrum_dbm(time, table["rfout"], LOAD_OHMS)
     # The power available from an EMF behind 50 ohm equals that of the EMF across 200 ohm.
     _, source_dbm = spectrum_dbm(time, table["source"], 4 * LOAD_OHMS)
-    shown = frequency <= 100e9
-    figure, axes = plt.subplots(figsize=(8, 5))
+    shown = frequency <= 100e9 + FREQUENCY_TOLERANCE
+    figure = new_figure()
+    axes = figure.subplots()
     axes.plot(frequency[shown] / 1e9, source_dbm[shown], color="0.6", linewidth=1, label="available from the source")
     axes.plot(frequency[shown] / 1e9, output_dbm[shown], color="black", linewidth=1.2, label="output into 50 Ω")
     for tone in TONES_HZ:
         level = float(np.interp(tone, frequency, output_dbm))
         axes.annotate(f"{tone / 1e9:g} GHz\n{level:.1f} dBm", (tone / 1e9, level), xytext=(0, 8),
-                      textcoords="offset points", ha="center", va="bottom", fontsize=9)
+                      textcoords="offset points", ha="center", va="bottom", fontsize=9,
+                      bbox={"facecolor": "white", "edgecolor": "none", "pad": 1})
     axes.set_xlim(0, 100)
     axes.set_ylim(SPECTRUM_FLOOR_DBM, 0)
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("Power (dBm)")
     axes.grid(alpha=0.3)
     axes.legend(title=f"Schematic run, {label}", fontsize=8, title_fontsize=8, loc="upper right")
-    figure.tight_layout()
     return figure
 
 
@@ -138,6 +153,8 @@ def main():
     with open(os.path.join(ROOT, LIMITS), "rb") as stream:
         limits = tomllib.load(stream)
     labels = corner_labels(limits["corner"])
+    # ignore any local matplotlibrc
+    matplotlib.rcdefaults()
     try:
         with ThreadPoolExecutor(max_workers=3) as pool:
             folders = list(pool.map(simulate, RUNS))
@@ -158,7 +175,7 @@ def main():
         return 1
     for name, figure in figures.items():
         path = os.path.join(ROOT, "doc", name)
-        figure.savefig(path, **SAVE)
+        save(figure, path)
         print(f"{os.path.relpath(path, ROOT)}: {os.path.getsize(path)} bytes")
     return 0
 

@@ -80,7 +80,7 @@ corners and the mismatch run. Only a last line of SIGNOFF PASS is signed off. Wh
 signoff/pending its last line is SIGNOFF OPEN, which CI accepts, and SIGNOFF FAIL fails CI.
 
 ```
-make setup    # Python packages for the benches and tests
+make setup    # Python packages for the benches, tests and plots
 make test     # pytest, then signoff run on each configuration
 ```
 
