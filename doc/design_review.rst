@@ -25,7 +25,7 @@ has not run yet says so and names the work that will cover it.
      - The supply bench at every corner (row supply_band), and the diagnostic bench
        ``supply_cb_base``, which drives only the two CB base nets through the Norton form of
        their feeds. Its project row cb_base_ripple holds that share under -25 dB. It reads
-       -38.2 dB at worst (ff_cold).
+       -38.3 dB at worst (ff_cold).
    * - R2
      - The RF base current drops across Rf and Rb with no matching drop in the reference, so
        the stages run at 2.5 to 3.15 mA instead of 3.5 mA.
@@ -45,8 +45,8 @@ has not run yet says so and names the work that will cover it.
        drawn (b, e, x, c), at 0.5 pH/um of route inside the core, and every network is tuned
        with them in place.
      - ``make studies`` scales all eight route inductors by 0.5, 1 and 2 at ss_cold and ff_cold
-       (doc/studies.md). The inductors will take their lengths from the drawn core once it
-       exists.
+       (doc/studies.md). Rejection stays at 29.6 dB or more, the least with the route doubled at
+       ss_cold. The inductors will take their lengths from the drawn core once it exists.
    * - R4
      - cap_cmim at bcs moves each 40 GHz resonance up by 5.4%, and a notch of 60 pH and 264 fF
        then gives -13.4 dB a stage instead of -21.3 dB.
@@ -54,7 +54,8 @@ has not run yet says so and names the work that will cover it.
      - The notches and the two dual-band loads, which have their own 40 GHz zeros, were tuned
        together against the device data of all four corners with cap_cmim scaled by 0.9 and 1.1.
      - sparam at every corner (rejection is 33.3 dB at worst, at ss_cold), and ``make studies``
-       with both notch capacitors scaled by 0.9 and 1.1 at tt (doc/studies.md).
+       with both notch capacitors scaled by 0.9 and 1.1 at tt (doc/studies.md), where the 0.9
+       case gives 32.6 dB.
    * - R5
      - With Q set to 15 at 24 and 60 GHz, a notch coil peaks at Q 16.6 near 40 GHz and flatters
        the notch by 0.8 dB a stage.
@@ -72,7 +73,9 @@ has not run yet says so and names the work that will cover it.
        it to vss through 5 pH, the estimate for the 10 um loop of a bypass drawn beside the
        device.
      - ``make studies`` runs mu_min at ff_cold with that return doubled and with the local bypass
-       removed (doc/studies.md).
+       removed (doc/studies.md). Doubling the return takes mu_min from 1.174 to 1.165. Removing
+       the bypass moves it too, but up, to 1.233, so with these estimates the base route is not
+       what limits mu. The drawn length will replace the estimate.
    * - R7
      - The gain budget leaves out the detuning of every LC network by the capacitor corners, about
        4 dB at 61 GHz for a response of Q 10.
@@ -106,7 +109,7 @@ has not run yet says so and names the work that will cover it.
      - Two RC sections feed each load rail, 40 ohm and 3 pF twice for stage 1 (whose ripple
        stage 2 amplifies) and 25 ohm and 3 pF twice for stage 2. The drop is 280 mV and 175 mV,
        which leaves the CB above 0.6 V of Vce at ss_cold.
-     - The supply bench at every corner reads -32.4 dB at worst (tt).
+     - The supply bench at every corner reads -32.5 dB at worst (tt).
 
 .. list-table:: Second review
    :header-rows: 1
@@ -132,7 +135,7 @@ has not run yet says so and names the work that will cover it.
        filter_ground, rail_ground), and ``lna2460`` returns each to vss through its estimated
        loop inductance (5 pH for the CB base, 10 pH for the 3 pF rail caps), in every bench.
      - Every bench carries them. They exposed S1 above. ``make studies`` doubles all six returns
-       (doc/studies.md).
+       (doc/studies.md), which takes supply_band to -18.5 dB at ff_cold, still inside -15 dB.
    * - 3
      - The line from core to coil is counted in the coil's L and again in the pin inductor, which
        mistunes the notch by 2.5 ohm at 40 GHz on the chip.

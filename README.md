@@ -40,32 +40,32 @@ Netlist: schematic.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| function_tt | ≥ 0 | dB | 9.427 |  |  |  |
-| function | ≥ 0 | dB | 9.427 | 10.28 | 5.972 | 10.6 |
-| s21_min | ≥ 9 | dB | 17.99 | 19.15 | 14.77 | 18.73 |
-| rejection | ≥ 20 | dB | 41.22 | 33.28 | 35.31 | 34.32 |
-| nf_max | ≤ 7 | dB | 3.482 | 3.198 | 5.208 | 2.213 |
-| s11_max | ≤ -7 | dB | -13.38 | -12.85 | -10.69 | -16.84 |
+| function_tt | ≥ 0 | dB | 9.412 |  |  |  |
+| function | ≥ 0 | dB | 9.412 | 10.27 | 5.959 | 10.42 |
+| s21_min | ≥ 9 | dB | 17.87 | 19.13 | 14.76 | 18.56 |
+| rejection | ≥ 20 | dB | 41.15 | 33.32 | 35.34 | 34.22 |
+| nf_max | ≤ 7 | dB | 3.492 | 3.205 | 5.218 | 2.225 |
+| s11_max | ≤ -7 | dB | -13.42 | -12.88 | -10.92 | -16.67 |
 | supply_lf | ≤ -20 | dB | -45.5 | -45.87 | -45.9 | -44.97 |
-| supply_band | ≤ -15 | dB | -32.44 | -32.5 | -34.08 | -33.13 |
+| supply_band | ≤ -15 | dB | -32.51 | -32.54 | -34.11 | -33.24 |
 | power | ≤ 24 | mW | 11.26 |  |  |  |
 | mu_min | ≥ 1 |  | 1.165 | 1.152 | 1.153 | 1.174 |
-| rejection_30 (stretch) | ≥ 30 | dB | 41.22 | 33.28 | 35.31 | 34.32 |
-| balance (stretch) | ≤ 2 | dB | 0.1539 | 0.496 | 0.2969 | 1.995 |
+| rejection_30 (stretch) | ≥ 30 | dB | 41.15 | 33.32 | 35.34 | 34.22 |
+| balance (stretch) | ≤ 2 | dB | 0.0393 | 0.401 | 0.2314 | 2.15 |
 | bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | 0.9796 | 0.9727 | 0.9309 | 1.016 |
 | bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | 0.989 | 0.9823 | 0.936 | 1.033 |
-| rejection_typical | ≥ 35 | dB | 41.22 |  |  |  |
-| cb_base_ripple | ≤ -25 | dB | -41.57 | -40.97 | -44.77 | -38.24 |
+| rejection_typical | ≥ 35 | dB | 41.15 |  |  |  |
+| cb_base_ripple | ≤ -25 | dB | -41.59 | -40.98 | -44.78 | -38.25 |
 
 Mismatch, 20 fixed seeds at tt:
 
 | Row | Limit | Unit | Samples | Least | Greatest |
 |---|---|---|---|---|---|
-| s21_mismatch | ≥ 9 | dB | 20 | 17.01 | 19.05 |
-| rejection_mismatch | ≥ 20 | dB | 20 | 39.8 | 41.7 |
-| s11_mismatch | ≤ -7 | dB | 20 | -14.04 | -12.68 |
-| mu_mismatch | ≥ 1 |  | 20 | 1.152 | 1.17 |
-| nf_mismatch | ≤ 7 | dB | 20 | 3.307 | 3.58 |
+| s21_mismatch | ≥ 9 | dB | 20 | 16.99 | 19.03 |
+| rejection_mismatch | ≥ 20 | dB | 20 | 39.72 | 41.73 |
+| s11_mismatch | ≤ -7 | dB | 20 | -14.08 | -12.72 |
+| mu_mismatch | ≥ 1 |  | 20 | 1.153 | 1.171 |
+| nf_mismatch | ≤ 7 | dB | 20 | 3.318 | 3.59 |
 
 <!-- end of results -->
 
