@@ -3,14 +3,14 @@
 * one emitter at the CE density, mirror ratio 10
 xreference iref base emitter vss npn13G2 Nx=1
 
-* 7 ohm emitter trim
-* iref also carries the base currents of all three devices, and the stage emitter coils drop a
-* few mV, so the mirror alone runs the stages 5% low at typical. The trim centres them on 3.5 mA.
-xremitter emitter vss vss rppd w=29u l=0.5u
+* 3 ohm emitter trim, for the DC drop of the stage emitter coils
+xremitter emitter vss vss rppd w=67u l=0.5u
 
-* 10 (Rf + Rb) in the reference base
-* It matches the drop of the RF base current in Rf and Rb, so the ratio holds over beta.
-xrreference iref base vss rppd w=0.5u l=69u
+* reference base resistor, 40.8 kOhm
+* 10 (Rf + Rb) matches the drop of the RF base current in Rf and Rb. The 4.5 kOhm above that drops
+* the reference's own base current, which scales as 1/beta like the base currents that iref also
+* supplies to the two stages, so the ratio to iref holds from ss_hot (beta near 300) to ff_cold.
+xrreference iref base vss rppd w=0.5u l=80u
 
 * stage 1 feed, corner near 10 MHz
 xrfilter1 iref filter1 vss rppd w=0.5u l=2.9u

@@ -25,18 +25,18 @@ has not run yet says so and names the work that will cover it.
      - The supply bench at every corner (row supply_band), and the diagnostic bench
        ``supply_cb_base``, which drives only the two CB base nets through the Norton form of
        their feeds. Its project row cb_base_ripple holds that share under -25 dB. It reads
-       -38.3 dB at worst (ff_cold).
+       -38.4 dB at worst (ff_cold).
    * - R2
      - The RF base current drops across Rf and Rb with no matching drop in the reference, so
        the stages run at 2.5 to 3.15 mA instead of 3.5 mA.
      - serious
      - 10 (Rb + Rf) of the same rppd width sits in the reference base, with one RC section a
-       stage (``lna_bias``). A 7 ohm trim in the reference emitter centres the stages on 3.5 mA
-       at typical, because iref also carries the base currents of all three devices.
+       stage (``lna_bias``). iref also carries the base currents of all three devices, so the
+       reference base resistor is 4.5 kOhm above 10 (Rb + Rf), which makes up for them as beta
+       moves, and a 3 ohm emitter trim makes up for the DC drop of the stage emitter coils.
      - Every bench prints ic1_ma, ic2_ma, the current into iref and their ratios. The project
-       rows bias_stage1 and bias_stage2 hold each ratio within 5% of 10. Both are met at tt,
-       ss_cold and ff_cold and missed at ss_hot (0.931 and 0.936), where beta falls near 300
-       and the base currents are 6.5% of iref. They stand in signoff/pending.
+       rows bias_stage1 and bias_stage2 hold each ratio within 5% of 10 at every corner. The
+       ratios lie between 0.982 and 1.013.
    * - R3
      - Route inductance from the cascode node to its pin is in no netlist, and 10 pH moves the
        notch enough to lose about 9 dB of rejection at ss_cold.
@@ -45,7 +45,7 @@ has not run yet says so and names the work that will cover it.
        drawn (b, e, x, c), at 0.5 pH/um of route inside the core, and every network is tuned
        with them in place.
      - ``make studies`` scales all eight route inductors by 0.5, 1 and 2 at ss_cold and ff_cold
-       (doc/studies.md). Rejection stays at 29.6 dB or more, the least with the route doubled at
+       (doc/studies.md). Rejection stays at 29.5 dB or more, the least with the route doubled at
        ss_cold. The inductors will take their lengths from the drawn core once it exists.
    * - R4
      - cap_cmim at bcs moves each 40 GHz resonance up by 5.4%, and a notch of 60 pH and 264 fF
@@ -53,9 +53,9 @@ has not run yet says so and names the work that will cover it.
      - serious
      - The notches and the two dual-band loads, which have their own 40 GHz zeros, were tuned
        together against the device data of all four corners with cap_cmim scaled by 0.9 and 1.1.
-     - sparam at every corner (rejection is 33.3 dB at worst, at ss_cold), and ``make studies``
+     - sparam at every corner (rejection is 33.2 dB at worst, at ss_cold), and ``make studies``
        with both notch capacitors scaled by 0.9 and 1.1 at tt (doc/studies.md), where the 0.9
-       case gives 32.6 dB.
+       case gives 32.4 dB.
    * - R5
      - With Q set to 15 at 24 and 60 GHz, a notch coil peaks at Q 16.6 near 40 GHz and flatters
        the notch by 0.8 dB a stage.
@@ -83,7 +83,7 @@ has not run yet says so and names the work that will cover it.
      - The networks were tuned against all four corners at once, for 15 dB or more at the band
        edges at typical.
      - sparam prints S21 at 23.5, 24.5, 59 and 61 GHz at every corner. The lowest passband S21 is
-       14.8 dB (ss_hot).
+       15.3 dB (ss_hot).
    * - R8
      - A fault planted in a cell that is later drawn stops acting on every figure once the
        extracted netlist replaces the schematic.

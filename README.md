@@ -40,32 +40,32 @@ Netlist: schematic.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| function_tt | ≥ 0 | dB | 9.412 |  |  |  |
-| function | ≥ 0 | dB | 9.412 | 10.27 | 5.959 | 10.42 |
-| s21_min | ≥ 9 | dB | 17.87 | 19.13 | 14.76 | 18.56 |
-| rejection | ≥ 20 | dB | 41.15 | 33.32 | 35.34 | 34.22 |
-| nf_max | ≤ 7 | dB | 3.492 | 3.205 | 5.218 | 2.225 |
-| s11_max | ≤ -7 | dB | -13.42 | -12.88 | -10.92 | -16.67 |
-| supply_lf | ≤ -20 | dB | -45.5 | -45.87 | -45.9 | -44.97 |
-| supply_band | ≤ -15 | dB | -32.51 | -32.54 | -34.11 | -33.24 |
-| power | ≤ 24 | mW | 11.26 |  |  |  |
+| function_tt | ≥ 0 | dB | 9.575 |  |  |  |
+| function | ≥ 0 | dB | 9.575 | 10.41 | 6.472 | 10.35 |
+| s21_min | ≥ 9 | dB | 17.97 | 19.27 | 15.27 | 18.49 |
+| rejection | ≥ 20 | dB | 40.97 | 33.25 | 35.11 | 34.35 |
+| nf_max | ≤ 7 | dB | 3.483 | 3.199 | 5.177 | 2.231 |
+| s11_max | ≤ -7 | dB | -13.51 | -12.94 | -11.08 | -16.72 |
+| supply_lf | ≤ -20 | dB | -45.5 | -45.87 | -45.91 | -44.99 |
+| supply_band | ≤ -15 | dB | -32.46 | -32.5 | -33.99 | -33.27 |
+| power | ≤ 24 | mW | 11.47 |  |  |  |
 | mu_min | ≥ 1 |  | 1.165 | 1.152 | 1.153 | 1.174 |
-| rejection_30 (stretch) | ≥ 30 | dB | 41.15 | 33.32 | 35.34 | 34.22 |
-| balance (stretch) | ≤ 2 | dB | 0.0393 | 0.401 | 0.2314 | 2.15 |
-| bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | 0.9796 | 0.9727 | 0.9309 | 1.016 |
-| bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | 0.989 | 0.9823 | 0.936 | 1.033 |
-| rejection_typical | ≥ 35 | dB | 41.15 |  |  |  |
-| cb_base_ripple | ≤ -25 | dB | -41.59 | -40.98 | -44.78 | -38.25 |
+| rejection_30 (stretch) | ≥ 30 | dB | 40.97 | 33.25 | 35.11 | 34.35 |
+| balance (stretch) | ≤ 2 | dB | 0.0282 | 0.3544 | 0.015 | 2.09 |
+| bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | 0.9997 | 0.9925 | 0.9816 | 0.9968 |
+| bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | 1.009 | 1.002 | 0.9869 | 1.013 |
+| rejection_typical | ≥ 35 | dB | 40.97 |  |  |  |
+| cb_base_ripple | ≤ -25 | dB | -41.43 | -40.86 | -44.28 | -38.37 |
 
 Mismatch, 20 fixed seeds at tt:
 
 | Row | Limit | Unit | Samples | Least | Greatest |
 |---|---|---|---|---|---|
-| s21_mismatch | ≥ 9 | dB | 20 | 16.99 | 19.03 |
-| rejection_mismatch | ≥ 20 | dB | 20 | 39.72 | 41.73 |
-| s11_mismatch | ≤ -7 | dB | 20 | -14.08 | -12.72 |
+| s21_mismatch | ≥ 9 | dB | 20 | 17.17 | 19.19 |
+| rejection_mismatch | ≥ 20 | dB | 20 | 39.56 | 41.6 |
+| s11_mismatch | ≤ -7 | dB | 20 | -14.17 | -12.8 |
 | mu_mismatch | ≥ 1 |  | 20 | 1.153 | 1.171 |
-| nf_mismatch | ≤ 7 | dB | 20 | 3.318 | 3.59 |
+| nf_mismatch | ≤ 7 | dB | 20 | 3.308 | 3.579 |
 
 <!-- end of results -->
 
@@ -86,7 +86,7 @@ make test     # pytest, then signoff run on each configuration
 
 `make sim` prints the main benches at typical, `make studies` runs the design-review sweeps into
 doc/studies.md, `make plots` redraws the datasheet's plots and `make datasheet` rewrites the result
-tables from the last signoff run. `bash .ci/run` is what CI runs, and took CI_TIME on 8 cores.
+tables from the last signoff run. `bash .ci/run` is what CI runs. It took 13 s on 8 cores in a fresh clone, most of it in `signoff run`.
 
 ## Layout of the project
 

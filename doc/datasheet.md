@@ -14,8 +14,8 @@ capacitor with a series L-C branch, which peaks near 24 and 60 GHz and has a zer
 Both stages run from one reference. A diode-connected npn13G2 with one emitter mirrors iref by ten
 into the two Nx = 10 common-emitter devices, through an RC section a stage whose corner is below
 10 MHz. The common-base bases are fed from vcc through 500 ohm into 2 pF beside each device, and
-each load rail is fed through two RC sections, so that ripple from the digital baseband on vcc stays
-30 dB or more below the signal path.
+each load rail is fed through two RC sections, so that ripple from the digital baseband on vcc
+reaches the output 30 dB down or more in the passbands.
 
 The amplifier is a schematic so far. The core (both cascodes and the bias) is to be drawn and
 extracted next, and the figures below will then be taken on the extracted core.
@@ -45,32 +45,32 @@ Netlist: schematic.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| function_tt | ≥ 0 | dB | 9.412 |  |  |  |
-| function | ≥ 0 | dB | 9.412 | 10.27 | 5.959 | 10.42 |
-| s21_min | ≥ 9 | dB | 17.87 | 19.13 | 14.76 | 18.56 |
-| rejection | ≥ 20 | dB | 41.15 | 33.32 | 35.34 | 34.22 |
-| nf_max | ≤ 7 | dB | 3.492 | 3.205 | 5.218 | 2.225 |
-| s11_max | ≤ -7 | dB | -13.42 | -12.88 | -10.92 | -16.67 |
-| supply_lf | ≤ -20 | dB | -45.5 | -45.87 | -45.9 | -44.97 |
-| supply_band | ≤ -15 | dB | -32.51 | -32.54 | -34.11 | -33.24 |
-| power | ≤ 24 | mW | 11.26 |  |  |  |
+| function_tt | ≥ 0 | dB | 9.575 |  |  |  |
+| function | ≥ 0 | dB | 9.575 | 10.41 | 6.472 | 10.35 |
+| s21_min | ≥ 9 | dB | 17.97 | 19.27 | 15.27 | 18.49 |
+| rejection | ≥ 20 | dB | 40.97 | 33.25 | 35.11 | 34.35 |
+| nf_max | ≤ 7 | dB | 3.483 | 3.199 | 5.177 | 2.231 |
+| s11_max | ≤ -7 | dB | -13.51 | -12.94 | -11.08 | -16.72 |
+| supply_lf | ≤ -20 | dB | -45.5 | -45.87 | -45.91 | -44.99 |
+| supply_band | ≤ -15 | dB | -32.46 | -32.5 | -33.99 | -33.27 |
+| power | ≤ 24 | mW | 11.47 |  |  |  |
 | mu_min | ≥ 1 |  | 1.165 | 1.152 | 1.153 | 1.174 |
-| rejection_30 (stretch) | ≥ 30 | dB | 41.15 | 33.32 | 35.34 | 34.22 |
-| balance (stretch) | ≤ 2 | dB | 0.0393 | 0.401 | 0.2314 | 2.15 |
-| bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | 0.9796 | 0.9727 | 0.9309 | 1.016 |
-| bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | 0.989 | 0.9823 | 0.936 | 1.033 |
-| rejection_typical | ≥ 35 | dB | 41.15 |  |  |  |
-| cb_base_ripple | ≤ -25 | dB | -41.59 | -40.98 | -44.78 | -38.25 |
+| rejection_30 (stretch) | ≥ 30 | dB | 40.97 | 33.25 | 35.11 | 34.35 |
+| balance (stretch) | ≤ 2 | dB | 0.0282 | 0.3544 | 0.015 | 2.09 |
+| bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | 0.9997 | 0.9925 | 0.9816 | 0.9968 |
+| bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | 1.009 | 1.002 | 0.9869 | 1.013 |
+| rejection_typical | ≥ 35 | dB | 40.97 |  |  |  |
+| cb_base_ripple | ≤ -25 | dB | -41.43 | -40.86 | -44.28 | -38.37 |
 
 Mismatch, 20 fixed seeds at tt:
 
 | Row | Limit | Unit | Samples | Least | Greatest |
 |---|---|---|---|---|---|
-| s21_mismatch | ≥ 9 | dB | 20 | 16.99 | 19.03 |
-| rejection_mismatch | ≥ 20 | dB | 20 | 39.72 | 41.73 |
-| s11_mismatch | ≤ -7 | dB | 20 | -14.08 | -12.72 |
+| s21_mismatch | ≥ 9 | dB | 20 | 17.17 | 19.19 |
+| rejection_mismatch | ≥ 20 | dB | 20 | 39.56 | 41.6 |
+| s11_mismatch | ≤ -7 | dB | 20 | -14.17 | -12.8 |
 | mu_mismatch | ≥ 1 |  | 20 | 1.153 | 1.171 |
-| nf_mismatch | ≤ 7 | dB | 20 | 3.318 | 3.59 |
+| nf_mismatch | ≤ 7 | dB | 20 | 3.308 | 3.579 |
 
 <!-- end of results -->
 
@@ -123,6 +123,7 @@ for the core's wiring until it is extracted.
 
 ## Current budget
 
-Each stage is set to 3.5 mA by the mirror, and the bias takes the reference current. The rail
+The mirror sets each stage to ten times the current into iref, 3.5 mA for the nominal 350 uA, and the
+bias takes the reference current. The rail
 filters drop 280 mV (stage 1, 40 ohm twice) and 175 mV (stage 2, 25 ohm twice), which leaves each
 common-base device above 0.6 V of Vce at 1.4 V and -40 C.

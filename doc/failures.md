@@ -23,10 +23,14 @@ and the networks were tuned again around them. The noise figure is 5.2 dB at ss_
 ## Stage currents below ten times the reference
 
 The first mirror ran the stages at 0.90 to 0.92 of ten times the current into iref. The mirror
-itself was exact. The shortfall was the base current of three devices drawn from iref and the DC
-drop of the stage 1 emitter coil, whose series loss resistor carries DC too. Retuning took Le1 from
-100 pH to 51 pH, and a 7 ohm trim in the reference emitter centres the stages at typical. At ss_hot
-beta falls near 300 and the ratio is still 0.93, which stands in signoff/pending.
+itself was exact, as device probes of the ss_hot operating point showed. The shortfall was the base
+current of three devices drawn from iref, and the DC drop of the stage 1 emitter coil, whose series
+loss resistor carries DC too. Retuning took Le1 from 100 pH to 51 pH, which brought the stages to
+0.91 to 0.96. A 7 ohm trim in the reference emitter then centred typical but left ss_hot at 0.93,
+because the base current share grows as beta falls to 300 there. The fix that tracks beta is a
+reference base resistor 4.5 kOhm above 10 (Rf + Rb), whose drop of the reference's own base
+current scales as 1/beta too, with a 3 ohm emitter trim for the coils. The ratio is now within 2%
+of 1 at every corner.
 
 ## Source resistor not at 290 K
 
@@ -37,7 +41,7 @@ resistor's dtemp to 290 K, and figures.py refuses a noise figure under 0 dB.
 
 ## The notch fault slips past the rejection row
 
-A pF-for-fF slip in the stage 2 notch capacitor takes rejection from 33.3 dB to 24.7 dB at ss_cold,
+A pF-for-fF slip in the stage 2 notch capacitor takes rejection from 33.2 dB to 24.7 dB at ss_cold,
 still above the 20 dB row, because the dual-band loads have 40 GHz zeros of their own and the stage 1
 notch still works. The fault entry against the rejection row stays as a listed miss, and the same
 patch is caught by the project row that holds the plan's 35 dB budget at typical.

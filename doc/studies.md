@@ -8,20 +8,20 @@ Route inductance (R3) scales the eight route inductors lb1 to lc2 by 0.5 and 2. 
 
 | case | corner | rejection_db | s21_min_db |
 |---|---|---:|---:|
-| baseline | ss_cold | 33.32 | 19.13 |
-| baseline | ff_cold | 34.22 | 18.56 |
-| route_x0.5 | ss_cold | 35.3 | 19.23 |
-| route_x0.5 | ff_cold | 32.82 | 18.48 |
-| route_x2 | ss_cold | 29.56 | 18.93 |
-| route_x2 | ff_cold | 37.67 | 18.76 |
+| baseline | ss_cold | 33.25 | 19.27 |
+| baseline | ff_cold | 34.35 | 18.49 |
+| route_x0.5 | ss_cold | 35.22 | 19.37 |
+| route_x0.5 | ff_cold | 32.94 | 18.41 |
+| route_x2 | ss_cold | 29.51 | 19.06 |
+| route_x2 | ff_cold | 37.81 | 18.69 |
 
 ## Notch capacitor corners (R4)
 
 | case | corner | rejection_db | s21_min_db |
 |---|---|---:|---:|
-| baseline | tt | 41.15 | 17.87 |
-| notch_capacitance_x0.9 | tt | 32.59 | 17.73 |
-| notch_capacitance_x1.1 | tt | 36.98 | 17.87 |
+| baseline | tt | 40.97 | 17.97 |
+| notch_capacitance_x0.9 | tt | 32.44 | 17.82 |
+| notch_capacitance_x1.1 | tt | 36.9 | 18.04 |
 
 ## CB base route and local bypass (R6)
 
@@ -35,7 +35,7 @@ Route inductance (R3) scales the eight route inductors lb1 to lc2 by 0.5 and 2. 
 
 | case | corner | transfer_band_db | mu_min |
 |---|---|---:|---:|
-| baseline | tt | -32.51 |  |
-| baseline | ff_cold | -33.24 | 1.174 |
-| bypass_returns_x2 | tt | -18.82 |  |
-| bypass_returns_x2 | ff_cold | -18.5 | 1.171 |
+| baseline | tt | -32.46 |  |
+| baseline | ff_cold | -33.27 | 1.174 |
+| bypass_returns_x2 | tt | -18.77 |  |
+| bypass_returns_x2 | ff_cold | -18.53 | 1.171 |
