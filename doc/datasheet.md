@@ -123,7 +123,7 @@ for the core's wiring until it is extracted.
 
 ## Current budget
 
-The mirror sets each stage to ten times the current into iref, 3.5 mA for the nominal 350 uA, and the
-bias takes the reference current. The rail
-filters drop 280 mV (stage 1, 40 ohm twice) and 175 mV (stage 2, 25 ohm twice), which leaves each
-common-base device above 0.6 V of Vce at 1.4 V and -40 C.
+The mirror sets each stage to ten times the current into iref, 3.5 mA for the nominal 350 uA, and
+the bias takes the reference current. The rail filters drop 280 mV (stage 1, 40 ohm twice) and
+175 mV (stage 2, 25 ohm twice), which leaves each common-base device above 0.6 V of Vce at 1.4 V
+and -40 C.
