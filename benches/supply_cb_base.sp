@@ -14,15 +14,8 @@ iripple2 0 xdut.xstage2.base dc 0 ac 2m
 set num_threads=1
 op
 .include benches/operating_point.sp
-set wr_singlescale
-set wr_vecnames
-ac dec 100 10meg 2g
-let transfer_re = real(v(rfout))
-let transfer_im = imag(v(rfout))
-wrdata supply_lf.dat transfer_re transfer_im
-ac lin 386 23g 61.5g
-let transfer_re = real(v(rfout))
-let transfer_im = imag(v(rfout))
-wrdata supply_band.dat transfer_re transfer_im
+* the injected currents stand for 1 V on the pin
+set ripple = 1
+.include benches/transfer_sweeps.sp
 .endc
 .end

@@ -24,9 +24,6 @@ BOLTZMANN = 1.380649e-23
 SHUNT_OHMS = 150.476
 SERIES_OHMS = 37.352
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
-
-
 def pad_s21(shunt=SHUNT_OHMS, series=SERIES_OHMS, z0=50.0):
     """S21 of a symmetric resistive pi pad, from its ABCD matrix."""
     a = 1 + series / shunt
@@ -148,7 +145,6 @@ def test_attenuator_sparam_file(tmp_path):
     assert found["rejection_db"] == pytest.approx(0.0, abs=1e-4)
 
 
-@needs_ngspice
 def test_attenuator_sparam_ngspice(tmp_path):
     run_ngspice("attenuator_sparam.sp", tmp_path)
     result = run_cli("sparam", tmp_path)
@@ -163,7 +159,6 @@ def test_attenuator_sparam_ngspice(tmp_path):
     assert found["imbalance_db"] == pytest.approx(0.0, abs=1e-3)
 
 
-@needs_ngspice
 def test_attenuator_noise_ngspice(tmp_path):
     run_ngspice("attenuator_noise.sp", tmp_path)
     result = run_cli("noise", tmp_path)
@@ -171,7 +166,6 @@ def test_attenuator_noise_ngspice(tmp_path):
     assert parse(result.stdout)["nf_max_db"] == pytest.approx(PAD_LOSS_DB, abs=0.05)
 
 
-@needs_ngspice
 def test_attenuator_concurrent_ngspice(tmp_path):
     run_ngspice("attenuator_concurrent.sp", tmp_path)
     result = run_cli("concurrent", tmp_path)

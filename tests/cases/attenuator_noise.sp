@@ -1,20 +1,25 @@
-* 6 dB pi pad between a 290 K source and a noiseless load
-* circuit temperature in kelvin, the ngspice default of 27 C
-.param temperature=300.15
+* 6 dB pi pad between a 290 K source and a noiseless load, at 85 C
+* The deck sets 290 K the way the noise bench does, from the temperature read back after the
+* operating point, and a hot corner shows that it is not the ngspice default that makes it right.
+.temp 85
 
 vsrc in 0 dc 0 ac 1
-rsource in a 50 dtemp={290-temperature}
+rsource in a 50
 * The pad sits at 290 K as well, where its noise figure equals its loss.
-rshunt1 a 0 150.476 dtemp={290-temperature}
-rseries a out 37.352 dtemp={290-temperature}
-rshunt2 out 0 150.476 dtemp={290-temperature}
+rshunt1 a 0 150.476
+rseries a out 37.352
+rshunt2 out 0 150.476
 rload out 0 50 noisy=0
-
-.noise v(out) vsrc lin 386 23g 61.5g
 
 .control
 set num_threads=1
-run
+op
+let celsius = @rload[temp]
+alter rsource dtemp = 16.85 - celsius
+alter rshunt1 dtemp = 16.85 - celsius
+alter rseries dtemp = 16.85 - celsius
+alter rshunt2 dtemp = 16.85 - celsius
+noise v(out) vsrc lin 386 23g 61.5g
 setplot noise1
 let inoise = inoise_spectrum
 set wr_singlescale
