@@ -4,8 +4,8 @@ lna2460 amplifies the 24 GHz and 60 GHz bands at once and rejects 40 GHz between
 match, two npn13G2 cascodes and a dual-band output L-section carry both bands. Each cascode node
 (between the common-emitter and common-base devices) holds a series L-C notch resonant at 40 GHz.
 That node sees only 1/gm of the common-base device, about 8 ohm, so a notch of 4 to 5 ohm at
-40 GHz (the loss of its Q 15 coil) diverts about two thirds of the stop-band current to ground,
-near 10 dB a stage. The notch coils are large enough (221 pH and 280 pH) that the notch shows 40 ohm
+40 GHz (the loss of its Q 15 coil, worked out from the values below) diverts about two thirds of
+the stop-band current to ground, near 10 dB a stage. The notch coils are large enough (221 pH and 280 pH) that the notch shows 40 ohm
 or more of reactance in the passbands, where it must stay out of the way of the signal and of the
 noise of the common-base device. Each collector load is a dual-band tank, a parallel coil and
 capacitor with a series L-C branch, which peaks near 24 and 60 GHz and has a zero of its own near
@@ -15,7 +15,7 @@ Both stages run from one reference. A diode-connected npn13G2 with one emitter m
 into the two Nx = 10 common-emitter devices, through an RC section a stage whose corner is below
 10 MHz. The common-base bases are fed from vcc through 500 ohm into 2 pF beside each device, and
 each load rail is fed through two RC sections, so that ripple from the digital baseband on vcc
-reaches the output 30 dB down or more in the passbands.
+reaches the output 30 dB down or more in the passbands (supply_band in the table below).
 
 The amplifier is a schematic so far. The core (both cascodes and the bias) is to be drawn and
 extracted next, and the figures below will then be taken on the extracted core.
@@ -79,9 +79,16 @@ IIP3 and compression are to be characterised later, on the extracted layout.
 
 ![S21 and S11 at the four corners](gain_match.png)
 
+S21 and S11 at the four corners, from `make plots` (schematic runs).
+
 ![Noise figure over both passbands](noise_figure.png)
 
+Noise figure over both passbands, from `make plots` (schematic runs).
+
 ![Output spectrum of the three-tone run at tt](concurrent_spectrum.png)
+
+Output spectrum with three -40 dBm tones at once, tt, from `make plots` (schematic run). The
+smaller lines are second-order products of the tones.
 
 ## Coils
 
