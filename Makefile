@@ -7,10 +7,11 @@ BENCHES := sparam noise supply power concurrent
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# main benches at typical, one line of figures each
+# main benches at typical: each bench's figures, then its rows against the limits
 sim:
 	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --out build/sim/$$bench | grep "^$$bench tt:" || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/sim/$$bench | grep "^$$bench tt:" || exit 1; \
+		tail -n +3 build/sim/$$bench/spec/table.md; \
 	done
 
 pytest:
