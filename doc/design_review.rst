@@ -107,8 +107,9 @@ has not run yet says so and names the work that will cover it.
        3 pF behind a 10 pH return the first cut read +8 dB at 60 GHz against -15 dB.
      - blocking
      - Two RC sections feed each load rail, 40 ohm and 3 pF twice for stage 1 (whose ripple
-       stage 2 amplifies) and 25 ohm and 3 pF twice for stage 2. The drop is 280 mV and 175 mV,
-       which leaves the CB above 0.6 V of Vce at ss_cold.
+       stage 2 amplifies) and 25 ohm and 3 pF twice for stage 2. The drop is nominally 280 mV and
+       175 mV, and the CB keeps 0.50 V of Vce or more (stage 1 at ss_hot, printed by every bench
+       as vce_cb1_v).
      - The supply bench at every corner reads -32.5 dB at worst (tt).
 
 .. list-table:: Second review

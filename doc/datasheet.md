@@ -6,7 +6,7 @@ match, two npn13G2 cascodes and a dual-band output L-section carry both bands. E
 That node sees only 1/gm of the common-base device, about 8 ohm, so a notch of 4 to 5 ohm at
 40 GHz (the loss of its Q 15 coil, worked out from the values below) diverts about two thirds of
 the stop-band current to ground, near 10 dB a stage. The notch coils are large enough (221 pH and 280 pH) that the notch shows 40 ohm
-or more of reactance in the passbands, where it must stay out of the way of the signal and of the
+or more of reactance in the passbands (by hand from the same values), where it must stay out of the way of the signal and of the
 noise of the common-base device. Each collector load is a dual-band tank, a parallel coil and
 capacitor with a series L-C branch, which peaks near 24 and 60 GHz and has a zero of its own near
 40 GHz. The loads give the rest of the rejection.
@@ -131,6 +131,8 @@ for the core's wiring until it is extracted.
 ## Current budget
 
 The mirror sets each stage to ten times the current into iref, 3.5 mA for the nominal 350 uA, and
-the bias takes the reference current. The rail filters drop 280 mV (stage 1, 40 ohm twice) and
-175 mV (stage 2, 25 ohm twice), which leaves each common-base device above 0.6 V of Vce at 1.4 V
-and -40 C.
+the bias takes the reference current. The rail filters are 40 ohm twice for stage 1 and 25 ohm
+twice for stage 2, nominally 280 mV and 175 mV of drop at 3.5 mA. Every bench prints the Vce of the
+common-base devices (vce_cb1_v, vce_cb2_v) from its operating point. In the schematic power runs
+(`signoff sim signoff/lna2460.toml power --corner CORNER`) the least is 0.50 V, stage 1 at ss_hot,
+where the gain rows above still hold.
