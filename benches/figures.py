@@ -184,7 +184,7 @@ def sparam_figures(table):
         "s21_min_db": s21_min,
         "rejection_db": s21_min - value_at(frequency, s21_db, NOTCH_HZ),
         "s11_max_db": band_worst(frequency, db(s11), np.max),
-        "mu_min": float(np.min(band_values(frequency, mu_factor(s11, s21, s12, s22), STABILITY_RANGE))),
+        **stability_figures(table),
         "imbalance_db": abs(float(np.mean(band_values(frequency, s21_db, BAND_24))
                                   - np.mean(band_values(frequency, s21_db, BAND_60)))),
         "s21_23p5_db": value_at(frequency, s21_db, BAND_24[0]),
@@ -192,6 +192,12 @@ def sparam_figures(table):
         "s21_59_db": value_at(frequency, s21_db, BAND_60[0]),
         "s21_61_db": value_at(frequency, s21_db, BAND_60[1]),
     }
+
+
+def stability_figures(table):
+    s11, s21, s12, s22 = (complex_column(table, name) for name in ("s11", "s21", "s12", "s22"))
+    return {"mu_min": float(np.min(band_values(table["frequency"], mu_factor(s11, s21, s12, s22),
+                                               STABILITY_RANGE)))}
 
 
 def noise_figures(table):
@@ -245,6 +251,7 @@ TRANSFER_COLUMNS = ("frequency", "transfer_re", "transfer_im")
 
 BENCHES = {
     "sparam": [("sparam.dat", SPARAM_COLUMNS, sparam_figures)],
+    "mu_ground": [("sparam.dat", SPARAM_COLUMNS, stability_figures)],
     "noise": [("noise.dat", ("frequency", "inoise"), noise_figures)],
     "supply": [("supply_lf.dat", TRANSFER_COLUMNS, supply_lf_figures),
                ("supply_band.dat", TRANSFER_COLUMNS, supply_band_figures)],

@@ -1,21 +1,22 @@
 * concurrent 24/60 GHz low-noise amplifier
-.subckt lna2460 rfin rfout iref vcc vss
+.subckt lna2460 rfin rfout iref vcc vss vss_out
+xcore iref vcc vss
++ b1 e1 x1 c1 vr1 cb_base1 base_ground1 filter_ground1_a filter_ground1_b rail_ground1_a rail_ground1_b
++ b2 e2 x2 c2 vr2 cb_base2 base_ground2 filter_ground2_a filter_ground2_b rail_ground2_a rail_ground2_b
++ lna_core
 xinput rfin b1_edge e1_edge vss lna_input
-xbias iref b1 b2 vss lna_bias
 
-* stage 1
+* stage 1 networks
 * Notch coils of 200 pH or more keep a high reactance at the cascode node in both passbands, so the
 * CB base noise does not reach the collector. The loads add their own 40 GHz zeros.
-xstage1 b1 e1 x1 c1 vr1 vcc vss base_ground1 filter_ground1 rail_ground1 lna_cascode1
 xnotch1 x1_edge vss lna_notch inductance=221p capacitance=70f
-xload1 c1_edge vr1 lna_load parallel=119p parallel_capacitance=15f series=210p series_capacitance=85f
-xinterstage c1_edge b2_edge e2_edge vss lna_interstage
+xload1 c1_edge vr1 vss lna_load parallel=119p parallel_capacitance=15f series=210p series_capacitance=85f
+xinterstage c1_edge b2_edge e2_edge vss_out lna_interstage
 
-* stage 2
-xstage2 b2 e2 x2 c2 vr2 vcc vss base_ground2 filter_ground2 rail_ground2 lna_cascode2
-xnotch2 x2_edge vss lna_notch inductance=280p capacitance=52f
-xload2 c2_edge vr2 lna_load parallel=152p parallel_capacitance=52f series=372p series_capacitance=78f
-xoutput c2_edge rfout vss lna_output
+* stage 2 networks
+xnotch2 x2_edge vss_out lna_notch inductance=280p capacitance=52f
+xload2 c2_edge vr2 vss_out lna_load parallel=152p parallel_capacitance=52f series=372p series_capacitance=78f
+xoutput c2_edge rfout vss_out lna_output
 
 * route inside the core, 0.5 pH/um
 * Only the line from device to core edge is here. The line from the edge to each coil is part of
@@ -29,13 +30,18 @@ le2 e2 e2_edge 5p
 lx2 x2 x2_edge 10p
 lc2 c2 c2_edge 10p
 
-* bypass returns, 10 um loop for the CB base, 20 um for the rail caps
-lbase_return1 base_ground1 vss 5p
-lfilter_return1 filter_ground1 vss 10p
-lrail_return1 rail_ground1 vss 10p
-lbase_return2 base_ground2 vss 5p
-lfilter_return2 filter_ground2 vss 10p
-lrail_return2 rail_ground2 vss 10p
+* bypass returns, each loop as long as its plate's side
+* 37 um for the 2 pF CB base plate, 32 um for each 1.5 pF rail plate
+lbase_return1 base_ground1 vss 18.5p
+lfilter_return1_a filter_ground1_a vss 16p
+lfilter_return1_b filter_ground1_b vss 16p
+lrail_return1_a rail_ground1_a vss 16p
+lrail_return1_b rail_ground1_b vss 16p
+lbase_return2 base_ground2 vss_out 18.5p
+lfilter_return2_a filter_ground2_a vss_out 16p
+lfilter_return2_b filter_ground2_b vss_out 16p
+lrail_return2_a rail_ground2_a vss_out 16p
+lrail_return2_b rail_ground2_b vss_out 16p
 
 * estimated wire loads
 cwire_b1 b1 vss 5f

@@ -1,5 +1,5 @@
 * reference mirror and filtered base feeds
-.subckt lna_bias iref b1 b2 vss
+.subckt lna_bias iref feed1 feed2 vss
 * one emitter at the CE density, mirror ratio 10
 xreference iref base emitter vss npn13G2 Nx=1
 
@@ -7,18 +7,20 @@ xreference iref base emitter vss npn13G2 Nx=1
 xremitter emitter vss vss rppd w=67u l=0.5u
 
 * reference base resistor, 40.8 kOhm
-* 10 (Rf + Rb) matches the drop of the RF base current in Rf and Rb. The 4.5 kOhm above that drops
-* the reference's own base current, which scales as 1/beta like the base currents that iref also
-* supplies to the two stages, so the ratio to iref holds from ss_hot (beta near 300) to ff_cold.
+* 10 (Rf + Rb) matches the drop of the RF base current in Rf and in Rb, which sits in each cascode
+* cell. The 4.5 kOhm above that drops the reference's own base current, which scales as 1/beta
+* like the base currents that iref also supplies to the two stages, so the ratio to iref holds
+* from ss_hot (beta near 300) to ff_cold.
 xrreference iref base vss rppd w=0.5u l=80u
 
 * stage 1 feed, corner near 10 MHz
-xrfilter1 iref filter1 vss rppd w=0.5u l=2.9u
-xcfilter1 filter1 vss cap_cmim w=81.6u l=81.6u
-xrbase1 filter1 b1 vss rppd w=0.5u l=3.7u
+* Each 10 pF is two plates, since one MIM device may hold at most 5625 um2.
+xrfilter1 iref feed1 vss rppd w=0.5u l=2.9u
+xcfilter1a feed1 vss cap_cmim w=57.7u l=57.7u
+xcfilter1b feed1 vss cap_cmim w=57.7u l=57.7u
 
 * stage 2 feed
-xrfilter2 iref filter2 vss rppd w=0.5u l=2.9u
-xcfilter2 filter2 vss cap_cmim w=81.6u l=81.6u
-xrbase2 filter2 b2 vss rppd w=0.5u l=3.7u
+xrfilter2 iref feed2 vss rppd w=0.5u l=2.9u
+xcfilter2a feed2 vss cap_cmim w=57.7u l=57.7u
+xcfilter2b feed2 vss cap_cmim w=57.7u l=57.7u
 .ends lna_bias

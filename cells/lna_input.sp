@@ -6,13 +6,13 @@ xcblock rfin a cap_cmim w=9.68u l=9.68u
 * shunt L-C to vss, series-resonant near 14 GHz
 * Above its resonance it is a shunt coil whose susceptance falls with frequency. With the series
 * base coil that matches both bands from one network.
-xlshunt a shunt coil inductance=640p f1=24g f2=60g
+xlshunt a shunt vss coil inductance=640p f1=24g f2=60g
 xcshunt shunt vss cap_cmim w=11.72u l=11.72u
 
 * base coil against the input capacitance
-xlbase a b coil inductance=141p f1=24g f2=60g
+xlbase a b vss coil inductance=141p f1=24g f2=60g
 
 * emitter coil, real part of the input
 * Its series loss resistor carries the stage current too, which the bias trim allows for.
-xlemitter e vss coil inductance=51p f1=24g f2=60g
+xlemitter e vss vss coil inductance=51p f1=24g f2=60g
 .ends lna_input
