@@ -1,9 +1,9 @@
 lna2460 coil model, Q where each coil works
 .include cells/coil.sp
 idual 0 dual dc 0 ac 1
-xdual dual 0 coil inductance=200p f1=24g f2=60g
+xdual dual 0 0 coil inductance=200p f1=24g f2=60g
 inotch 0 notch dc 0 ac 1
-xnotch notch 0 coil inductance=50p f1=40g f2=40g
+xnotch notch 0 0 coil inductance=50p f1=40g f2=40g
 
 .control
 set num_threads=1
