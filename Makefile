@@ -8,9 +8,10 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # main benches at typical: each bench's figures, then its rows against the limits
+# signoff sim exits 1 for a missed row as for a failed run, so benches/runner.py reads its output to tell them apart
 sim:
 	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/sim/$$bench | grep "^$$bench tt:" || exit 1; \
+		$(PYTHON) benches/runner.py $$bench tt build/sim/$$bench || exit 1; \
 		tail -n +3 build/sim/$$bench/spec/table.md; \
 	done
 

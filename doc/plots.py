@@ -1,8 +1,6 @@
 """Datasheet plots of lna2460 from schematic runs, written into doc/."""
 
 import os
-import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -17,8 +15,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from figures import (FREQUENCY_TOLERANCE, PASSBANDS, SPARAM_COLUMNS, TONES_HZ, FigureError,  # noqa: E402
                      band_values, check_uniform, complex_column, db, noise_figure_db, read_table)
+from runner import RunError, run_bench  # noqa: E402
 
-CONFIG = "signoff/lna2460.toml"
 LIMITS = "signoff/lna2460.limits.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
@@ -36,13 +34,7 @@ def simulate(run):
     """Data folder of one fresh bench run."""
     bench, corner = run
     out = os.path.join("build", "plots", f"{bench}_{corner}")
-    shutil.rmtree(os.path.join(ROOT, out), ignore_errors=True)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", out]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    # Exit 1 also means a row missed, and --corner puts single-corner rows at every corner, so a
-    # miss is left for the plot to show and a failed run is told by a row not measured.
-    if result.returncode not in (0, 1) or "not measured" in result.stdout:
-        raise FigureError(f"{' '.join(command)} failed, exit {result.returncode}\n{result.stdout}{result.stderr}")
+    run_bench(bench, corner, out)
     return os.path.join(ROOT, out, "spec", bench, corner)
 
 
@@ -156,7 +148,7 @@ def main():
     # ignore any local matplotlibrc
     matplotlib.rcdefaults()
     try:
-        with ThreadPoolExecutor(max_workers=3) as pool:
+        with ThreadPoolExecutor(max_workers=2) as pool:
             folders = list(pool.map(simulate, RUNS))
         tables = {run: read_table(os.path.join(folder, DATA_FILES[run[0]]), COLUMNS[run[0]])
                   for run, folder in zip(RUNS, folders)}
@@ -170,7 +162,7 @@ def main():
             "noise_figure.png": plot_noise_figure(noises, labels, spec_limit(limits["spec"], "nf_max", "max")),
             "concurrent_spectrum.png": plot_spectrum(tables["concurrent", "tt"], labels["tt"]),
         }
-    except FigureError as error:
+    except (FigureError, RunError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
     for name, figure in figures.items():
