@@ -1,29 +1,39 @@
 """Study sweeps of lna2460 on patched copies of the cells."""
 
-import os
+import math
 import re
 import shutil
-import subprocess
 import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from runner import RunError, run_bench  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 STUDY_DIR = ROOT / "build" / "study"
-CONFIG = "signoff/lna2460.toml"
 COPIED = ("cells", "benches", "signoff", "tests")
-WORKERS = 3
+WORKERS = 2
 DOCUMENT = ROOT / "doc" / "studies.md"
 
 TOP = "cells/lna2460.sp"
 CASCODES = ("cells/lna_cascode1.sp", "cells/lna_cascode2.sp")
+COIL = "cells/coil.sp"
+ENVIRONMENT = "benches/environment.sp"
+
 ROUTE = r"(?m)^(l[bexc][12] \S+ \S+ )(\S+)$"
 # The load lines also carry capacitance= values, so match the notch lines only.
 NOTCH_CAPACITANCE = r"(?m)^(xnotch[12] .* capacitance=)(\S+)"
 BASE_RETURN = r"(?m)^(lbase_return[12] \S+ \S+ )(\S+)$"
-BYPASS_RETURNS = r"(?m)^(l(?:base|filter|rail)_return[12] \S+ \S+ )(\S+)$"
-CB_BYPASS = r"(?m)^xcbase .*\n"
+BYPASS_RETURNS = r"(?m)^(l(?:base|filter|rail)_return[12](?:_[ab])? \S+ \S+ )(\S+)$"
+CB_BYPASS = r"(?m)^xccb .*\n"
+# The .param line below the subckt line uses area and edge too, so match the defaults only.
+COIL_AREA = r"(?m)^(\.subckt coil .* area=)(\S+)"
+COIL_EDGE = r"(?m)^(\.subckt coil .* edge=)(\S+)"
+GROUND_PIN = r"(?m)^(lground \S+ \S+ )(\S+)$"
+GROUND_OUT_PIN = r"(?m)^(lground_out \S+ \S+ )(\S+)$"
+COMMON_GROUND = r"(?m)^(lcommon \S+ \S+ )(\S+)$"
 
 STUDIES = {
     "route": ("Route inductance (R3)",
@@ -36,34 +46,69 @@ STUDIES = {
                 "the local CB bypass capacitor of both stages, so each CB base sees only its "
                 "500 ohm feed."),
     "returns": ("Bypass returns (second review, case 2)",
-                "Bypass returns (second review, case 2) doubles all six bypass return inductors."),
+                "Bypass returns (second review, case 2) doubles all ten bypass return inductors."),
+    "coil": ("Coil substrate capacitance",
+             "Coil substrate capacitance scales the TopMetal2 area and edge capacitance of every "
+             "coil by 0.5 and 1.5, and with them the substrate capacitance of each coil."),
+    "ground": ("Shared ground inductance",
+               "Shared ground inductance looks for the largest lcommon, the inductance that both "
+               "ground pins share, that keeps the mu_min of sparam above 1 with no inductance in "
+               "either pin alone. We bisect between 0 and 20 pH, so each value is the largest "
+               "one tried that held, less than 0.08 pH below the true edge."),
 }
 
-# A number as change scales the value in the pattern's second group, a string replaces the match.
-Case = namedtuple("Case", "study name files pattern change bench corners figures")
+# A number scales the value in the pattern's second group, a string replaces that value, and
+# None removes the whole match. Count is the number of matches expected in the file.
+Edit = namedtuple("Edit", "file pattern change count")
+Case = namedtuple("Case", "study name edits bench corners figures")
+
+ROUTE_X0_5 = (Edit(TOP, ROUTE, 0.5, 8),)
+ROUTE_X2 = (Edit(TOP, ROUTE, 2, 8),)
+NOTCH_X0_9 = (Edit(TOP, NOTCH_CAPACITANCE, 0.9, 2),)
+NOTCH_X1_1 = (Edit(TOP, NOTCH_CAPACITANCE, 1.1, 2),)
+BASE_RETURN_X2 = (Edit(TOP, BASE_RETURN, 2, 2),)
+NO_CB_BYPASS = tuple(Edit(cascode, CB_BYPASS, None, 1) for cascode in CASCODES)
+BYPASS_RETURNS_X2 = (Edit(TOP, BYPASS_RETURNS, 2, 10),)
+COIL_X0_5 = (Edit(COIL, COIL_AREA, 0.5, 1), Edit(COIL, COIL_EDGE, 0.5, 1))
+COIL_X1_5 = (Edit(COIL, COIL_AREA, 1.5, 1), Edit(COIL, COIL_EDGE, 1.5, 1))
+
 SPARAM_GAIN = ("rejection_db", "s21_min_db")
+COIL_SPARAM = ("s21_min_db", "rejection_db", "s11_max_db", "mu_min")
+COIL_CORNERS = ("ss_cold", "ss_hot", "ff_cold")
 CASES = [
-    Case("route", "baseline", (), None, None, "sparam", ("ss_cold", "ff_cold"), SPARAM_GAIN),
-    Case("route", "route_x0.5", (TOP,), ROUTE, 0.5, "sparam", ("ss_cold", "ff_cold"), SPARAM_GAIN),
-    Case("route", "route_x2", (TOP,), ROUTE, 2, "sparam", ("ss_cold", "ff_cold"), SPARAM_GAIN),
-    Case("notch", "baseline", (), None, None, "sparam", ("tt",), SPARAM_GAIN),
-    Case("notch", "notch_capacitance_x0.9", (TOP,), NOTCH_CAPACITANCE, 0.9, "sparam", ("tt",),
-         SPARAM_GAIN),
-    Case("notch", "notch_capacitance_x1.1", (TOP,), NOTCH_CAPACITANCE, 1.1, "sparam", ("tt",),
-         SPARAM_GAIN),
-    Case("cb_base", "baseline", (), None, None, "sparam", ("ff_cold",), ("mu_min",)),
-    Case("cb_base", "base_return_x2", (TOP,), BASE_RETURN, 2, "sparam", ("ff_cold",),
-         ("mu_min",)),
-    Case("cb_base", "no_cb_bypass", CASCODES, CB_BYPASS, "", "sparam", ("ff_cold",),
-         ("mu_min",)),
-    Case("returns", "baseline", (), None, None, "supply", ("tt", "ff_cold"),
+    Case("route", "baseline", (), "sparam", ("ss_cold", "ff_cold"), SPARAM_GAIN),
+    Case("route", "route_x0.5", ROUTE_X0_5, "sparam", ("ss_cold", "ff_cold"), SPARAM_GAIN),
+    Case("route", "route_x2", ROUTE_X2, "sparam", ("ss_cold", "ff_cold"), SPARAM_GAIN),
+    Case("notch", "baseline", (), "sparam", ("tt",), SPARAM_GAIN),
+    Case("notch", "notch_capacitance_x0.9", NOTCH_X0_9, "sparam", ("tt",), SPARAM_GAIN),
+    Case("notch", "notch_capacitance_x1.1", NOTCH_X1_1, "sparam", ("tt",), SPARAM_GAIN),
+    Case("cb_base", "baseline", (), "sparam", ("ff_cold",), ("mu_min",)),
+    Case("cb_base", "base_return_x2", BASE_RETURN_X2, "sparam", ("ff_cold",), ("mu_min",)),
+    Case("cb_base", "no_cb_bypass", NO_CB_BYPASS, "sparam", ("ff_cold",), ("mu_min",)),
+    Case("returns", "baseline", (), "supply", ("tt", "ff_cold"), ("transfer_band_db",)),
+    Case("returns", "baseline", (), "sparam", ("ff_cold",), ("mu_min",)),
+    Case("returns", "baseline", (), "mu_ground", ("ff_cold",), ("mu_min",)),
+    Case("returns", "bypass_returns_x2", BYPASS_RETURNS_X2, "supply", ("tt", "ff_cold"),
          ("transfer_band_db",)),
-    Case("returns", "baseline", (), None, None, "sparam", ("ff_cold",), ("mu_min",)),
-    Case("returns", "bypass_returns_x2", (TOP,), BYPASS_RETURNS, 2, "supply", ("tt", "ff_cold"),
-         ("transfer_band_db",)),
-    Case("returns", "bypass_returns_x2", (TOP,), BYPASS_RETURNS, 2, "sparam", ("ff_cold",),
+    Case("returns", "bypass_returns_x2", BYPASS_RETURNS_X2, "sparam", ("ff_cold",), ("mu_min",)),
+    Case("returns", "bypass_returns_x2", BYPASS_RETURNS_X2, "mu_ground", ("ff_cold",),
          ("mu_min",)),
 ]
+for coil_name, coil_edits in (("baseline", ()), ("coil_capacitance_x0.5", COIL_X0_5),
+                              ("coil_capacitance_x1.5", COIL_X1_5)):
+    CASES += [Case("coil", coil_name, coil_edits, "sparam", COIL_CORNERS, COIL_SPARAM),
+              Case("coil", coil_name, coil_edits, "noise", COIL_CORNERS, ("nf_max_db",))]
+
+# shared ground search
+GROUND_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+LCOMMON_LOW_PH = 0.0
+LCOMMON_HIGH_PH = 20.0
+# 20 pH / 2**8 is 0.08 pH, the first step count finer than 0.1 pH.
+BISECTION_STEPS = 8
+MU_LIMIT = 1.0
+
+# largest value that held and least value that failed, None where no tried value did
+Bound = namedtuple("Bound", "held failed")
 
 
 class StudyError(Exception):
@@ -71,109 +116,213 @@ class StudyError(Exception):
 
 
 def scale(value, factor):
-    match = re.fullmatch(r"(\d+(?:\.\d*)?)([a-zA-Z]*)", value)
+    match = re.fullmatch(r"(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([a-zA-Z]*)", value)
     if not match:
         raise StudyError(f"not a number with a unit suffix: {value!r}")
     return f"{float(match.group(1)) * factor:g}{match.group(2)}"
 
 
-def substitute(text, pattern, change):
-    if isinstance(change, str):
-        result, count = re.subn(pattern, change, text)
+def substitute(text, pattern, change, count):
+    if change is None:
+        result, found = re.subn(pattern, "", text)
+    elif isinstance(change, str):
+        result, found = re.subn(pattern, lambda match: match.group(1) + change, text)
     else:
-        result, count = re.subn(pattern, lambda match: match.group(1) + scale(match.group(2), change),
+        result, found = re.subn(pattern, lambda match: match.group(1) + scale(match.group(2), change),
                                 text)
-    if count == 0:
-        raise StudyError(f"pattern {pattern!r} matches nothing")
+    if found != count:
+        raise StudyError(f"pattern {pattern!r} matches {found} lines, expected {count}")
     return result
 
 
-def make_copy(case):
-    folder = STUDY_DIR / case.name
-    shutil.rmtree(folder, ignore_errors=True)
-    for name in COPIED:
-        shutil.copytree(ROOT / name, folder / name)
-    for relative in case.files:
-        path = folder / relative
+def apply_edits(folder, edits):
+    for edit in edits:
+        path = folder / edit.file
         try:
-            path.write_text(substitute(path.read_text(), case.pattern, case.change))
+            path.write_text(substitute(path.read_text(), edit.pattern, edit.change, edit.count))
         except StudyError as error:
-            raise StudyError(f"{case.name}, {relative}: {error}") from None
+            raise StudyError(f"{edit.file}: {error}") from None
+
+
+def make_copy(name, edits):
+    folder = STUDY_DIR / name
+    shutil.rmtree(folder, ignore_errors=True)
+    for part in COPIED:
+        shutil.copytree(ROOT / part, folder / part)
+    try:
+        apply_edits(folder, edits)
+    except StudyError as error:
+        raise StudyError(f"case {name}, {error}") from None
     return folder
 
 
-def read_figures(output, bench, corner):
-    heading = f"{bench} {corner}: "
-    for line in output.splitlines():
-        if line.startswith(heading):
-            items = line[len(heading):].split(", ")
-            pairs = [re.fullmatch(r"(\w+)=([-+0-9.eE]+)", item) for item in items]
-            if all(pairs):
-                return {pair.group(1): float(pair.group(2)) for pair in pairs}
-            raise StudyError(f"no figures in {line!r}")
-    raise StudyError(f"no line starting {heading!r}")
-
-
-def run_bench(folder, bench, corner, names):
-    # Samples are left out and each run keeps to one core, so three workers use three cores.
-    # The signoff Python otherwise spins a thread pool as wide as the machine.
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
-               "--out", f"build/{bench}_{corner}"]
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    # signoff sim exits non-zero when a limit row misses, so the figures line tells a failed run.
-    result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
-                            timeout=600)
-    figures = read_figures(result.stdout, bench, corner)
+def read_run(folder, bench, corner, names):
+    figures = run_bench(bench, corner, f"build/{bench}_{corner}", root=folder)
     missing = sorted(name for name in names if name not in figures)
     if missing:
         raise StudyError(f"no {', '.join(missing)} in the {bench} {corner} figures")
     return {name: figures[name] for name in names}
 
 
-def tables(results):
+def bisect(holds, low, high, steps):
+    """Bound on the largest value in [low, high] where holds(value) is true."""
+    if not holds(low):
+        return Bound(None, low)
+    if holds(high):
+        return Bound(high, None)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if holds(middle):
+            low = middle
+        else:
+            high = middle
+    return Bound(low, high)
+
+
+def describe(bound):
+    if bound.held is None:
+        return f"none, mu_min is at or below 1 already at {bound.failed:g} pH"
+    if bound.failed is None:
+        return f"above {bound.held:g} pH, mu_min is still above 1 there"
+    return f"{bound.held:.2f} pH"
+
+
+def least(bounds):
+    """Corner and bound of the least largest value, an unstable start counting as least."""
+    return min(bounds.items(),
+               key=lambda item: -math.inf if item[1].held is None else item[1].held)
+
+
+def least_text(bounds):
+    unstable = [corner for corner, bound in bounds.items() if bound.held is None]
+    if unstable:
+        return (f"No lcommon keeps mu_min above 1 at {' and '.join(unstable)}, so there is no "
+                f"least value over the corners.")
+    corner, bound = least(bounds)
+    if bound.failed is None:
+        return f"mu_min stays above 1 up to {bound.held:g} pH at every corner."
+    return f"The least over the corners is {bound.held:.2f} pH, at {corner}."
+
+
+def ground_edits(lcommon_ph):
+    return (Edit(ENVIRONMENT, GROUND_PIN, "0", 1), Edit(ENVIRONMENT, GROUND_OUT_PIN, "0", 1),
+            Edit(ENVIRONMENT, COMMON_GROUND, f"{lcommon_ph:.10g}p", 1))
+
+
+def search_ground(corner):
+    """Bound on lcommon at one corner, with mu_min at each value tried."""
+    folder = make_copy(f"lcommon_{corner}", ())
+    original = (folder / ENVIRONMENT).read_text()
+    mu_values = {}
+
+    def holds(lcommon_ph):
+        (folder / ENVIRONMENT).write_text(original)
+        try:
+            apply_edits(folder, ground_edits(lcommon_ph))
+            mu_values[lcommon_ph] = read_run(folder, "sparam", corner, ("mu_min",))["mu_min"]
+        except (StudyError, RunError) as error:
+            raise StudyError(f"lcommon {lcommon_ph:g} pH: {error}") from None
+        return mu_values[lcommon_ph] > MU_LIMIT
+
+    bound = bisect(holds, LCOMMON_LOW_PH, LCOMMON_HIGH_PH, BISECTION_STEPS)
+    return bound, mu_values
+
+
+def table_groups(study):
+    """Columns of each table of a study, one table for each set of corners."""
+    groups = {}
+    for case in CASES:
+        if case.study == study:
+            columns = groups.setdefault(case.corners, [])
+            columns += [(case.bench, name) for name in case.figures
+                        if (case.bench, name) not in columns]
+    return groups
+
+
+def case_tables(study, results):
+    lines = []
+    for corners, columns in table_groups(study).items():
+        names = dict.fromkeys(case.name for case in CASES
+                              if case.study == study and case.corners == corners)
+        lines += ["| case | corner | " + " | ".join(f"{bench}.{name}" for bench, name in columns)
+                  + " |", "|---|---|" + "---:|" * len(columns)]
+        for name in names:
+            for corner in corners:
+                cells = []
+                for bench, figure in columns:
+                    try:
+                        cells.append(f"{results[name, bench, corner][figure]:.4g}")
+                    except KeyError:
+                        raise StudyError(f"case {name}, {bench} at {corner} has no {figure}") from None
+                lines.append(f"| {name} | {corner} | " + " | ".join(cells) + " |")
+        lines.append("")
+    return lines
+
+
+def ground_table(searches):
+    bounds = {corner: bound for corner, (bound, _) in searches.items()}
+    lines = ["| corner | largest lcommon | sparam.mu_min there |", "|---|---|---:|"]
+    for corner, (bound, mu_values) in searches.items():
+        value = bound.failed if bound.held is None else bound.held
+        lines.append(f"| {corner} | {describe(bound)} | {mu_values[value]:.4g} |")
+    lines += ["", least_text(bounds), ""]
+    return lines
+
+
+def tables(results, searches):
     lines = []
     for study, (title, _) in STUDIES.items():
-        cases = [case for case in CASES if case.study == study]
-        names = list(dict.fromkeys(name for case in cases for name in case.figures))
-        rows = {}
-        for case in cases:
-            for corner in case.corners:
-                rows.setdefault((case.name, corner), {}).update(results[case.name, case.bench, corner])
-        lines += [f"## {title}", "", "| case | corner | " + " | ".join(names) + " |",
-                  "|---|---|" + "---:|" * len(names)]
-        for (name, corner), figures in rows.items():
-            cells = [f"{figures[figure]:.4g}" if figure in figures else "" for figure in names]
-            lines.append(f"| {name} | {corner} | " + " | ".join(cells) + " |")
-        lines.append("")
+        lines += [f"## {title}", ""]
+        lines += ground_table(searches) if study == "ground" else case_tables(study, results)
     return "\n".join(lines)
 
 
-def main():
-    folders = {}
+def planned_runs():
+    """Figure names of each run, keyed by case, bench and corner."""
+    runs, edits = {}, {}
     for case in CASES:
-        if case.name not in folders:
-            folders[case.name] = make_copy(case)
-    # The baseline serves several studies, so each run reads the figures of all of them.
-    runs = {}
-    for case in CASES:
+        if edits.setdefault(case.name, case.edits) != case.edits:
+            raise StudyError(f"case {case.name} is given two sets of edits")
         for corner in case.corners:
             runs.setdefault((case.name, case.bench, corner), set()).update(case.figures)
-    results, failures = {}, []
+    return runs, edits
+
+
+def main():
+    try:
+        runs, edits = planned_runs()
+        folders = {name: make_copy(name, case_edits) for name, case_edits in edits.items()}
+    except StudyError as error:
+        print(error, file=sys.stderr)
+        return 1
+    # The baseline serves several studies, so each run reads the figures of all of them.
+    results, searches, failures = {}, {}, []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {key: pool.submit(run_bench, folders[key[0]], key[1], key[2], names)
+        futures = {key: pool.submit(read_run, folders[key[0]], key[1], key[2], names)
                    for key, names in runs.items()}
+        ground_futures = {corner: pool.submit(search_ground, corner) for corner in GROUND_CORNERS}
         for (name, bench, corner), future in futures.items():
             try:
                 results[name, bench, corner] = future.result()
-            except Exception as error:
+            except (StudyError, RunError) as error:
                 failures.append(f"case {name}, {bench} at {corner} failed: {error}")
+        for corner, future in ground_futures.items():
+            try:
+                searches[corner] = future.result()
+            except (StudyError, RunError) as error:
+                failures.append(f"case lcommon_{corner}, sparam at {corner} failed: {error}")
     if failures:
         print("\n".join(failures), file=sys.stderr)
+        return 1
+    try:
+        body = tables(results, searches)
+    except StudyError as error:
+        print(error, file=sys.stderr)
         return 1
     intro = " ".join(text for _, text in STUDIES.values())
     document = (f"Generated by `make studies` (benches/study.py) from schematic runs.\n\n"
                 f"# Studies\n\n{intro} Each case runs on a copy of the cells under build/study, "
-                f"with the signoff benches at the corners given.\n\n{tables(results)}")
+                f"with the signoff benches at the corners given.\n\n{body}")
     print(document, end="")
     DOCUMENT.parent.mkdir(exist_ok=True)
     DOCUMENT.write_text(document)

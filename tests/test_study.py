@@ -5,45 +5,216 @@ from pathlib import Path
 
 import pytest
 
-STUDY = Path(__file__).resolve().parents[1] / "benches" / "study.py"
+ROOT = Path(__file__).resolve().parents[1]
+STUDY = ROOT / "benches" / "study.py"
 
 spec = importlib.util.spec_from_file_location("study", STUDY)
 study = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(study)
 
 ROUTE_LINE = "lb1 b1_edge b1 10p\n"
+RESOLUTION_PH = 0.1
+
+
+def all_edits():
+    edits = {edit for case in study.CASES for edit in case.edits}
+    return sorted(edits | set(study.ground_edits(5.0)), key=str)
+
+
+@pytest.mark.parametrize("edit", all_edits(), ids=lambda edit: f"{edit.file}:{edit.pattern}")
+def test_every_edit_matches_the_real_file(edit):
+    # substitute raises unless the pattern matches exactly edit.count lines
+    study.substitute((ROOT / edit.file).read_text(), edit.pattern, edit.change, edit.count)
+
+
+def test_bypass_returns_scale_all_ten_inductors():
+    text = (ROOT / study.TOP).read_text()
+    result = study.substitute(text, study.BYPASS_RETURNS, 2, 10)
+    assert "lfilter_return2_b filter_ground2_b vss_out 32p\n" in result
+    assert "lbase_return1 base_ground1 vss 37p\n" in result
+
+
+def test_no_cb_bypass_removes_only_the_bypass_line():
+    text = (ROOT / study.CASCODES[0]).read_text()
+    result = study.substitute(text, study.CB_BYPASS, None, 1)
+    assert "xccb" not in result
+    assert result.count("\n") == text.count("\n") - 1
+    assert "xrcb vcc cb_base vss" in result
+
+
+def test_coil_edits_scale_the_defaults_and_leave_the_formula():
+    text = (ROOT / study.COIL).read_text()
+    for edit in study.COIL_X1_5:
+        text = study.substitute(text, edit.pattern, edit.change, edit.count)
+    assert "area=4.8495e-06 edge=4.67625e-11\n" in text
+    assert "{4*side*(area*width + 2*edge)}" in text
+
+
+def test_ground_edits_zero_the_pins_and_set_the_common_inductor():
+    text = "lground vss common 3p\nlground_out vss_out common 4p\nlcommon common 0 0\n"
+    for edit in study.ground_edits(0.078125):
+        text = study.substitute(text, edit.pattern, edit.change, edit.count)
+    assert text == "lground vss common 0\nlground_out vss_out common 0\nlcommon common 0 0.078125p\n"
 
 
 def test_substitute_doubles_route_inductor():
-    assert study.substitute(ROUTE_LINE, study.ROUTE, 2) == "lb1 b1_edge b1 20p\n"
+    assert study.substitute(ROUTE_LINE, study.ROUTE, 2, 1) == "lb1 b1_edge b1 20p\n"
 
 
 def test_substitute_halves_route_inductor():
-    assert study.substitute(ROUTE_LINE, study.ROUTE, 0.5) == "lb1 b1_edge b1 5p\n"
+    assert study.substitute(ROUTE_LINE, study.ROUTE, 0.5, 1) == "lb1 b1_edge b1 5p\n"
+
+
+def test_scale_keeps_the_exponent_sign():
+    assert study.scale("31.175e-12", 2) == "6.235e-11"
+
+
+def test_scale_refuses_an_expression():
+    with pytest.raises(study.StudyError):
+        study.scale("{2*lb}", 2)
 
 
 def test_substitute_raises_when_pattern_is_absent():
     with pytest.raises(study.StudyError):
-        study.substitute("cwire_b1 b1 vss 5f\n", study.ROUTE, 2)
+        study.substitute("cwire_b1 b1 vss 5f\n", study.ROUTE, 2, 1)
+
+
+def test_substitute_raises_when_fewer_lines_match_than_expected():
+    text = "lbase_return1 base_ground1 vss 18.5p\nlfilter_return1_a filter_ground1_a vss 16p\n"
+    with pytest.raises(study.StudyError):
+        study.substitute(text, study.BYPASS_RETURNS, 2, 10)
 
 
 def test_notch_pattern_leaves_load_capacitances():
     text = ("xnotch1 x1_edge vss lna_notch inductance=221p capacitance=70f\n"
             "xload1 c1_edge vr1 lna_load parallel=119p parallel_capacitance=15f\n")
-    assert study.substitute(text, study.NOTCH_CAPACITANCE, 1.1) == text.replace("70f", "77f")
+    assert study.substitute(text, study.NOTCH_CAPACITANCE, 1.1, 1) == text.replace("70f", "77f")
 
 
-def test_read_figures_parses_figures_line():
-    output = "sparam tt: ic1_ma=3.5, rejection_db=41.2\nrow s21_min, met on the schematic\n"
-    assert study.read_figures(output, "sparam", "tt") == {"ic1_ma": 3.5, "rejection_db": 41.2}
+class Threshold:
+    """Fake run whose mu_min falls below 1 above a known lcommon."""
+
+    def __init__(self, edge_ph):
+        self.edge_ph = edge_ph
+        self.tried = []
+
+    def __call__(self, lcommon_ph):
+        self.tried.append(lcommon_ph)
+        return lcommon_ph <= self.edge_ph
 
 
-def test_read_figures_fails_on_line_without_figures():
-    output = "sparam tt: ngspice: Error: unknown parameter (zz), see run.log\n"
-    with pytest.raises(study.StudyError):
-        study.read_figures(output, "sparam", "tt")
+def search(edge_ph):
+    runner = Threshold(edge_ph)
+    bound = study.bisect(runner, study.LCOMMON_LOW_PH, study.LCOMMON_HIGH_PH,
+                         study.BISECTION_STEPS)
+    return bound, runner
 
 
-def test_read_figures_fails_without_figures_line():
-    with pytest.raises(study.StudyError):
-        study.read_figures("sparam ff_cold: mu_min=1.17\n", "sparam", "tt")
+@pytest.mark.parametrize("edge_ph", [0.23, 19.81])
+def test_bisection_finds_the_edge_within_the_resolution(edge_ph):
+    bound, runner = search(edge_ph)
+    assert bound.held <= edge_ph < bound.failed
+    assert bound.failed - bound.held <= RESOLUTION_PH
+    assert len(runner.tried) == study.BISECTION_STEPS + 2
+
+
+def test_bisection_reports_unstable_at_zero():
+    bound, runner = search(-1.0)
+    assert bound == study.Bound(None, 0.0)
+    assert runner.tried == [0.0]
+    assert study.describe(bound) == "none, mu_min is at or below 1 already at 0 pH"
+
+
+def test_bisection_reports_stable_at_the_top():
+    bound, runner = search(25.0)
+    assert bound == study.Bound(20.0, None)
+    assert runner.tried == [0.0, 20.0]
+    assert study.describe(bound) == "above 20 pH, mu_min is still above 1 there"
+
+
+def test_describe_gives_the_largest_value_that_held():
+    assert study.describe(study.Bound(7.03125, 7.109375)) == "7.03 pH"
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_cold"), ("ff_cold", "tt")])
+def test_least_picks_the_lower_corner_in_either_order(order):
+    bounds = {"tt": study.Bound(9.0, 9.1), "ff_cold": study.Bound(4.0, 4.1)}
+    bounds = {corner: bounds[corner] for corner in order}
+    assert study.least(bounds) == ("ff_cold", study.Bound(4.0, 4.1))
+    assert study.least_text(bounds) == "The least over the corners is 4.00 pH, at ff_cold."
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_least_counts_an_unstable_start_as_least(order):
+    bounds = {"tt": study.Bound(20.0, None), "ss_hot": study.Bound(None, 0.0)}
+    bounds = {corner: bounds[corner] for corner in order}
+    assert study.least(bounds)[0] == "ss_hot"
+    assert study.least_text(bounds).startswith("No lcommon keeps mu_min above 1 at ss_hot,")
+
+
+def test_least_text_when_every_corner_holds_at_the_top():
+    bounds = {"tt": study.Bound(20.0, None), "ss_cold": study.Bound(20.0, None)}
+    assert study.least_text(bounds) == "mu_min stays above 1 up to 20 pH at every corner."
+
+
+def test_tables_refuse_a_missing_run():
+    results = {("baseline", "sparam", "tt"): {"rejection_db": 40.97, "s21_min_db": 17.97}}
+    with pytest.raises(study.StudyError, match="notch_capacitance_x0.9, sparam at tt"):
+        study.case_tables("notch", results)
+
+
+def test_tables_show_each_planned_figure():
+    results = {(name, "sparam", "tt"): {"rejection_db": rejection, "s21_min_db": 18.0}
+               for name, rejection in (("baseline", 40.97), ("notch_capacitance_x0.9", 32.44),
+                                       ("notch_capacitance_x1.1", -36.9))}
+    lines = study.case_tables("notch", results)
+    assert lines[0] == "| case | corner | sparam.rejection_db | sparam.s21_min_db |"
+    assert "| notch_capacitance_x1.1 | tt | -36.9 | 18 |" in lines
+
+
+def test_returns_table_keeps_the_two_mu_benches_apart():
+    columns = study.table_groups("returns")[("ff_cold",)]
+    assert columns == [("sparam", "mu_min"), ("mu_ground", "mu_min")]
+
+
+def test_every_case_name_has_one_set_of_edits():
+    runs, edits = study.planned_runs()
+    assert edits["bypass_returns_x2"] == study.BYPASS_RETURNS_X2
+    assert runs["baseline", "sparam", "ff_cold"] >= {"mu_min", "rejection_db", "s11_max_db"}
+
+
+EDGE_PH = {"tt": 5.0, "ss_cold": 7.0, "ss_hot": 3.0, "ff_cold": 9.0}
+
+
+def fake_run_bench(bench, corner, out, root):
+    """Figures of a fake circuit whose mu_min falls through 1 at EDGE_PH."""
+    if root.name == "coil_capacitance_x1.5" and (bench, corner) == ("noise", "ss_hot"):
+        raise study.RunError("noise ss_hot: ngspice: Error: stub")
+    lcommon = (root / study.ENVIRONMENT).read_text().rsplit(" ", 1)[1].strip().rstrip("p")
+    figures = {"mu_min": 1 + (EDGE_PH[corner] - float(lcommon)) / 100, "rejection_db": 30.0, "s21_min_db": 15.0,
+               "s11_max_db": -10.0, "nf_max_db": 3.0, "transfer_band_db": -30.0}
+    return figures
+
+
+@pytest.fixture
+def fake_study(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "STUDY_DIR", tmp_path / "study")
+    monkeypatch.setattr(study, "DOCUMENT", tmp_path / "studies.md")
+    monkeypatch.setattr(study, "run_bench", fake_run_bench)
+    return tmp_path
+
+
+def test_main_names_the_failed_case_bench_and_corner(fake_study, capsys):
+    assert study.main() == 1
+    assert "case coil_capacitance_x1.5, noise at ss_hot failed" in capsys.readouterr().err
+    assert not (fake_study / "studies.md").exists()
+
+
+def test_main_writes_the_ground_search(fake_study, monkeypatch):
+    cases = [case for case in study.CASES if case.name != "coil_capacitance_x1.5"]
+    monkeypatch.setattr(study, "CASES", cases)
+    assert study.main() == 0
+    document = (fake_study / "studies.md").read_text()
+    assert "| tt | 4.92 pH | 1.001 |" in document
+    assert "| ff_cold | 8.98 pH | 1 |" in document
+    assert "The least over the corners is 2.97 pH, at ss_hot." in document
