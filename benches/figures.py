@@ -1,6 +1,7 @@
 """Figures of the lna2460 ngspice benches, printed as `name = number`."""
 
 import argparse
+import csv
 import math
 import os
 import re
@@ -28,6 +29,14 @@ STEP_UNIFORMITY = 0.01
 SAMPLES_PER_PERIOD = 8
 GAIN_LIMIT_DB = 9.0
 REJECTION_LIMIT_DB = 20.0
+
+COIL_Q_HZ = (24e9, 40e9, 60e9)
+COIL_ELEMENTS = ("lcoil", "rseries", "rparallel", "csubstrate_a", "csubstrate_b")
+COIL_COLUMNS = ("coil", "inductance_ph", "capacitance_ff", "self_resonance_ghz", "q_24", "q_40", "q_60")
+DUT_PREFIX = "xdut."
+
+# An element line of `listing e`, e.g. "  2038 : l.xdut.xinput.xlshunt.lcoil n1 n2 6.4e-10".
+LISTING_ELEMENT = re.compile(r"^\s*\d+\s*:\s*[lrc]\.(\S+)\.(" + "|".join(COIL_ELEMENTS) + r")\s(.*)$")
 
 # wrdata writes every value in %e form, so a value cut short by truncation mostly fails this.
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)[eE][+-]?\d+")
@@ -246,6 +255,86 @@ def concurrent_figures(table):
     }
 
 
+# Coils
+
+def read_coils(path):
+    """{coil path: {element: value}} from the `listing e` output in an ngspice log, in netlist order."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as stream:
+            lines = stream.read().splitlines()
+    except FileNotFoundError:
+        raise FigureError(f"{path}: file is missing") from None
+    except OSError as error:
+        raise FigureError(f"{path}: cannot read ({error})") from None
+    coils = {}
+    for number, line in enumerate(lines, 1):
+        match = LISTING_ELEMENT.match(line)
+        if not match:
+            continue
+        name, element, rest = match.groups()
+        fields = rest.split()
+        if len(fields) != 3 or not NUMBER.fullmatch(fields[2]) or not math.isfinite(float(fields[2])):
+            raise FigureError(f"{path}: line {number}: no value for {name}.{element} in '{line.strip()}'")
+        value = float(fields[2])
+        if value <= 0:
+            raise FigureError(f"{path}: line {number}: {name}.{element} is {value:g}, not positive")
+        coil = name.removeprefix(DUT_PREFIX)
+        if element in coils.setdefault(coil, {}):
+            raise FigureError(f"{path}: line {number}: {coil}.{element} is listed twice")
+        coils[coil][element] = value
+    # rseries and rparallel are common names, so only an lcoil or a csubstrate line marks a coil.
+    coils = {coil: found for coil, found in coils.items()
+             if {"lcoil", "csubstrate_a", "csubstrate_b"} & found.keys()}
+    if not coils:
+        raise FigureError(f"{path}: no coil in the log, was `listing e` run?")
+    for coil, found in coils.items():
+        missing = [element for element in COIL_ELEMENTS if element not in found]
+        if missing:
+            raise FigureError(f"{path}: coil {coil} has no {', '.join(missing)}")
+    return coils
+
+
+def self_resonance(inductance, capacitance):
+    """With one end grounded, the open end sees half of the substrate pi."""
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance / 2))
+
+
+def coil_q(inductance, rseries, rparallel, frequency):
+    """Im(Z)/Re(Z) of L plus Rs, with Rp across both. The substrate capacitance is left out."""
+    impedance = 1 / (1 / (rseries + 2j * math.pi * frequency * inductance) + 1 / rparallel)
+    return impedance.imag / impedance.real
+
+
+def coil_rows(coils):
+    rows = []
+    for coil, found in coils.items():
+        inductance = found["lcoil"]
+        capacitance = found["csubstrate_a"] + found["csubstrate_b"]
+        quality = [coil_q(inductance, found["rseries"], found["rparallel"], frequency) for frequency in COIL_Q_HZ]
+        rows.append([coil, inductance * 1e12, capacitance * 1e15,
+                     self_resonance(inductance, capacitance) / 1e9, *quality])
+    return rows
+
+
+def write_coil_table(path, rows):
+    with open(path, "w", newline="", encoding="utf-8") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(COIL_COLUMNS)
+        for coil, *values in rows:
+            writer.writerow([coil] + [f"{value:.9g}" for value in values])
+
+
+def coil_figures(folder):
+    """Lowest self-resonance and coil count from run.log, with every coil written to coils.csv."""
+    table = os.path.join(folder, "coils.csv")
+    # A failed read must not leave an older table for doc/coils.py to pick up.
+    if os.path.exists(table):
+        os.remove(table)
+    rows = coil_rows(read_coils(os.path.join(folder, "run.log")))
+    write_coil_table(table, rows)
+    return {"srf_min_ghz": min(row[3] for row in rows), "coil_count": len(rows)}
+
+
 SPARAM_COLUMNS = ("frequency", "s11_re", "s11_im", "s21_re", "s21_im", "s12_re", "s12_im", "s22_re", "s22_im")
 TRANSFER_COLUMNS = ("frequency", "transfer_re", "transfer_im")
 
@@ -259,9 +348,14 @@ BENCHES = {
     "concurrent": [("concurrent.dat", ("time", "rfout", "source"), concurrent_figures)],
 }
 
+# benches read from the ngspice log, not from wrdata files
+LOG_BENCHES = {"coils": coil_figures}
+
 
 def bench_figures(bench, folder):
     """All figures of one bench, or FigureError naming the file at fault."""
+    if bench in LOG_BENCHES:
+        return LOG_BENCHES[bench](folder)
     figures = {}
     for file_name, columns, figure_function in BENCHES[bench]:
         path = os.path.join(folder, file_name)
@@ -279,7 +373,7 @@ def bench_figures(bench, folder):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted(BENCHES | LOG_BENCHES))
     parser.add_argument("--dir", help="folder of the data files (default $SIGNOFF_DIR, else here)")
     options = parser.parse_args(arguments)
     folder = options.dir or os.environ.get("SIGNOFF_DIR") or os.getcwd()
@@ -289,7 +383,7 @@ def main(arguments=None):
         print(f"figures.py: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0
 
 
