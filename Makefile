@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lna2460.toml
 BENCHES := sparam noise supply power concurrent
 
-.PHONY: setup sim test pytest signoff datasheet studies plots clean
+.PHONY: setup sim test pytest signoff datasheet coils studies plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -29,6 +29,10 @@ clean:
 # rewrites the result tables from the last signoff run
 datasheet:
 	$(PYTHON) doc/tables.py README.md doc/datasheet.md
+
+# rewrites the datasheet's coil table from a fresh coils run at tt in build/coils
+coils:
+	$(PYTHON) doc/coils.py doc/datasheet.md
 
 # study sweeps on copies under build/study, tables in doc/studies.md
 studies:

@@ -24,6 +24,7 @@ def load(name, path):
 
 
 figures = load("figures", FIGURES)
+coils = load("coils", ROOT / "doc" / "coils.py")
 
 # 280 pH with 20.05 fF at each end, by hand
 SRF_280P_GHZ = 67.171
@@ -143,3 +144,70 @@ def test_coil_model_capacitance_from_ngspice(tmp_path):
     assert row["coil"] == "xtest"
     assert float(row["capacitance_ff"]) == pytest.approx(40.1, rel=0.02)
 
+
+# Datasheet table
+
+TABLE = """coil,inductance_ph,capacitance_ff,self_resonance_ghz,q_24,q_40,q_60
+xinput.xlshunt,640,76.2077261,32.2289117,14.9902881,16.5718274,14.9961137
+xinterstage.xlbase,14,3.77933871,978.505348,14.9902881,16.5718274,14.9961137
+xnotch2.xcoil,280,40.1,3096.2,13.2244898,14.9916713,9.996
+"""
+
+
+@pytest.fixture
+def folder(tmp_path):
+    (tmp_path / "coils.csv").write_text(TABLE)
+    return tmp_path
+
+
+def test_table_rows_in_netlist_order_to_three_figures(folder):
+    lines = coils.render(coils.read_coils(folder / "coils.csv")).splitlines()
+    assert lines[2] == "| Coil | L (pH) | C (fF) | Self-resonance (GHz) | Q at 24 GHz | Q at 40 GHz | Q at 60 GHz |"
+    assert lines[4:7] == ["| xinput.xlshunt | 640 | 76.2 | 32.2 | 15.0 | 16.6 | 15.0 |",
+                          "| xinterstage.xlbase | 14.0 | 3.78 | 979 | 15.0 | 16.6 | 15.0 |",
+                          "| xnotch2.xcoil | 280 | 40.1 | 3100 | 13.2 | 15.0 | 10.0 |"]
+
+
+def test_block_replaced_only_between_markers(folder):
+    document = folder / "datasheet.md"
+    document.write_text(f"head\n{coils.BEGIN}\nold table\n{coils.END}\ntail\n")
+    assert coils.main(["--folder", str(folder), str(document)]) == 0
+    text = document.read_text()
+    assert text.startswith(f"head\n{coils.BEGIN}\n\n| Coil |")
+    assert text.endswith(f"| 13.2 | 15.0 | 10.0 |\n\n{coils.END}\ntail\n")
+    assert "old table" not in text
+
+
+def test_document_without_markers_is_left_untouched(folder):
+    marked = folder / "marked.md"
+    plain = folder / "plain.md"
+    marked.write_text(f"{coils.BEGIN}\nold\n{coils.END}\n")
+    plain.write_text("no block here\n")
+    with pytest.raises(SystemExit):
+        coils.main(["--folder", str(folder), str(marked), str(plain)])
+    assert marked.read_text() == f"{coils.BEGIN}\nold\n{coils.END}\n"
+    assert plain.read_text() == "no block here\n"
+
+
+TABLE_FAULTS = {
+    "missing table": None,
+    "empty table": "",
+    "header only": TABLE.splitlines(keepends=True)[0],
+    "garbled number": TABLE.replace("76.2077261", "76.2O77261"),
+    "short row": TABLE.replace(",14.9961137\nxinterstage", "\nxinterstage"),
+    "nan": TABLE.replace("32.2289117", "nan"),
+    "renamed column": TABLE.replace("capacitance_ff", "capacitance_pf"),
+}
+
+
+@pytest.mark.parametrize("fault", TABLE_FAULTS)
+def test_faulty_table_leaves_document_untouched(tmp_path, fault):
+    text = TABLE_FAULTS[fault]
+    if text is not None:
+        (tmp_path / "coils.csv").write_text(text)
+    document = tmp_path / "datasheet.md"
+    document.write_text(f"{coils.BEGIN}\nold\n{coils.END}\n")
+    with pytest.raises(SystemExit) as failure:
+        coils.main(["--folder", str(tmp_path), str(document)])
+    assert str(failure.value).startswith("coils.py:")
+    assert document.read_text() == f"{coils.BEGIN}\nold\n{coils.END}\n"
