@@ -1,9 +1,10 @@
 lna2460 coil model, Q where each coil works
 .include cells/coil.sp
+* The substrate pi is set to zero here, so Q is that of the loss model alone.
 idual 0 dual dc 0 ac 1
-xdual dual 0 0 coil inductance=200p f1=24g f2=60g
+xdual dual 0 0 coil inductance=200p f1=24g f2=60g area=0 edge=0
 inotch 0 notch dc 0 ac 1
-xnotch notch 0 0 coil inductance=50p f1=40g f2=40g
+xnotch notch 0 0 coil inductance=50p f1=40g f2=40g area=0 edge=0
 
 .control
 set num_threads=1
