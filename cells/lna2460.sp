@@ -9,13 +9,13 @@ xinput rfin b1_edge e1_edge vss lna_input
 * stage 1 networks
 * Notch coils of 200 pH or more keep a high reactance at the cascode node in both passbands, so the
 * CB base noise does not reach the collector. The loads add their own 40 GHz zeros.
-xnotch1 x1_edge vss lna_notch inductance=221p capacitance=70f
-xload1 c1_edge vr1 vss lna_load parallel=119p parallel_capacitance=15f series=210p series_capacitance=85f
+xnotch1 x1_edge vss lna_notch inductance=273.5p capacitance=47.5f
+xload1 c1_edge vr1 vss lna_load parallel=125.5p parallel_capacitance=9.5f series=180.5p series_capacitance=78f
 xinterstage c1_edge b2_edge e2_edge vss_out lna_interstage
 
 * stage 2 networks
-xnotch2 x2_edge vss_out lna_notch inductance=280p capacitance=52f
-xload2 c2_edge vr2 vss_out lna_load parallel=152p parallel_capacitance=52f series=372p series_capacitance=78f
+xnotch2 x2_edge vss_out lna_notch inductance=217.5p capacitance=30.5f
+xload2 c2_edge vr2 vss_out lna_load parallel=124p parallel_capacitance=63f series=180p series_capacitance=139f
 xoutput c2_edge rfout vss_out lna_output
 
 * route inside the core, 0.5 pH/um

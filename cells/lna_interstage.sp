@@ -1,11 +1,11 @@
 * interstage match from c1 to the stage 2 base
 .subckt lna_interstage c b e vss
-* DC block, 130 fF
-xcblock c a cap_cmim w=9.22u l=9.22u
+* DC block, 128 fF
+xcblock c a cap_cmim w=9.18u l=9.18u
 
 * short base line, most of the match is in load 1
-xlbase a b vss coil inductance=14p f1=24g f2=60g
+xlbase a b vss coil inductance=9.5p f1=24g f2=60g
 
 * stage 2 emitter coil
-xlemitter e vss vss coil inductance=30p f1=24g f2=60g
+xlemitter e vss vss coil inductance=32.5p f1=24g f2=60g
 .ends lna_interstage
