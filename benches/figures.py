@@ -30,6 +30,13 @@ SAMPLES_PER_PERIOD = 8
 GAIN_LIMIT_DB = 9.0
 REJECTION_LIMIT_DB = 20.0
 
+KICK_RECORD = 1e-9
+KICK_EARLY_WINDOW = (100e-12, 300e-12)
+KICK_LATE_WINDOW = 200e-12
+# A loop near 200 GHz must still show its peaks.
+KICK_HIGHEST_HZ = 200e9
+KICK_RESPONSE_MIN = 1e-6
+
 COIL_Q_HZ = (24e9, 40e9, 60e9)
 COIL_ELEMENTS = ("lcoil", "rseries", "rparallel", "csubstrate_a", "csubstrate_b")
 COIL_COLUMNS = ("coil", "inductance_ph", "capacitance_ff", "self_resonance_ghz", "q_24", "q_40", "q_60")
@@ -255,6 +262,25 @@ def concurrent_figures(table):
     }
 
 
+def kick_figures(table):
+    """Peak output over the last 200 ps of the record against the peak from 100 to 300 ps."""
+    time, output = table["time"], np.abs(table["rfout"])
+    step = float(np.median(np.diff(time)))
+    if time[-1] - time[0] < KICK_RECORD - step:
+        raise FigureError(f"record of {time[-1] - time[0]:g} s is shorter than {KICK_RECORD:g} s")
+    if step > 1 / (SAMPLES_PER_PERIOD * KICK_HIGHEST_HZ):
+        raise FigureError(f"time step {step:g} s is too coarse for {KICK_HIGHEST_HZ / 1e9:g} GHz")
+    early_start, early_end = KICK_EARLY_WINDOW
+    if time[0] > early_start:
+        raise FigureError(f"record starts at {time[0]:g} s, after the early window")
+    early = float(np.max(output[(time >= early_start) & (time <= early_end)]))
+    late = float(np.max(output[time >= time[-1] - KICK_LATE_WINDOW]))
+    # No response at all means that the kick went to a node of its own.
+    if early < KICK_RESPONSE_MIN:
+        raise FigureError(f"early peak of {early:g} V is below {KICK_RESPONSE_MIN:g} V, the kick did not arrive")
+    return {"ring_ratio": late / early, "ring_early_mv": early * 1e3}
+
+
 # Coils
 
 def read_coils(path):
@@ -346,6 +372,7 @@ BENCHES = {
                ("supply_band.dat", TRANSFER_COLUMNS, supply_band_figures)],
     "power": [("power.dat", ("time", "vcc", "ivcc"), power_figures)],
     "concurrent": [("concurrent.dat", ("time", "rfout", "source"), concurrent_figures)],
+    "kick": [("kick.dat", ("time", "rfout"), kick_figures)],
 }
 
 # benches read from the ngspice log, not from wrdata files
