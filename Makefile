@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/lna2460.toml
-BENCHES := sparam noise supply power concurrent
+BENCHES := sparam mu_ground noise supply power concurrent kick coils
 
 .PHONY: setup sim test pytest signoff datasheet coils studies plots clean
 

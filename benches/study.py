@@ -25,9 +25,9 @@ ENVIRONMENT = "benches/environment.sp"
 ROUTE = r"(?m)^(l[bexc][12] \S+ \S+ )(\S+)$"
 # The load lines also carry capacitance= values, so match the notch lines only.
 NOTCH_CAPACITANCE = r"(?m)^(xnotch[12] .* capacitance=)(\S+)"
-BASE_RETURN = r"(?m)^(lbase_return[12] \S+ \S+ )(\S+)$"
-BYPASS_RETURNS = r"(?m)^(l(?:base|filter|rail)_return[12](?:_[ab])? \S+ \S+ )(\S+)$"
-CB_BYPASS = r"(?m)^xccb .*\n"
+BASE_RETURN = r"(?m)^(lbase_return[12]_[abcd] \S+ \S+ )(\S+)$"
+BYPASS_RETURNS = r"(?m)^(l(?:base|filter|rail)_return[12]_[abcd] \S+ \S+ )(\S+)$"
+CB_BYPASS = r"(?m)^xccb_[abcd] .*\n"
 # The .param line below the subckt line uses area and edge too, so match the defaults only.
 COIL_AREA = r"(?m)^(\.subckt coil .* area=)(\S+)"
 COIL_EDGE = r"(?m)^(\.subckt coil .* edge=)(\S+)"
@@ -41,12 +41,12 @@ STUDIES = {
     "notch": ("Notch capacitor corners (R4)",
               "Notch capacitor corners (R4) scale the capacitance of both notches by 0.9 and 1.1."),
     "cb_base": ("CB base route and local bypass (R6)",
-                "CB base route and local bypass (R6) doubles the two CB base bypass returns, "
+                "CB base route and local bypass (R6) doubles the eight CB base bypass returns, "
                 "as the estimate for twice the drawn base route, and in a second case removes "
-                "the local CB bypass capacitor of both stages, so each CB base sees only its "
-                "500 ohm feed."),
+                "the local CB bypass plates of both stages, so each CB base sees only its "
+                "500 ohm feed. Both read mu_min and the ringing after a kick."),
     "returns": ("Bypass returns (second review, case 2)",
-                "Bypass returns (second review, case 2) doubles all ten bypass return inductors."),
+                "Bypass returns (second review, case 2) doubles all sixteen bypass return inductors."),
     "coil": ("Coil substrate capacitance",
              "Coil substrate capacitance scales the TopMetal2 area and edge capacitance of every "
              "coil by 0.5 and 1.5, and with them the substrate capacitance of each coil."),
@@ -66,9 +66,9 @@ ROUTE_X0_5 = (Edit(TOP, ROUTE, 0.5, 8),)
 ROUTE_X2 = (Edit(TOP, ROUTE, 2, 8),)
 NOTCH_X0_9 = (Edit(TOP, NOTCH_CAPACITANCE, 0.9, 2),)
 NOTCH_X1_1 = (Edit(TOP, NOTCH_CAPACITANCE, 1.1, 2),)
-BASE_RETURN_X2 = (Edit(TOP, BASE_RETURN, 2, 2),)
-NO_CB_BYPASS = tuple(Edit(cascode, CB_BYPASS, None, 1) for cascode in CASCODES)
-BYPASS_RETURNS_X2 = (Edit(TOP, BYPASS_RETURNS, 2, 10),)
+BASE_RETURN_X2 = (Edit(TOP, BASE_RETURN, 2, 8),)
+NO_CB_BYPASS = tuple(Edit(cascode, CB_BYPASS, None, 4) for cascode in CASCODES)
+BYPASS_RETURNS_X2 = (Edit(TOP, BYPASS_RETURNS, 2, 16),)
 COIL_X0_5 = (Edit(COIL, COIL_AREA, 0.5, 1), Edit(COIL, COIL_EDGE, 0.5, 1))
 COIL_X1_5 = (Edit(COIL, COIL_AREA, 1.5, 1), Edit(COIL, COIL_EDGE, 1.5, 1))
 
@@ -85,6 +85,9 @@ CASES = [
     Case("cb_base", "baseline", (), "sparam", ("ff_cold",), ("mu_min",)),
     Case("cb_base", "base_return_x2", BASE_RETURN_X2, "sparam", ("ff_cold",), ("mu_min",)),
     Case("cb_base", "no_cb_bypass", NO_CB_BYPASS, "sparam", ("ff_cold",), ("mu_min",)),
+    Case("cb_base", "baseline", (), "kick", ("ff_cold",), ("ring_ratio",)),
+    Case("cb_base", "base_return_x2", BASE_RETURN_X2, "kick", ("ff_cold",), ("ring_ratio",)),
+    Case("cb_base", "no_cb_bypass", NO_CB_BYPASS, "kick", ("ff_cold",), ("ring_ratio",)),
     Case("returns", "baseline", (), "supply", ("tt", "ff_cold"), ("transfer_band_db",)),
     Case("returns", "baseline", (), "sparam", ("ff_cold",), ("mu_min",)),
     Case("returns", "baseline", (), "mu_ground", ("ff_cold",), ("mu_min",)),

@@ -1,21 +1,25 @@
 * concurrent 24/60 GHz low-noise amplifier
 .subckt lna2460 rfin rfout iref vcc vss vss_out
 xcore iref vcc vss
-+ b1 e1 x1 c1 vr1 cb_base1 base_ground1 filter_ground1_a filter_ground1_b rail_ground1_a rail_ground1_b
-+ b2 e2 x2 c2 vr2 cb_base2 base_ground2 filter_ground2_a filter_ground2_b rail_ground2_a rail_ground2_b
++ b1 e1 x1 c1 vr1 cb_base1 base_ground1_a base_ground1_b base_ground1_c base_ground1_d
++ filter_ground1_a filter_ground1_b rail_ground1_a rail_ground1_b
++ b2 e2 x2 c2 vr2 cb_base2 base_ground2_a base_ground2_b base_ground2_c base_ground2_d
++ filter_ground2_a filter_ground2_b rail_ground2_a rail_ground2_b
 + lna_core
 xinput rfin b1_edge e1_edge vss lna_input
 
 * stage 1 networks
-* Notch coils of 200 pH or more keep a high reactance at the cascode node in both passbands, so the
-* CB base noise does not reach the collector. The loads add their own 40 GHz zeros.
-xnotch1 x1_edge vss lna_notch inductance=273.5p capacitance=47.5f
-xload1 c1_edge vr1 vss lna_load parallel=125.5p parallel_capacitance=9.5f series=180.5p series_capacitance=78f
+* Notch coils of 240 pH or more keep a high reactance at the cascode node in both passbands, so the
+* CB base noise does not reach the collector. Notch 1 is series-resonant near 43 GHz and the load 1
+* trap near 39 GHz. Stage 2 staggers them, its notch near 46 GHz and its trap near 30 GHz, which
+* widens the stop band against the capacitor corners.
+xnotch1 x1_edge vss lna_notch inductance=241.5p capacitance=40f
+xload1 c1_edge vr1 vss lna_load parallel=118p parallel_capacitance=8.5f series=183.5p series_capacitance=80.5f
 xinterstage c1_edge b2_edge e2_edge vss_out lna_interstage
 
 * stage 2 networks
-xnotch2 x2_edge vss_out lna_notch inductance=217.5p capacitance=30.5f
-xload2 c2_edge vr2 vss_out lna_load parallel=124p parallel_capacitance=63f series=180p series_capacitance=139f
+xnotch2 x2_edge vss_out lna_notch inductance=247p capacitance=31.5f
+xload2 c2_edge vr2 vss_out lna_load parallel=122.5p parallel_capacitance=60.5f series=196p series_capacitance=131f
 xoutput c2_edge rfout vss_out lna_output
 
 * route inside the core, 0.5 pH/um
@@ -31,13 +35,19 @@ lx2 x2 x2_edge 10p
 lc2 c2 c2_edge 10p
 
 * bypass returns, each loop as long as its plate's side
-* 37 um for the 2 pF CB base plate, 32 um for each 1.5 pF rail plate
-lbase_return1 base_ground1 vss 18.5p
+* 19 um for each 0.5 pF CB base plate, 32 um for each 1.5 pF rail plate
+lbase_return1_a base_ground1_a vss 9.5p
+lbase_return1_b base_ground1_b vss 9.5p
+lbase_return1_c base_ground1_c vss 9.5p
+lbase_return1_d base_ground1_d vss 9.5p
 lfilter_return1_a filter_ground1_a vss 16p
 lfilter_return1_b filter_ground1_b vss 16p
 lrail_return1_a rail_ground1_a vss 16p
 lrail_return1_b rail_ground1_b vss 16p
-lbase_return2 base_ground2 vss_out 18.5p
+lbase_return2_a base_ground2_a vss_out 9.5p
+lbase_return2_b base_ground2_b vss_out 9.5p
+lbase_return2_c base_ground2_c vss_out 9.5p
+lbase_return2_d base_ground2_d vss_out 9.5p
 lfilter_return2_a filter_ground2_a vss_out 16p
 lfilter_return2_b filter_ground2_b vss_out 16p
 lrail_return2_a rail_ground2_a vss_out 16p

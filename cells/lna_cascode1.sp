@@ -1,6 +1,6 @@
 * first cascode stage
-.subckt lna_cascode1 b bias e x c vr cb_base vcc vss base_ground filter_ground_a filter_ground_b
-+ rail_ground_a rail_ground_b
+.subckt lna_cascode1 b bias e x c vr cb_base vcc vss base_ground_a base_ground_b
++ base_ground_c base_ground_d filter_ground_a filter_ground_b rail_ground_a rail_ground_b
 * Nx = 10 gives 0.35 mA an emitter, near the noise optimum
 xce x b e vss npn13G2 Nx=10
 xcb c cb_base x vss npn13G2 Nx=10
@@ -12,8 +12,13 @@ xrbase bias b vss rppd w=0.5u l=3.7u
 
 * CB base feed, 500 ohm into 2 pF
 * Each bypass ground plate is a pin of its own, so the top level can add its return inductance.
+* The 2 pF is four plates around the device, since a 37 um plate's own return left enough
+* inductance in the base to oscillate near 175 GHz.
 xrcb vcc cb_base vss rppd w=1u l=1.68u
-xccb cb_base base_ground cap_cmim w=36.5u l=36.5u
+xccb_a cb_base base_ground_a cap_cmim w=18.2u l=18.2u
+xccb_b cb_base base_ground_b cap_cmim w=18.2u l=18.2u
+xccb_c cb_base base_ground_c cap_cmim w=18.2u l=18.2u
+xccb_d cb_base base_ground_d cap_cmim w=18.2u l=18.2u
 
 * load rail filter, two sections of 40 ohm and 3 pF, 280 mV of drop
 * Ripple on vr reaches the collector almost whole, since the collector is a current source. Each

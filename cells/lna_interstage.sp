@@ -1,11 +1,11 @@
 * interstage match from c1 to the stage 2 base
 .subckt lna_interstage c b e vss
-* DC block, 128 fF
-xcblock c a cap_cmim w=9.18u l=9.18u
+* DC block, 120 fF
+xcblock c a cap_cmim w=8.89u l=8.89u
 
 * short base line, most of the match is in load 1
-xlbase a b vss coil inductance=9.5p f1=24g f2=60g
+xlbase a b vss coil inductance=9p f1=24g f2=60g
 
 * stage 2 emitter coil
-xlemitter e vss vss coil inductance=32.5p f1=24g f2=60g
+xlemitter e vss vss coil inductance=27.5p f1=24g f2=60g
 .ends lna_interstage

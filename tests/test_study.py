@@ -27,18 +27,18 @@ def test_every_edit_matches_the_real_file(edit):
     study.substitute((ROOT / edit.file).read_text(), edit.pattern, edit.change, edit.count)
 
 
-def test_bypass_returns_scale_all_ten_inductors():
+def test_bypass_returns_scale_all_sixteen_inductors():
     text = (ROOT / study.TOP).read_text()
-    result = study.substitute(text, study.BYPASS_RETURNS, 2, 10)
+    result = study.substitute(text, study.BYPASS_RETURNS, 2, 16)
     assert "lfilter_return2_b filter_ground2_b vss_out 32p\n" in result
-    assert "lbase_return1 base_ground1 vss 37p\n" in result
+    assert "lbase_return1_d base_ground1_d vss 19p\n" in result
 
 
-def test_no_cb_bypass_removes_only_the_bypass_line():
+def test_no_cb_bypass_removes_only_the_bypass_lines():
     text = (ROOT / study.CASCODES[0]).read_text()
-    result = study.substitute(text, study.CB_BYPASS, None, 1)
+    result = study.substitute(text, study.CB_BYPASS, None, 4)
     assert "xccb" not in result
-    assert result.count("\n") == text.count("\n") - 1
+    assert result.count("\n") == text.count("\n") - 4
     assert "xrcb vcc cb_base vss" in result
 
 
@@ -192,7 +192,7 @@ def fake_run_bench(bench, corner, out, root):
         raise study.RunError("noise ss_hot: ngspice: Error: stub")
     lcommon = (root / study.ENVIRONMENT).read_text().rsplit(" ", 1)[1].strip().rstrip("p")
     figures = {"mu_min": 1 + (EDGE_PH[corner] - float(lcommon)) / 100, "rejection_db": 30.0, "s21_min_db": 15.0,
-               "s11_max_db": -10.0, "nf_max_db": 3.0, "transfer_band_db": -30.0}
+               "s11_max_db": -10.0, "nf_max_db": 3.0, "transfer_band_db": -30.0, "ring_ratio": 0.001}
     return figures
 
 

@@ -45,3 +45,39 @@ A pF-for-fF slip in the stage 2 notch capacitor takes rejection from 33.2 dB to 
 still above the 20 dB row, because the dual-band loads have 40 GHz zeros of their own and the stage 1
 notch still works. The fault entry against the rejection row stays as a listed miss, and the same
 patch is caught by the project row that holds the plan's 35 dB budget at typical.
+
+## Coil capacitance detuned every network
+
+The coils first had no capacitance. With the substrate pi of a 6 um one-turn TopMetal2 loop added
+and no retune, the typical run read 10.8 dB of rejection and -5.1 dB of S11, and ss_hot only 1.6 dB
+of S21 and 2.5 dB of rejection. The 640 pH input shunt coil and the 786 pH output shunt coil
+resonated on their own near 32 and 26 GHz, and the 372 pH series branch of load 2 near 54 GHz. We
+retuned every network with the pi in place and no coil above 275 pH, so each self-resonance is at
+73 GHz or more (the coil_self_resonance row).
+
+## Output coils returned through the input ground
+
+With the substrate pi of every coil tied to vss, mu with 10 pH in each ground pin fell to -0.49 at
+64 GHz (tt, before the retune), and S12 rose from -67 dB to -25 dB at 61 GHz. The output shunt coil
+alone put 47 fF from rfout onto vss, so output current flowed through the input side's pin. The
+substrate under each coil is held by the ring around it, so we return each coil's pi to the ground
+of its own network, which puts the interstage, notch 2, load 2 and output coils on vss_out. On the
+same untuned circuit mu then read 1.03.
+
+## Responses tuned off their bands
+
+The first retune met the gain rows by putting the 24 GHz peak near 28 GHz, 9.4 dB above the mean of
+its band at tt, so that the slow corners would pull it down into the band. At ff_cold the output was
+then badly matched at 24 GHz (S22 -0.5 dB) with 26 dB of gain just above the band, and mu with
+10 pH in each ground pin fell to 1.02 there. The retune that followed held each band's peak within
+2 dB of the band mean at tt and kept S22 in the bands near -5 dB or better.
+
+## CB base bypass oscillated above the mu range
+
+With each 2 pF CB base bypass as one 37 um plate and a return as long as its side (18.5 pH), the
+retuned circuit rang on by itself near 175 GHz at tt and broke into a 28 GHz oscillation of
+125 mV at the output at ff_cold, which took the three-tone margin to -1.5 dB there. mu was 1.07 or
+more from 1 to 100 GHz all the while, because an S-parameter sweep cannot see a loop inside the
+two-port. Kicking the cascode nodes in a transient showed it, and setting the base returns to 5 pH
+stopped it at every corner, while 9 pH still rang at ff_cold. Each CB base bypass is now four
+0.5 pF plates around the device, each with its own 19 um return, and the ringing row holds it.
