@@ -52,8 +52,8 @@ The coils first had no capacitance. With the substrate pi of a 6 um one-turn Top
 and no retune, the typical run read 10.8 dB of rejection and -5.1 dB of S11, and ss_hot only 1.6 dB
 of S21 and 2.5 dB of rejection. The 640 pH input shunt coil and the 786 pH output shunt coil
 resonated on their own near 32 and 26 GHz, and the 372 pH series branch of load 2 near 54 GHz. We
-retuned every network with the pi in place and no coil above 275 pH, so each self-resonance is at
-73 GHz or more (the coil_self_resonance row).
+retuned every network with the pi in place and no coil above 286 pH, so each self-resonance is at
+69.8 GHz or more (the coil_self_resonance row).
 
 ## Output coils returned through the input ground
 
