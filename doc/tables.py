@@ -74,10 +74,11 @@ def render(rows, values):
     return "\n".join(lines)
 
 
-def replace_block(text, block, path):
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.DOTALL)
+def replace_block(text, block, path, begin=BEGIN, end=END):
+    """Text with the part from begin to end, markers included, replaced by block."""
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.DOTALL)
     if not pattern.search(text):
-        raise SystemExit(f"tables.py: {path}: no results block to replace")
+        raise SystemExit(f"{path}: no block from {begin} to {end} to replace")
     return pattern.sub(lambda _: block, text)
 
 
