@@ -9,7 +9,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/lna2460.toml"
 SIGNOFF_SIM = ("signoff", "sim")
-TIMEOUT_SECONDS = 600
 
 # plain decimal numbers only, so nan, inf and truncated values are refused
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -55,11 +54,7 @@ def run_bench(bench, corner, out, root=ROOT, command=SIGNOFF_SIM):
                  "--out", str(out)]
     # The signoff Python otherwise spins a thread pool as wide as the machine.
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    try:
-        result = subprocess.run(arguments, cwd=root, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"no answer within {TIMEOUT_SECONDS} s") from None
+    result = subprocess.run(arguments, cwd=root, env=environment, capture_output=True, text=True)
     # Exit 1 only says that a row missed, and --corner puts single-corner rows at every corner,
     # so a miss is a finished run and only other codes count as failures.
     if result.returncode not in (0, 1):

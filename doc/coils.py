@@ -2,8 +2,10 @@
 
 import argparse
 import csv
+import glob
 import math
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -16,7 +18,12 @@ END = "<!-- end of coils -->"
 OUT = "build/coils"
 RUN_FOLDER = os.path.join(ROOT, OUT, "spec", "coils", "tt")
 COLUMNS = ("coil", "inductance_ph", "capacitance_ff", "self_resonance_ghz", "q_24", "q_40", "q_60")
-HEADINGS = ("Coil", "L (pH)", "C (fF)", "Self-resonance (GHz)", "Q at 24 GHz", "Q at 40 GHz", "Q at 60 GHz")
+HEADINGS = ("Coil", "L (pH)", "Width (um)", "C (fF)", "Self-resonance (GHz)", "Q at 24 GHz", "Q at 40 GHz",
+            "Q at 60 GHz")
+CELLS = os.path.join(ROOT, "cells")
+MODEL_WIDTH = re.compile(r"(?m)^\.subckt coil .*\bwidth=(\d+(?:\.\d*)?)u\b")
+# An instance line of the coil subcircuit that sets a width of its own
+INSTANCE_WIDTH = re.compile(r"(?im)^x\S*\s.*\scoil\s.*\bwidth=")
 
 
 def run_bench():
@@ -56,6 +63,22 @@ def read_coils(path):
     return rows
 
 
+def coil_width_um(cells=CELLS):
+    """Width of every coil, the default of the coil model, failing where a cell sets its own."""
+    try:
+        with open(os.path.join(cells, "coil.sp"), encoding="utf-8") as stream:
+            match = MODEL_WIDTH.search(stream.read())
+    except OSError as error:
+        raise SystemExit(f"coils.py: cannot read the coil model ({error})") from None
+    if not match:
+        raise SystemExit(f"coils.py: no width=...u default on the coil line of {cells}/coil.sp")
+    for path in sorted(glob.glob(os.path.join(cells, "*.sp"))):
+        with open(path, encoding="utf-8") as stream:
+            if INSTANCE_WIDTH.search(stream.read()):
+                raise SystemExit(f"coils.py: {path} sets a coil width of its own, which the table cannot show")
+    return float(match.group(1))
+
+
 def significant(value, figures=3):
     """Fixed-point text to `figures` significant figures, so 3096 reads 3100 and not 3.1e+03."""
     if value == 0:
@@ -67,20 +90,23 @@ def significant(value, figures=3):
     return f"{round(value, decimals):.{max(decimals, 0)}f}"
 
 
-def render(rows):
+def render(rows, width_um):
     lines = [BEGIN, "", "| " + " | ".join(HEADINGS) + " |", "|---" * len(HEADINGS) + "|"]
-    for coil, values in rows:
-        lines.append(f"| {coil} | " + " | ".join(significant(value) for value in values) + " |")
+    for coil, (inductance, *values) in rows:
+        # L to 0.1 pH, since the coil is built to the netlist's value
+        cells = [f"{inductance:.1f}", f"{width_um:g}"] + [significant(value) for value in values]
+        lines.append(f"| {coil} | " + " | ".join(cells) + " |")
     return "\n".join(lines + ["", END])
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="folder holding coils.csv, in place of a fresh run")
+    parser.add_argument("--cells", default=CELLS, help="folder of the cells, for the coil width")
     parser.add_argument("documents", nargs="*", help="files whose coils block is rewritten")
     options = parser.parse_args(arguments)
     folder = options.folder or run_bench()
-    block = render(read_coils(os.path.join(folder, "coils.csv")))
+    block = render(read_coils(os.path.join(folder, "coils.csv")), coil_width_um(options.cells))
     if not options.documents:
         print(block)
     # Every document is checked before any is written, so a failure leaves them all as they were.

@@ -161,11 +161,39 @@ def folder(tmp_path):
 
 
 def test_table_rows_in_netlist_order_to_three_figures(folder):
-    lines = coils.render(coils.read_coils(folder / "coils.csv")).splitlines()
-    assert lines[2] == "| Coil | L (pH) | C (fF) | Self-resonance (GHz) | Q at 24 GHz | Q at 40 GHz | Q at 60 GHz |"
-    assert lines[4:7] == ["| xinput.xlshunt | 640 | 76.2 | 32.2 | 15.0 | 16.6 | 15.0 |",
-                          "| xinterstage.xlbase | 14.0 | 3.78 | 979 | 15.0 | 16.6 | 15.0 |",
-                          "| xnotch2.xcoil | 280 | 40.1 | 3100 | 13.2 | 15.0 | 10.0 |"]
+    lines = coils.render(coils.read_coils(folder / "coils.csv"), 6).splitlines()
+    assert lines[2] == ("| Coil | L (pH) | Width (um) | C (fF) | Self-resonance (GHz) | Q at 24 GHz | Q at 40 GHz"
+                        " | Q at 60 GHz |")
+    assert lines[4:7] == ["| xinput.xlshunt | 640.0 | 6 | 76.2 | 32.2 | 15.0 | 16.6 | 15.0 |",
+                          "| xinterstage.xlbase | 14.0 | 6 | 3.78 | 979 | 15.0 | 16.6 | 15.0 |",
+                          "| xnotch2.xcoil | 280.0 | 6 | 40.1 | 3100 | 13.2 | 15.0 | 10.0 |"]
+
+
+def write_cells(folder, model_line, instance_line):
+    folder.mkdir()
+    (folder / "coil.sp").write_text(f"* coil\n{model_line}\nlcoil a mid 1p\n.ends coil\n")
+    (folder / "lna_test.sp").write_text(f".subckt lna_test a vss\n{instance_line}\n.ends lna_test\n")
+    return folder
+
+
+def test_width_is_the_coil_model_default(tmp_path):
+    cells = write_cells(tmp_path / "cells", ".subckt coil a b substrate inductance=100p width=8.5u area=1",
+                        "xlshunt a vss vss coil inductance=285.5p f1=24g f2=60g")
+    assert coils.coil_width_um(cells) == 8.5
+
+
+def test_width_of_the_project_coil_model():
+    assert coils.coil_width_um() == 6
+
+
+@pytest.mark.parametrize("model_line, instance_line", [
+    (".subckt coil a b substrate inductance=100p width=6u", "xlshunt a vss vss coil inductance=285.5p width=8u"),
+    (".subckt coil a b substrate inductance=100p", "xlshunt a vss vss coil inductance=285.5p"),
+])
+def test_width_fails_where_it_is_not_one_number(tmp_path, model_line, instance_line):
+    cells = write_cells(tmp_path / "cells", model_line, instance_line)
+    with pytest.raises(SystemExit):
+        coils.coil_width_um(cells)
 
 
 def test_block_replaced_only_between_markers(folder):
@@ -175,6 +203,7 @@ def test_block_replaced_only_between_markers(folder):
     text = document.read_text()
     assert text.startswith(f"head\n{coils.BEGIN}\n\n| Coil |")
     assert text.endswith(f"| 13.2 | 15.0 | 10.0 |\n\n{coils.END}\ntail\n")
+    assert "| xnotch2.xcoil | 280.0 | 6 |" in text
     assert "old table" not in text
 
 

@@ -94,14 +94,14 @@ make test     # pytest, then signoff run on each configuration
 
 `make sim` prints the main benches at typical, `make studies` runs the design-review sweeps into
 doc/studies.md, `make plots` redraws the datasheet's plots, `make coils` rewrites its coil table and
-`make datasheet` rewrites the result tables from the last signoff run. `bash .ci/run` is what CI runs. It took 13 s on 8 cores in a fresh clone, most of it in `signoff run`.
+`make datasheet` rewrites the result tables from the last signoff run. `bash .ci/run` is what CI runs. It took 42 s on 8 cores in a fresh clone, most of it in `signoff run`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, with the top level lna2460.sp |
-| benches/ | ngspice decks, one analysis each, and figures.py, which turns their data into figures |
+| benches/ | ngspice decks, one analysis each, figures.py, which turns their data into figures, runner.py, which runs one bench through signoff, and study.py, the study sweeps |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design failures, study results and plots |
