@@ -17,7 +17,9 @@ xnotch1 x1_edge vss lna_notch inductance=241.5p capacitance=40f
 xload1 c1_edge vr1 vss lna_load parallel=118p parallel_capacitance=8.5f series=183.5p series_capacitance=80.5f
 xinterstage c1_edge b2_edge e2_edge vss_out lna_interstage
 
-* stage 2 networks
+* stage 2 networks, on vss_out
+* Their coils' substrate pi returns to vss_out as well. On vss, the output shunt coil's pi alone
+* coupled rfout into the input side's pin enough to take mu below 1 with 10 pH in each pin.
 xnotch2 x2_edge vss_out lna_notch inductance=247p capacitance=31.5f
 xload2 c2_edge vr2 vss_out lna_load parallel=122.5p parallel_capacitance=60.5f series=196p series_capacitance=131f
 xoutput c2_edge rfout vss_out lna_output
