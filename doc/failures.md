@@ -41,10 +41,13 @@ resistor's dtemp to 290 K, and figures.py refuses a noise figure under 0 dB.
 
 ## The notch fault slips past the rejection row
 
-A pF-for-fF slip in the stage 2 notch capacitor takes rejection from 33.2 dB to 24.7 dB at ss_cold,
-still above the 20 dB row, because the dual-band loads have 40 GHz zeros of their own and the stage 1
-notch still works. The fault entry against the rejection row stays as a listed miss, and the same
-patch is caught by the project row that holds the plan's 35 dB budget at typical.
+On the first circuit a pF-for-fF slip in the stage 2 notch capacitor took rejection from 33.2 dB to
+24.7 dB at ss_cold, still above the 20 dB row, because the dual-band loads have 40 GHz zeros of their
+own and the stage 1 notch still works. After the retune with coil capacitance the resonators are
+staggered, and the same slip in stage 2 moved no row at all (35.6 dB at tt, against the 35 dB
+project row). The planted slip is now in the stage 1 notch, which is tuned closest to 40 GHz. It leaves
+29.0 dB at ss_cold, so the entry against the rejection row stays a listed miss, and the project row
+that holds the plan's 35 dB budget at typical catches it at 32.7 dB.
 
 ## Coil capacitance detuned every network
 
