@@ -2,14 +2,14 @@ PYTHON ?= python3
 CONFIG := signoff/lna2460.toml
 BENCHES := sparam mu_ground noise supply power concurrent kick coils
 
-.PHONY: setup sim test pytest signoff datasheet coils studies plots clean
+.PHONY: setup sim test pytest layout signoff datasheet coils studies plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # main benches at typical: each bench's figures, then its rows against the limits
 # signoff sim exits 1 for a missed row as for a failed run, so benches/runner.py reads its output to tell them apart
-sim:
+sim: layout
 	@for bench in $(BENCHES); do \
 		$(PYTHON) benches/runner.py $$bench tt build/sim/$$bench || exit 1; \
 		tail -n +3 build/sim/$$bench/spec/table.md; \
@@ -18,9 +18,18 @@ sim:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the kit's PCells load only with KLAYOUT_PATH set in the same shell as klayout
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+# draws the core into build/gds and prints the route and return lengths that cells/lna2460.sp uses
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/core.py -rd output=build/gds/lna_core.gds
+
 # signoff ends OPEN while rows stand in signoff/pending, and exits non-zero only on FAIL or ERROR
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/lna2460_core.toml
 
 test: pytest signoff
 
@@ -32,13 +41,14 @@ datasheet:
 	$(PYTHON) doc/tables.py README.md doc/datasheet.md
 
 # rewrites the datasheet's coil table from a fresh coils run at tt in build/coils
-coils:
+coils: layout
 	$(PYTHON) doc/coils.py doc/datasheet.md
 
 # study sweeps on copies under build/study, tables in doc/studies.md
-studies:
+studies: layout
 	$(PYTHON) benches/study.py
 
-# redraws the datasheet plots from fresh schematic runs in build/plots
-plots:
+# redraws the datasheet plots from fresh runs in build/plots, and the picture of the drawn core
+plots: layout
 	$(PYTHON) doc/plots.py
+	$(KLAYOUT) -r layout/picture.py -rd input=build/gds/lna_core.gds -rd output=doc/core.png

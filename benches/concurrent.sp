@@ -1,5 +1,6 @@
 lna2460 three tones at once, -40 dBm each
 .include cells/lna2460.sp
+.include benches/networks.sp
 .include benches/environment.sp
 * 6.32 mV of EMF is -40 dBm available from 50 ohm
 vtone24 source tone40 dc 0 sin(0 6.32m 24g)

@@ -361,6 +361,69 @@ def coil_figures(folder):
     return {"srf_min_ghz": min(row[3] for row in rows), "coil_count": len(rows)}
 
 
+CORE_CELL = "lna_core"
+# Feedback from the stage 2 collector to the stage 1 base; 0.5 fF took mu to 0.79 on the schematic.
+COUPLING_NETS = ("c2", "b1")
+SPICE_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
+SPICE_VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([afpnu]?)$")
+
+
+def spice_value(text):
+    match = SPICE_VALUE.match(text.lower())
+    if not match:
+        raise FigureError(f"unreadable value {text!r}")
+    return float(match.group(1)) * SPICE_SCALE[match.group(2)]
+
+
+def subcircuit_lines(text, cell):
+    """Port names and element lines of one .subckt, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, body = None, []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if ports is None:
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+                ports = words[2:]
+        elif words[0].lower() == ".ends":
+            return ports, body
+        else:
+            body.append(words)
+    raise FigureError(f"no complete .subckt {cell}")
+
+
+def coupling_figures(folder):
+    """Capacitance between the two nets of COUPLING_NETS in the extracted core of cells.spice."""
+    path = os.path.join(folder, "cells.spice")
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise FigureError(f"{path}: {error.strerror}") from None
+    ports, body = subcircuit_lines(text, CORE_CELL)
+    for net in COUPLING_NETS:
+        if net not in ports:
+            raise FigureError(f"{path}: {net} is not a port of {CORE_CELL}")
+    # The schematic core holds the cascode and bias cells, the extracted one only devices.
+    if any(words[0][0] in "xX" and words[-1].startswith("lna_") for words in body):
+        raise FigureError(f"{path}: {CORE_CELL} is the schematic, not the extracted netlist")
+    total = 0.0
+    for words in body:
+        if words[0][0] not in "cC":
+            continue
+        if len(words) < 4:
+            raise FigureError(f"{path}: short capacitor line {' '.join(words)!r}")
+        if {words[1], words[2]} == set(COUPLING_NETS):
+            total += spice_value(words[3])
+    return {"c2_b1_ff": total * 1e15}
+
+
 SPARAM_COLUMNS = ("frequency", "s11_re", "s11_im", "s21_re", "s21_im", "s12_re", "s12_im", "s22_re", "s22_im")
 TRANSFER_COLUMNS = ("frequency", "transfer_re", "transfer_im")
 
@@ -383,7 +446,7 @@ def bench_figures(bench, folder):
     """All figures of one bench, or FigureError naming the file at fault."""
     if bench in LOG_BENCHES:
         return LOG_BENCHES[bench](folder)
-    figures = {}
+    figures = coupling_figures(folder) if bench == "sparam" else {}
     for file_name, columns, figure_function in BENCHES[bench]:
         path = os.path.join(folder, file_name)
         table = read_table(path, columns)

@@ -9,59 +9,50 @@ xcore iref vcc vss
 xinput rfin b1_edge e1_edge vss lna_input
 
 * stage 1 networks
-* Notch coils of 240 pH or more keep a high reactance at the cascode node in both passbands, so the
-* CB base noise does not reach the collector. Notch 1 is series-resonant near 43 GHz and the load 1
-* trap near 39 GHz. Stage 2 staggers them, its notch near 46 GHz and its trap near 30 GHz, which
+* Notch coils of 200 pH or more keep a high reactance at the cascode node in both passbands, so the
+* CB base noise does not reach the collector. Notch 1 is series-resonant near 42 GHz and the load 1
+* trap near 40 GHz. Stage 2 staggers them, its notch near 47 GHz and its trap near 32 GHz, which
 * widens the stop band against the capacitor corners.
-xnotch1 x1_edge vss lna_notch inductance=241.5p capacitance=40f
-xload1 c1_edge vr1 vss lna_load parallel=118p parallel_capacitance=8.5f series=183.5p series_capacitance=80.5f
+xnotch1 x1_edge vss lna_notch inductance=268.5p capacitance=32f
+xload1 c1_edge vr1_edge vss lna_load parallel=119p parallel_capacitance=9.5f series=158p series_capacitance=89f
 xinterstage c1_edge b2_edge e2_edge vss_out lna_interstage
 
 * stage 2 networks, on vss_out
 * Their coils' substrate pi returns to vss_out as well. On vss, the output shunt coil's pi alone
 * coupled rfout into the input side's pin enough to take mu below 1 with 10 pH in each pin.
-xnotch2 x2_edge vss_out lna_notch inductance=247p capacitance=31.5f
-xload2 c2_edge vr2 vss_out lna_load parallel=122.5p parallel_capacitance=60.5f series=196p series_capacitance=131f
+xnotch2 x2_edge vss_out lna_notch inductance=203p capacitance=38f
+xload2 c2_edge vr2_edge vss_out lna_load parallel=133p parallel_capacitance=58f series=175p series_capacitance=133.5f
 xoutput c2_edge rfout vss_out lna_output
 
-* route inside the core, 0.5 pH/um
+* route inside the core, 0.5 pH/um of the length that layout/core.py prints
 * Only the line from device to core edge is here. The line from the edge to each coil is part of
 * that coil's inductance.
-lb1 b1_edge b1 10p
-le1 e1 e1_edge 5p
-lx1 x1 x1_edge 10p
-lc1 c1 c1_edge 10p
-lb2 b2_edge b2 10p
-le2 e2 e2_edge 5p
-lx2 x2 x2_edge 10p
-lc2 c2 c2_edge 10p
+lb1 b1_edge b1 10.4p
+le1 e1 e1_edge 10.5p
+lx1 x1 x1_edge 17.8p
+lc1 c1 c1_edge 23.9p
+lvr1 vr1 vr1_edge 3p
+lb2 b2_edge b2 10.4p
+le2 e2 e2_edge 10.5p
+lx2 x2 x2_edge 17.8p
+lc2 c2 c2_edge 23.9p
+lvr2 vr2 vr2_edge 3p
 
-* bypass returns, each loop as long as its plate's side
-* 19 um for each 0.5 pF CB base plate, 32 um for each 1.5 pF rail plate
-lbase_return1_a base_ground1_a vss 9.5p
-lbase_return1_b base_ground1_b vss 9.5p
-lbase_return1_c base_ground1_c vss 9.5p
-lbase_return1_d base_ground1_d vss 9.5p
-lfilter_return1_a filter_ground1_a vss 16p
-lfilter_return1_b filter_ground1_b vss 16p
-lrail_return1_a rail_ground1_a vss 16p
-lrail_return1_b rail_ground1_b vss 16p
-lbase_return2_a base_ground2_a vss_out 9.5p
-lbase_return2_b base_ground2_b vss_out 9.5p
-lbase_return2_c base_ground2_c vss_out 9.5p
-lbase_return2_d base_ground2_d vss_out 9.5p
-lfilter_return2_a filter_ground2_a vss_out 16p
-lfilter_return2_b filter_ground2_b vss_out 16p
-lrail_return2_a rail_ground2_a vss_out 16p
-lrail_return2_b rail_ground2_b vss_out 16p
-
-* estimated wire loads
-cwire_b1 b1 vss 5f
-cwire_e1 e1 vss 3f
-cwire_x1 x1 vss 5f
-cwire_c1 c1 vss 5f
-cwire_b2 b2 vss 5f
-cwire_e2 e2 vss 3f
-cwire_x2 x2 vss 5f
-cwire_c2 c2 vss 5f
+* bypass returns, each loop the plate's side and its tab, as drawn
+lbase_return1_a base_ground1_a vss 10.9p
+lbase_return1_b base_ground1_b vss 10.9p
+lbase_return1_c base_ground1_c vss 10.9p
+lbase_return1_d base_ground1_d vss 10.9p
+lfilter_return1_a filter_ground1_a vss 17.6p
+lfilter_return1_b filter_ground1_b vss 17.6p
+lrail_return1_a rail_ground1_a vss 17.6p
+lrail_return1_b rail_ground1_b vss 17.6p
+lbase_return2_a base_ground2_a vss_out 10.9p
+lbase_return2_b base_ground2_b vss_out 10.9p
+lbase_return2_c base_ground2_c vss_out 10.9p
+lbase_return2_d base_ground2_d vss_out 10.9p
+lfilter_return2_a filter_ground2_a vss_out 17.6p
+lfilter_return2_b filter_ground2_b vss_out 17.6p
+lrail_return2_a rail_ground2_a vss_out 17.6p
+lrail_return2_b rail_ground2_b vss_out 17.6p
 .ends lna2460

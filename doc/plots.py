@@ -1,4 +1,4 @@
-"""Datasheet plots of lna2460 from schematic runs, written into doc/."""
+"""Datasheet plots of lna2460 from runs with the extracted core, written into doc/."""
 
 import os
 import sys
@@ -81,8 +81,8 @@ def plot_gain_match(sparams, labels, s21_min, s11_max):
     match_axes.set_ylabel("S11 (dB)")
     match_axes.set_xlabel("Frequency (GHz)")
     match_axes.set_xlim(0, 100)
-    match_axes.legend(*gain_axes.get_legend_handles_labels(), title="Schematic runs", fontsize=8, title_fontsize=8,
-                      loc="lower right", ncol=2)
+    match_axes.legend(*gain_axes.get_legend_handles_labels(), title="Runs with the extracted core", fontsize=8,
+                      title_fontsize=8, loc="lower right", ncol=2)
     return figure
 
 
@@ -101,8 +101,8 @@ def plot_noise_figure(noises, labels, nf_max):
         axes.grid(alpha=0.3)
     band_axes[0].set_ylabel("Noise figure (dB)")
     band_axes[0].set_ylim(0, nf_max + 1)
-    figure.legend(*band_axes[0].get_legend_handles_labels(), title="Schematic runs", fontsize=8, title_fontsize=8,
-                  loc="outside lower center", ncol=3)
+    figure.legend(*band_axes[0].get_legend_handles_labels(), title="Runs with the extracted core", fontsize=8,
+                  title_fontsize=8, loc="outside lower center", ncol=3)
     return figure
 
 
@@ -137,7 +137,7 @@ def plot_spectrum(table, label):
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("Power (dBm)")
     axes.grid(alpha=0.3)
-    axes.legend(title=f"Schematic run, {label}", fontsize=8, title_fontsize=8, loc="upper right")
+    axes.legend(title=f"Run with the extracted core, {label}", fontsize=8, title_fontsize=8, loc="upper right")
     return figure
 
 

@@ -64,12 +64,16 @@ def mismatch_table(rows, values):
     return lines
 
 
-def netlists(values):
-    return sorted({netlist for found in values.values() for _, netlist in found.values()})
+def netlist_text(drawn):
+    """Which netlist the values come from. signoff marks a value schematic while any cell of the
+    bench is, so the drawn cells are named from the configuration."""
+    if not drawn:
+        return "Netlist: schematic."
+    return f"Netlist: {', '.join(drawn)} extracted from the drawing, every other cell schematic."
 
 
-def render(rows, values):
-    lines = [BEGIN, "", f"Netlist: {', '.join(netlists(values))}.", "", *corner_table(rows, values), "",
+def render(rows, values, drawn=()):
+    lines = [BEGIN, "", netlist_text(drawn), "", *corner_table(rows, values), "",
              "Mismatch, 20 fixed seeds at tt:", "", *mismatch_table(rows, values), "", END]
     return "\n".join(lines)
 
@@ -88,11 +92,13 @@ def main(arguments=None):
     parser.add_argument("--config", nargs="+", default=["signoff/lna2460.limits.toml", "signoff/lna2460.toml"])
     parser.add_argument("documents", nargs="*", help="files whose results block is rewritten")
     options = parser.parse_args(arguments)
-    rows = []
+    rows, drawn = [], []
     for path in options.config:
         with open(path, "rb") as stream:
-            rows += tomllib.load(stream).get("spec", [])
-    block = render(rows, read_values(options.values))
+            config = tomllib.load(stream)
+        rows += config.get("spec", [])
+        drawn += [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    block = render(rows, read_values(options.values), drawn)
     if not options.documents:
         print(block)
     for path in options.documents:

@@ -132,7 +132,36 @@ def test_noise_figure_of_matched_attenuator():
     assert figures.noise_figure_db(inoise) == pytest.approx(6.0, abs=1e-9)
 
 
+def write_core(folder, change=lambda text: text):
+    text = change((CASES / "core_extracted.spice").read_text())
+    if text is not None:
+        (folder / "cells.spice").write_text(text)
+
+
+def test_coupling_sums_both_orders_of_one_pair(tmp_path):
+    write_core(tmp_path)
+    assert figures.coupling_figures(tmp_path)["c2_b1_ff"] == pytest.approx(0.5, abs=1e-9)
+
+
+CORE_FAULTS = {
+    "missing netlist": lambda text: None,
+    "schematic core": lambda text: (ROOT / "cells" / "lna_core.sp").read_text(),
+    "net not a port": lambda text: text.replace("+ b2 e2 x2 c2", "+ b2 e2 x2"),
+    "garbled value": lambda text: text.replace("200a", "2o0a"),
+    "short line": lambda text: text.replace("C1 b1 c2 200a", "C1 b1 c2"),
+    "no ends": lambda text: text.split(".ends")[0],
+}
+
+
+@pytest.mark.parametrize("fault", CORE_FAULTS)
+def test_coupling_fault_prints_no_figure(tmp_path, fault):
+    write_core(tmp_path, CORE_FAULTS[fault])
+    with pytest.raises(figures.FigureError):
+        figures.coupling_figures(tmp_path)
+
+
 def test_attenuator_sparam_file(tmp_path):
+    write_core(tmp_path)
     transmission = from_db(-6.0)
     write_table(tmp_path / "sparam.dat", sparam_columns(SWEEP, 1e-6, transmission, transmission, 1e-6))
     result = run_cli("sparam", tmp_path)
@@ -145,6 +174,7 @@ def test_attenuator_sparam_file(tmp_path):
 
 
 def test_attenuator_sparam_ngspice(tmp_path):
+    write_core(tmp_path)
     run_ngspice("attenuator_sparam.sp", tmp_path)
     result = run_cli("sparam", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -297,6 +327,7 @@ def test_signoff_dir_and_dir_option(tmp_path):
 
 
 def good_files(folder):
+    write_core(folder)
     write_table(folder / "sparam.dat", sparam_case(12.0, 11.0))
     write_table(folder / "noise.dat", noise_columns(23e9 + 0.1e9 * np.arange(386), 4.0))
     write_table(folder / "concurrent.dat", tone_record((12.0, -14.0, 10.0)))

@@ -30,16 +30,17 @@ def test_every_edit_matches_the_real_file(edit):
 def test_bypass_returns_scale_all_sixteen_inductors():
     text = (ROOT / study.TOP).read_text()
     result = study.substitute(text, study.BYPASS_RETURNS, 2, 16)
-    assert "lfilter_return2_b filter_ground2_b vss_out 32p\n" in result
-    assert "lbase_return1_d base_ground1_d vss 19p\n" in result
+    assert "lfilter_return2_b filter_ground2_b vss_out 35.2p\n" in result
+    assert "lbase_return1_d base_ground1_d vss 21.8p\n" in result
 
 
-def test_no_cb_bypass_removes_only_the_bypass_lines():
-    text = (ROOT / study.CASCODES[0]).read_text()
-    result = study.substitute(text, study.CB_BYPASS, None, 4)
-    assert "xccb" not in result
-    assert result.count("\n") == text.count("\n") - 4
-    assert "xrcb vcc cb_base vss" in result
+def test_open_cb_bypass_opens_only_the_base_returns():
+    text = (ROOT / study.TOP).read_text()
+    (edit,) = study.OPEN_CB_BYPASS
+    result = study.substitute(text, edit.pattern, edit.change, edit.count)
+    assert "lbase_return2_c base_ground2_c vss_out 1\n" in result
+    assert result.count("\n") == text.count("\n")
+    assert "lrail_return1_a rail_ground1_a vss 17.6p\n" in result
 
 
 def test_coil_edits_scale_the_defaults_and_leave_the_formula():

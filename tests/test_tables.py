@@ -54,3 +54,12 @@ def test_document_without_block_is_left_untouched(tmp_path):
         tables.main([str(document), "--values", str(CASES / "values.csv"),
                      "--config", str(CASES / "tables.toml")])
     assert document.read_text() == "no block here\n"
+
+
+def test_netlist_line_names_the_drawn_cells():
+    rows = tables.tomllib.loads((CASES / "tables.toml").read_text())["spec"]
+    values = tables.read_values(CASES / "values.csv")
+    assert "Netlist: schematic." in tables.render(rows, values)
+    text = tables.render(rows, values, ["lna_core"])
+    assert "Netlist: lna_core extracted from the drawing, every other cell schematic." in text
+

@@ -1,0 +1,361 @@
+# Draws lna_core, the two cascodes and their bias, with the kit's PCells.
+# Run with klayout -zz -r layout/core.py -rd output=build/gds/lna_core.gds, and KLAYOUT_PATH set to
+# the kit's klayout folder in the same shell (see the Makefile).
+#
+# Units are um. Each stage is drawn in its own frame (u, v): CE emitter centre at the origin, CB
+# above it, ports at v = -20 on the core's bottom edge. Both stages use the same frame, mirrored in u
+# and moved along x, so the npn13G2 cells all stay R0 while c and x leave towards +x.
+
+import pya
+
+CELL = "lna_core"
+CENTRE = 123.1
+WIDTH = 2 * CENTRE
+HEIGHT = 206.0
+STAGE_Y = 20.0
+STAGE_X = (37.5, 175.0)
+TRUNK = (76.0, 80.0)  # vcc on TopMetal2, between the device band and the bias plates
+PITCH = 8.0  # CE to CB
+PH_PER_UM = 0.5
+
+LAYERS = {
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+TEXT = {name: (number, 25) for name, (number, _) in LAYERS.items() if name.startswith(("Metal", "Top"))}
+
+# middle emitter of an npn13G2 with Nx = 10, in the cell's coordinates
+NPN10_CENTRE = 8.325
+
+
+class Sheet:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(CELL)
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.text = {name: self.layout.layer(*spec) for name, spec in TEXT.items()}
+        self.cells = {}
+        self.origin = (0.0, 0.0)
+        self.sense = 1.0
+        self.lengths = []
+
+    # the core's own frame by default, mirrored in u for a stage
+    def frame(self, x=0.0, y=0.0, sense=1.0):
+        self.origin = (x, y)
+        self.sense = sense
+
+    def point(self, u, v):
+        return self.origin[0] + self.sense * u, self.origin[1] + v
+
+    def box(self, u1, v1, u2, v2):
+        x1, y1 = self.point(u1, v1)
+        x2, y2 = self.point(u2, v2)
+        return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+    def rect(self, layer, u1, v1, u2, v2):
+        self.top.shapes(self.index[layer]).insert(self.box(u1, v1, u2, v2))
+
+    def label(self, layer, name, u, v):
+        x, y = self.point(u, v)
+        self.top.shapes(self.text[layer]).insert(pya.DText(name, pya.DTrans(x, y)))
+
+    def pcell(self, name, **parameters):
+        key = (name, tuple(sorted(parameters.items())))
+        if key not in self.cells:
+            cell = self.layout.create_cell(name, "SG13_dev", dict(parameters))
+            if cell is None:
+                raise SystemExit(f"the kit's PCell {name} did not load; is KLAYOUT_PATH set?")
+            self.cells[key] = cell
+        return self.cells[key]
+
+    def place(self, cell, u, v, centre=(0.0, 0.0), rotation=0):
+        # (u, v) is where the cell's own point 'centre' lands. Every PCell used is symmetric about
+        # that point in x, so a mirrored frame only moves it.
+        x, y = self.point(u, v)
+        trans = pya.DCplxTrans(1.0, rotation, False, x, y) * pya.DCplxTrans(-centre[0], -centre[1])
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+    def stack(self, bottom, top, u, v, cuts=2, top_via1=1, top_via2=1):
+        cell = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=cuts, vn_rows=cuts,
+                          vt1_columns=top_via1, vt1_rows=top_via1, vt2_columns=top_via2, vt2_rows=top_via2)
+        self.place(cell, u, v)
+
+    def vias(self, layer, u1, u2, v, step):
+        # a row of 0.19 um cuts centred on v
+        u = u1
+        while u <= u2 + 1e-6:
+            self.rect(layer, u - 0.095, v - 0.095, u + 0.095, v + 0.095)
+            u += step
+
+    def via_grid(self, layer, u1, v1, u2, v2, step=0.5):
+        v = v1
+        while v <= v2 + 1e-6:
+            self.vias(layer, u1, u2, v, step)
+            v += step
+
+    def resistor(self, u, v, width, length, rotation=0):
+        # body's lower left corner at (u, v) in the frame, for rotation 0
+        cell = self.pcell("rppd", w=f"{width}u", l=f"{length}u")
+        self.place(cell, u + width / 2, v + length / 2, centre=(width / 2, length / 2), rotation=rotation)
+
+    def capacitor(self, u, v, side):
+        # MIM's lower left corner at (u, v)
+        cell = self.pcell("cmim", w=f"{side}u", l=f"{side}u")
+        self.place(cell, u + side / 2, v + side / 2, centre=(side / 2, side / 2))
+
+    def tap(self, u, v):
+        self.place(self.pcell("ptap1", w="1u", l="1u"), u, v, centre=(0.5, 0.5))
+
+    def record(self, name, kind, length):
+        self.lengths.append((name, kind, length))
+
+
+def port(sheet, name, u, v):
+    # 4 um TopMetal2 pad at the core edge, below every route that reaches it
+    sheet.rect("TopMetal2", u - 2.0, v - 2.0, u + 2.0, v + 2.0)
+    sheet.label("TopMetal2", name, u, v)
+
+
+def ground_tab(sheet, name, u1, v1, u2, v2, u, v):
+    # Metal5 tab of a bottom plate, up to a TopMetal2 pad where the return leaves
+    sheet.rect("Metal5", u1, v1, u2, v2)
+    sheet.stack("Metal5", "TopMetal2", u, v, top_via1=2, top_via2=2)
+    sheet.label("TopMetal2", name, u, v)
+
+
+def stage(sheet, number, x):
+    n = str(number)
+    sheet.frame(x, STAGE_Y, -1.0)
+    trunk = TRUNK[0] - STAGE_Y
+    npn = sheet.pcell("npn13G2", Nx=10)
+    sheet.place(npn, 0.0, 0.0, centre=(NPN10_CENTRE, 0.0))
+    sheet.place(npn, 0.0, PITCH, centre=(NPN10_CENTRE, 0.0))
+
+    # cascode node, CE collector bar up to the CB emitter strip
+    sheet.rect("Metal2", -9.25, 1.0, 9.25, PITCH - 0.7)
+    sheet.vias("Via1", -9.0, 9.0, 1.24, 0.5)
+    sheet.rect("Metal2", -14.6, 2.0, -9.25, 6.0)
+    sheet.via_grid("Via2", -14.5, 2.3, -12.5, 5.7)
+    sheet.rect("Metal3", -15.0, -18.8, -12.0, 6.0)
+    sheet.stack("Metal3", "TopMetal2", -13.5, -18.0, cuts=4, top_via1=3, top_via2=2)
+    port(sheet, "x" + n, -13.5, -18.0)
+    sheet.record("lx" + n, "route", 13.5 + (PITCH / 2 + 0.15) + 18.0)
+
+    # CB collector bar, out on Metal3 away from the base and emitter
+    collector = PITCH + 1.24
+    sheet.rect("Metal2", -9.2, collector - 0.2, 9.2, collector + 0.2)
+    sheet.vias("Via1", -9.0, 9.0, collector, 1.0)
+    sheet.vias("Via2", -8.5, 8.5, collector, 1.0)
+    sheet.rect("Metal3", -22.0, collector - 0.29, 9.25, collector + 0.71)
+    sheet.rect("Metal3", -22.0, -18.8, -19.0, collector + 0.71)
+    sheet.stack("Metal3", "TopMetal2", -20.5, -18.0, cuts=4, top_via1=3, top_via2=2)
+    port(sheet, "c" + n, -20.5, -18.0)
+    sheet.record("lc" + n, "route", 20.5 + collector + 18.0)
+
+    # CE base bar straight down
+    sheet.rect("Metal1", -5.5, -18.8, -2.5, -1.02)
+    sheet.stack("Metal1", "TopMetal2", -4.0, -18.0, cuts=4, top_via1=3, top_via2=2)
+    port(sheet, "b" + n, -4.0, -18.0)
+    sheet.record("lb" + n, "route", 4.0 + (18.0 - 1.14))
+
+    # CE emitter strip straight down
+    sheet.rect("Metal2", 1.5, -18.8, 4.5, 0.0)
+    sheet.stack("Metal2", "TopMetal2", 3.0, -18.0, cuts=4, top_via1=3, top_via2=2)
+    port(sheet, "e" + n, 3.0, -18.0)
+    sheet.record("le" + n, "route", 3.0 + 18.0)
+
+    # Rb beside the base, fed on Metal4 from the bias
+    sheet.resistor(7.75, -9.0, 0.5, 3.7)
+    sheet.rect("Metal1", 7.5, -5.17, 8.5, -1.02)
+    sheet.stack("Metal1", "Metal4", 8.0, -9.28)
+
+    # CB base bar to the bypass plates
+    sheet.rect("Metal1", 9.0, PITCH - 1.45, 15.6, PITCH - 0.85)
+    sheet.stack("Metal1", "TopMetal1", 14.0, PITCH - 1.15, cuts=3, top_via1=2)
+    sheet.rect("TopMetal1", 12.95, 5.8, 15.05, 14.5)
+    sheet.rect("TopMetal1", 12.95, 5.8, 18.0, 7.9)
+    sheet.rect("TopMetal1", -29.0, 13.4, 29.0, 15.4)
+    sheet.label("TopMetal1", "cb_base" + n, 14.0, 10.0)
+
+    # four 0.5 pF plates around the CB, each edge within 5 um of the device
+    for left, bottom in ((-29.5, 12.9), (-9.1, 12.9), (11.3, 12.9), (17.1, -7.5)):
+        sheet.capacitor(left, bottom, 18.2)
+    ground_tab(sheet, f"base_ground{n}_a", -22.4, 31.7, -18.4, 36.7, -20.4, 34.7)
+    ground_tab(sheet, f"base_ground{n}_b", -2.0, 31.7, 2.0, 36.7, 0.0, 34.7)
+    ground_tab(sheet, f"base_ground{n}_c", 30.1, 20.0, 35.1, 24.0, 33.1, 22.0)
+    ground_tab(sheet, f"base_ground{n}_d", 24.0, -13.1, 28.0, -8.1, 26.0, -11.1)
+    for plate in "abcd":
+        sheet.record(f"lbase_return{n}_{plate}", "return", 18.2 + 0.6 + 3.0)
+
+    # CB base feed from vcc, above the top row
+    sheet.resistor(-6.5, 34.8, 1.0, 1.68)
+    sheet.stack("Metal1", "TopMetal1", -6.0, 33.3, cuts=3, top_via1=2)
+    sheet.rect("Metal1", -6.48, 33.3, -5.52, 34.67)
+    sheet.rect("TopMetal1", -7.05, 29.0, -4.95, 33.5)
+    sheet.stack("Metal1", "TopMetal2", -6.0, 37.6)
+    sheet.rect("Metal1", -6.48, 36.61, -5.52, 37.6)
+    sheet.rect("TopMetal2", -7.0, 36.6, -5.0, trunk + 0.5)
+
+    # load rail plates beside the collector port, so that the load coil closes on them
+    for bottom in (-15.9, 17.7):
+        sheet.capacitor(-63.4, bottom, 31.6)
+    sheet.rect("TopMetal1", -50.0, 14.0, -45.0, 20.0)
+    ground_tab(sheet, f"rail_ground{n}_a", -69.0, -1.0, -64.0, 3.0, -67.0, 1.0)
+    ground_tab(sheet, f"rail_ground{n}_b", -69.0, 31.0, -64.0, 35.0, -67.0, 33.0)
+    for plate in "ab":
+        sheet.record(f"lrail_return{n}_{plate}", "return", 31.6 + 0.6 + 3.0)
+    sheet.rect("TopMetal1", -40.0, -19.93, -26.07, -16.07)
+    sheet.rect("TopMetal1", -40.0, -19.93, -31.0, -10.0)
+    sheet.stack("TopMetal1", "TopMetal2", -28.0, -18.0, top_via2=2)
+    port(sheet, "vr" + n, -28.0, -18.0)
+    sheet.record("lvr" + n, "route", (31.8 - 28.0) + 18.0 - 15.9)
+
+    # rail resistor above the plates, its filter end up to the filter plates
+    width = 5.0 if number == 1 else 8.0
+    sheet.resistor(-47.0 - width / 2, trunk - 2.5, width, 0.5)
+    sheet.stack("Metal1", "TopMetal1", -47.0, trunk - 4.0, cuts=3, top_via1=2)
+    sheet.rect("Metal1", -47.48, trunk - 4.0, -46.52, trunk - 2.63)
+    sheet.rect("TopMetal1", -48.9, trunk - 11.0, -45.1, trunk - 2.95)
+    sheet.stack("Metal1", "Metal4", -47.0, trunk - 0.7)
+    sheet.rect("Metal1", -47.48, trunk - 1.87, -46.52, trunk - 0.7)
+
+    # substrate taps beside the devices, tied to the ground strip in the middle
+    # Stage 1's row runs under its c and x routes, stage 2's under its side plate.
+    side, reach = (-1.0, 72.0) if number == 1 else (1.0, 38.0)
+    for k in range(int((reach - 13.0) / 3.0)):
+        sheet.tap(side * (13.0 + 3.0 * k), -12.5)
+    sheet.rect("Metal1", side * 12.4, -13.0, side * reach, -12.0)
+
+
+def filters(sheet, number, width):
+    # first supply section of one stage, drawn for stage 1 and mirrored about the centre for stage 2
+    n = str(number)
+    sheet.frame(0.0 if number == 1 else WIDTH, 0.0, 1.0 if number == 1 else -1.0)
+    for bottom in (86.6, 120.6):
+        sheet.capacitor(16.6, bottom, 31.6)
+    sheet.rect("TopMetal1", 30.0, 115.0, 35.0, 125.0)
+    ground_tab(sheet, f"filter_ground{n}_a", 11.0, 100.4, 16.0, 104.4, 13.0, 102.4)
+    ground_tab(sheet, f"filter_ground{n}_b", 11.0, 134.4, 16.0, 138.4, 13.0, 136.4)
+    for plate in "ab":
+        sheet.record(f"lfilter_return{n}_{plate}", "return", 31.6 + 0.6 + 3.0)
+
+    # vcc trunk below, filter plates above
+    sheet.resistor(32.4 - width / 2, TRUNK[1] + 2.0, width, 0.5)
+    sheet.stack("Metal1", "TopMetal2", 32.4, TRUNK[1] - 0.5)
+    sheet.rect("Metal1", 31.9, TRUNK[1] - 0.5, 32.9, TRUNK[1] + 1.87)
+    sheet.stack("Metal1", "TopMetal1", 32.4, TRUNK[1] + 4.2, cuts=3, top_via1=2)
+    sheet.rect("Metal1", 31.9, TRUNK[1] + 2.63, 32.9, TRUNK[1] + 4.2)
+    sheet.rect("TopMetal1", 30.5, TRUNK[1] + 3.2, 34.3, 92.0)
+
+    # filter node down to the rail resistor, under the trunk on Metal4
+    rail = STAGE_X[0] + 47.0 if number == 1 else WIDTH - STAGE_X[1] - 47.0
+    sheet.rect("Metal4", min(rail, 32.4) - 0.5, TRUNK[1] + 3.7, max(rail, 32.4) + 0.5, TRUNK[1] + 4.7)
+    sheet.rect("Metal4", rail - 0.5, TRUNK[0] - 0.95, rail + 0.5, TRUNK[1] + 4.7)
+
+
+def ground_strip(sheet, left):
+    # grounded metal between a stage and the bias, on every layer but Metal4 where the feed crosses
+    right = left + 3.0
+    top = TRUNK[0] - 3.0
+    for k in range(24):
+        sheet.tap(left + 1.5, 1.5 + 3.0 * k)
+    for layer in ("Metal1", "Metal2", "Metal3", "TopMetal1", "TopMetal2"):
+        sheet.rect(layer, left, 0.0, right, top)
+    sheet.rect("Metal4", left, 0.0, right, 8.5)
+    sheet.rect("Metal4", left, 12.5, right, top)
+    sheet.rect("Metal5", left, 0.0, right, TRUNK[1] + 3.0)
+    for v in (3.0, 18.0, 30.0, 42.0, 54.0, 66.0):
+        sheet.stack("Metal1", "TopMetal2", left + 1.5, v)
+
+
+def bias(sheet):
+    sheet.frame(CENTRE, 0.0)
+    plates = TRUNK[1] + 3.0
+    # reference on the CE row, midway between the stages
+    reference = sheet.pcell("npn13G2", Nx=1)
+    sheet.place(reference, 0.0, STAGE_Y)
+
+    # 10 pF a feed, two plates each, bottom plates on vss through the centre column
+    for left in (-67.4, 9.7):
+        for bottom in (plates + 0.6, plates + 59.5):
+            sheet.capacitor(left, bottom, 57.7)
+    sheet.rect("TopMetal1", -48.0, plates + 57.0, -28.0, plates + 61.0)
+    sheet.rect("TopMetal1", 28.0, plates + 57.0, 48.0, plates + 61.0)
+    sheet.rect("Metal5", -9.1, plates - 4.0, -7.0, plates + 117.8)
+    sheet.rect("Metal5", 5.5, plates - 4.0, 9.1, plates + 117.8)
+
+    ground_strip(sheet, -14.5)
+    ground_strip(sheet, 11.5)
+    sheet.rect("Metal5", -14.5, plates - 4.0, 14.5, plates)
+    sheet.label("TopMetal2", "vss", -13.0, 2.0)
+
+    # reference base resistor, up the centre column
+    sheet.resistor(-4.25, plates + 10.0, 0.5, 80.0)
+    sheet.rect("Metal1", -4.4, STAGE_Y - 1.5, 0.0, STAGE_Y - 1.02)
+    sheet.vias("Via1", -4.0, -4.0, STAGE_Y - 1.26, 1.0)
+    sheet.rect("Metal2", -4.4, STAGE_Y - 1.5, -3.6, plates + 10.0)
+    sheet.vias("Via1", -4.0, -4.0, plates + 9.72, 1.0)
+
+    # iref up the centre column to the top edge
+    sheet.rect("Metal1", -1.0, STAGE_Y + 1.0, 1.0, STAGE_Y + 2.4)
+    sheet.stack("Metal1", "Metal4", 0.0, STAGE_Y + 1.85, cuts=3)
+    sheet.rect("Metal4", -1.5, STAGE_Y + 1.3, 1.5, HEIGHT - 2.0)
+    sheet.rect("Metal1", -4.5, plates + 90.0, 0.6, plates + 90.9)
+    sheet.stack("Metal1", "Metal4", 0.0, plates + 90.45, cuts=3)
+    sheet.stack("Metal4", "TopMetal2", 0.0, HEIGHT - 2.5, cuts=4, top_via1=3, top_via2=2)
+    sheet.rect("TopMetal2", -2.0, HEIGHT - 4.5, 2.0, HEIGHT)
+    sheet.label("TopMetal2", "iref", 0.0, HEIGHT - 2.0)
+
+    # emitter trim, 67 um wide, on its side in the centre column
+    # Its Metal1 terminals alone would add ohms along 67 um to a 3 ohm trim, so Metal2 straps both.
+    trim = sheet.pcell("rppd", w="67u", l="0.5u")
+    sheet.place(trim, 3.5, 50.0, rotation=90)
+    sheet.rect("Metal2", 0.5, STAGE_Y - 0.7, 2.87, STAGE_Y + 0.7)
+    sheet.rect("Metal2", 1.6, STAGE_Y - 0.7, 2.87, 117.0)
+    sheet.rect("Metal2", 3.63, 50.0, 7.5, 117.0)
+    for v in range(51, 117):
+        sheet.vias("Via1", 2.72, 2.72, v, 1.0)
+        sheet.vias("Via1", 3.78, 3.78, v, 1.0)
+    for v in (90.0, 100.0, 110.0):
+        sheet.stack("Metal2", "Metal5", 6.5, v, cuts=3)
+
+    # feed filters beside the reference, iref on Metal3 and the feed on Metal4 and TopMetal1
+    for number, u in ((1, -6.6), (2, 6.6)):
+        rb = STAGE_X[number - 1] - 8.0 - CENTRE
+        sheet.resistor(u - 0.25, 40.0, 0.5, 2.9)
+        sheet.stack("Metal1", "Metal3", u, 38.6)
+        sheet.rect("Metal1", u - 0.23, 38.6, u + 0.23, 39.87)
+        sheet.rect("Metal3", min(u, 0.0) - 0.5, 38.1, max(u, 0.0) + 0.5, 39.1)
+        sheet.stack("Metal3", "Metal4", 0.0, 38.6)
+        sheet.stack("Metal1", "TopMetal1", u, 44.3, cuts=3, top_via1=2)
+        sheet.rect("Metal1", u - 0.23, 43.03, u + 0.23, 44.3)
+        sheet.rect("TopMetal1", u - 1.05, 44.0, u + 1.05, plates + 4.0)
+        edge = -9.98 if number == 1 else 9.98
+        sheet.rect("TopMetal1", min(edge - 1.5, u - 1.05), plates + 0.9, max(edge + 1.5, u + 1.05), plates + 4.0)
+        sheet.rect("Metal4", u - 0.5, 10.0, u + 0.5, 44.3)
+        sheet.rect("Metal4", min(u, rb) - 0.5, 10.0, max(u, rb) + 0.5, 11.0)
+
+
+def main():
+    sheet = Sheet()
+    for number, x in ((1, STAGE_X[0]), (2, STAGE_X[1])):
+        stage(sheet, number, x)
+        filters(sheet, number, 5.0 if number == 1 else 8.0)
+    bias(sheet)
+
+    sheet.frame()
+    sheet.rect("TopMetal2", 0.0, TRUNK[0], WIDTH, TRUNK[1])
+    sheet.label("TopMetal2", "vcc", 1.0, (TRUNK[0] + TRUNK[1]) / 2)
+
+    # the interstage network runs outside the core from the c1 pad to the b2 pad
+    sheet.record("interstage", "line", (STAGE_X[1] + 4.0) - (STAGE_X[0] + 20.5))
+
+    sheet.layout.write(output)
+    for name, kind, length in sheet.lengths:
+        print(f"{kind} {name} {length:.1f} um {length * PH_PER_UM:.1f} pH")
+
+
+main()

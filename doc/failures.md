@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and fix. Figures are from schematic
-runs at the corner named.
+Each entry is a failure met while designing, with its cause and fix. Figures up to the drawing of
+the core are from schematic runs at the corner named, and the last four entries from runs with the
+extracted core.
 
 ## Supply ripple gained through the load rail
 
@@ -45,9 +46,13 @@ On the first circuit a pF-for-fF slip in the stage 2 notch capacitor took reject
 24.7 dB at ss_cold, still above the 20 dB row, because the dual-band loads have 40 GHz zeros of their
 own and the stage 1 notch still works. After the retune with coil capacitance the resonators are
 staggered, and the same slip in stage 2 moved no row at all (35.6 dB at tt, against the 35 dB
-project row). The planted slip is now in the stage 1 notch, which is tuned closest to 40 GHz. It leaves
-29.0 dB at ss_cold, so the entry against the rejection row stays a listed miss, and the project row
-that holds the plan's 35 dB budget at typical catches it at 32.7 dB.
+project row). The planted slip is now in the stage 1 notch, which is tuned closest to 40 GHz. It left
+29.0 dB at ss_cold, so the entry against the rejection row stayed a listed miss, and the project row
+that holds the plan's 35 dB budget at typical caught it at 32.7 dB. The retune on the extracted core
+took typical rejection to 43.3 dB, and the same slip now leaves 38.6 dB at tt and 33.5 dB at worst
+(ss_hot), so neither row sees it and both entries are listed misses. A slip in notch 2 instead
+leaves 41.4 dB at tt and 35.5 dB at ff_cold. With four staggered resonators, no rejection limit
+that the plan gives can tell one dead notch.
 
 ## Coil capacitance detuned every network
 
@@ -84,3 +89,36 @@ more from 1 to 100 GHz all the while, because an S-parameter sweep cannot see a 
 two-port. Kicking the cascode nodes in a transient showed it, and setting the base returns to 5 pH
 stopped it at every corner, while 9 pH still rang at ff_cold. Each CB base bypass is now four
 0.5 pF plates around the device, each with its own 19 um return, and the ringing row holds it.
+
+## Load rail pads out of reach of the load coils
+
+The first floorplan put each stage's rail and filter plates together in the top band, with the vr
+pad on the core's side edge, about 250 um from the c pad. A 119 pH load coil cannot span that, and a
+route to bring vr down beside c would have put some 75 pH in series with the rail bypass, which is
+the load's ground at RF. The rail plates now stand beside each collector pad and the vr pad is
+7.5 um from the c pad. Only the filter plates, on the quieter first section, stay in the top band.
+
+## Interstage base coil shorter than the line it stands for
+
+The interstage on the schematic had a 9 pH base coil, and its comment said most of the match was in
+load 1. With the bias between the stages, the c1 pad and the b2 pad are 121 um apart, so the coil
+from one to the other is at least 60.5 pH. layout/core.py now prints that line, tests/test_layout.py
+holds the coil at or above it, and the retune on the extracted core set it to 63.5 pH.
+
+## Two vss islands joined only by the substrate
+
+The first LVS run found the emitter trim reaching the rest of vss only through the substrate. The
+right ground strip, the feed 2 plates and the trim were tied together in metal but not to the left
+strip, where vss is labelled. Magic joined them through the substrate, and netgen matched, but
+signoff refuses a net that is whole only through the well or substrate. A Metal5 bridge across the
+centre column now joins both strips.
+
+## Stage 2's wiring capacitance returned through the input ground
+
+With the networks tuned on the schematic and the extracted core in place, mu with 10 pH in each
+ground pin fell from 1.11 to 0.85 at ff_cold, near 85 GHz. mu with ideal grounds stayed at 1.26.
+Removing only the extracted capacitance from stage 2's nets to vss took it back to 1.11. That
+capacitance is wiring over the substrate, which sits on vss, the input side's pin, so it couples the
+output stage into the input ground, as the coil pi did in K2 of the design review. The substrate
+cannot move to vss_out. We retuned every network on the extracted core with mu_ground in the
+search, which brought it to 1.065 at ff_cold.
