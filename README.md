@@ -104,8 +104,8 @@ drawn length of every route and bypass return that cells/lna2460.sp holds as an 
 signoff targets build it first, and no GDS is committed. `make sim` prints the main benches at
 typical, `make studies` runs the design-review sweeps into doc/studies.md, `make plots` redraws the
 datasheet's plots, `make coils` rewrites its coil table and `make datasheet` rewrites the result
-tables from the last signoff run. `bash .ci/run` is what CI runs. It took 42 s on 8 cores in a fresh
-clone, most of it in `signoff run`.
+tables from the last signoff run. `bash .ci/run` is what CI runs. It took 106 s on 8 cores in a fresh
+clone, most of it in the two `signoff run` calls.
 
 ## Layout of the project
 

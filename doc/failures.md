@@ -1,8 +1,8 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and fix. Figures up to the drawing of
-the core are from schematic runs at the corner named, and the last four entries from runs with the
-extracted core.
+the core are from schematic runs at the corner named, and the entries on the drawing from runs with
+the extracted core.
 
 ## Supply ripple gained through the load rail
 
@@ -104,6 +104,15 @@ The interstage on the schematic had a 9 pH base coil, and its comment said most 
 load 1. With the bias between the stages, the c1 pad and the b2 pad are 121 um apart, so the coil
 from one to the other is at least 60.5 pH. layout/core.py now prints that line, tests/test_layout.py
 holds the coil at or above it, and the retune on the extracted core set it to 63.5 pH.
+
+## First drawing failed DRC
+
+The first run of the kit's DRC deck on the drawn core found four rules broken. Joining strips of
+TopMetal1 ended less than 1.64 um past the edge of a plate's TopMetal1, which left corners closer
+than the width rule allows, and one strip stood 0.05 um off the via stack it met, a notch. The via
+stack under each Rb had one cut, so its Metal2 and Metal3 fell under the minimum area. Each joining
+strip now runs at least 3 um into the plate it meets and matches its stack's width, and the Rb stacks
+have two cuts.
 
 ## Two vss islands joined only by the substrate
 
