@@ -195,9 +195,9 @@ tab to the pad.
 | rail and filter, four 1.5 pF plates a stage | 35.2 um each | 17.6 pH each |
 
 A single 2 pF plate for each CB base, with its 37 um return, let the stage oscillate near 175 GHz
-(doc/failures.md), which is why that bypass is split. The extracted capacitance at the RF ports of
-stage 1 is 8.6 fF at b1, 12.0 fF at e1, 21.8 fF at x1 and 14.7 fF at c1, stage 2 within 0.7 fF of
-that. Of the x1 total, 5.9 fF is to c1 and 5.0 fF to e1, the metal of the two devices' own
+(doc/failures.md), which is why that bypass is split. In the netlist that `signoff extract
+signoff/lna2460_core.toml lna_core` writes, the capacitance at the RF ports of stage 1 is 8.6 fF at
+b1, 12.0 fF at e1, 21.8 fF at x1 and 14.7 fF at c1, and stage 2 is within 0.7 fF of that. Of the x1 total, 5.9 fF is to c1 and 5.0 fF to e1, the metal of the two devices' own
 terminals. Magic extracts no capacitance from c2 to b1 or from c1 to b2 (the sparam bench prints
 c2_b1_ff).
 
