@@ -15,7 +15,8 @@ sim: layout
 		tail -n +3 build/sim/$$bench/spec/table.md; \
 	done
 
-pytest:
+# the study tests copy the drawn core as a study does
+pytest: layout
 	$(PYTHON) -m pytest -q tests
 
 # the kit's PCells load only with KLAYOUT_PATH set in the same shell as klayout

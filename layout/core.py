@@ -334,7 +334,8 @@ def bias(sheet):
         sheet.rect("Metal1", u - 0.23, 43.03, u + 0.23, 44.3)
         sheet.rect("TopMetal1", u - 1.05, 44.0, u + 1.05, plates + 4.0)
         edge = -9.98 if number == 1 else 9.98
-        sheet.rect("TopMetal1", min(edge - 1.5, u - 1.05), plates + 0.9, max(edge + 1.5, u + 1.05), plates + 4.0)
+        sheet.rect("TopMetal1", min(edge - 1.5, u - 1.05), plates + 0.9,
+                   max(edge + 1.5, u + 1.05), plates + 4.0)
         sheet.rect("Metal4", u - 0.5, 10.0, u + 0.5, 44.3)
         sheet.rect("Metal4", min(u, rb) - 0.5, 10.0, max(u, rb) + 0.5, 11.0)
 

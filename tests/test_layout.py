@@ -27,7 +27,8 @@ def mismatches(lengths, top_level):
     """Inductors of the top level that differ from their drawn length, or have none."""
     inductors = {name: float(value) for name, value in INDUCTOR.findall(top_level)}
     drawn = {name: value for name, (kind, value) in lengths.items() if kind != "line"}
-    found = [name for name in drawn if name not in inductors or abs(inductors[name] - drawn[name]) > TOLERANCE_PH]
+    found = [name for name, value in drawn.items()
+             if name not in inductors or abs(inductors[name] - value) > TOLERANCE_PH]
     found += [name for name in inductors if name not in drawn]
     return sorted(found)
 
