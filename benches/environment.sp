@@ -11,8 +11,6 @@ rreference vcc reference 50k
 * ammeter for the current into the iref pin
 vreference reference iref 0
 
-xdut rfin rfout iref vcc vss vss_out lna2460
-
 * ground pins, ideal until a bench alters them
 * Each pin has its own inductor to a common node, and lcommon is the part that both pins share.
 lground vss common 0
