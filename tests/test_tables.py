@@ -19,12 +19,12 @@ def rendered(values="values.csv"):
 
 def test_corner_row_keeps_each_corner_in_its_column():
     line = next(line for line in rendered().splitlines() if line.startswith("| gain |"))
-    assert line == "| gain | ≥ 9 | dB | 12.5 |  | 9.5 |  |"
+    assert line == "| gain | ≥ 9 | dB | schematic | 12.5 |  | 9.5 |  |"
 
 
 def test_mismatch_range_is_least_and_greatest_whatever_the_order():
     line = next(line for line in rendered().splitlines() if line.startswith("| gain_mismatch |"))
-    assert line.endswith("| 3 | 10 | 13 |")
+    assert line.endswith("| schematic | 3 | 10 | 13 |")
 
 
 def test_block_replaces_only_the_marked_part():
@@ -60,6 +60,13 @@ def test_netlist_line_names_the_drawn_cells():
     rows = tables.tomllib.loads((CASES / "tables.toml").read_text())["spec"]
     values = tables.read_values(CASES / "values.csv")
     assert "Netlist: schematic." in tables.render(rows, values)
-    text = tables.render(rows, values, ["lna_core"])
-    assert "Netlist: lna_core extracted from the drawing, every other cell schematic." in text
+    text = tables.render(rows, values, ["lna_core"], "signoff/lna2460.toml")
+    assert "From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the drawing" in text
+
+
+def test_source_names_the_model_apart_from_the_transistors():
+    assert tables.source_text({"figure": "sparam.s21_min_db"}, ["lna_core"]) == "extracted"
+    assert tables.source_text({"figure": "sparam.s21_min_db"}, []) == "schematic"
+    assert tables.source_text({"figure": "model.model_gain_24_db"}, ["lna_core"]) == "model"
+    assert tables.source_text({"figure": "model.gain_error_24_db"}, ["lna_core"]) == "model against extracted"
 

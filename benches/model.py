@@ -1,0 +1,242 @@
+"""Model bench of lna2460: block simulations, the real-number model in Icarus, the chain at 24 GHz."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import FigureError, noise_figure_db, read_table  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "cells" / "lna2460.sp"
+BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
+CHAIN_DECK = ROOT / "benches" / "model_chain.sp"
+MODEL_SOURCES = (ROOT / "model" / "lna2460.sv", ROOT / "benches" / "model_measure.sv")
+MEASURE_TOP = "model_measure"
+
+# ac lin 30 2g 60g and noise lin 19 24g 60g in the blocks deck, ac lin 3 23.5g 24.5g in the chain deck
+SWEEP_HZ = np.linspace(2e9, 60e9, 30)
+NOISE_SWEEP_HZ = np.linspace(24e9, 60e9, 19)
+CHAIN_HZ = np.array([23.5e9, 24e9, 24.5e9])
+FREQUENCY_TOLERANCE = 1e6
+
+# Every figure below 2 GHz stands at 2 GHz, where the supply bench finds the transfer highest.
+S_FREQUENCIES_GHZ = (2, 24, 40, 60)
+SUPPLY_FREQUENCIES_GHZ = (2, 24, 60)
+NOISE_BANDS_GHZ = (24, 40, 60)
+
+MODEL_FIGURES = ("model_gain_24_db", "model_gain_40_db", "model_gain_60_db", "model_rejection_db",
+                 "model_nf_24_db", "model_nf_60_db", "model_supply_low_db", "model_supply_24_db",
+                 "model_supply_60_db")
+BIAS_FIGURES = ("ic1_ma", "ic2_ma")
+
+# plain decimal numbers only, so nan and inf are refused
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)\s*$")
+NGSPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
+INCLUDE = re.compile(r"(?m)^(\s*\.include\s+)(\S+)\s*$")
+
+
+class BenchError(Exception):
+    """A simulation or model run that gives no trustworthy figure."""
+
+
+def replace_once(pattern, replacement, text, what):
+    result, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"expected one {what} in the top level, found {count}")
+    return result
+
+
+def cut_top(text):
+    """lna2460_cut from the text of lna2460: stage 1's collector node and stage 2's input as ports."""
+    text = replace_once(r"^\.subckt lna2460 (.*)$", r".subckt lna2460_cut \1 c1_edge stage2_in", text,
+                        "subckt line")
+    text = replace_once(r"^(xinterstage) c1_edge ", r"\1 stage2_in ", text, "interstage on c1_edge")
+    return replace_once(r"^\.ends lna2460\s*$", ".ends lna2460_cut", text, "ends line")
+
+
+def compose(body, header, netlist, extra=""):
+    """A runnable deck from a bench body: its title, the kit header, the cells, then the body."""
+    title, _, rest = body.partition("\n")
+    rest = INCLUDE.sub(lambda match: match.group(1) + str(ROOT / match.group(2)), rest)
+    return f"{title}\n.include {header}\n.include {netlist}\n{extra}{rest}"
+
+
+def run_ngspice(deck, folder):
+    """Runs one deck in folder and returns its log, failing on a non-zero exit or an error line."""
+    log_path = Path(folder) / (Path(deck).stem + ".log")
+    with open(log_path, "w", encoding="utf-8") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, check=False)
+    text = log_path.read_text(encoding="utf-8", errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck}, see {log_path}")
+    errors = [line for line in text.splitlines() if NGSPICE_ERROR.match(line)]
+    if errors:
+        raise BenchError(f"ngspice reported {errors[0].strip()!r} on {deck}")
+    return text
+
+
+def printed_figures(text, names):
+    """The named `name = number` lines of a log, each exactly once and a plain number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        if match.group(1) in found:
+            raise BenchError(f"{match.group(1)} printed twice")
+        if not re.fullmatch(NUMBER, match.group(2)):
+            raise BenchError(f"{match.group(1)} is not a number: {match.group(2)!r}")
+        found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+def read_complex(path, grid, names):
+    """Complex columns NAME_re, NAME_im of a wrdata file whose frequencies must be `grid`."""
+    columns = ["frequency"] + [f"{name}_{part}" for name in names for part in ("re", "im")]
+    try:
+        table = read_table(path, columns)
+    except FigureError as error:
+        raise BenchError(str(error)) from error
+    check_grid(table["frequency"], grid, path)
+    return {name: table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in names}
+
+
+def check_grid(frequency, grid, path):
+    if len(frequency) != len(grid) or np.any(np.abs(frequency - grid) > FREQUENCY_TOLERANCE):
+        raise BenchError(f"{path} is not on the expected frequency grid")
+
+
+def at(grid, values, ghz):
+    index = int(np.argmin(np.abs(grid - ghz * 1e9)))
+    if abs(grid[index] - ghz * 1e9) > FREQUENCY_TOLERANCE:
+        raise BenchError(f"{ghz} GHz is not on the grid")
+    return values[index]
+
+
+def incident_ratio(voltage):
+    """Outgoing wave over incident wave at a 50 ohm port driven by 1 V behind its resistor."""
+    return 2 * voltage
+
+
+def reflection(voltage):
+    """Reflection at the driven port, from the voltage at the device side of its resistor."""
+    return 2 * voltage - 1
+
+
+def db_deg(value):
+    if value == 0 or not np.isfinite(value):
+        raise BenchError(f"no magnitude in dB for {value}")
+    return 20 * math.log10(abs(value)), math.degrees(np.angle(value))
+
+
+def block_parameters(folder):
+    """The model's parameter set, by name, from the data files of the blocks deck."""
+    folder = Path(folder)
+    stage1 = read_complex(folder / "stage1_forward.dat", SWEEP_HZ, ("input", "output"))
+    stage1_reverse = read_complex(folder / "stage1_reverse.dat", SWEEP_HZ, ("output",))
+    stage2 = read_complex(folder / "stage2_forward.dat", SWEEP_HZ, ("input", "output"))
+    supply = read_complex(folder / "supply.dat", SWEEP_HZ, ("stage1", "stage2_in", "stage2"))
+    terms = {
+        "stage1_s21": incident_ratio(stage1["output"]),
+        "stage1_s22": reflection(stage1_reverse["output"]),
+        "stage2_s11": reflection(stage2["input"]),
+        "stage2_s21": incident_ratio(stage2["output"]),
+    }
+    supply_terms = {"stage1_supply": supply["stage1"], "stage2_supply_in": supply["stage2_in"],
+                    "stage2_supply": supply["stage2"]}
+    parameters = {}
+    for ghz in S_FREQUENCIES_GHZ:
+        for name, values in terms.items():
+            parameters[f"{name}_{ghz}_db"], parameters[f"{name}_{ghz}_deg"] = db_deg(at(SWEEP_HZ, values, ghz))
+    for ghz in SUPPLY_FREQUENCIES_GHZ:
+        for name, values in supply_terms.items():
+            parameters[f"{name}_{ghz}_db"], parameters[f"{name}_{ghz}_deg"] = db_deg(at(SWEEP_HZ, values, ghz))
+    for stage in ("stage1", "stage2"):
+        try:
+            table = read_table(folder / f"{stage}_noise.dat", ("frequency", "inoise"))
+        except FigureError as error:
+            raise BenchError(str(error)) from error
+        check_grid(table["frequency"], NOISE_SWEEP_HZ, f"{stage}_noise.dat")
+        if np.any(table["inoise"] <= 0):
+            raise BenchError(f"{stage}_noise.dat has noise that is not positive")
+        for ghz in NOISE_BANDS_GHZ:
+            parameters[f"{stage}_nf_{ghz}_db"] = float(noise_figure_db(at(table["frequency"], table["inoise"], ghz)))
+    return parameters
+
+
+def write_parameters(path, parameters, corner):
+    lines = [f"# lna2460 model parameters at {corner}, written by benches/model.py from its block simulations"]
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        lines.append(f"{name} {value:.6g}")
+    Path(path).write_text("\n".join(lines) + "\n", encoding="utf-8")
+
+
+def run_model(folder, parameter_path):
+    """The model's own figures, from the measuring top in Icarus."""
+    binary = Path(folder) / "model_measure.vvp"
+    compile_command = ["iverilog", "-g2012", "-o", str(binary), f"-P{MEASURE_TOP}.parameter_file=\"{parameter_path}\"",
+                       *map(str, MODEL_SOURCES)]
+    for command in (compile_command, ["vvp", "-n", str(binary)]):
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, check=False)
+        if result.returncode != 0:
+            raise BenchError(f"{command[0]} exited {result.returncode}: {(result.stdout + result.stderr).strip()}")
+    return printed_figures(result.stdout, MODEL_FIGURES)
+
+
+def chain_gain_db(folder):
+    output = read_complex(Path(folder) / "chain.dat", CHAIN_HZ, ("output",))["output"]
+    return db_deg(incident_ratio(at(CHAIN_HZ, output, 24)))[0]
+
+
+def report(bias, model, chain_db):
+    """Printed figures, the agreement as an absolute value in dB."""
+    lines = [f"{name} = {value:.4f}" for name, value in {**bias, **model}.items()]
+    lines.append(f"chain_gain_24_db = {chain_db:.4f}")
+    lines.append(f"gain_error_24_db = {abs(model['model_gain_24_db'] - chain_db):.4f}")
+    return lines
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as error:
+        print(f"model.py: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        top = cut_top(TOP.read_text(encoding="utf-8"))
+        blocks = folder / "model_blocks.sp"
+        blocks.write_text(compose(BLOCKS_DECK.read_text(encoding="utf-8"), header, netlist, top + "\n"),
+                          encoding="utf-8")
+        bias = printed_figures(run_ngspice(blocks, folder), BIAS_FIGURES)
+        parameter_path = folder / "lna2460.parameters"
+        write_parameters(parameter_path, block_parameters(folder), corner)
+        model = run_model(folder, parameter_path)
+        chain = folder / "model_chain.sp"
+        chain.write_text(compose(CHAIN_DECK.read_text(encoding="utf-8"), header, netlist), encoding="utf-8")
+        run_ngspice(chain, folder)
+        chain_db = chain_gain_db(folder)
+    except (BenchError, OSError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report(bias, model, chain_db)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
