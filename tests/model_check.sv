@@ -1,0 +1,151 @@
+`timescale 1ps/1fs
+
+// Self-check of the lna2460 model on the hand-set stages, whose answers are worked out below.
+// Magnitudes are rounded to four digits in the comments.
+module model_check #(
+  parameter string parameter_file = "tests/cases/model_hand.parameters"
+);
+
+  localparam real BANDWIDTH = 1e9;
+  localparam real PERIOD = 1.0e12 / BANDWIDTH;
+  localparam real DRIVE = 0.01;
+
+  real rfin_24 = 0.0, rfin_40 = 0.0, rfin_60 = 0.0;
+  real vcc_ripple_low = 0.0, vcc_ripple_24 = 0.0, vcc_ripple_60 = 0.0;
+  real rfout_24, rfout_40, rfout_60, rfout_low;
+
+  lna2460 #(
+    .parameter_file(parameter_file),
+    .noise_bandwidth(BANDWIDTH),
+    .seed(7)
+  ) amplifier (
+    .rfin_24(rfin_24),
+    .rfin_40(rfin_40),
+    .rfin_60(rfin_60),
+    .vcc_ripple_low(vcc_ripple_low),
+    .vcc_ripple_24(vcc_ripple_24),
+    .vcc_ripple_60(vcc_ripple_60),
+    .rfout_24(rfout_24),
+    .rfout_40(rfout_40),
+    .rfout_60(rfout_60),
+    .rfout_low(rfout_low)
+  );
+
+  function automatic bit is_finite(real value);
+    return !$isunknown($realtobits(value)) && value - value == 0.0;
+  endfunction
+
+  task automatic check_outputs;
+    if (!(is_finite(rfout_24) && is_finite(rfout_40) && is_finite(rfout_60)
+          && is_finite(rfout_low)))
+      $fatal(1, "model_check: finite outputs, an output is X, NaN or infinite at %0t", $time);
+  endtask
+
+  always @(rfout_24, rfout_40, rfout_60, rfout_low) check_outputs();
+
+  task automatic check(string name, real measured, real expected, real tolerance);
+    if (!(measured >= expected - tolerance && measured <= expected + tolerance))
+      $fatal(1, "model_check: %s is %.4f, expected %.4f", name, measured, expected);
+  endtask
+
+  function automatic real db(real ratio);
+    return 20.0 * $log10(ratio);
+  endfunction
+
+  // mean of each output over the noise draws, sampled halfway between draws
+  real mean_24, mean_40, mean_60;
+  task automatic average(int samples);
+    mean_24 = 0.0;
+    mean_40 = 0.0;
+    mean_60 = 0.0;
+    repeat (samples) begin
+      #(PERIOD);
+      check_outputs();
+      mean_24 += rfout_24 / samples;
+      mean_40 += rfout_40 / samples;
+      mean_60 += rfout_60 / samples;
+    end
+  endtask
+
+  real square_24, square_40, square_60, product_24_60;
+
+  initial begin
+    check_outputs();
+    #(PERIOD / 2.0);
+    check_outputs();
+
+    // gain with the loop 1 - S22A S11B
+    // 24 GHz: S22A S11B = 0.5012 at 60 deg times 0.5012 at 120 deg = -0.2512
+    //   loop 1.2512 (1.9464 dB)
+    //   12 + 8 - 1.9464 = 18.0535 dB, and 22.5126 dB with the loop's sign swapped
+    // 40 GHz: S22A S11B = 0.3162 at 20 deg times 0.6310 at -20 deg = +0.1995
+    //   loop 0.8005 (-1.9331 dB)
+    //   -5 - 6 + 1.9331 = -9.0669 dB
+    // 60 GHz: S11B is -200 dB, so no loop, 11 + 9 = 20 dB
+    rfin_24 = DRIVE;
+    rfin_40 = DRIVE;
+    rfin_60 = DRIVE;
+    average(1024);
+    check("gain_24_db", db(mean_24 / DRIVE), 18.0535, 0.05);
+    check("gain_40_db", db(mean_40 / DRIVE), -9.0669, 0.05);
+    check("gain_60_db", db(mean_60 / DRIVE), 20.0, 0.05);
+    // rejection, 18.0535 + 9.0669 from the weaker 24 GHz band
+    check("rejection_db", db((mean_24 < mean_60 ? mean_24 : mean_60) / mean_40), 27.1205, 0.05);
+    rfin_24 = 0.0;
+    rfin_40 = 0.0;
+    rfin_60 = 0.0;
+
+    // supply, T2 + S21B (T1 + S22A T2in) / loop
+    // low: loop 1 - 0.5012 * 0.5012 = 0.7488, T1 + S22A T2in = 0.03162 + 0.5012 * 0.03162 = 0.04747
+    //   0.3162 * 0.04747 / 0.7488 = 0.02005, plus T2 0.01995 gives 0.04000 (-27.9588 dB)
+    //   T2's sign swapped gives -80.4 dB, T2in's -31.5 dB, the loop's -29.9 dB
+    vcc_ripple_low = 1.0;
+    #(PERIOD);
+    check("supply_low_db", db(rfout_low), -27.9588, 0.05);
+    vcc_ripple_low = 0.0;
+    // 24 GHz: S22A T2in = 0.5012 at 60 deg times 0.01 at -60 deg = 0.005012, plus T1 gives 0.01501
+    //   2.512 at -45 deg times 0.01501 over 1.2512 = 0.03014 at -45 deg, plus T2 0.03162 at -45 deg
+    //   gives 0.06176 (-24.1858 dB), and swapped signs give -56.6 dB (T2), -27.6 dB (T2in)
+    //   and -21.7 dB (loop)
+    vcc_ripple_24 = 1.0;
+    average(1024);
+    check("supply_24_db", db(mean_24), -24.1858, 0.05);
+    vcc_ripple_24 = 0.0;
+    // 60 GHz: S22A T2in = 0.7079 at 90 deg times 0.01 at -90 deg = 0.007079, plus T1 gives 0.01708
+    //   2.818 at 180 deg times 0.01708 = 0.04814 at 180 deg, plus T2 0.03162 at 180 deg
+    //   gives 0.07976 (-21.9644 dB), and swapped signs give -35.6 dB (T2), -28.0 dB (T2in)
+    vcc_ripple_60 = 1.0;
+    average(1024);
+    check("supply_60_db", db(mean_60), -21.9644, 0.05);
+    vcc_ripple_60 = 0.0;
+
+    // noise rms, gain sqrt(F k T0 B Z0) with k T0 B Z0 = 2.0019e-10 V^2
+    // 24 GHz: G1 = 15.85 / (1 - 0.2512) = 21.17, F = 1.9953 + (10 - 1) / 21.17 = 2.4205
+    //   7.9924 * sqrt(2.4205 * 2.0019e-10) = 1.7594e-4 V
+    // 40 GHz: G1 = 0.3162 / (1 - 0.1) = 0.3514, F = 2.5119 + (6.3096 - 1) / 0.3514 = 17.623
+    //   0.3521 * sqrt(17.623 * 2.0019e-10) = 2.0913e-5 V
+    // 60 GHz: G1 = 12.59 / (1 - 0.5012) = 25.24, F = 1.5849 + (31.62 - 1) / 25.24 = 2.7982
+    //   10 * sqrt(2.7982 * 2.0019e-10) = 2.3668e-4 V, and 2.836e-4 V if G1 ignored S22A
+    square_24 = 0.0;
+    square_40 = 0.0;
+    square_60 = 0.0;
+    product_24_60 = 0.0;
+    repeat (4096) begin
+      #(PERIOD);
+      check_outputs();
+      square_24 += rfout_24 ** 2 / 4096;
+      square_40 += rfout_40 ** 2 / 4096;
+      square_60 += rfout_60 ** 2 / 4096;
+      product_24_60 += rfout_24 * rfout_60 / 4096;
+    end
+    check("noise_24_rms", $sqrt(square_24) / 1.7594e-4, 1.0, 0.05);
+    check("noise_40_rms", $sqrt(square_40) / 2.0913e-5, 1.0, 0.05);
+    check("noise_60_rms", $sqrt(square_60) / 2.3668e-4, 1.0, 0.05);
+    // bands draw independently
+    check("noise_correlation_24_60", product_24_60 / $sqrt(square_24 * square_60), 0.0, 0.1);
+
+    $display("model_check: PASS");
+    $finish;
+  end
+
+endmodule

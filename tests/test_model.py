@@ -1,0 +1,88 @@
+"""Real-number model of lna2460 on hand-set stages and garbled parameter files."""
+
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+MODEL = ROOT / "model" / "lna2460.sv"
+
+
+def simulate(tmp_path, top, source, parameters):
+    build = tmp_path / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), str(MODEL), str(source),
+                    f'-P{top}.parameter_file="{parameters}"'], check=True, timeout=30)
+    return subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, timeout=30)
+
+
+def measure(tmp_path, parameters):
+    result = simulate(tmp_path, "model_measure", ROOT / "benches" / "model_measure.sv", parameters)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: float(value)
+            for name, value in re.findall(r"^(model_\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+
+def test_self_check_bench_passes(tmp_path):
+    result = simulate(tmp_path, "model_check", ROOT / "tests" / "model_check.sv",
+                      CASES / "model_hand.parameters")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "model_check: PASS" in result.stdout.splitlines()
+
+
+# answers worked out in the self-check bench
+def test_measure_bench_gives_the_hand_answers(tmp_path):
+    figures = measure(tmp_path, CASES / "model_hand.parameters")
+    assert list(figures) == ["model_gain_24_db", "model_gain_40_db", "model_gain_60_db",
+                             "model_rejection_db", "model_nf_24_db", "model_nf_60_db",
+                             "model_supply_low_db", "model_supply_24_db", "model_supply_60_db"]
+    assert figures["model_gain_24_db"] == pytest.approx(18.0535, abs=0.05)
+    assert figures["model_gain_40_db"] == pytest.approx(-9.0669, abs=0.05)
+    assert figures["model_gain_60_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["model_rejection_db"] == pytest.approx(27.1205, abs=0.05)
+    # F of 2.4205 and 2.7982, a rms 5% off moves the figure by 0.42 dB
+    assert figures["model_nf_24_db"] == pytest.approx(3.8390, abs=0.2)
+    assert figures["model_nf_60_db"] == pytest.approx(4.4688, abs=0.2)
+    assert figures["model_supply_low_db"] == pytest.approx(-27.9588, abs=0.05)
+    assert figures["model_supply_24_db"] == pytest.approx(-24.1858, abs=0.05)
+    assert figures["model_supply_60_db"] == pytest.approx(-21.9644, abs=0.05)
+
+
+def test_rejection_is_from_the_weaker_band_60(tmp_path):
+    figures = measure(tmp_path, CASES / "model_weak_60.parameters")
+    assert figures["model_gain_60_db"] == pytest.approx(16.0, abs=0.05)
+    assert figures["model_rejection_db"] == pytest.approx(16.0 + 9.0669, abs=0.05)
+
+
+def failure(tmp_path, parameters):
+    result = simulate(tmp_path, "model_measure", ROOT / "benches" / "model_measure.sv", parameters)
+    assert result.returncode != 0
+    return result.stdout + result.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    parameters = tmp_path / "absent.parameters"
+    assert f"lna2460: cannot open parameter file '{parameters}'" in failure(tmp_path, parameters)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("word", "thirty is not a decimal number"),
+    ("trailing", "expected a name and one number"),
+    ("unknown", "unknown name stage1_s21_25_deg"),
+    ("duplicate", "stage1_s21_24_db already given on line 2"),
+    ("nan", "nan is not a decimal number"),
+    ("infinite", "stage1_s21_24_deg is not finite"),
+    ("noise_figure", "stage1_nf_24_db is below 0 dB"),
+    ("unity_match", "stage1_s22_24_db is 0 dB or more"),
+])
+def test_garbled_line_fails_naming_file_and_line(tmp_path, case, message):
+    parameters = CASES / f"model_{case}.parameters"
+    assert f"lna2460: {parameters} line 4: {message}" in failure(tmp_path, parameters)
+
+
+def test_missing_name_fails(tmp_path):
+    parameters = CASES / "model_missing.parameters"
+    assert f"lna2460: {parameters} line 64: end of file without stage2_nf_60_db" in failure(
+        tmp_path, parameters)
