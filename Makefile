@@ -37,9 +37,9 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# rewrites the result tables from the last signoff run
+# rewrites the datasheet's result table from the last signoff run
 datasheet:
-	$(PYTHON) doc/tables.py README.md doc/datasheet.md
+	$(PYTHON) doc/tables.py doc/datasheet.md
 
 # rewrites the datasheet's coil table from a fresh coils run at tt in build/coils
 coils: layout
