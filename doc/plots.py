@@ -1,31 +1,51 @@
 """Datasheet plots of lna2460 from runs with the extracted core, written into doc/."""
 
+import math
 import os
+import shutil
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import matplotlib
 import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
+from matplotlib.ticker import ScalarFormatter
 from PIL import Image
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from figures import (FREQUENCY_TOLERANCE, PASSBANDS, SPARAM_COLUMNS, TONES_HZ, FigureError,  # noqa: E402
-                     band_values, check_uniform, complex_column, db, noise_figure_db, read_table)
+from figures import (FREQUENCY_TOLERANCE, PASSBANDS, SPARAM_COLUMNS, STEP_UNIFORMITY,  # noqa: E402
+                     SUPPLY_LF_RANGE, TONES_HZ, TRANSFER_COLUMNS, FigureError, band_values, check_uniform,
+                     complex_column, db, noise_figure_db, read_table)
 from runner import RunError, run_bench  # noqa: E402
+from study import COPIED, Edit, StudyError, apply_edits  # noqa: E402
 
 LIMITS = "signoff/lna2460.limits.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
-RUNS = [("sparam", corner) for corner in CORNERS] + [("noise", corner) for corner in CORNERS] + [("concurrent", "tt")]
-COLUMNS = {"sparam": SPARAM_COLUMNS, "noise": ("frequency", "inoise"), "concurrent": ("time", "rfout", "source")}
-DATA_FILES = {"sparam": "sparam.dat", "noise": "noise.dat", "concurrent": "concurrent.dat"}
+RUNS = [(bench, corner) for bench in ("sparam", "noise", "supply") for corner in CORNERS]
+DATA_FILES = {
+    "sparam": {"sparam.dat": SPARAM_COLUMNS},
+    "noise": {"noise.dat": ("frequency", "inoise")},
+    "supply": {"supply_lf.dat": TRANSFER_COLUMNS, "supply_band.dat": TRANSFER_COLUMNS},
+    "concurrent": {"concurrent.dat": ("time", "rfout", "source")},
+}
+PLOT_DIR = os.path.join("build", "plots")
+
+# three-tone run on a copy of the project with a longer transient
+LONG_COPY = os.path.join(ROOT, PLOT_DIR, "concurrent_long")
+LONG_CORNER = "tt"
+LONG_RECORD = 4e-9
+SPECTRUM_LENGTH = 2e-9
+SPECTRUM_SETTLING = LONG_RECORD - SPECTRUM_LENGTH
+LONG_TRANSIENT = Edit("benches/concurrent.sp", r"(?m)^(tran \S+ )(\S+)", f"{LONG_RECORD * 1e9:g}n", 1)
 
 LOAD_OHMS = 50.0
-SPECTRUM_WINDOW = 500e-12
+# every second-order product, up to twice 60 GHz
+SPECTRUM_HIGHEST = 125e9
 SPECTRUM_FLOOR_DBM = -130
 LIMIT_STYLE = {"color": "0.3", "linestyle": "--", "linewidth": 1.2}
 
@@ -33,9 +53,36 @@ LIMIT_STYLE = {"color": "0.3", "linestyle": "--", "linewidth": 1.2}
 def simulate(run):
     """Data folder of one fresh bench run."""
     bench, corner = run
-    out = os.path.join("build", "plots", f"{bench}_{corner}")
+    out = os.path.join(PLOT_DIR, f"{bench}_{corner}")
     run_bench(bench, corner, out)
     return os.path.join(ROOT, out, "spec", bench, corner)
+
+
+def make_long_copy():
+    """Copy of the project whose concurrent bench runs LONG_RECORD."""
+    shutil.rmtree(LONG_COPY, ignore_errors=True)
+    try:
+        for part in COPIED:
+            shutil.copytree(os.path.join(ROOT, part), os.path.join(LONG_COPY, part))
+    except OSError as error:
+        raise FigureError(f"cannot copy the project into {LONG_COPY}: {error}") from None
+    try:
+        apply_edits(Path(LONG_COPY), (LONG_TRANSIENT,))
+    except StudyError as error:
+        raise FigureError(f"{LONG_COPY}: {error}") from None
+    return LONG_COPY
+
+
+def simulate_long(copy):
+    """Data folder of the concurrent run in the long copy."""
+    out = os.path.join("build", f"concurrent_{LONG_CORNER}")
+    run_bench("concurrent", LONG_CORNER, out, root=copy)
+    return os.path.join(copy, out, "spec", "concurrent", LONG_CORNER)
+
+
+def read_run(folder, bench):
+    """Tables of one run's data files, by file name."""
+    return {name: read_table(os.path.join(folder, name), columns) for name, columns in DATA_FILES[bench].items()}
 
 
 def new_figure():
@@ -106,38 +153,125 @@ def plot_noise_figure(noises, labels, nf_max):
     return figure
 
 
-def spectrum_dbm(time, values, ohms):
-    """Tone power into `ohms` over the last SPECTRUM_WINDOW, periodic Hann window."""
+def plot_supply_transfer(supplies, labels, lf_max, band_max):
+    figure = new_figure()
+    lf_axes, band_axes = figure.subplots(1, 2, sharey=True)
+    for corner, tables in supplies.items():
+        style = {"color": COLORS[corner], "linewidth": 1.2}
+        low, band = tables["supply_lf.dat"], tables["supply_band.dat"]
+        try:
+            frequency = band_values(low["frequency"], low["frequency"], SUPPLY_LF_RANGE)
+            transfer_db = band_values(low["frequency"], db(complex_column(low, "transfer")), SUPPLY_LF_RANGE)
+            for passband in PASSBANDS:
+                band_values(band["frequency"], band["frequency"], passband)
+        except FigureError as error:
+            raise FigureError(f"supply at {corner}: {error}") from None
+        lf_axes.plot(frequency / 1e6, transfer_db, label=labels[corner], **style)
+        band_axes.plot(band["frequency"] / 1e9, db(complex_column(band, "transfer")), **style)
+    lf_axes.axhline(lf_max, label="limit, in the shaded passbands on the right", **LIMIT_STYLE)
+    band_axes.axhline(band_max, **LIMIT_STYLE)
+    shade_passbands(band_axes)
+    lf_axes.set_xscale("log")
+    lf_axes.xaxis.set_major_formatter(ScalarFormatter())
+    lf_axes.set_xlim(SUPPLY_LF_RANGE[0] / 1e6, SUPPLY_LF_RANGE[1] / 1e6)
+    lf_axes.set_xlabel("Frequency (MHz)")
+    band_axes.set_xlim(23, 61.5)
+    band_axes.set_xlabel("Frequency (GHz)")
+    lf_axes.set_ylabel("Supply to output (dB)")
+    lf_axes.set_ylim(top=max(lf_max, band_max) + 5)
+    for axes in (lf_axes, band_axes):
+        axes.grid(alpha=0.3, which="both")
+    figure.legend(*lf_axes.get_legend_handles_labels(), title="Runs with the extracted core, vcc pin to rfout",
+                  fontsize=8, title_fontsize=8, loc="outside lower center", ncol=3)
+    return figure
+
+
+def common_period(tones=TONES_HZ):
+    """Shortest time that holds a whole number of periods of every tone."""
+    return 1 / math.gcd(*(int(round(tone)) for tone in tones))
+
+
+def line_spectrum(time, values, ohms, length=SPECTRUM_LENGTH, settling=SPECTRUM_SETTLING):
+    """Power in dBm into `ohms` of each DFT line over the last `length` of the record.
+
+    The rectangular window spans whole common periods of the tones, so that each tone is one
+    line. DC and the Nyquist line are left out.
+    """
     check_uniform(time)
-    count = int(round(SPECTRUM_WINDOW / np.median(np.diff(time))))
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
-    amplitude = 2 * np.abs(np.fft.rfft(values[-count:] * window)) / np.sum(window)
-    frequency = np.fft.rfftfreq(count, np.median(np.diff(time)))
+    step = float(np.median(np.diff(time)))
+    period = common_period()
+    if abs(length / period - round(length / period)) > 1e-6:
+        raise FigureError(f"window of {length:g} s is not a whole number of {period:g} s common periods")
+    count = int(round(length / step))
+    if abs(count * step - length) > STEP_UNIFORMITY * step:
+        raise FigureError(f"window of {length:g} s is not a whole number of {step:g} s steps")
+    if time[-1] - time[0] < settling + length - STEP_UNIFORMITY * step:
+        raise FigureError(f"record of {time[-1] - time[0]:g} s is shorter than {settling:g} s of settling "
+                          f"and the {length:g} s window")
+    amplitude = 2 * np.abs(np.fft.rfft(values[-count:])) / count
+    frequency = np.fft.rfftfreq(count, step)
+    lines = slice(1, (count + 1) // 2)
     with np.errstate(divide="ignore"):
-        return frequency, 10 * np.log10(amplitude**2 / (2 * ohms) / 1e-3)
+        return frequency[lines], 10 * np.log10(amplitude[lines] ** 2 / (2 * ohms) / 1e-3)
 
 
-def plot_spectrum(table, label):
+def line_at(frequency, power_dbm, target):
+    """Power of the line at `target`."""
+    nearest = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[nearest] - target) > FREQUENCY_TOLERANCE:
+        raise FigureError(f"no spectrum line at {target / 1e9:g} GHz")
+    return float(power_dbm[nearest])
+
+
+def largest_other_line(frequency, power_dbm, highest=SPECTRUM_HIGHEST):
+    """Frequency and power of the strongest line up to `highest` that is not a tone."""
+    tone = np.any(np.abs(frequency[:, None] - np.array(TONES_HZ)) <= FREQUENCY_TOLERANCE, axis=1)
+    other = np.flatnonzero(~tone & (frequency <= highest + FREQUENCY_TOLERANCE))
+    if other.size == 0:
+        raise FigureError(f"no line other than the tones up to {highest / 1e9:g} GHz")
+    index = other[np.argmax(power_dbm[other])]
+    return float(frequency[index]), float(power_dbm[index])
+
+
+def spectrum_lines(table):
+    """Output and available source spectra, the output power of each tone and the largest other line."""
     time = table["time"]
-    frequency, output_dbm = spectrum_dbm(time, table["rfout"], LOAD_OHMS)
+    frequency, output_dbm = line_spectrum(time, table["rfout"], LOAD_OHMS)
     # The power available from an EMF behind 50 ohm equals that of the EMF across 200 ohm.
-    _, source_dbm = spectrum_dbm(time, table["source"], 4 * LOAD_OHMS)
-    shown = frequency <= 100e9 + FREQUENCY_TOLERANCE
+    _, source_dbm = line_spectrum(time, table["source"], 4 * LOAD_OHMS)
+    strongest = max(line_at(frequency, source_dbm, tone) for tone in TONES_HZ)
+    for tone in TONES_HZ:
+        if line_at(frequency, source_dbm, tone) < strongest - 60:
+            raise FigureError(f"source holds no {tone / 1e9:g} GHz tone")
+    tones = {tone: line_at(frequency, output_dbm, tone) for tone in TONES_HZ}
+    return frequency, output_dbm, source_dbm, tones, largest_other_line(frequency, output_dbm)
+
+
+def label_line(axes, frequency, level, text, offset):
+    axes.annotate(f"{text}\n{level:.1f} dBm", (frequency / 1e9, level), xytext=offset, textcoords="offset points",
+                  ha="center", va="bottom", fontsize=9, bbox={"facecolor": "white", "edgecolor": "none", "pad": 1},
+                  arrowprops={"arrowstyle": "-", "color": "0.5", "linewidth": 0.8})
+
+
+def plot_spectrum(lines, label):
+    frequency, output_dbm, source_dbm, tones, (other_frequency, other_dbm) = lines
+    shown = frequency <= SPECTRUM_HIGHEST + FREQUENCY_TOLERANCE
     figure = new_figure()
     axes = figure.subplots()
-    axes.plot(frequency[shown] / 1e9, source_dbm[shown], color="0.6", linewidth=1, label="available from the source")
-    axes.plot(frequency[shown] / 1e9, output_dbm[shown], color="black", linewidth=1.2, label="output into 50 Ω")
-    for tone in TONES_HZ:
-        level = float(np.interp(tone, frequency, output_dbm))
-        axes.annotate(f"{tone / 1e9:g} GHz\n{level:.1f} dBm", (tone / 1e9, level), xytext=(0, 8),
-                      textcoords="offset points", ha="center", va="bottom", fontsize=9,
-                      bbox={"facecolor": "white", "edgecolor": "none", "pad": 1})
-    axes.set_xlim(0, 100)
+    axes.vlines(frequency[shown] / 1e9, SPECTRUM_FLOOR_DBM, np.maximum(output_dbm[shown], SPECTRUM_FLOOR_DBM),
+                color="black", linewidth=1, label="output into 50 Ω, one line a bin")
+    tone_ghz = np.array(TONES_HZ) / 1e9
+    axes.plot(tone_ghz, [line_at(frequency, source_dbm, tone) for tone in TONES_HZ], linestyle="none",
+              marker="_", markersize=14, markeredgewidth=2, color="tab:orange", label="available from the source")
+    for tone, level in tones.items():
+        label_line(axes, tone, level, f"{tone / 1e9:g} GHz", (0, 8))
+    label_line(axes, other_frequency, other_dbm, f"{other_frequency / 1e9:g} GHz, largest other", (45, 20))
+    axes.set_xlim(0, SPECTRUM_HIGHEST / 1e9)
     axes.set_ylim(SPECTRUM_FLOOR_DBM, 0)
-    axes.set_xlabel("Frequency (GHz)")
+    axes.set_xlabel(f"Frequency (GHz), bins of {(frequency[1] - frequency[0]) / 1e9:g} GHz")
     axes.set_ylabel("Power (dBm)")
     axes.grid(alpha=0.3)
-    axes.legend(title=f"Run with the extracted core, {label}", fontsize=8, title_fontsize=8, loc="upper right")
+    axes.legend(title=label, fontsize=8, title_fontsize=8, loc="upper right")
     return figure
 
 
@@ -148,23 +282,39 @@ def main():
     # ignore any local matplotlibrc
     matplotlib.rcdefaults()
     try:
+        copy = make_long_copy()
+        # The long run goes first, as it takes the longest.
         with ThreadPoolExecutor(max_workers=2) as pool:
+            long_future = pool.submit(simulate_long, copy)
             folders = list(pool.map(simulate, RUNS))
-        tables = {run: read_table(os.path.join(folder, DATA_FILES[run[0]]), COLUMNS[run[0]])
-                  for run, folder in zip(RUNS, folders)}
-        noises = {corner: tables["noise", corner] for corner in CORNERS}
+            long_folder = long_future.result()
+        data = {run: read_run(folder, run[0]) for run, folder in zip(RUNS, folders)}
+        noises = {corner: data["noise", corner]["noise.dat"] for corner in CORNERS}
         if any(np.any(table["inoise"] <= 0) for table in noises.values()):
             raise FigureError("inoise is not positive everywhere")
+        try:
+            lines = spectrum_lines(read_run(long_folder, "concurrent")["concurrent.dat"])
+        except FigureError as error:
+            raise FigureError(f"concurrent at {LONG_CORNER}, {LONG_RECORD * 1e9:g} ns: {error}") from None
+        spectrum_label = (f"Run with the extracted core, {labels[LONG_CORNER]},\n"
+                          f"last {SPECTRUM_LENGTH * 1e9:g} ns of a {LONG_RECORD * 1e9:g} ns transient")
+        specs = limits["spec"]
         figures = {
-            "gain_match.png": plot_gain_match({corner: tables["sparam", corner] for corner in CORNERS}, labels,
-                                              spec_limit(limits["spec"], "s21_min", "min"),
-                                              spec_limit(limits["spec"], "s11_max", "max")),
-            "noise_figure.png": plot_noise_figure(noises, labels, spec_limit(limits["spec"], "nf_max", "max")),
-            "concurrent_spectrum.png": plot_spectrum(tables["concurrent", "tt"], labels["tt"]),
+            "gain_match.png": plot_gain_match({corner: data["sparam", corner]["sparam.dat"] for corner in CORNERS},
+                                              labels, spec_limit(specs, "s21_min", "min"),
+                                              spec_limit(specs, "s11_max", "max")),
+            "noise_figure.png": plot_noise_figure(noises, labels, spec_limit(specs, "nf_max", "max")),
+            "supply_transfer.png": plot_supply_transfer({corner: data["supply", corner] for corner in CORNERS},
+                                                        labels, spec_limit(specs, "supply_lf", "max"),
+                                                        spec_limit(specs, "supply_band", "max")),
+            "concurrent_spectrum.png": plot_spectrum(lines, spectrum_label),
         }
     except (FigureError, RunError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
+    _, _, _, tones, (other_frequency, other_dbm) = lines
+    levels = ", ".join(f"{tone / 1e9:g} GHz {level:.1f} dBm" for tone, level in tones.items())
+    print(f"spectrum at {LONG_CORNER}: {levels}, largest other line {other_frequency / 1e9:g} GHz {other_dbm:.1f} dBm")
     for name, figure in figures.items():
         path = os.path.join(ROOT, "doc", name)
         save(figure, path)
