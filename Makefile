@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lna2460.toml
 BENCHES := sparam mu_ground noise supply power concurrent kick coils
 
-.PHONY: setup sim test pytest layout signoff datasheet coils studies plots clean
+.PHONY: setup sim test pytest layout signoff datasheet coils studies crossed plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -48,6 +48,10 @@ coils: layout
 # study sweeps on copies under build/study, tables in doc/studies.md
 studies: layout
 	$(PYTHON) benches/study.py
+
+# benches at the corners that the locked set leaves out, outside CI, table in doc/crossed.md
+crossed: layout
+	$(PYTHON) benches/crossed.py
 
 # redraws the datasheet plots from fresh runs in build/plots, and the picture of the drawn core
 plots: layout
