@@ -1,8 +1,6 @@
 """Benches of lna2460 at the crossed corners, which the specification's ranges allow and the
 locked corners leave out."""
 
-import os
-import subprocess
 import sys
 import textwrap
 import tomllib
@@ -11,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from runner import SIGNOFF_SIM, RunError, read_output  # noqa: E402
+from runner import SIGNOFF_SIM, RunError, run_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CROSSED_DIR = "build/crossed"
@@ -81,14 +79,7 @@ def config_text(crossings=CROSSINGS):
 
 def run_crossed(bench, corner, root=ROOT, command=SIGNOFF_SIM):
     """Figures of one run of BENCH at CORNER of the crossed configuration."""
-    arguments = [*command, CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
-                 "--out", f"{CROSSED_DIR}/{bench}_{corner}"]
-    # as in runner.run_bench, which takes the project's configuration only
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    result = subprocess.run(arguments, cwd=root, env=environment, capture_output=True, text=True)
-    if result.returncode not in (0, 1):
-        raise RunError(f"exit {result.returncode}\n{result.stdout}{result.stderr}".rstrip())
-    return read_output(result.stdout, bench, corner)
+    return run_bench(bench, corner, f"{CROSSED_DIR}/{bench}_{corner}", root=root, command=command, config=CONFIG)
 
 
 def read_rows(paths=LIMIT_FILES, root=ROOT):

@@ -48,9 +48,9 @@ def read_output(output, bench, corner):
     return figures
 
 
-def run_bench(bench, corner, out, root=ROOT, command=SIGNOFF_SIM):
+def run_bench(bench, corner, out, root=ROOT, command=SIGNOFF_SIM, config=CONFIG):
     """Figures of one run of BENCH at CORNER into the folder OUT under ROOT."""
-    arguments = [*command, CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+    arguments = [*command, config, bench, "--corner", corner, "--samples", "0", "-j", "1",
                  "--out", str(out)]
     # The signoff Python otherwise spins a thread pool as wide as the machine.
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
