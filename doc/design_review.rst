@@ -95,8 +95,9 @@ and names the work that will cover it.
        extracted netlist replaces the schematic.
      - serious
      - The second circuit fault is a unit slip in Le of ``lna_input``, a cell that stays schematic.
-     - Not written yet. It stands in signoff/pending (emitter_coil_fault) and comes with the
-       model, whose gain it must move.
+     - The [[fault]] emitter_coil_unit (tests/faults/emitter_coil_unit.patch, 37.5 nH for
+       37.5 pH) on s21_min, caught at every corner. With the slip S21 falls to 0.6 dB at best
+       (ss_cold), and stage 1's current to a tenth.
 
 .. list-table:: Found in the first supply run
    :header-rows: 1
@@ -238,9 +239,12 @@ and names the work that will cover it.
      - The Le slip entered against s21_min runs that row alone, and model_gain_24 cannot see
        it, because the model's blocks carry the same slip.
      - serious
-     - The model bench is to print the model's own 24 GHz gain, held by a project row, and a
-       second entry of the same patch names that row.
-     - Waits for the model (model and emitter_coil_fault in signoff/pending).
+     - The model bench prints the model's own 24 GHz gain, held at 9 dB or more by the project
+       row model_gain_own, and a second entry of the same patch names that row.
+     - The [[fault]] emitter_coil_unit_model, caught at every corner. Without the slip the
+       model's 24 GHz gain is 18.2 dB at tt, 19.1 dB at ss_cold, 15.3 dB at ss_hot and 19.6 dB at
+       ff_cold. With it the gain is -1.3, 0.8, -1.7 and -1.4 dB, and the chain's gain moves
+       with it to within 0.002 dB, so model_gain_24 passes under the slip as expected.
    * - G5
      - One piece of work for the realism repairs, the retune and the drawn core does not fit
        the time it was given.
@@ -316,3 +320,6 @@ and names the work that will cover it.
        short of the Metal2 strip.
      - The [[fault]] of signoff/lna2460_core.toml with fails = "lvs", caught: LVS reports port
        e1 without its npn13G2 emitter.
+
+The crossed corners of ``make crossed`` (doc/crossed.md), six crossings of process, supply,
+temperature and passives outside the locked set, found no failing case. Every row holds there.
