@@ -7,8 +7,8 @@ BENCHES := sparam mu_ground noise supply power concurrent kick coils
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# main benches at typical: each bench's figures, then its rows against the limits
-# signoff sim exits 1 for a missed row as for a failed run, so benches/runner.py reads its output to tell them apart
+# main benches at typical, each with its figures and its rows against the limits
+# benches/runner.py tells a missed row from a failed run by the output of signoff sim, which exits 1 for both
 sim: layout
 	@for bench in $(BENCHES); do \
 		$(PYTHON) benches/runner.py $$bench tt build/sim/$$bench || exit 1; \

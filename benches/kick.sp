@@ -15,8 +15,8 @@ set num_threads=1
 op
 .include benches/operating_point.sp
 
-* A source on a net that is not in the netlist makes a node of its own and would read near zero,
-* so each cascode node must sit above 0.3 V or the run stops.
+* The run stops unless each cascode node sits above 0.3 V. A source on a net that is not in the
+* netlist makes a node of its own, which would read near zero.
 let kick_node1_v = v(xdut.x1)
 let kick_node2_v = v(xdut.x2)
 print kick_node1_v kick_node2_v

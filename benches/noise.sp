@@ -13,7 +13,7 @@ op
 .include benches/operating_point.sp
 
 * source resistor at 290 K at every corner
-* Neither temp= nor dtemp with temper gave 4kT0R here, so the corner's temperature is read back.
+* We read the corner's temperature back, since neither temp= nor dtemp with temper gave 4kT0R here.
 let celsius = @rload[temp]
 alter rsource dtemp = 16.85 - celsius
 noise v(rfout) vin lin 386 23g 61.5g

@@ -16,8 +16,8 @@ set num_threads=1
 op
 .include benches/operating_point.sp
 
-* A source on a net that is not in the netlist makes a node of its own and would read near zero,
-* so each base must sit within 50 mV of vcc or the run stops.
+* The run stops unless each base sits within 50 mV of vcc. A source on a net that is not in the
+* netlist makes a node of its own, which would read near zero.
 let base_drop1_v = v(vcc) - v(xdut.cb_base1)
 let base_drop2_v = v(vcc) - v(xdut.cb_base2)
 print base_drop1_v base_drop2_v

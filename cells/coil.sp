@@ -1,6 +1,6 @@
 * lumped on-chip coil
-* Rs and Rp are set so that Q is exactly q at f1 and f2, the two frequencies where the coil works.
-* A notch coil has f1 = f2 = 40 GHz. Here numparam knows no pi, so 2 pi is written out.
+* Rs and Rp set Q to within 0.1% of q at f1 and f2, the two frequencies where the coil works. A
+* notch coil has f1 = f2 = 40 GHz. We write 2 pi out, since numparam knows no pi.
 *
 * The substrate capacitance is that of a one-turn TopMetal2 loop of the given width. Its mean side
 * comes from the modified Wheeler formula (square, K1 = 2.34, K2 = 2.75, fill ratio width/side), and

@@ -7,10 +7,10 @@ xreference iref base emitter vss npn13G2 Nx=1
 xremitter emitter vss vss rppd w=67u l=0.5u
 
 * reference base resistor, 40.8 kOhm
-* 10 (Rf + Rb) matches the drop of the RF base current in Rf and in Rb, which sits in each cascode
-* cell. The 4.5 kOhm above that drops the reference's own base current, which scales as 1/beta
-* like the base currents that iref also supplies to the two stages, so the ratio to iref holds
-* from ss_hot (beta near 300) to ff_cold.
+* 10 (Rf + Rb) matches the drop of the RF base current in the Rf and Rb of each cascode cell. The
+* 4.5 kOhm above that drops the reference's base current. That current scales as 1/beta, like the
+* stage base currents that iref also supplies, so the ratio to iref holds from ss_hot (beta near
+* 300) to ff_cold.
 xrreference iref base vss rppd w=0.5u l=80u
 
 * stage 1 feed, corner near 10 MHz

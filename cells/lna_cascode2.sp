@@ -11,9 +11,9 @@ xcb c cb_base x vss npn13G2 Nx=10
 xrbase bias b vss rppd w=0.5u l=3.7u
 
 * CB base feed, 500 ohm into 2 pF
-* Each bypass ground plate is a pin of its own, so the top level can add its return inductance.
-* The 2 pF is four plates around the device, since a 37 um plate's own return left enough
-* inductance in the base to oscillate near 175 GHz.
+* Each bypass ground plate has a separate pin, so the top level can add its return inductance. We
+* split the 2 pF into four plates around the device, since the return of a single 37 um plate left
+* enough inductance in the base to oscillate near 175 GHz.
 xrcb vcc cb_base vss rppd w=1u l=1.68u
 xccb_a cb_base base_ground_a cap_cmim w=18.2u l=18.2u
 xccb_b cb_base base_ground_b cap_cmim w=18.2u l=18.2u
@@ -22,8 +22,8 @@ xccb_d cb_base base_ground_d cap_cmim w=18.2u l=18.2u
 
 * load rail filter, two sections of 25 ohm and 3 pF, 175 mV of drop
 * Ripple on vr reaches the collector almost whole, since the collector is a current source. Each
-* 3 pF is split into two plates with a return each, because one plate's loop would be as long as
-* its 45 um side.
+* 3 pF is split into two plates with a return each, because the loop of a single plate would be as
+* long as its 45 um side.
 xrfilter vcc filter vss rppd w=8u l=0.5u
 xcfilter_a filter filter_ground_a cap_cmim w=31.6u l=31.6u
 xcfilter_b filter filter_ground_b cap_cmim w=31.6u l=31.6u

@@ -1,10 +1,9 @@
-# Draws lna_core, the two cascodes and their bias, with the kit's PCells.
-# Run with klayout -zz -r layout/core.py -rd output=build/gds/lna_core.gds, and KLAYOUT_PATH set to
-# the kit's klayout folder in the same shell (see the Makefile).
+# lna_core drawn with the kit's PCells (make layout)
 #
-# Units are um. Each stage is drawn in its own frame (u, v): CE emitter centre at the origin, CB
-# above it, ports at v = -20 on the core's bottom edge. Both stages use the same frame, mirrored in u
-# and moved along x, so the npn13G2 cells all stay R0 while c and x leave towards +x.
+# Units are um. Each stage is drawn in a frame (u, v) with the CE emitter centre at the origin and
+# the CB above it. Its port pads reach the core's bottom edge at v = -20. Both stages use the same
+# frame, mirrored in u and moved along x, so the npn13G2 cells all stay R0 while c and x leave
+# towards +x.
 
 import pya
 
@@ -67,7 +66,7 @@ class Sheet:
         if key not in self.cells:
             cell = self.layout.create_cell(name, "SG13_dev", dict(parameters))
             if cell is None:
-                raise SystemExit(f"the kit's PCell {name} did not load; is KLAYOUT_PATH set?")
+                raise SystemExit(f"the kit's PCell {name} did not load, check that KLAYOUT_PATH is set")
             self.cells[key] = cell
         return self.cells[key]
 
@@ -310,7 +309,7 @@ def bias(sheet):
     sheet.label("TopMetal2", "iref", 0.0, HEIGHT - 2.0)
 
     # emitter trim, 67 um wide, on its side in the centre column
-    # Its Metal1 terminals alone would add ohms along 67 um to a 3 ohm trim, so Metal2 straps both.
+    # Metal2 straps both terminals, since Metal1 alone would add ohms along 67 um to a 3 ohm trim.
     trim = sheet.pcell("rppd", w="67u", l="0.5u")
     sheet.place(trim, 3.5, 50.0, rotation=90)
     sheet.rect("Metal2", 0.5, STAGE_Y - 0.7, 2.87, STAGE_Y + 0.7)

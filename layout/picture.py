@@ -1,5 +1,4 @@
-# Draws a PNG of the core from build/gds/lna_core.gds with the kit's layer colours.
-# Run with klayout -zz -r layout/picture.py -rd input=GDS -rd output=PNG (see the Makefile).
+# picture of the drawn core in the kit's layer colours (make plots)
 
 import os
 import pya

@@ -1,10 +1,6 @@
 `timescale 1ps/1fs
 
-// Real-number model of lna2460, the concurrent 24/60 GHz low-noise amplifier, for top-level chip
-// simulation. Each band is carried as an amplitude, amplified by the two stages in cascade with the
-// mismatch loop between them, with output noise from both stages and the ripple that vcc couples
-// through to rfout. The ripple adds to the signal in phase, which is the worst case. Every figure
-// comes from a parameter file of the two stages simulated as two-ports in 50 ohm.
+// Real-number model of lna2460 for top-level chip simulation, each band carried as one amplitude.
 module lna2460 #(
   // Keep this untyped, since Icarus 13 cannot set a string parameter from a parent's parameter.
   parameter parameter_file = "",
@@ -72,7 +68,7 @@ module lna2460 #(
     return $sqrt(re(z) ** 2 + im(z) ** 2);
   endfunction
 
-  // parameter file
+  // parameter file, both stages as two-ports in 50 ohm
   string names[$];
   real values[$];
   int lines[$];
@@ -254,6 +250,7 @@ module lna2460 #(
   integer seed_24, seed_40, seed_60;
 
   // outputs
+  // The ripple adds to the signal in phase, which is the worst case.
   assign rfout_24 = gain_24 * rfin_24 + supply_24 * vcc_ripple_24 + noise_24;
   assign rfout_40 = gain_40 * rfin_40 + noise_40;
   assign rfout_60 = gain_60 * rfin_60 + supply_60 * vcc_ripple_60 + noise_60;

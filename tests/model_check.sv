@@ -1,7 +1,6 @@
 `timescale 1ps/1fs
 
-// Self-check of the lna2460 model on the hand-set stages, whose answers are worked out below.
-// Magnitudes are rounded to four digits in the comments.
+// Check of the lna2460 model on round-number stages, with each expected figure derived below.
 module model_check #(
   parameter string parameter_file = "tests/cases/model_hand.parameters"
 );
@@ -38,7 +37,7 @@ module model_check #(
   task automatic check_outputs;
     if (!(is_finite(rfout_24) && is_finite(rfout_40) && is_finite(rfout_60)
           && is_finite(rfout_low)))
-      $fatal(1, "model_check: finite outputs, an output is X, NaN or infinite at %0t", $time);
+      $fatal(1, "model_check: an output is X, NaN or infinite at %0t", $time);
   endtask
 
   always @(rfout_24, rfout_40, rfout_60, rfout_low) check_outputs();
@@ -74,6 +73,7 @@ module model_check #(
     #(PERIOD / 2.0);
     check_outputs();
 
+    // Magnitudes in these comments are rounded to four digits.
     // gain with the loop 1 - S22A S11B
     // 24 GHz: S22A S11B = 0.5012 at 60 deg times 0.5012 at 120 deg = -0.2512
     //   loop 1.2512 (1.9464 dB)

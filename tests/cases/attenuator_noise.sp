@@ -1,6 +1,6 @@
 * 6 dB pi pad between a 290 K source and a noiseless load, at 85 C
-* The deck sets 290 K the way the noise bench does, from the temperature read back after the
-* operating point, and a hot corner shows that it is not the ngspice default that makes it right.
+* We set 290 K as the noise bench does, from the temperature read back after the operating point.
+* The deck runs hot, so that a right answer cannot come from the ngspice default.
 .temp 85
 
 vsrc in 0 dc 0 ac 1
