@@ -1,5 +1,5 @@
-"""Benches of lna2460 at the crossed corners, which the specification's ranges allow and the
-locked corners leave out."""
+"""Benches of lna2460 at crossings of process, supply and temperature that the locked corners
+leave out."""
 
 import sys
 import textwrap
@@ -32,7 +32,7 @@ CROSSINGS = (
 SHORT_BENCHES = ("sparam", "noise", "supply", "supply_cb_base", "mu_ground", "kick", "power")
 FUNCTION_BENCH = "concurrent"
 FUNCTION_RUNS = 2
-# sparam rows that the function's margin repeats, gain over 9 dB and rejection over 20 dB
+# sparam rows that the function's margin repeats (gain over 9 dB, rejection over 20 dB)
 FUNCTION_PROXIES = ("s21_min", "rejection")
 
 # sparam figures with no limit
@@ -42,13 +42,13 @@ OPERATING_POINT = (("ic1_ma", "Stage 1 current", "mA"), ("ic2_ma", "Stage 2 curr
 
 TEXT_WIDTH = 100
 CHOICE = ("The four locked corners pair slow transistors with low supply and fast ones with high "
-          "supply, and move resistors, capacitors and HBTs together. The specification allows any "
-          "process corner from 1.4 to 1.6 V and from -40 to 85 C, so we also run the crossings "
-          "below. A fast capacitor corner raises the notch and trap frequencies by up to 5%, which "
-          "takes rejection, while slow HBTs take gain, so each passive crossing runs at both "
-          "temperature ends. Slow HBTs run at 1.4 V, where gain and the headroom of the CE devices "
-          "are least, and fast ones at 1.6 V, where gain and stage current are highest. MOS devices "
-          "stay at tt, since the design has none.")
+          "supply, and move resistors, capacitors and HBTs together. The operating conditions take "
+          "in any process corner from 1.4 to 1.6 V and from -40 to 85 C, so we also run the "
+          "crossings below. A fast capacitor corner raises the notch and trap frequencies by about "
+          "5%, which costs rejection, and slow HBTs cost gain. Each passive crossing therefore runs "
+          "at both temperature ends. Slow HBTs run at 1.4 V, where gain and the headroom of the CE "
+          "devices are least, and fast ones at 1.6 V, where gain and stage current are highest. MOS "
+          "devices stay at tt, since the design has none.")
 RUNS = ("Each crossing runs {benches} once, with lna_core extracted from the drawing and the "
         "networks schematic. The concurrent three-tone bench runs where the sparam figures that its "
         "margin repeats ({proxies}) come closest to their limits, here at {chosen}. Rows judged at tt "

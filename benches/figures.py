@@ -13,6 +13,7 @@ BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 SYSTEM_OHMS = 50.0
 
+# bands and ranges
 BAND_24 = (23.5e9, 24.5e9)
 BAND_60 = (59e9, 61e9)
 PASSBANDS = (BAND_24, BAND_60)
@@ -20,9 +21,10 @@ NOTCH_HZ = 40e9
 STABILITY_RANGE = (1e9, 100e9)
 SUPPLY_LF_RANGE = (10e6, 2e9)
 
-# Grid points come from a floating point sweep, so band edges get this slack.
+# Band edges get this slack, as grid points come from a floating point sweep.
 FREQUENCY_TOLERANCE = 1e6
 
+# three-tone bench
 TONES_HZ = (24e9, 40e9, 60e9)
 TONE_WINDOW = 250e-12
 STEP_UNIFORMITY = 0.01
@@ -30,22 +32,24 @@ SAMPLES_PER_PERIOD = 8
 GAIN_LIMIT_DB = 9.0
 REJECTION_LIMIT_DB = 20.0
 
+# kick bench
 KICK_RECORD = 1e-9
 KICK_EARLY_WINDOW = (100e-12, 300e-12)
 KICK_LATE_WINDOW = 200e-12
-# A loop near 200 GHz must still show its peaks.
+# highest loop whose peaks the time step must show
 KICK_HIGHEST_HZ = 200e9
 KICK_RESPONSE_MIN = 1e-6
 
+# coils bench
 COIL_Q_HZ = (24e9, 40e9, 60e9)
 COIL_ELEMENTS = ("lcoil", "rseries", "rparallel", "csubstrate_a", "csubstrate_b")
 COIL_COLUMNS = ("coil", "inductance_ph", "capacitance_ff", "self_resonance_ghz", "q_24", "q_40", "q_60")
 DUT_PREFIX = "xdut."
 
-# An element line of `listing e`, e.g. "  2038 : l.xdut.xinput.xlshunt.lcoil n1 n2 6.4e-10".
+# element line of `listing e` (such as "  2038 : l.xdut.xinput.xlshunt.lcoil n1 n2 6.4e-10")
 LISTING_ELEMENT = re.compile(r"^\s*\d+\s*:\s*[lrc]\.(\S+)\.(" + "|".join(COIL_ELEMENTS) + r")\s(.*)$")
 
-# wrdata writes every value in %e form, so a value cut short by truncation mostly fails this.
+# Most values cut short by truncation fail this, as wrdata writes every value in %e form.
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)[eE][+-]?\d+")
 
 
@@ -221,7 +225,7 @@ def noise_figures(table):
     if np.any(inoise <= 0):
         raise FigureError("inoise is not positive everywhere")
     nf_db = noise_figure_db(inoise)
-    # NF below 0 dB means the source resistor is not at 290 K or not noisy, so stop.
+    # Below 0 dB the source resistor is not noisy or not at 290 K, and we stop.
     if band_worst(frequency, nf_db, np.min) < -0.01:
         raise FigureError("noise below that of the 290 K source alone, check the source resistor")
     return {"nf_max_db": band_worst(frequency, nf_db, np.max)}
@@ -308,7 +312,7 @@ def read_coils(path):
         if element in coils.setdefault(coil, {}):
             raise FigureError(f"{path}: line {number}: {coil}.{element} is listed twice")
         coils[coil][element] = value
-    # rseries and rparallel are common names, so only an lcoil or a csubstrate line marks a coil.
+    # Only an lcoil or a csubstrate line marks a coil, as rseries and rparallel are common names.
     coils = {coil: found for coil, found in coils.items()
              if {"lcoil", "csubstrate_a", "csubstrate_b"} & found.keys()}
     if not coils:
@@ -353,7 +357,7 @@ def write_coil_table(path, rows):
 def coil_figures(folder):
     """Lowest self-resonance and coil count from run.log, with every coil written to coils.csv."""
     table = os.path.join(folder, "coils.csv")
-    # A failed read must not leave an older table for doc/coils.py to pick up.
+    # no stale table for doc/coils.py
     if os.path.exists(table):
         os.remove(table)
     rows = coil_rows(read_coils(os.path.join(folder, "run.log")))
@@ -362,7 +366,8 @@ def coil_figures(folder):
 
 
 CORE_CELL = "lna_core"
-# Feedback from the stage 2 collector to the stage 1 base; 0.5 fF took mu to 0.79 on the schematic.
+# Feedback from the stage 2 collector to the stage 1 base. On the schematic 0.5 fF of it took mu
+# to 0.79.
 COUPLING_NETS = ("c2", "b1")
 SPICE_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
 SPICE_VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([afpnu]?)$")

@@ -1,4 +1,4 @@
-"""Model bench of lna2460: block simulations, the real-number model in Icarus, the chain at 24 GHz."""
+"""Model bench of lna2460."""
 
 import math
 import os
@@ -19,13 +19,13 @@ CHAIN_DECK = ROOT / "benches" / "model_chain.sp"
 MODEL_SOURCES = (ROOT / "model" / "lna2460.sv", ROOT / "benches" / "model_measure.sv")
 MEASURE_TOP = "model_measure"
 
-# ac lin 30 2g 60g and noise lin 19 24g 60g in the blocks deck, ac lin 3 23.5g 24.5g in the chain deck
+# sweeps of the blocks deck (ac lin 30 2g 60g, noise lin 19 24g 60g) and the chain deck (ac lin 3 23.5g 24.5g)
 SWEEP_HZ = np.linspace(2e9, 60e9, 30)
 NOISE_SWEEP_HZ = np.linspace(24e9, 60e9, 19)
 CHAIN_HZ = np.array([23.5e9, 24e9, 24.5e9])
 FREQUENCY_TOLERANCE = 1e6
 
-# Every figure below 2 GHz stands at 2 GHz, where the supply bench finds the transfer highest.
+# We take 2 GHz for every figure below it, as the supply bench finds the transfer highest there.
 S_FREQUENCIES_GHZ = (2, 24, 40, 60)
 SUPPLY_FREQUENCIES_GHZ = (2, 24, 60)
 NOISE_BANDS_GHZ = (24, 40, 60)
@@ -35,7 +35,7 @@ MODEL_FIGURES = ("model_gain_24_db", "model_gain_40_db", "model_gain_60_db", "mo
                  "model_supply_60_db")
 BIAS_FIGURES = ("ic1_ma", "ic2_ma")
 
-# plain decimal numbers only, so nan and inf are refused
+# plain decimals only, which refuses nan and inf
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)\s*$")
 NGSPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
@@ -54,7 +54,7 @@ def replace_once(pattern, replacement, text, what):
 
 
 def cut_top(text):
-    """lna2460_cut from the text of lna2460: stage 1's collector node and stage 2's input as ports."""
+    """lna2460_cut from the text of lna2460, with stage 1's collector node and stage 2's input as ports."""
     text = replace_once(r"^\.subckt lna2460 (.*)$", r".subckt lna2460_cut \1 c1_edge stage2_in", text,
                         "subckt line")
     text = replace_once(r"^(xinterstage) c1_edge ", r"\1 stage2_in ", text, "interstage on c1_edge")
@@ -62,14 +62,14 @@ def cut_top(text):
 
 
 def compose(body, header, netlist, extra=""):
-    """A runnable deck from a bench body: its title, the kit header, the cells, then the body."""
+    """A runnable deck of the bench body's title, the kit header, the cells and the rest of the body."""
     title, _, rest = body.partition("\n")
     rest = INCLUDE.sub(lambda match: match.group(1) + str(ROOT / match.group(2)), rest)
     return f"{title}\n.include {header}\n.include {netlist}\n{extra}{rest}"
 
 
 def run_ngspice(deck, folder):
-    """Runs one deck in folder and returns its log, failing on a non-zero exit or an error line."""
+    """Log of one deck run in folder, failing on a non-zero exit or an error line."""
     log_path = Path(folder) / (Path(deck).stem + ".log")
     with open(log_path, "w", encoding="utf-8") as log:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
@@ -202,7 +202,7 @@ def chain_gain_db(folder):
 
 
 def report(bias, model, chain_db):
-    """Printed figures, the agreement as an absolute value in dB."""
+    """Printed figure lines, with the gain error as an absolute value in dB."""
     lines = [f"{name} = {value:.4f}" for name, value in {**bias, **model}.items()]
     lines.append(f"chain_gain_24_db = {chain_db:.4f}")
     lines.append(f"gain_error_24_db = {abs(model['model_gain_24_db'] - chain_db):.4f}")

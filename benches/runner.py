@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/lna2460.toml"
 SIGNOFF_SIM = ("signoff", "sim")
 
-# plain decimal numbers only, so nan, inf and truncated values are refused
+# plain decimals only, which refuses nan, inf and cut values
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"(\w+)=({NUMBER})")
 NOT_MEASURED = re.compile(r"row [^,]+, not measured\b")
@@ -52,11 +52,11 @@ def run_bench(bench, corner, out, root=ROOT, command=SIGNOFF_SIM, config=CONFIG)
     """Figures of one run of BENCH at CORNER into the folder OUT under ROOT."""
     arguments = [*command, config, bench, "--corner", corner, "--samples", "0", "-j", "1",
                  "--out", str(out)]
-    # The signoff Python otherwise spins a thread pool as wide as the machine.
+    # We hold signoff to one thread, as its Python otherwise spins a pool as wide as the machine.
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     result = subprocess.run(arguments, cwd=root, env=environment, capture_output=True, text=True)
-    # Exit 1 only says that a row missed, and --corner puts single-corner rows at every corner,
-    # so a miss is a finished run and only other codes count as failures.
+    # We take exit 1 as a finished run. signoff exits 1 for a missed row, and with --corner it
+    # judges rows meant for one corner at every corner.
     if result.returncode not in (0, 1):
         raise RunError(f"exit {result.returncode}\n{result.stdout}{result.stderr}".rstrip())
     return read_output(result.stdout, bench, corner)

@@ -21,12 +21,13 @@ TOP = "cells/lna2460.sp"
 COIL = "cells/coil.sp"
 ENVIRONMENT = "benches/environment.sp"
 
+# lines that the studies edit
 ROUTE = r"(?m)^(l[bexc][12] \S+ \S+ )(\S+)$"
-# The load lines also carry capacitance= values, so match the notch lines only.
+# We match the notch lines only, as the load lines carry capacitance= values too.
 NOTCH_CAPACITANCE = r"(?m)^(xnotch[12] .* capacitance=)(\S+)"
 BASE_RETURN = r"(?m)^(lbase_return[12]_[abcd] \S+ \S+ )(\S+)$"
 BYPASS_RETURNS = r"(?m)^(l(?:base|filter|rail)_return[12]_[abcd] \S+ \S+ )(\S+)$"
-# The .param line below the subckt line uses area and edge too, so match the defaults only.
+# We match the defaults on the subckt line only, as the .param line below uses area and edge too.
 COIL_AREA = r"(?m)^(\.subckt coil .* area=)(\S+)"
 COIL_EDGE = r"(?m)^(\.subckt coil .* edge=)(\S+)"
 GROUND_PIN = r"(?m)^(lground \S+ \S+ )(\S+)$"
@@ -34,33 +35,34 @@ GROUND_OUT_PIN = r"(?m)^(lground_out \S+ \S+ )(\S+)$"
 COMMON_GROUND = r"(?m)^(lcommon \S+ \S+ )(\S+)$"
 
 STUDIES = {
-    "route": ("Route inductance (R3)",
-              "Route inductance (R3) scales the eight route inductors lb1 to lc2 by 0.5 and 2."),
-    "notch": ("Notch capacitor corners (R4)",
-              "Notch capacitor corners (R4) scale the capacitance of both notches by 0.9 and 1.1."),
-    "cb_base": ("CB base route and local bypass (R6)",
-                "CB base route and local bypass (R6) doubles the eight CB base bypass returns, "
-                "as the estimate for twice the drawn base route, and in a second case opens "
-                "them with 1 H each, so the plates float and each CB base sees only its "
-                "500 ohm feed. The plates are in the extracted core, so opening their returns "
-                "is how we take the bypass away. Both read mu_min and the ringing after a kick."),
-    "returns": ("Bypass returns (second review, case 2)",
-                "Bypass returns (second review, case 2) doubles all sixteen bypass return inductors."),
+    "route": ("Route inductance",
+              "Route inductance scales the eight route inductors lb1 to lc2 by 0.5 and 2."),
+    "notch": ("Notch capacitor corners",
+              "Notch capacitor corners scale the capacitance of both notches by 0.9 and 1.1."),
+    "cb_base": ("CB base route and local bypass",
+                "CB base route and local bypass doubles the eight CB base bypass returns, which "
+                "stands for twice the drawn base route. A second case opens them with 1 H each, "
+                "which leaves the plates floating and each CB base on its 500 ohm feed alone. The "
+                "plates are part of the extracted core, and opening their returns is how we take "
+                "the bypass away. Both cases read mu_min and the ringing after a kick."),
+    "returns": ("Bypass returns",
+                "Bypass returns doubles all sixteen bypass return inductors."),
     "coil": ("Coil substrate capacitance",
              "Coil substrate capacitance scales the TopMetal2 area and edge capacitance of every "
              "coil by 0.5 and 1.5, and with them the substrate capacitance of each coil."),
     "ground": ("Shared ground inductance",
                "Shared ground inductance looks for the largest lcommon, the inductance that both "
                "ground pins share, that keeps the mu_min of sparam above 1 with no inductance in "
-               "either pin alone. We bisect between 0 and 20 pH, so each value is the largest "
-               "one tried that held, less than 0.08 pH below the true edge."),
+               "either pin alone. We bisect between 0 and 20 pH. Each value is the largest one "
+               "tried that held, less than 0.08 pH below the true edge."),
 }
 
-# A number scales the value in the pattern's second group, a string replaces that value, and
-# None removes the whole match. Count is the number of matches expected in the file.
+# A number scales the value in the pattern's second group and a string replaces that value.
+# None removes the whole match. Count is the number of matches the file must hold.
 Edit = namedtuple("Edit", "file pattern change count")
 Case = namedtuple("Case", "study name edits bench corners figures")
 
+# edit sets
 ROUTE_X0_5 = (Edit(TOP, ROUTE, 0.5, 8),)
 ROUTE_X2 = (Edit(TOP, ROUTE, 2, 8),)
 NOTCH_X0_9 = (Edit(TOP, NOTCH_CAPACITANCE, 0.9, 2),)
@@ -71,6 +73,7 @@ BYPASS_RETURNS_X2 = (Edit(TOP, BYPASS_RETURNS, 2, 16),)
 COIL_X0_5 = (Edit(COIL, COIL_AREA, 0.5, 1), Edit(COIL, COIL_EDGE, 0.5, 1))
 COIL_X1_5 = (Edit(COIL, COIL_AREA, 1.5, 1), Edit(COIL, COIL_EDGE, 1.5, 1))
 
+# cases with their figures
 SPARAM_GAIN = ("rejection_db", "s21_min_db")
 COIL_SPARAM = ("s21_min_db", "rejection_db", "s11_max_db", "mu_min")
 COIL_CORNERS = ("ss_cold", "ss_hot", "ff_cold")
@@ -105,11 +108,11 @@ for coil_name, coil_edits in (("baseline", ()), ("coil_capacitance_x0.5", COIL_X
 GROUND_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 LCOMMON_LOW_PH = 0.0
 LCOMMON_HIGH_PH = 20.0
-# 20 pH / 2**8 is 0.08 pH, the first step count finer than 0.1 pH.
+# 20 pH / 2**8 is 0.08 pH, the fewest steps that resolve 0.1 pH.
 BISECTION_STEPS = 8
 MU_LIMIT = 1.0
 
-# largest value that held and least value that failed, None where no tried value did
+# largest value that held and least that failed, None where no value tried did
 Bound = namedtuple("Bound", "held failed")
 
 
@@ -297,7 +300,7 @@ def main():
     except StudyError as error:
         print(error, file=sys.stderr)
         return 1
-    # The baseline serves several studies, so each run reads the figures of all of them.
+    # Each run reads the figures of every study that shares it, as the baseline serves several.
     results, searches, failures = {}, {}, []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {key: pool.submit(read_run, folders[key[0]], key[1], key[2], names)

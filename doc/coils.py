@@ -22,7 +22,7 @@ HEADINGS = ("Coil", "L (pH)", "Width (um)", "C (fF)", "Self-resonance (GHz)", "Q
             "Q at 60 GHz")
 CELLS = os.path.join(ROOT, "cells")
 MODEL_WIDTH = re.compile(r"(?m)^\.subckt coil .*\bwidth=(\d+(?:\.\d*)?)u\b")
-# An instance line of the coil subcircuit that sets a width of its own
+# coil instance with a width of its own
 INSTANCE_WIDTH = re.compile(r"(?im)^x\S*\s.*\scoil\s.*\bwidth=")
 
 
@@ -93,7 +93,7 @@ def significant(value, figures=3):
 def render(rows, width_um):
     lines = [BEGIN, "", "| " + " | ".join(HEADINGS) + " |", "|---" * len(HEADINGS) + "|"]
     for coil, (inductance, *values) in rows:
-        # L to 0.1 pH, since the coil is built to the netlist's value
+        # L to 0.1 pH, the value the coil is built to
         cells = [f"{inductance:.1f}", f"{width_um:g}"] + [significant(value) for value in values]
         lines.append(f"| {coil} | " + " | ".join(cells) + " |")
     return "\n".join(lines + ["", END])
@@ -109,7 +109,7 @@ def main(arguments=None):
     block = render(read_coils(os.path.join(folder, "coils.csv")), coil_width_um(options.cells))
     if not options.documents:
         print(block)
-    # Every document is checked before any is written, so a failure leaves them all as they were.
+    # every document checked before any is written
     texts = {}
     for path in options.documents:
         try:

@@ -5,8 +5,7 @@ The plan was reviewed before any design work, and a second set of cases was read
 and the specification later. Each finding below is kept with its failing case, the fix that is now in
 the circuit or in the plan, and the test or run that covers it. Figures come from
 ``signoff run signoff/lna2460.toml`` with lna_core extracted from its drawing and the networks
-around it schematic, unless the entry says otherwise. A finding whose test has not run yet says so
-and names the work that will cover it.
+around it schematic, unless the entry says otherwise.
 
 .. list-table:: First review
    :header-rows: 1
@@ -36,18 +35,18 @@ and names the work that will cover it.
        reference base resistor is 4.5 kOhm above 10 (Rb + Rf), which makes up for them as beta
        moves, and a 3 ohm emitter trim makes up for the DC drop of the stage emitter coils.
      - Every bench prints ic1_ma, ic2_ma, the current into iref and their ratios. The project
-       rows bias_stage1 and bias_stage2 hold each ratio within 5% of 10 at every corner. The
-       ratios lie between 0.985 and 1.007.
+       rows bias_stage1 and bias_stage2 hold each stage current within 5% of ten times iref at
+       every corner. The ratios to ten times iref lie between 0.985 and 1.007.
    * - R3
      - Route inductance from the cascode node to its pin is in no netlist, and 10 pH moves the
        notch enough to lose about 9 dB of rejection at ss_cold.
      - blocking
-     - ``lna2460`` holds an estimated series inductor at every RF pin of a cell that will be
-       drawn (b, e, x, c), at 0.5 pH/um of route inside the core, and every network is tuned
-       with them in place.
+     - ``lna2460`` holds a series inductor at every RF pin of the drawn core (b, e, x, c), at
+       0.5 pH/um of route inside the core, and every network is tuned with them in place.
      - The inductors hold the lengths that layout/core.py prints for the drawn core, from 10.4 pH
        at b to 23.9 pH at c, and tests/test_layout.py fails if ``lna2460`` differs from them.
-       ``make studies`` scales all eight by 0.5, 1 and 2 at ss_cold and ff_cold (doc/studies.md).
+       ``make studies`` scales all eight by 0.5, 1 and 2 at ss_cold and ff_cold (Studies,
+       Route inductance).
        Rejection stays at 34.4 dB or more, the least with the route halved at ff_cold.
    * - R4
      - cap_cmim at bcs moves each 40 GHz resonance up by 5.4%, and a notch of 60 pH and 264 fF
@@ -57,8 +56,8 @@ and names the work that will cover it.
        and were tuned together against all four corners, so the stop band is wide enough for
        the capacitor corners.
      - sparam at every corner (rejection is 35.8 dB at worst, at ff_cold), and ``make studies``
-       with both notch capacitors scaled by 0.9 and 1.1 at tt (doc/studies.md), where the 0.9
-       case gives 40.9 dB.
+       with both notch capacitors scaled by 0.9 and 1.1 at tt (Studies, Notch capacitor
+       corners), where the 0.9 case gives 40.9 dB.
    * - R5
      - With Q set to 15 at 24 and 60 GHz, a notch coil peaks at Q 16.6 near 40 GHz and flatters
        the notch by 0.8 dB a stage.
@@ -76,10 +75,10 @@ and names the work that will cover it.
        the drawing, each with its ground plate on its own pin and returned through 10.9 pH, its
        drawn 21.8 um loop at 0.5 pH/um.
      - ``make studies`` runs mu_min and the ringing after a kick at ff_cold with those returns
-       doubled and with the local bypass opened (doc/studies.md). The plates are part of the
-       extracted core, so the second case opens their eight returns with 1 H each. Removing the
-       plates from the schematic cascode cells, as the study did before the drawing, would no
-       longer reach the simulation. mu_min reads 1.078 in all three cases, because its least
+       doubled and with the local bypass opened (Studies, CB base route and local bypass). The
+       plates are part of the extracted core, so the second case opens their eight returns with
+       1 H each. Removing the plates from the schematic cascode cells, as the study did before
+       the drawing, would no longer reach the simulation. mu_min reads 1.078 in all three cases, because its least
        value sits at 1 GHz, where the two-port is passive and mu is 1/abs(S22). The ringing reads
        0.0017, 0.0039 and 0.0002. The ringing row is what sees the CB base (case K1 below).
    * - R7
@@ -132,8 +131,8 @@ and names the work that will cover it.
      - The drawn cells are checked one by one, so a short or swap between them in the core, and
        the capacitance between cells, would pass every row.
      - blocking
-     - The core is to be drawn and checked as one cell, ``lna_core``, which joins both cascodes
-       and the bias and takes the layout key in both configurations.
+     - The core is drawn and checked as one cell, ``lna_core``, which joins both cascodes and
+       the bias and takes the layout key in both configurations.
      - layout/core.py draws ``lna_core``, and ``signoff run signoff/lna2460_core.toml`` ends
        SIGNOFF PASS: DRC with no errors, a unique LVS match, extraction, the function row on the
        extracted core at every corner, and the planted fault below (L5), which LVS catches. Every
@@ -146,8 +145,8 @@ and names the work that will cover it.
        ``lna2460`` returns each to its ground pin through a loop as long as its plate's side
        (case F5 below), in every bench.
      - Every bench carries them. They exposed S1 above. ``make studies`` doubles all sixteen
-       returns (doc/studies.md), which takes supply_band to -16.6 dB at ff_cold, still inside
-       -15 dB, and mu_ground to 0.999 at ff_cold, just under 1. The drawn returns leave no
+       returns (Studies, Bypass returns), which takes supply_band to -16.6 dB at ff_cold, still
+       inside -15 dB, and mu_ground to 0.999 at ff_cold, just under 1. The drawn returns leave no
        margin for twice their length.
    * - 3
      - The line from core to coil is counted in the coil's L and again in the pin inductor, which
@@ -318,8 +317,8 @@ and names the work that will cover it.
      - serious
      - The planted fault tests/faults/emitter_unconnected.patch stops the stage 1 emitter route
        short of the Metal2 strip.
-     - The [[fault]] of signoff/lna2460_core.toml with fails = "lvs", caught: LVS reports port
-       e1 without its npn13G2 emitter.
+     - The [[fault]] of signoff/lna2460_core.toml with fails = "lvs", which LVS catches. It
+       reports port e1 without its npn13G2 emitter.
 
-The crossed corners of ``make crossed`` (doc/crossed.md), six crossings of process, supply,
+The crossed corners of ``make crossed`` (Crossed corners), six crossings of process, supply,
 temperature and passives outside the locked set, found no failing case. Every row holds there.

@@ -35,7 +35,7 @@ DATA_FILES = {
 }
 PLOT_DIR = os.path.join("build", "plots")
 
-# three-tone run on a copy of the project with a longer transient
+# long three-tone run
 LONG_COPY = os.path.join(ROOT, PLOT_DIR, "concurrent_long")
 LONG_CORNER = "tt"
 LONG_RECORD = 4e-9
@@ -279,11 +279,11 @@ def main():
     with open(os.path.join(ROOT, LIMITS), "rb") as stream:
         limits = tomllib.load(stream)
     labels = corner_labels(limits["corner"])
-    # ignore any local matplotlibrc
+    # no local matplotlibrc
     matplotlib.rcdefaults()
     try:
         copy = make_long_copy()
-        # The long run goes first, as it takes the longest.
+        # longest run first
         with ThreadPoolExecutor(max_workers=2) as pool:
             long_future = pool.submit(simulate_long, copy)
             folders = list(pool.map(simulate, RUNS))

@@ -42,7 +42,7 @@ def number(entry):
 
 
 def source_text(row, drawn):
-    """Where a row's figure comes from: the model, or transistors extracted or schematic."""
+    """Source of a row's figure, the model or the transistors, extracted or schematic."""
     transistors = "extracted" if drawn else "schematic"
     source = MODEL_SOURCES.get(row["figure"], "transistors")
     return source.replace("transistors", transistors)
@@ -76,8 +76,8 @@ def mismatch_table(rows, values, drawn=()):
 
 
 def netlist_text(drawn, config):
-    """Which netlist the values come from. signoff marks a value schematic while any cell of the
-    bench is, so the drawn cells are named from the configuration."""
+    """Netlist of the values, with the drawn cells named from the configuration. signoff marks a
+    value schematic while any cell of the bench is."""
     run = f"From `signoff run {config}`." if config else ""
     if not drawn:
         return f"{run} Netlist: schematic.".strip()

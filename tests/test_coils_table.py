@@ -26,7 +26,7 @@ def load(name, path):
 figures = load("figures", FIGURES)
 coils = load("coils", ROOT / "doc" / "coils.py")
 
-# 280 pH with 20.05 fF at each end, by hand
+# 280 pH against the 20.05 fF at one end
 SRF_280P_GHZ = 67.171
 
 
@@ -133,7 +133,7 @@ def test_faulty_log_prints_no_figure(tmp_path, fault):
 
 
 def test_coil_model_capacitance_from_ngspice(tmp_path):
-    # The modified Wheeler side of a one-turn TopMetal2 loop, 455 um around at about 88 aF/um.
+    # An 8 um one-turn TopMetal2 loop of 280 pH is 455 um around, at about 88 aF/um.
     result = subprocess.run(["ngspice", "-b", str(CASES / "coil_280p.sp")], capture_output=True, text=True,
                             cwd=ROOT, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -1,4 +1,4 @@
-"""Real-number model of lna2460 on hand-set stages and garbled parameter files."""
+"""Real-number model of lna2460 against known answers."""
 
 import pathlib
 import re
@@ -42,7 +42,7 @@ def test_measure_bench_gives_the_hand_answers(tmp_path):
     assert figures["model_gain_40_db"] == pytest.approx(-9.0669, abs=0.05)
     assert figures["model_gain_60_db"] == pytest.approx(20.0, abs=0.05)
     assert figures["model_rejection_db"] == pytest.approx(27.1205, abs=0.05)
-    # F of 2.4205 and 2.7982, a rms 5% off moves the figure by 0.42 dB
+    # F of 2.4205 and 2.7982. An rms 5% off moves the figure by 0.42 dB.
     assert figures["model_nf_24_db"] == pytest.approx(3.8390, abs=0.2)
     assert figures["model_nf_60_db"] == pytest.approx(4.4688, abs=0.2)
     assert figures["model_supply_low_db"] == pytest.approx(-27.9588, abs=0.05)

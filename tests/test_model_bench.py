@@ -1,3 +1,5 @@
+"""benches/model.py on known port voltages and data files."""
+
 import math
 import sys
 from pathlib import Path
@@ -29,8 +31,8 @@ def write_noise(path, density):
     path.write_text("\n".join(lines) + "\n")
 
 
-# port voltages behind 1 V and 50 ohm, with their S-parameters worked by hand
-# S11 = 2 * 0.25 - 1 = -0.5, S21 = 2 * 0.5 at 30 degrees, S22 = 2 * 0.75 - 1 = 0.5,
+# port voltages behind 1 V and 50 ohm, and the S-parameters they give
+# stage 1 S11 = 2 * 0.25 - 1 = -0.5, S21 = 2 * 0.5 at 30 degrees, S22 = 2 * 0.75 - 1 = 0.5
 # stage 2 S11 = 2 * (0.5 + 0.5j) - 1 = j, S21 = 2 * -2 = -4
 STAGE1_INPUT = 0.25
 STAGE1_OUTPUT = 0.5 * np.exp(1j * math.radians(30))
@@ -60,7 +62,7 @@ def test_cut_top_opens_the_interstage_input():
     assert "\nxinterstage stage2_in b2_edge" in cut
     assert "xinterstage c1_edge" not in cut
     assert cut.rstrip().endswith(".ends lna2460_cut")
-    # stage 1's load stays on the collector node
+    # stage 1 load still on the collector node
     assert "\nxload1 c1_edge " in cut
 
 
@@ -102,7 +104,7 @@ def test_block_parameters_from_known_port_voltages(blocks):
 
 
 def test_stage1_reflection_keeps_its_sign(blocks):
-    # S11 of stage 1 is not a parameter, but S22 is: 0.75 V gives +0.5, never -0.5
+    # 0.25 V at the output gives S22 = -0.5, where a flipped sign would give +0.5.
     write_complex(blocks / "stage1_reverse.dat", model.SWEEP_HZ, {"output": 0.25})
     parameters = model.block_parameters(blocks)
     assert abs(parameters["stage1_s22_24_deg"]) == pytest.approx(180.0, abs=1e-4)
@@ -158,7 +160,7 @@ def test_gain_error_is_absolute_either_way(model_db, chain_db):
 
 
 def test_chain_gain_at_24_ghz(tmp_path):
-    # 2.5 V across the load behind 1 V of EMF is S21 = 5, 13.98 dB, at 24 GHz only
+    # 2.5 V across the load behind 1 V of EMF is S21 = 5 (13.98 dB), at 24 GHz only
     write_complex(tmp_path / "chain.dat", model.CHAIN_HZ, {"output": np.array([1.0, 2.5j, 1.0])})
     assert model.chain_gain_db(tmp_path) == pytest.approx(13.9794, abs=1e-3)
 

@@ -1,4 +1,4 @@
-"""Tests of the spectrum, the supply plot and the data reading of doc/plots.py."""
+"""Tests of doc/plots.py."""
 
 import importlib.util
 import subprocess

@@ -6,8 +6,8 @@ the extracted core.
 
 ## Supply ripple gained through the load rail
 
-The first cut fed each load from its rail through one section of 8 ohm and 3 pF, as planned. With
-the bypass return inductance in the netlist the supply bench read +8 dB at 60 GHz (tt) against
+The first cut fed each load from its rail through one section of 8 ohm and 3 pF. With the bypass
+return inductance in the netlist the supply bench read +8 dB at 60 GHz (tt) against a limit of
 -15 dB. Driving each path on its own showed the rail as the cause, with the CB base feeds at -37 dB.
 The collector is a current source, so c1 follows vr almost whole, and the 3 pF cap behind 10 pH of
 return is near 3 ohm at 60 GHz, which an 8 ohm section divides by only 9 dB. Stage 2 then amplifies
@@ -45,14 +45,14 @@ resistor's dtemp to 290 K, and figures.py refuses a noise figure under 0 dB.
 On the first circuit a pF-for-fF slip in the stage 2 notch capacitor took rejection from 33.2 dB to
 24.7 dB at ss_cold, still above the 20 dB row, because the dual-band loads have 40 GHz zeros of their
 own and the stage 1 notch still works. After the retune with coil capacitance the resonators are
-staggered, and the same slip in stage 2 moved no row at all (35.6 dB at tt, against the 35 dB
-project row). The planted slip is now in the stage 1 notch, which is tuned closest to 40 GHz. It left
-29.0 dB at ss_cold, so the entry against the rejection row stayed a listed miss, and the project row
-that holds the plan's 35 dB budget at typical caught it at 32.7 dB. The retune on the extracted core
-took typical rejection to 43.3 dB, and the same slip now leaves 38.6 dB at tt and 33.5 dB at worst
-(ss_hot), so neither row sees it and both entries are listed misses. A slip in notch 2 instead
-leaves 41.4 dB at tt and 35.5 dB at ff_cold. With four staggered resonators, no rejection limit
-that the plan gives can tell one dead notch.
+staggered, and the same slip in stage 2 moved no row at all (35.6 dB at tt, against the 35 dB of
+the project row rejection_typical). The planted slip is now in the stage 1 notch, which is tuned
+closest to 40 GHz. It left 29.0 dB at ss_cold, so the entry against the rejection row stayed a
+listed miss, and rejection_typical caught it at 32.7 dB. The retune on the extracted core took
+typical rejection to 43.3 dB, and the same slip now leaves 38.6 dB at tt and 33.5 dB at worst
+(ss_hot). Neither row sees it, and both entries are listed misses. A slip in notch 2 instead leaves
+41.4 dB at tt and 35.5 dB at ff_cold. With four staggered resonators, no rejection row can tell
+one dead notch.
 
 ## Coil capacitance detuned every network
 
@@ -60,8 +60,8 @@ The coils first had no capacitance. With the substrate pi of a 6 um one-turn Top
 and no retune, the typical run read 10.8 dB of rejection and -5.1 dB of S11, and ss_hot only 1.6 dB
 of S21 and 2.5 dB of rejection. The 640 pH input shunt coil and the 786 pH output shunt coil
 resonated on their own near 32 and 26 GHz, and the 372 pH series branch of load 2 near 54 GHz. We
-retuned every network with the pi in place and no coil above 286 pH, so each self-resonance is at
-69.8 GHz or more (the coil_self_resonance row).
+retuned every network with the pi in place and no coil above 286 pH, which put every self-resonance
+at 69.8 GHz or more. The coil_self_resonance row now guards the lowest.
 
 ## Output coils returned through the input ground
 
@@ -88,7 +88,8 @@ retuned circuit rang on by itself near 175 GHz at tt and broke into a 28 GHz osc
 more from 1 to 100 GHz all the while, because an S-parameter sweep cannot see a loop inside the
 two-port. Kicking the cascode nodes in a transient showed it, and setting the base returns to 5 pH
 stopped it at every corner, while 9 pH still rang at ff_cold. Each CB base bypass is now four
-0.5 pF plates around the device, each with its own 19 um return, and the ringing row holds it.
+0.5 pF plates around the device, each on a return of its own (19 um at the fix, 21.8 um as drawn),
+and the ringing row guards it.
 
 ## Load rail pads out of reach of the load coils
 
@@ -109,10 +110,10 @@ holds the coil at or above it, and the retune on the extracted core set it to 63
 
 The first run of the kit's DRC deck on the drawn core found four rules broken. Joining strips of
 TopMetal1 ended less than 1.64 um past the edge of a plate's TopMetal1, which left corners closer
-than the width rule allows, and one strip stood 0.05 um off the via stack it met, a notch. The via
-stack under each Rb had one cut, so its Metal2 and Metal3 fell under the minimum area. Each joining
-strip now runs at least 3 um into the plate it meets and matches its stack's width, and the Rb stacks
-have two cuts.
+than the width rule allows, and one strip stood 0.05 um off the via stack it met, which left a
+notch. The via stack under each Rb had one cut, so its Metal2 and Metal3 fell under the minimum
+area. Each joining strip now runs at least 3 um into the plate it meets and matches its stack's
+width, and the Rb stacks have two cuts.
 
 ## Two vss islands joined only by the substrate
 
@@ -127,7 +128,8 @@ centre column now joins both strips.
 With the networks tuned on the schematic and the extracted core in place, mu with 10 pH in each
 ground pin fell from 1.11 to 0.85 at ff_cold, near 85 GHz. mu with ideal grounds stayed at 1.26.
 Removing only the extracted capacitance from stage 2's nets to vss took it back to 1.11. That
-capacitance is wiring over the substrate, which sits on vss, the input side's pin, so it couples the
-output stage into the input ground, as the coil pi did in K2 of the design review. The substrate
-cannot move to vss_out. We retuned every network on the extracted core with mu_ground in the
-search, which brought it to 1.065 at ff_cold.
+capacitance is wiring over the substrate, which sits on vss, the input side's pin. It couples the
+output stage into the input ground, as the coil pi did before it moved to the ground of its own
+network (Output coils returned through the input ground). The substrate cannot move to vss_out. We
+retuned every network on the extracted core with mu_ground in the search, which brought it to 1.065
+at ff_cold.
