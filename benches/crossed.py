@@ -9,7 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
 from runner import SIGNOFF_SIM, RunError, run_bench  # noqa: E402
+from tables import limit_text as bounds_text  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CROSSED_DIR = "build/crossed"
@@ -110,12 +112,7 @@ def table_rows(rows, benches):
 
 
 def limit_text(row):
-    bounds = []
-    if "min" in row:
-        bounds.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        bounds.append(f"≤ {row['max']:g}")
-    text = " and ".join(bounds)
+    text = bounds_text(row)
     return text if every_corner(row) else f"{text} at {', '.join(row['corners'])}"
 
 

@@ -19,6 +19,8 @@ BAND_60 = (59e9, 61e9)
 PASSBANDS = (BAND_24, BAND_60)
 NOTCH_HZ = 40e9
 STABILITY_RANGE = (1e9, 100e9)
+# Below 10 GHz the input and output networks alone set mu, so its least value above shows the amplifier.
+AMPLIFIER_STABILITY_RANGE = (10e9, 100e9)
 SUPPLY_LF_RANGE = (10e6, 2e9)
 
 # Band edges get this slack, as grid points come from a floating point sweep.
@@ -216,8 +218,9 @@ def sparam_figures(table):
 
 def stability_figures(table):
     s11, s21, s12, s22 = (complex_column(table, name) for name in ("s11", "s21", "s12", "s22"))
-    return {"mu_min": float(np.min(band_values(table["frequency"], mu_factor(s11, s21, s12, s22),
-                                               STABILITY_RANGE)))}
+    mu = mu_factor(s11, s21, s12, s22)
+    return {"mu_min": float(np.min(band_values(table["frequency"], mu, STABILITY_RANGE))),
+            "mu_min_above_10_ghz": float(np.min(band_values(table["frequency"], mu, AMPLIFIER_STABILITY_RANGE)))}
 
 
 def noise_figures(table):

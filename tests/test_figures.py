@@ -173,6 +173,19 @@ def test_attenuator_sparam_file(tmp_path):
     assert found["rejection_db"] == pytest.approx(0.0, abs=1e-4)
 
 
+@pytest.mark.parametrize("low, high", [(0.9, 0.5), (0.5, 0.9)])
+def test_mu_above_10_ghz_leaves_the_low_end_out(tmp_path, low, high):
+    # a matched attenuator has mu = 1 / |S21|^2, 1.23 at 0.9 and 4 at 0.5
+    write_core(tmp_path)
+    transmission = np.where(SWEEP < 10e9, low, high)
+    write_table(tmp_path / "sparam.dat", sparam_columns(SWEEP, 1e-6, transmission, transmission, 1e-6))
+    result = run_cli("sparam", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = parse(result.stdout)
+    assert found["mu_min"] == pytest.approx(1 / max(low, high) ** 2, abs=1e-3)
+    assert found["mu_min_above_10_ghz"] == pytest.approx(1 / high**2, abs=1e-3)
+
+
 def test_attenuator_sparam_ngspice(tmp_path):
     write_core(tmp_path)
     run_ngspice("attenuator_sparam.sp", tmp_path)

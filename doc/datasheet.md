@@ -16,7 +16,7 @@ more of reactance at the cascode node in both passbands (29.5 ohm for notch 2 at
 notch must stay out of the way of the signal and of the noise of the common-base device.
 
 Both stages run from one reference. A diode-connected npn13G2 with one emitter mirrors iref by ten
-into the two Nx = 10 common-emitter devices, through an RC section a stage whose corner is below
+into the two Nx = 10 common-emitter devices, through an RC section a stage whose corner is near
 10 MHz, and a base resistor beside each device. The common-base bases are fed from vcc through
 500 ohm into 2 pF beside each device, and each load rail is fed through two RC sections, so that
 ripple from the digital baseband on vcc reaches the output 30 dB down or more in the passbands
@@ -101,15 +101,16 @@ Mismatch, 20 fixed seeds at tt:
 
 <!-- end of results -->
 
-The core's configuration, `signoff run signoff/lna2460_core.toml`, checks DRC, LVS and
-extraction of lna_core and ends SIGNOFF PASS. Its one row, the main function with the extracted
-core, simulates the same netlist as the function row above and reads the same at every corner.
-mu_min does not move with the corner because its least value sits at 1 GHz, the low edge of the
-range, where the input and output networks alone set it. Above 10 GHz the least mu of the amplifier
-is 1.104 (ss_cold, 33 GHz) in the same sparam runs. `make crossed` runs the short benches once more
-at six crossings of process, supply, temperature and passives that the four corners leave out
-(Crossed corners), and all rows hold there. The nearest is mu_ground at 1.010 with fast HBTs,
-slow passives, 1.6 V and -40 C. IIP3 and compression are not characterised yet.
+The core's configuration, `signoff run signoff/lna2460_core.toml`, checks DRC, LVS and extraction of
+lna_core and ends SIGNOFF PASS. Its one row, the main function with the extracted core, simulates
+the same netlist as the function row above and reads the same at every corner. mu_min does not move
+with the corner because its least value sits at 1 GHz, the low edge of the range, where the input
+and output networks alone set it. The sparam bench also prints mu_min_above_10_ghz, which shows the
+amplifier itself and reads 1.104 at worst (ss_cold, `signoff sim signoff/lna2460.toml sparam` at
+each corner with the extracted core). `make crossed` runs the short benches once more at six
+crossings of process, supply, temperature and passives that the four corners leave out (Crossed
+corners), and all rows hold there. The nearest is mu_ground at 1.010 with fast HBTs, slow passives,
+1.6 V and -40 C. IIP3 and compression are not characterised yet.
 
 ![S21 and S11 at the four corners](gain_match.png)
 
