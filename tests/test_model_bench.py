@@ -170,3 +170,13 @@ def test_run_ngspice_fails_on_a_broken_deck(tmp_path):
     deck.write_text("broken deck\nr1 a 0 nosuchvalue\nq1 a b c nosuchmodel\n.control\nop\n.endc\n.end\n")
     with pytest.raises(model.BenchError):
         model.run_ngspice(deck, tmp_path)
+
+
+def test_run_model_fails_when_the_model_stops(tmp_path):
+    with pytest.raises(model.BenchError, match="vvp exited"):
+        model.run_model(tmp_path, tmp_path / "absent.parameters")
+
+
+def test_run_model_reads_the_measuring_bench(tmp_path):
+    figures = model.run_model(tmp_path, model.ROOT / "tests" / "cases" / "model_hand.parameters")
+    assert set(figures) == set(model.MODEL_FIGURES)
