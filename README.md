@@ -61,7 +61,7 @@ The signoff targets build it first, and no GDS is committed. `make sim` prints t
 typical, `make studies` runs the study sweeps into doc/studies.md and `make crossed` runs the
 crossed corners into doc/crossed.md. `make plots` redraws the datasheet's plots, `make coils`
 rewrites its coil table and `make datasheet` rewrites its result table from the last signoff run.
-`bash .ci/run` is what CI runs. It took 113 s on 8 cores in a fresh clone, most of it in the two
+`bash .ci/run` is what CI runs. It took 103 s on 8 cores in a fresh clone, most of it in the two
 `signoff run` calls.
 
 ## Layout of the project
