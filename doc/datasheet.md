@@ -109,8 +109,8 @@ and output networks alone set it. The sparam bench also prints mu_min_above_10_g
 amplifier itself and reads 1.104 at worst (ss_cold, `signoff sim signoff/lna2460.toml sparam` at
 each corner with the extracted core). `make crossed` runs the short benches once more at six
 crossings of process, supply, temperature and passives that the four corners leave out (Crossed
-corners), and all rows hold there. The nearest is mu_ground at 1.010 with fast HBTs, slow passives,
-1.6 V and -40 C. IIP3 and compression are not characterised yet.
+corners), with the extracted core, and all rows hold there. The nearest is mu_ground at 1.010 with
+fast HBTs, slow passives, 1.6 V and -40 C. IIP3 and compression are not characterised yet.
 
 ![S21 and S11 at the four corners](gain_match.png)
 
@@ -174,7 +174,8 @@ signal in phase, which is the worst case.
 The model bench (benches/model.py, the model row) runs the stage simulations on the extracted core at
 each corner, writes the file, runs the model in Icarus through benches/model_measure.sv, and compares
 the model's 24 GHz gain with the whole chain's. Its 24 GHz gain is the model_gain_own row of the
-results table, and the bench prints its other figures too. From the main run:
+results table, and the bench prints its other figures too. From the model in the main run,
+`signoff run signoff/lna2460.toml`:
 
 | Figure (model) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
