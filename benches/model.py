@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import FigureError, noise_figure_db, read_table  # noqa: E402
+from figures import FREQUENCY_TOLERANCE, FigureError, noise_figure_db, read_table  # noqa: E402
+from runner import NUMBER  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "lna2460.sp"
@@ -23,7 +24,6 @@ MEASURE_TOP = "model_measure"
 SWEEP_HZ = np.linspace(2e9, 60e9, 30)
 NOISE_SWEEP_HZ = np.linspace(24e9, 60e9, 19)
 CHAIN_HZ = np.array([23.5e9, 24e9, 24.5e9])
-FREQUENCY_TOLERANCE = 1e6
 
 # We take 2 GHz for every figure below it, as the supply bench finds the transfer highest there.
 S_FREQUENCIES_GHZ = (2, 24, 40, 60)
@@ -35,8 +35,6 @@ MODEL_FIGURES = ("model_gain_24_db", "model_gain_40_db", "model_gain_60_db", "mo
                  "model_supply_60_db")
 BIAS_FIGURES = ("ic1_ma", "ic2_ma")
 
-# plain decimals only, which refuses nan and inf
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)\s*$")
 NGSPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 INCLUDE = re.compile(r"(?m)^(\s*\.include\s+)(\S+)\s*$")
