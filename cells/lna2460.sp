@@ -24,19 +24,30 @@ xnotch2 x2_edge vss_out lna_notch inductance=203p capacitance=38f
 xload2 c2_edge vr2_edge vss_out lna_load parallel=133p parallel_capacitance=58f series=175p series_capacitance=133.5f
 xoutput c2_edge rfout vss_out lna_output
 
-* route inside the core, 0.5 pH/um of the length that layout/core.py prints
+* route inside the core, 0.5 pH/um of the length that layout/core.py prints, and its resistance
+* at the kit's typical metal and via values as the same script prints it
 * Only the line from device to core edge is here. The line from the edge to each coil is part of
 * that coil's inductance.
-lb1 b1_edge b1 10.4p
-le1 e1 e1_edge 10.5p
-lx1 x1 x1_edge 17.8p
-lc1 c1 c1_edge 23.9p
-lvr1 vr1 vr1_edge 3p
-lb2 b2_edge b2 10.4p
-le2 e2 e2_edge 10.5p
-lx2 x2 x2_edge 17.8p
-lc2 c2 c2_edge 23.9p
-lvr2 vr2 vr2_edge 3p
+lb1 b1_edge b1_route 11.2p
+rb1 b1_route b1 0.714
+le1 e1 e1_route 11.1p
+re1 e1_route e1_edge 0.415
+lx1 x1 x1_route 18.1p
+rx1 x1_route x1_edge 0.591
+lc1 c1 c1_route 23.9p
+rc1 c1_route c1_edge 0.679
+lvr1 vr1 vr1_route 3p
+rvr1 vr1_route vr1_edge 0.648
+lb2 b2_edge b2_route 11.2p
+rb2 b2_route b2 0.714
+le2 e2 e2_route 11.1p
+re2 e2_route e2_edge 0.415
+lx2 x2 x2_route 18.1p
+rx2 x2_route x2_edge 0.591
+lc2 c2 c2_route 23.9p
+rc2 c2_route c2_edge 0.679
+lvr2 vr2 vr2_route 3p
+rvr2 vr2_route vr2_edge 0.648
 
 * bypass returns, each loop the plate's side and its tab, as drawn
 lbase_return1_a base_ground1_a vss 10.9p

@@ -3,8 +3,11 @@
 * one emitter at the CE density, mirror ratio 10
 xreference iref base emitter vss npn13G2 Nx=1
 
-* 3 ohm emitter trim, for the DC drop of the stage emitter coils
-xremitter emitter vss vss rppd w=67u l=0.5u
+* emitter trim, 8 ohm
+* Ten times the emitter coil's loss resistor and the drawn emitter route of a stage is 6.9 ohm. We
+* set the rest at tt so that the stages carry ten times iref, since the reference's own Metal2 lead
+* and base drop count too.
+xremitter emitter vss vss rppd w=25u l=0.5u
 
 * reference base resistor, 40.8 kOhm
 * 10 (Rf + Rb) matches the drop of the RF base current in the Rf and Rb of each cascode cell. The

@@ -5,7 +5,13 @@
 # frame, mirrored in u and moved along x, so the npn13G2 cells all stay R0 while c and x leave
 # towards +x.
 
+import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wires import STAGE_MA, Route  # noqa: E402
 
 CELL = "lna_core"
 CENTRE = 123.1
@@ -15,6 +21,9 @@ STAGE_Y = 20.0
 STAGE_X = (37.5, 175.0)
 TRUNK = (76.0, 80.0)  # vcc on TopMetal2, between the device band and the bias plates
 PITCH = 8.0  # CE to CB
+RAIL = -49.0  # rail resistor, in a stage's frame
+TRIM_WIDTH = 25.0  # bias emitter trim
+FILTER_STRAP = (83.5, 86.5)  # filter node, under the bias plates
 PH_PER_UM = 0.5
 
 LAYERS = {
@@ -23,6 +32,20 @@ LAYERS = {
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 TEXT = {name: (number, 25) for name, (number, _) in LAYERS.items() if name.startswith(("Metal", "Top"))}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+
+# cut side, space, space inside arrays over 3 x 3, enclosure by the metals below and above
+# Arrays keep half the array space from their region's edge as well, so that two plates that abut
+# never bring cuts closer than the rules allow.
+CUT_RULES = {"Via1": (0.19, 0.22, 0.29, 0.05, 0.05), "Via2": (0.19, 0.22, 0.29, 0.05, 0.05),
+             "Via3": (0.19, 0.22, 0.29, 0.05, 0.05), "Via4": (0.19, 0.22, 0.29, 0.05, 0.05),
+             "TopVia1": (0.42, 0.42, 0.42, 0.10, 0.42), "TopVia2": (0.90, 1.06, 1.06, 0.50, 0.50)}
+GRID = 0.005
+
+# route budgets in ohms
+EMITTER_OHMS = 0.5
+ROUTE_OHMS = 2.0
 
 # middle emitter of an npn13G2 with Nx = 10, in the cell's coordinates
 NPN10_CENTRE = 8.325
@@ -40,6 +63,7 @@ class Sheet:
         self.origin = (0.0, 0.0)
         self.sense = 1.0
         self.lengths = []
+        self.routes = []
 
     # the core's own frame by default, mirrored in u for a stage
     def frame(self, x=0.0, y=0.0, sense=1.0):
@@ -108,6 +132,43 @@ class Sheet:
     def tap(self, u, v):
         self.place(self.pcell("ptap1", w="1u", l="1u"), u, v, centre=(0.5, 0.5))
 
+    def array(self, via, u1, v1, u2, v2):
+        """Cuts of one via level filling a region that both metals cover, and their count."""
+        side, space, array_space, below, above = CUT_RULES[via]
+        inset = max(below, above, array_space / 2)
+        spans = (min(u1, u2) + inset, max(u1, u2) - inset), (min(v1, v2) + inset, max(v1, v2) - inset)
+
+        def count(low, high, gap):
+            return int((high - low + gap) / (side + gap) + 1e-9) if high - low >= side else 0
+
+        gap = space
+        if count(*spans[0], space) > 3 and count(*spans[1], space) > 3:
+            gap = array_space
+        counts = [count(low, high, gap) for low, high in spans]
+        if min(counts) == 0:
+            return 0
+        starts = [round((low + high - n * side - (n - 1) * gap) / 2 / GRID) * GRID
+                  for (low, high), n in zip(spans, counts)]
+        for i in range(counts[0]):
+            for j in range(counts[1]):
+                u = starts[0] + i * (side + gap)
+                v = starts[1] + j * (side + gap)
+                self.rect(via, u, v, u + side, v + side)
+        return counts[0] * counts[1]
+
+    def plate(self, bottom, top, u1, v1, u2, v2):
+        """A rectangle on every metal from bottom to top, each level joined by a full array."""
+        layers = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for layer in layers:
+            self.rect(layer, u1, v1, u2, v2)
+        return {VIAS[METALS.index(layer)]: self.array(VIAS[METALS.index(layer)], u1, v1, u2, v2)
+                for layer in layers[:-1]}
+
+    def route(self, name, kind, budget, current, length):
+        route = Route(name, kind, budget, current, length)
+        self.routes.append(route)
+        return route
+
     def record(self, name, kind, length):
         self.lengths.append((name, kind, length))
 
@@ -135,41 +196,69 @@ def stage(sheet, number, x):
 
     # cascode node, CE collector bar up to the CB emitter strip
     sheet.rect("Metal2", -9.25, 1.0, 9.25, PITCH - 0.7)
-    sheet.vias("Via1", -9.0, 9.0, 1.24, 0.5)
-    sheet.rect("Metal2", -14.6, 2.0, -9.25, 6.0)
-    sheet.via_grid("Via2", -14.5, 2.3, -12.5, 5.7)
-    sheet.rect("Metal3", -15.0, -18.8, -12.0, 6.0)
-    sheet.stack("Metal3", "TopMetal2", -13.5, -18.0, cuts=4, top_via1=3, top_via2=2)
-    port(sheet, "x" + n, -13.5, -18.0)
-    sheet.record("lx" + n, "route", 13.5 + (PITCH / 2 + 0.15) + 18.0)
+    sheet.vias("Via1", -9.0, 9.0, 1.24, 0.41)
+    node = sheet.route("node" + n, "internal", ROUTE_OHMS, STAGE_MA, PITCH - 1.24)
+    node.cuts({"Via1": 44})
+    node.strap(("Metal2",), PITCH - 1.24, 18.5)
 
-    # CB collector bar, out on Metal3 away from the base and emitter
+    # cascode node out to the notch, up to TopMetal2 beside the tab and down on it alone
+    # The lower metals stay short on every RF lead, since their capacitance to the substrate
+    # detunes the networks.
+    sheet.rect("Metal2", -16.0, 1.5, -9.25, 6.8)
+    tab = sheet.plate("Metal2", "Metal3", -16.0, 1.5, -9.6, 6.8)
+    column = sheet.plate("Metal3", "TopMetal2", -16.0, -4.0, -12.0, 6.8)
+    sheet.rect("TopMetal2", -16.0, -20.0, -12.0, -4.0)
+    port(sheet, "x" + n, -14.0, -18.0)
+    lx = sheet.route("lx" + n, "route", ROUTE_OHMS, 0.0, 14.0 + (PITCH / 2 + 0.15) + 18.0)
+    lx.strap(("Metal2",), 12.6, 5.3)
+    lx.cuts(tab)
+    lx.cuts(column)
+    lx.strap(("TopMetal2",), 22.0, 4.0)
+
+    # CB collector bar, up to TopMetal2 over the device and out on it
     collector = PITCH + 1.24
-    sheet.rect("Metal2", -9.2, collector - 0.2, 9.2, collector + 0.2)
-    sheet.vias("Via1", -9.0, 9.0, collector, 1.0)
-    sheet.vias("Via2", -8.5, 8.5, collector, 1.0)
-    sheet.rect("Metal3", -22.0, collector - 0.29, 9.25, collector + 0.71)
-    sheet.rect("Metal3", -22.0, -18.8, -19.0, collector + 0.71)
-    sheet.stack("Metal3", "TopMetal2", -20.5, -18.0, cuts=4, top_via1=3, top_via2=2)
+    sheet.vias("Via1", -9.0, 9.0, collector, 0.41)
+    bar = sheet.plate("Metal2", "TopMetal2", -9.25, collector - 0.2, 9.25, 11.5)
+    sheet.rect("TopMetal2", -22.5, collector - 0.2, 9.25, 13.0)
+    sheet.rect("TopMetal2", -22.5, -20.0, -18.5, 13.0)
     port(sheet, "c" + n, -20.5, -18.0)
-    sheet.record("lc" + n, "route", 20.5 + collector + 18.0)
+    lc = sheet.route("lc" + n, "route", ROUTE_OHMS, STAGE_MA, 20.5 + collector + 18.0)
+    lc.cuts({"Via1": 44})
+    lc.cuts(bar)
+    lc.strap(("TopMetal2",), 29.75, 13.0 - collector + 0.2)
+    lc.strap(("TopMetal2",), collector + 18.0, 4.0)
 
-    # CE base bar straight down
-    sheet.rect("Metal1", -5.5, -18.8, -2.5, -1.02)
-    sheet.stack("Metal1", "TopMetal2", -4.0, -18.0, cuts=4, top_via1=3, top_via2=2)
-    port(sheet, "b" + n, -4.0, -18.0)
-    sheet.record("lb" + n, "route", 4.0 + (18.0 - 1.14))
+    # CE base bar down to a plate beside the emitter lead
+    sheet.rect("Metal1", -8.0, -1.5, -3.0, -1.02)
+    base = sheet.plate("Metal1", "TopMetal1", -8.0, -6.0, -3.0, -1.5)
+    base.update(sheet.plate("TopMetal1", "TopMetal2", -8.0, -12.0, -3.0, -1.5))
+    sheet.rect("TopMetal2", -7.5, -20.0, -3.5, -12.0)
+    port(sheet, "b" + n, -5.5, -18.0)
+    lb = sheet.route("lb" + n, "route", ROUTE_OHMS, 0.0, 5.5 + (18.0 - 1.14))
+    lb.strap(("Metal1",), 2.5, 5.0)
+    lb.cuts(base)
+    lb.strap(("TopMetal2",), 14.0, 4.0)
 
-    # CE emitter strip straight down
-    sheet.rect("Metal2", 1.5, -18.8, 4.5, 0.0)
-    sheet.stack("Metal2", "TopMetal2", 3.0, -18.0, cuts=4, top_via1=3, top_via2=2)
-    port(sheet, "e" + n, 3.0, -18.0)
-    sheet.record("le" + n, "route", 3.0 + 18.0)
+    # CE emitter, every metal from Metal2 to Metal5 over the strip, then down beside the base
+    # The strip is the npn13G2 cell's own Metal2. Its far end is 8.25 um from the lead, and we
+    # count that run as if the whole stage current entered there.
+    strip = sheet.plate("Metal2", "Metal5", -9.25, -0.785, 9.25, 0.77)
+    emitter = sheet.plate("Metal3", "TopMetal1", -1.0, -8.0, 9.25, -0.785)
+    emitter.update(sheet.plate("TopMetal1", "TopMetal2", -1.0, -12.0, 9.25, -0.785))
+    sheet.rect("TopMetal2", 0.0, -20.0, 8.25, -12.0)
+    port(sheet, "e" + n, 4.125, -18.0)
+    le = sheet.route("le" + n, "route", EMITTER_OHMS, STAGE_MA, 4.125 + 18.0)
+    le.cuts(strip)
+    le.strap(("Metal2", "Metal3", "Metal4", "Metal5"), 8.25, 1.555)
+    le.cuts({"TopVia1": emitter["TopVia1"], "TopVia2": emitter["TopVia2"]})
+    le.strap(("TopMetal2",), 18.5, 8.25)
 
-    # Rb beside the base, fed on Metal4 from the bias
-    sheet.resistor(7.75, -9.0, 0.5, 3.7)
-    sheet.rect("Metal1", 7.5, -5.17, 8.5, -1.02)
-    sheet.stack("Metal1", "Metal4", 8.0, -9.28)
+    # Rb between the base and emitter leads, fed on Metal2 from the bias
+    sheet.resistor(-11.25, -8.0, 0.5, 3.7)
+    sheet.rect("Metal1", -11.23, -4.17, -8.0, -3.87)
+    sheet.rect("Metal1", -11.23, -9.9, -10.77, -8.13)
+    for v in (-9.72, -9.31):
+        sheet.rect("Via1", -11.095, v - 0.095, -10.905, v + 0.095)
 
     # CB base bar to the bypass plates
     sheet.rect("Metal1", 9.0, PITCH - 1.45, 15.6, PITCH - 0.85)
@@ -198,29 +287,6 @@ def stage(sheet, number, x):
     sheet.rect("Metal1", -6.48, 36.61, -5.52, 37.6)
     sheet.rect("TopMetal2", -7.0, 36.6, -5.0, trunk + 0.5)
 
-    # load rail plates beside the collector port, so that the load coil closes on them
-    for bottom in (-15.9, 17.7):
-        sheet.capacitor(-63.4, bottom, 31.6)
-    sheet.rect("TopMetal1", -50.0, 14.0, -45.0, 20.0)
-    ground_tab(sheet, f"rail_ground{n}_a", -69.0, -1.0, -64.0, 3.0, -67.0, 1.0)
-    ground_tab(sheet, f"rail_ground{n}_b", -69.0, 31.0, -64.0, 35.0, -67.0, 33.0)
-    for plate in "ab":
-        sheet.record(f"lrail_return{n}_{plate}", "return", 31.6 + 0.6 + 3.0)
-    sheet.rect("TopMetal1", -40.0, -19.93, -26.07, -16.07)
-    sheet.rect("TopMetal1", -40.0, -19.93, -31.0, -10.0)
-    sheet.stack("TopMetal1", "TopMetal2", -28.0, -18.0, top_via2=2)
-    port(sheet, "vr" + n, -28.0, -18.0)
-    sheet.record("lvr" + n, "route", (31.8 - 28.0) + 18.0 - 15.9)
-
-    # rail resistor above the plates, its filter end up to the filter plates
-    width = 5.0 if number == 1 else 8.0
-    sheet.resistor(-47.0 - width / 2, trunk - 2.5, width, 0.5)
-    sheet.stack("Metal1", "TopMetal1", -47.0, trunk - 4.0, cuts=3, top_via1=2)
-    sheet.rect("Metal1", -47.48, trunk - 4.0, -46.52, trunk - 2.63)
-    sheet.rect("TopMetal1", -48.9, trunk - 11.0, -45.1, trunk - 2.95)
-    sheet.stack("Metal1", "Metal4", -47.0, trunk - 0.7)
-    sheet.rect("Metal1", -47.48, trunk - 1.87, -46.52, trunk - 0.7)
-
     # substrate taps beside the devices, tied to the ground strip in the middle
     # Stage 1's row runs under its c and x routes, stage 2's under its side plate.
     side, reach = (-1.0, 72.0) if number == 1 else (1.0, 38.0)
@@ -228,8 +294,36 @@ def stage(sheet, number, x):
         sheet.tap(side * (13.0 + 3.0 * k), -12.5)
     sheet.rect("Metal1", side * 12.4, -13.0, side * reach, -12.0)
 
+    # load rail plates beside the collector port, so that the load coil closes on them
+    for bottom in (-15.9, 17.7):
+        sheet.capacitor(-63.4, bottom, 31.6)
+    sheet.rect("TopMetal1", -63.0, 15.0, -32.0, 18.5)
+    ground_tab(sheet, f"rail_ground{n}_a", -69.0, -1.0, -64.0, 3.0, -67.0, 1.0)
+    ground_tab(sheet, f"rail_ground{n}_b", -69.0, 31.0, -64.0, 35.0, -67.0, 33.0)
+    for plate in "ab":
+        sheet.record(f"lrail_return{n}_{plate}", "return", 31.6 + 0.6 + 3.0)
+    sheet.rect("TopMetal1", -63.0, -19.93, -31.0, -15.0)
+    pad = sheet.plate("TopMetal1", "TopMetal2", -40.0, -20.0, -26.0, -16.0)
+    port(sheet, "vr" + n, -28.0, -18.0)
 
-def filters(sheet, number, width):
+    # rail resistor above the plates, its rail end down to them on TopMetal1, its filter end
+    # under the trunk on Metal2 to Metal4
+    width = 5.0 if number == 1 else 8.0
+    sheet.resistor(RAIL - width / 2, trunk - 1.5, width, 0.5)
+    rail = sheet.plate("Metal1", "TopMetal1", RAIL - 4.0, 50.6, RAIL + 4.0, trunk - 1.63)
+    sheet.rect("TopMetal1", RAIL - 4.0, 49.0, RAIL + 4.0, 50.6)
+    lvr = sheet.route("lvr" + n, "route", ROUTE_OHMS, STAGE_MA, (31.8 - 28.0) + 18.0 - 15.9)
+    lvr.resistor(width)
+    lvr.cuts(rail)
+    lvr.strap(("TopMetal1",), trunk + 18.0, 8.0)
+    lvr.cuts(pad)
+    filter_end = sheet.plate("Metal1", "Metal4", RAIL - 4.0, trunk - 0.87, RAIL + 4.0, trunk + 3.0)
+    sheet.plate("Metal2", "Metal4", RAIL - 4.0, trunk + 3.0, RAIL + 4.0, FILTER_STRAP[1] - STAGE_Y)
+    return filter_end["Via1"]
+
+
+
+def filters(sheet, number, width, rail_cuts):
     # first supply section of one stage, drawn for stage 1 and mirrored about the centre for stage 2
     n = str(number)
     sheet.frame(0.0 if number == 1 else WIDTH, 0.0, 1.0 if number == 1 else -1.0)
@@ -243,16 +337,29 @@ def filters(sheet, number, width):
 
     # vcc trunk below, filter plates above
     sheet.resistor(32.4 - width / 2, TRUNK[1] + 2.0, width, 0.5)
-    sheet.stack("Metal1", "TopMetal2", 32.4, TRUNK[1] - 0.5)
-    sheet.rect("Metal1", 31.9, TRUNK[1] - 0.5, 32.9, TRUNK[1] + 1.87)
-    sheet.stack("Metal1", "TopMetal1", 32.4, TRUNK[1] + 4.2, cuts=3, top_via1=2)
-    sheet.rect("Metal1", 31.9, TRUNK[1] + 2.63, 32.9, TRUNK[1] + 4.2)
-    sheet.rect("TopMetal1", 30.5, TRUNK[1] + 3.2, 34.3, 92.0)
+    trunk = sheet.plate("Metal1", "TopMetal2", 28.4, TRUNK[0], 36.4, TRUNK[1])
+    sheet.rect("Metal1", 28.4, TRUNK[1], 36.4, TRUNK[1] + 1.87)
+    top = sheet.plate("Metal1", "TopMetal1", 28.4, TRUNK[1] + 2.63, 36.4, FILTER_STRAP[1] - 1.1)
+    sheet.rect("TopMetal1", 28.4, FILTER_STRAP[1] - 1.1, 36.4, 92.0)
 
-    # filter node down to the rail resistor, under the trunk on Metal4
-    rail = STAGE_X[0] + 47.0 if number == 1 else WIDTH - STAGE_X[1] - 47.0
-    sheet.rect("Metal4", min(rail, 32.4) - 0.5, TRUNK[1] + 3.7, max(rail, 32.4) + 0.5, TRUNK[1] + 4.7)
-    sheet.rect("Metal4", rail - 0.5, TRUNK[0] - 0.95, rail + 0.5, TRUNK[1] + 4.7)
+    # filter node along to the rail resistor, under the bias plates
+    rail = STAGE_X[0] - RAIL if number == 1 else WIDTH - STAGE_X[1] + RAIL
+    toward = 1.0 if rail > 32.4 else -1.0
+    strap = (32.4 + 4.0 * toward, rail - 4.0 * toward)
+    sheet.plate("Metal2", "Metal4", min(strap), FILTER_STRAP[0], max(strap), FILTER_STRAP[1])
+
+    pin = 1.0 if number == 1 else WIDTH - 1.0
+    supply = sheet.route("supply" + n, "internal", ROUTE_OHMS, STAGE_MA, abs(32.4 - pin) + 4.0)
+    supply.strap(("TopMetal2",), abs(32.4 - pin), TRUNK[1] - TRUNK[0])
+    supply.cuts(trunk)
+    supply.strap(("Metal1",), 2.0, 8.0)
+    supply.resistor(width)
+    node = sheet.route("filter" + n, "internal", ROUTE_OHMS, STAGE_MA,
+                       abs(strap[1] - strap[0]) + FILTER_STRAP[1] - TRUNK[0])
+    node.cuts({"Via1": top["Via1"]})
+    node.strap(("Metal2", "Metal3", "Metal4"), abs(strap[1] - strap[0]) + 8.0, FILTER_STRAP[1] - FILTER_STRAP[0])
+    node.strap(("Metal2", "Metal3", "Metal4"), FILTER_STRAP[1] - TRUNK[0], 8.0)
+    node.cuts({"Via1": rail_cuts})
 
 
 def ground_strip(sheet, left):
@@ -308,22 +415,25 @@ def bias(sheet):
     sheet.rect("TopMetal2", -2.0, HEIGHT - 4.5, 2.0, HEIGHT)
     sheet.label("TopMetal2", "iref", 0.0, HEIGHT - 2.0)
 
-    # emitter trim, 67 um wide, on its side in the centre column
-    # Metal2 straps both terminals, since Metal1 alone would add ohms along 67 um to a 3 ohm trim.
-    trim = sheet.pcell("rppd", w="67u", l="0.5u")
+    # emitter trim on its side in the centre column
+    # Metal2 straps both terminals along the whole width, and its far terminal runs straight into
+    # the ground strip, so that the trim's own wiring stays a small part of a few ohms.
+    trim = sheet.pcell("rppd", w=f"{TRIM_WIDTH}u", l="0.5u")
     sheet.place(trim, 3.5, 50.0, rotation=90)
+    top = 50.0 + TRIM_WIDTH
     sheet.rect("Metal2", 0.5, STAGE_Y - 0.7, 2.87, STAGE_Y + 0.7)
-    sheet.rect("Metal2", 1.6, STAGE_Y - 0.7, 2.87, 117.0)
-    sheet.rect("Metal2", 3.63, 50.0, 7.5, 117.0)
-    for v in range(51, 117):
+    sheet.rect("Metal2", 1.6, STAGE_Y - 0.7, 2.87, top)
+    sheet.rect("Metal2", 3.63, 50.0, 12.0, top)
+    for v in range(51, int(top)):
         sheet.vias("Via1", 2.72, 2.72, v, 1.0)
         sheet.vias("Via1", 3.78, 3.78, v, 1.0)
-    for v in (90.0, 100.0, 110.0):
-        sheet.stack("Metal2", "Metal5", 6.5, v, cuts=3)
 
     # feed filters beside the reference, iref on Metal3 and the feed on Metal4 and TopMetal1
+    # The feed crosses the ground strip on Metal4 and drops to Metal2 past it, under the stage's
+    # leads, which start at Metal3.
     for number, u in ((1, -6.6), (2, 6.6)):
-        rb = STAGE_X[number - 1] - 8.0 - CENTRE
+        rb = STAGE_X[number - 1] + 11.0 - CENTRE
+        drop = 18.0 if u > 0 else -18.0
         sheet.resistor(u - 0.25, 40.0, 0.5, 2.9)
         sheet.stack("Metal1", "Metal3", u, 38.6)
         sheet.rect("Metal1", u - 0.23, 38.6, u + 0.23, 39.87)
@@ -336,14 +446,16 @@ def bias(sheet):
         sheet.rect("TopMetal1", min(edge - 1.5, u - 1.05), plates + 0.9,
                    max(edge + 1.5, u + 1.05), plates + 4.0)
         sheet.rect("Metal4", u - 0.5, 10.0, u + 0.5, 44.3)
-        sheet.rect("Metal4", min(u, rb) - 0.5, 10.0, max(u, rb) + 0.5, 11.0)
+        sheet.rect("Metal4", min(u, drop) - 0.5, 10.0, max(u, drop) + 0.5, 11.0)
+        sheet.stack("Metal2", "Metal4", drop, 10.5)
+        sheet.rect("Metal2", min(drop, rb) - 0.5, 10.0, max(drop, rb) + 0.5, 11.0)
 
 
 def main():
     sheet = Sheet()
     for number, x in ((1, STAGE_X[0]), (2, STAGE_X[1])):
-        stage(sheet, number, x)
-        filters(sheet, number, 5.0 if number == 1 else 8.0)
+        rail_cuts = stage(sheet, number, x)
+        filters(sheet, number, 5.0 if number == 1 else 8.0, rail_cuts)
     bias(sheet)
 
     sheet.frame()
@@ -351,11 +463,13 @@ def main():
     sheet.label("TopMetal2", "vcc", 1.0, (TRUNK[0] + TRUNK[1]) / 2)
 
     # the interstage network runs outside the core from the c1 pad to the b2 pad
-    sheet.record("interstage", "line", (STAGE_X[1] + 4.0) - (STAGE_X[0] + 20.5))
+    sheet.record("interstage", "line", (STAGE_X[1] + 5.5) - (STAGE_X[0] + 20.5))
 
     sheet.layout.write(output)
     for name, kind, length in sheet.lengths:
         print(f"{kind} {name} {length:.1f} um {length * PH_PER_UM:.1f} pH")
+    for route in sheet.routes:
+        print(route.line(PH_PER_UM))
 
 
 main()

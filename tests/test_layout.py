@@ -1,4 +1,4 @@
-"""The top level's route and return inductors against the lengths that layout/core.py draws."""
+"""The top level's route inductors and resistors against what layout/core.py draws."""
 
 import os
 import pathlib
@@ -8,33 +8,59 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-DRAWN = re.compile(r"^(route|return|line) (\S+) ([\d.]+) um ([\d.]+) pH$")
+LENGTH = re.compile(r"^(return|line) (\S+) ([\d.]+) um ([\d.]+) pH$")
+WIRE = re.compile(r"^(route|internal) (\S+) ([\d.]+) um ([\d.]+) pH ([\d.]+) ohm of ([\d.]+) at ([\d.]+) mA "
+                  r"narrowest ([\d.]+) um fewest (\d+) cuts use (\d+)%$")
 INDUCTOR = re.compile(r"^(l\w+) \S+ \S+ ([\d.]+)p$", re.MULTILINE)
+RESISTOR = re.compile(r"^(r(?:b|e|x|c|vr)[12]) \S+ \S+ ([\d.]+)$", re.MULTILINE)
 TOLERANCE_PH = 0.05
+TOLERANCE_OHMS = 0.0005
 
 
 def parse_drawn(text):
-    lengths = {}
+    """{name: (kind, pH, ohms, budget, use)}, with ohms, budget and use None for returns and lines."""
+    drawn = {}
     for line in text.splitlines():
-        match = DRAWN.match(line)
+        match = WIRE.match(line)
+        if match:
+            kind, name, _, picohenry, ohms, budget = match.groups()[:6]
+            drawn[name] = (kind, float(picohenry), float(ohms), float(budget), int(match.group(10)) / 100)
+            continue
+        match = LENGTH.match(line)
         if match is None:
             raise ValueError(f"unparsed line of the layout script: {line!r}")
-        lengths[match.group(2)] = (match.group(1), float(match.group(4)))
-    return lengths
+        drawn[match.group(2)] = (match.group(1), float(match.group(4)), None, None, None)
+    return drawn
 
 
-def mismatches(lengths, top_level):
-    """Inductors of the top level that differ from their drawn length, or have none."""
+def mismatches(drawn, top_level):
+    """Route inductors and resistors of the top level that differ from the drawing, or have none."""
     inductors = {name: float(value) for name, value in INDUCTOR.findall(top_level)}
-    drawn = {name: value for name, (kind, value) in lengths.items() if kind != "line"}
-    found = [name for name, value in drawn.items()
-             if name not in inductors or abs(inductors[name] - value) > TOLERANCE_PH]
-    found += [name for name in inductors if name not in drawn]
+    resistors = {name: float(value) for name, value in RESISTOR.findall(top_level)}
+    found = []
+    for name, (kind, picohenry, ohms, _, _) in drawn.items():
+        if kind in ("line", "internal"):
+            continue
+        if name not in inductors or abs(inductors[name] - picohenry) > TOLERANCE_PH:
+            found.append(name)
+        if kind == "route":
+            resistor = "r" + name[1:]
+            if resistor not in resistors or abs(resistors[resistor] - ohms) > TOLERANCE_OHMS:
+                found.append(resistor)
+    placed = {name for name, (kind, *_) in drawn.items() if kind in ("route", "return")}
+    found += [name for name in inductors if name not in placed]
+    found += [name for name in resistors if "l" + name[1:] not in placed]
     return sorted(found)
 
 
+def over_limits(drawn):
+    """Routes over their resistance budget or over a current rating."""
+    return sorted(name for name, (kind, _, ohms, budget, use) in drawn.items()
+                  if kind in ("route", "internal") and (ohms > budget or use > 1.0))
+
+
 @pytest.fixture(scope="module")
-def lengths(tmp_path_factory):
+def drawn(tmp_path_factory):
     output = tmp_path_factory.mktemp("gds") / "lna_core.gds"
     environment = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                                               "ihp-sg13g2", "libs.tech", "klayout"))
@@ -44,21 +70,44 @@ def lengths(tmp_path_factory):
     return parse_drawn(result.stdout)
 
 
-def test_every_route_and_return_is_drawn_and_in_the_top_level(lengths):
-    assert mismatches(lengths, (ROOT / "cells" / "lna2460.sp").read_text()) == []
+def test_every_route_and_return_is_drawn_and_in_the_top_level(drawn):
+    assert mismatches(drawn, (ROOT / "cells" / "lna2460.sp").read_text()) == []
 
 
-def test_a_changed_inductor_is_reported(lengths):
+def test_every_port_route_is_printed(drawn):
+    expected = {f"l{pin}{stage}" for pin in ("b", "e", "x", "c", "vr") for stage in (1, 2)}
+    assert expected <= {name for name, (kind, *_) in drawn.items() if kind == "route"}
+    assert {f"{name}{stage}" for name in ("node", "supply", "filter") for stage in (1, 2)} <= set(drawn)
+
+
+def test_every_route_holds_its_budget_and_current_rating(drawn):
+    assert over_limits(drawn) == []
+
+
+def test_a_changed_inductor_or_resistor_is_reported(drawn):
     top_level = (ROOT / "cells" / "lna2460.sp").read_text()
     changed = re.sub(r"(?m)^lc2 (\S+) (\S+) \S+$", r"lc2 \1 \2 47.8p", top_level)
     assert changed != top_level
-    assert mismatches(lengths, changed) == ["lc2"]
-    assert mismatches(lengths, re.sub(r"(?m)^lvr1 .*\n", "", top_level)) == ["lvr1"]
+    assert mismatches(drawn, changed) == ["lc2"]
+    assert mismatches(drawn, re.sub(r"(?m)^lvr1 .*\n", "", top_level)) == ["lvr1"]
+    doubled = re.sub(r"(?m)^(re1 \S+ \S+ )(\S+)$", lambda match: match.group(1) + str(2 * float(match.group(2))),
+                     top_level)
+    assert doubled != top_level
+    assert mismatches(drawn, doubled) == ["re1"]
+    assert mismatches(drawn, re.sub(r"(?m)^rx2 .*\n", "", top_level)) == ["rx2"]
 
 
-def test_interstage_base_coil_covers_the_line_between_its_pads(lengths):
+def test_a_route_over_its_budget_or_rating_is_reported():
+    text = ("route le1 22.1 um 11.1 pH 0.510 ohm of 0.5 at 4.5 mA narrowest 1.55 um fewest 25 cuts use 36%\n"
+            "route lc1 47.7 um 23.9 pH 0.679 ohm of 2 at 4.5 mA narrowest 3.96 um fewest 9 cuts use 100%\n"
+            "internal filter1 56.6 um 28.3 pH 0.750 ohm of 2 at 4.5 mA narrowest 3.00 um fewest 80 cuts use 101%\n"
+            "return lrail_return1_a 35.2 um 17.6 pH\n")
+    assert over_limits(parse_drawn(text)) == ["filter1", "le1"]
+
+
+def test_interstage_base_coil_covers_the_line_between_its_pads(drawn):
     # The line from the c1 pad to the b2 pad is part of the interstage's series base coil.
-    kind, line = lengths["interstage"]
+    kind, line, *_ = drawn["interstage"]
     text = (ROOT / "cells" / "lna_interstage.sp").read_text()
     coil = float(re.search(r"^xlbase .* inductance=([\d.]+)p", text, re.MULTILINE).group(1))
     assert kind == "line" and line > 50
@@ -67,4 +116,6 @@ def test_interstage_base_coil_covers_the_line_between_its_pads(lengths):
 
 def test_garbled_layout_output_fails():
     with pytest.raises(ValueError):
-        parse_drawn("route lb1 20.9 um 10.4 pH\nroute lb2 twenty um 10.4 pH\n")
+        parse_drawn("return lb1 20.9 um 10.4 pH\nreturn lb2 twenty um 10.4 pH\n")
+    with pytest.raises(ValueError):
+        parse_drawn("route le1 22.1 um 11.1 pH 0.415 ohm of 0.5 at 4.5 mA narrowest 1.55 um fewest 25 cuts\n")
