@@ -432,6 +432,37 @@ def coupling_figures(folder):
     return {"c2_b1_ff": total * 1e15}
 
 
+# Resonators
+
+RESONATORS = ("notch1", "notch2", "trap1", "trap2")
+RESONATOR_COLUMNS = ("frequency",) + tuple(f"{name}_{part}" for name in RESONATORS for part in ("re", "im"))
+
+
+def series_resonance(frequency, reactance):
+    """Lowest frequency where the reactance crosses from negative to positive, interpolated."""
+    crossings = np.flatnonzero((reactance[:-1] < 0) & (reactance[1:] >= 0))
+    if not crossings.size:
+        raise FigureError(f"no series resonance from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
+    index = int(crossings[0])
+    low, high = reactance[index], reactance[index + 1]
+    return float(frequency[index] + (frequency[index + 1] - frequency[index]) * low / (low - high))
+
+
+def resonator_figures(table):
+    frequency = table["frequency"]
+    found = {}
+    for name in RESONATORS:
+        impedance = complex_column(table, name)
+        try:
+            found[f"{name}_ghz"] = series_resonance(frequency, impedance.imag) / 1e9
+        except FigureError as error:
+            raise FigureError(f"{name}: {error}") from None
+        # Off the grid we interpolate the real and imaginary parts, as the magnitude bends sharply there.
+        found[f"{name}_40g_ohm"] = abs(complex(value_at(frequency, impedance.real, NOTCH_HZ),
+                                               value_at(frequency, impedance.imag, NOTCH_HZ)))
+    return found
+
+
 SPARAM_COLUMNS = ("frequency", "s11_re", "s11_im", "s21_re", "s21_im", "s12_re", "s12_im", "s22_re", "s22_im")
 TRANSFER_COLUMNS = ("frequency", "transfer_re", "transfer_im")
 
@@ -444,6 +475,7 @@ BENCHES = {
     "power": [("power.dat", ("time", "vcc", "ivcc"), power_figures)],
     "concurrent": [("concurrent.dat", ("time", "rfout", "source"), concurrent_figures)],
     "kick": [("kick.dat", ("time", "rfout"), kick_figures)],
+    "resonators": [("resonators.dat", RESONATOR_COLUMNS, resonator_figures)],
 }
 
 # benches read from the ngspice log, not from wrdata files

@@ -324,6 +324,95 @@ def test_supply_power_over_last_half(tmp_path):
     assert parse(result.stdout)["supply_mw"] == pytest.approx(15.0, abs=0.01)
 
 
+# Resonators
+
+# grid of the resonators deck
+RESONATOR_GRID = 0.5e9 + 0.1e9 * np.arange(996)
+
+# Series R, L and C of each resonator. Each resonance falls between grid points, away from both.
+SERIES_RLC = {
+    "notch1": (1.2, 268.5e-12, 50e-15),
+    "notch2": (0.9, 203e-12, 55e-15),
+    "trap1": (2.5, 158e-12, 101e-15),
+    "trap2": (3.1, 175e-12, 140e-15),
+}
+
+
+def series_rlc(frequency, resistance, inductance, capacitance):
+    omega = 2 * np.pi * frequency
+    return resistance + 1j * (omega * inductance - 1 / (omega * capacitance))
+
+
+def resonator_columns(frequency, elements):
+    columns = {"frequency": frequency}
+    for name, values in elements.items():
+        impedance = series_rlc(frequency, *values) if isinstance(values, tuple) else values
+        columns[f"{name}_re"] = impedance.real
+        columns[f"{name}_im"] = impedance.imag
+    return columns
+
+
+def test_series_rlc_resonance_and_impedance_at_40_ghz(tmp_path):
+    write_table(tmp_path / "resonators.dat", resonator_columns(RESONATOR_GRID, SERIES_RLC))
+    result = run_cli("resonators", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = parse(result.stdout)
+    assert len(found) == 8
+    for name, (resistance, inductance, capacitance) in SERIES_RLC.items():
+        resonance = 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
+        # A sign slip in the interpolation then moves the result by 40 MHz or more.
+        assert 0.2 < (resonance - RESONATOR_GRID[0]) / 0.1e9 % 1 < 0.8, name
+        assert found[f"{name}_ghz"] == pytest.approx(resonance / 1e9, abs=5e-4), name
+        at_40 = abs(series_rlc(40e9, resistance, inductance, capacitance))
+        assert found[f"{name}_40g_ohm"] == pytest.approx(at_40, abs=1e-4), name
+
+
+def two_resonances(frequency, sharp_low):
+    """Reactance rising through zero at 20 and 45 GHz, falling through zero at 30 GHz.
+
+    The real part is small at one of the two rising crossings, so the deeper minimum of |Z| lies
+    at the low one or at the high one.
+    """
+    ghz = frequency / 1e9
+    reactance = 0.01 * (ghz - 20) * (ghz - 30) * (ghz - 45)
+    sharp = 20 if sharp_low else 45
+    resistance = np.where(np.abs(ghz - sharp) < 5, 0.2, 30.0)
+    return resistance + 1j * reactance
+
+
+@pytest.mark.parametrize("sharp_low", [True, False])
+def test_lowest_of_two_resonances(tmp_path, sharp_low):
+    elements = dict(SERIES_RLC, notch1=two_resonances(RESONATOR_GRID, sharp_low))
+    write_table(tmp_path / "resonators.dat", resonator_columns(RESONATOR_GRID, elements))
+    result = run_cli("resonators", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["notch1_ghz"] == pytest.approx(20.0, abs=5e-4)
+
+
+def test_parallel_resonance_below_is_skipped():
+    # pole at 5 GHz, series resonance at 25 GHz
+    ghz = RESONATOR_GRID / 1e9
+    reactance = (ghz - 5) * (ghz - 25)
+    assert figures.series_resonance(RESONATOR_GRID, reactance) / 1e9 == pytest.approx(25.0, abs=1e-9)
+
+
+NO_RESONANCE = {
+    "capacitor": lambda frequency: 1 / (2j * np.pi * frequency * 50e-15),
+    "parallel tank": lambda frequency: 1 / (1 / (2j * np.pi * frequency * 200e-12)
+                                            + 2j * np.pi * frequency * 80e-15 + 1e-3),
+}
+
+
+@pytest.mark.parametrize("case", NO_RESONANCE)
+def test_no_series_resonance_fails(tmp_path, case):
+    elements = dict(SERIES_RLC, trap2=NO_RESONANCE[case](RESONATOR_GRID))
+    write_table(tmp_path / "resonators.dat", resonator_columns(RESONATOR_GRID, elements))
+    result = run_cli("resonators", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "trap2" in result.stderr and "no series resonance" in result.stderr
+
+
 # Command line and faults
 
 def test_signoff_dir_and_dir_option(tmp_path):
@@ -346,6 +435,7 @@ def good_files(folder):
     write_table(folder / "concurrent.dat", tone_record((12.0, -14.0, 10.0)))
     time = np.linspace(0, 2e-9, 201)
     write_table(folder / "power.dat", {"time": time, "vcc": np.full(201, 1.5), "ivcc": np.full(201, 0.01)})
+    write_table(folder / "resonators.dat", resonator_columns(RESONATOR_GRID, SERIES_RLC))
 
 
 def edit_line(text, number, edit):
@@ -395,6 +485,11 @@ FAULTS = {
     "uneven step": ("concurrent", "concurrent.dat",
                     lambda text: edit_line(text, 3000, lambda line: shift_time(line, 2e-15))),
     "negative power": ("power", "power.dat", lambda text: text.replace(" 1.00000000e-02", "-1.00000000e-02")),
+    "resonators missing file": ("resonators", "resonators.dat", lambda text: None),
+    "resonators garbled value": ("resonators", "resonators.dat",
+                                 lambda text: edit_line(text, 400, lambda line: line.replace("e+0", "e+o", 1))),
+    "resonators missing column": ("resonators", "resonators.dat",
+                                  lambda text: text.replace("trap2_im", "trap2_xx", 1)),
 }
 
 
@@ -417,7 +512,7 @@ def test_fault_prints_no_figure(tmp_path, fault):
 
 def test_good_files_pass(tmp_path):
     good_files(tmp_path)
-    for bench in ("sparam", "noise", "concurrent", "power"):
+    for bench in ("sparam", "noise", "concurrent", "power", "resonators"):
         result = run_cli(bench, tmp_path)
         assert result.returncode == 0, (bench, result.stderr)
 
