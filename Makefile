@@ -37,9 +37,9 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# rewrites the datasheet's result table from the last signoff run
+# rewrites the result and S22 tables of the datasheet and the README's results from the last signoff run
 datasheet:
-	$(PYTHON) doc/tables.py doc/datasheet.md
+	$(PYTHON) doc/tables.py --readme README.md doc/datasheet.md
 
 # rewrites the datasheet's coil table from a fresh coils run at tt in build/coils
 coils: layout

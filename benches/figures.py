@@ -206,6 +206,8 @@ def sparam_figures(table):
         "s21_min_db": s21_min,
         "rejection_db": s21_min - value_at(frequency, s21_db, NOTCH_HZ),
         "s11_max_db": band_worst(frequency, db(s11), np.max),
+        "s22_24_db": band_worst(frequency, db(s22), np.max, (BAND_24,)),
+        "s22_60_db": band_worst(frequency, db(s22), np.max, (BAND_60,)),
         **stability_figures(table),
         "imbalance_db": abs(float(np.mean(band_values(frequency, s21_db, BAND_24))
                                   - np.mean(band_values(frequency, s21_db, BAND_60)))),

@@ -269,6 +269,32 @@ def test_s11_max_either_band_worse(s11_24, s11_60):
     assert found["s11_max_db"] == pytest.approx(-9.0, abs=1e-9)
 
 
+def s22_case(peak_24, peak_60):
+    """S22 at -25 dB in the bands with one peak in each, and -1 dB outside them."""
+    s22_db = banded(SWEEP, -25.0, -25.0, -1.0)
+    for frequency, peak in ((24.1e9, peak_24), (60.3e9, peak_60)):
+        s22_db[np.argmin(np.abs(SWEEP - frequency))] = peak
+    table = sparam_case(12.0, 12.0)
+    s22 = from_db(s22_db) * np.exp(1j * SWEEP / 3e9)
+    table.update(s22_re=s22.real, s22_im=s22.imag)
+    return table
+
+
+@pytest.mark.parametrize("peak_24, peak_60", [(-8.0, -14.0), (-14.0, -8.0)])
+def test_s22_is_the_peak_of_each_band_alone(peak_24, peak_60):
+    found = figures.sparam_figures(s22_case(peak_24, peak_60))
+    assert found["s22_24_db"] == pytest.approx(peak_24, abs=1e-6)
+    assert found["s22_60_db"] == pytest.approx(peak_60, abs=1e-6)
+
+
+@pytest.mark.parametrize("stop", [24.2e9, 60.5e9])
+def test_s22_of_a_sweep_short_of_a_band_fails(stop):
+    table = s22_case(-8.0, -14.0)
+    inside = table["frequency"] <= stop
+    with pytest.raises(figures.FigureError, match="does not span"):
+        figures.sparam_figures({name: column[inside] for name, column in table.items()})
+
+
 @pytest.mark.parametrize("nf_24, nf_60", [(6.5, 4.0), (4.0, 6.5)])
 def test_nf_max_either_band_worse(nf_24, nf_60):
     frequency = 23e9 + 0.1e9 * np.arange(386)
