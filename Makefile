@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lna2460.toml
 BENCHES := sparam mu_ground noise supply power concurrent kick coils resonators
 
-.PHONY: setup sim test pytest layout signoff datasheet coils studies crossed plots clean
+.PHONY: setup sim test pytest layout signoff datasheet coils studies retune crossed plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -48,6 +48,10 @@ coils: layout
 # study sweeps on copies under build/study, tables in doc/studies.md
 studies: layout
 	$(PYTHON) benches/study.py
+
+# coordinate search over the load tanks from the values in the cells, record in doc/retune.md
+retune: layout
+	$(PYTHON) benches/retune.py
 
 # benches at the corners that the locked set leaves out, outside CI, table in doc/crossed.md
 crossed: layout

@@ -25,7 +25,7 @@ around it schematic, unless the entry says otherwise.
      - The supply bench at every corner (row supply_band), and the diagnostic bench
        ``supply_cb_base``, which drives only the two CB base nets through the Norton form of
        their feeds. Its project row cb_base_ripple holds that share under -25 dB. It reads
-       -37.8 dB at worst (ff_cold).
+       -37.7 dB at worst (ff_cold).
    * - R2
      - The RF base current drops across Rf and Rb with no matching drop in the reference, so
        the stages run at 2.5 to 3.15 mA instead of 3.5 mA.
@@ -33,7 +33,8 @@ around it schematic, unless the entry says otherwise.
      - 10 (Rb + Rf) of the same rppd width sits in the reference base, with one RC section a
        stage (``lna_bias``). iref also carries the base currents of all three devices, so the
        reference base resistor is 4.5 kOhm above 10 (Rb + Rf), which makes up for them as beta
-       moves, and a 3 ohm emitter trim makes up for the DC drop of the stage emitter coils.
+       moves, and an 8 ohm emitter trim makes up for the DC drop of the stage emitter coils and
+       their drawn routes (H1).
      - Every bench prints ic1_ma, ic2_ma, the current into iref and their ratios. The project
        rows bias_stage1 and bias_stage2 hold each stage current within 5% of ten times iref at
        every corner. The ratios to ten times iref lie between 0.985 and 1.007.
@@ -43,11 +44,11 @@ around it schematic, unless the entry says otherwise.
      - blocking
      - ``lna2460`` holds a series inductor at every RF pin of the drawn core (b, e, x, c), at
        0.5 pH/um of route inside the core, and every network is tuned with them in place.
-     - The inductors hold the lengths that layout/core.py prints for the drawn core, from 10.4 pH
-       at b to 23.9 pH at c, and tests/test_layout.py fails if ``lna2460`` differs from them.
+     - The inductors hold the lengths that layout/core.py prints for the drawn core, from 11.1 pH
+       at e to 23.9 pH at c, and tests/test_layout.py fails if ``lna2460`` differs from them.
        ``make studies`` scales all eight by 0.5, 1 and 2 at ss_cold and ff_cold (Studies,
        Route inductance).
-       Rejection stays at 34.4 dB or more, the least with the route halved at ff_cold.
+       Rejection stays at 34.9 dB or more, the least with the route halved at ff_cold.
    * - R4
      - cap_cmim at bcs moves each 40 GHz resonance up by 5.4%, and a notch of 60 pH and 264 fF
        then gives -13.4 dB a stage instead of -21.3 dB.
@@ -55,9 +56,9 @@ around it schematic, unless the entry says otherwise.
      - The two notches and the traps of the two dual-band loads are staggered from 32 to 47 GHz
        and were tuned together against all four corners, so the stop band is wide enough for
        the capacitor corners.
-     - sparam at every corner (rejection is 35.8 dB at worst, at ff_cold), and ``make studies``
+     - sparam at every corner (rejection is 36.1 dB at worst, at ff_cold), and ``make studies``
        with both notch capacitors scaled by 0.9 and 1.1 at tt (Studies, Notch capacitor
-       corners), where the 0.9 case gives 40.9 dB.
+       corners), where the 0.9 case gives 39.8 dB.
    * - R5
      - With Q set to 15 at 24 and 60 GHz, a notch coil peaks at Q 16.6 near 40 GHz and flatters
        the notch by 0.8 dB a stage.
@@ -80,7 +81,7 @@ around it schematic, unless the entry says otherwise.
        1 H each. Removing the plates from the schematic cascode cells, as the study did before
        the drawing, would no longer reach the simulation. mu_min reads 1.078 in all three cases, because its least
        value sits at 1 GHz, where the two-port is passive and mu is 1/abs(S22). The ringing reads
-       0.0017, 0.0039 and 0.0002. The ringing row is what sees the CB base (case K1 below).
+       0.0025, 0.0014 and 0.0002. The ringing row is what sees the CB base (case K1 below).
    * - R7
      - The gain budget leaves out the detuning of every LC network by the capacitor corners, about
        4 dB at 61 GHz for a response of Q 10.
@@ -88,14 +89,14 @@ around it schematic, unless the entry says otherwise.
      - The networks were tuned against all four corners at once, for 15 dB or more at the band
        edges at typical, with each band's peak within 2 dB of its band at typical.
      - sparam prints S21 at 23.5, 24.5, 59 and 61 GHz at every corner. The lowest passband S21 is
-       13.8 dB (ss_hot).
+       11.7 dB (ss_hot).
    * - R8
      - A fault planted in a cell that is later drawn stops acting on every figure once the
        extracted netlist replaces the schematic.
      - serious
      - The second circuit fault is a unit slip in Le of ``lna_input``, a cell that stays schematic.
      - The [[fault]] emitter_coil_unit (tests/faults/emitter_coil_unit.patch, 37.5 nH for
-       37.5 pH) on s21_min, caught at every corner. With the slip S21 falls to 0.6 dB at best
+       37.5 pH) on s21_min, caught at every corner. With the slip S21 falls to 0.8 dB at best
        (ss_cold), and stage 1's current to a tenth.
 
 .. list-table:: Found in the first supply run
@@ -116,7 +117,7 @@ around it schematic, unless the entry says otherwise.
        stage 2 amplifies) and 25 ohm and 3 pF twice for stage 2. The drop is nominally 280 mV and
        175 mV, and the CB keeps 0.50 V of Vce or more (stage 1 at ss_hot, printed by every bench
        as vce_cb1_v).
-     - The supply bench at every corner reads -31.8 dB at worst (tt).
+     - The supply bench at every corner reads -31.3 dB at worst (ff_cold).
 
 .. list-table:: Second review
    :header-rows: 1
@@ -145,9 +146,8 @@ around it schematic, unless the entry says otherwise.
        ``lna2460`` returns each to its ground pin through a loop as long as its plate's side
        (case F5 below), in every bench.
      - Every bench carries them. They exposed S1 above. ``make studies`` doubles all sixteen
-       returns (Studies, Bypass returns), which takes supply_band to -16.6 dB at ff_cold, still
-       inside -15 dB, and mu_ground to 0.999 at ff_cold, just under 1. The drawn returns leave no
-       margin for twice their length.
+       returns (Studies, Bypass returns), which takes supply_band to -15.8 dB at ff_cold, still
+       inside -15 dB, and mu_ground to 1.014 at ff_cold.
    * - 3
      - The line from core to coil is counted in the coil's L and again in the pin inductor, which
        mistunes the notch by 2.5 ohm at 40 GHz on the chip.
@@ -180,8 +180,8 @@ around it schematic, unless the entry says otherwise.
        every network was retuned with it, with no coil above 286 pH.
      - Every row at every corner with the pi in place, the project row coil_self_resonance
        (71.8 GHz at least, the coils bench), and ``make studies`` at 0.5 and 1.5 times the
-       capacitance at ss_cold, ss_hot and ff_cold, where rejection stays at 25.0 dB or more,
-       S21 at 12.0 dB, S11 at -8.7 dB and NF at 5.5 dB.
+       capacitance at ss_cold, ss_hot and ff_cold, where rejection stays at 26.6 dB or more,
+       S21 at 9.8 dB, S11 at -8.6 dB and NF at 5.9 dB.
    * - F3
      - mu was shown only with an ideal common ground. 10 pH in the one vss pin gave 0.67 at
        ff_cold, and 0.5 fF from c2 to b1 gave 0.79.
@@ -189,7 +189,7 @@ around it schematic, unless the entry says otherwise.
      - Two ground pins (G1). Stage 1 and stage 2 sit at the two ends of the drawn core, 137.5 um
        apart, with two grounded strips and the reference between them.
      - On the extracted core mu_min reads 1.078 and the project row mu_ground (10 pH in each pin,
-       every corner) 1.065 at least. The sparam bench prints c2_b1_ff from the extracted
+       every corner) 1.05 at least. The sparam bench prints c2_b1_ff from the extracted
        netlist, and Magic extracts no capacitance between c2 and b1 (0 fF).
    * - F4
      - Rb ended ``lna_bias``, so the whole bias route hung on the RF base. 20 fF more at b1 took
@@ -197,8 +197,8 @@ around it schematic, unless the entry says otherwise.
      - serious
      - Rb sits in each cascode cell beside the CE base, and ``lna_bias`` ends at its filter
        capacitors, so the route runs on the filtered feed.
-     - s11_max and nf_max at every corner on the extracted core, where b1 carries 8.6 fF of
-       wiring. S11 is -10.1 dB at worst (ff_cold) and NF 5.2 dB (ss_hot).
+     - s11_max and nf_max at every corner on the extracted core, where b1 carries 11.3 fF of
+       wiring. S11 is -10.1 dB at worst (ff_cold) and NF 5.6 dB (ss_hot).
    * - F5
      - The bypass returns were shorter than their plates. 20 pH on the rail returns took
        supply_band to -17.8 dB at ff_cold, and 25 pH on the CB base returns mu to 0.96.
@@ -206,7 +206,7 @@ around it schematic, unless the entry says otherwise.
      - Each return is its plate's side and tab as drawn, at 0.5 pH/um. The 3 pF rail capacitors
        are two 1.5 pF plates each (17.6 pH a return), and the 2 pF CB base bypass four 0.5 pF
        plates (10.9 pH a return).
-     - supply_band (-31.8 dB at worst), mu_min, mu_ground and ringing at every corner, and
+     - supply_band (-31.3 dB at worst), mu_min, mu_ground and ringing at every corner, and
        ``make studies`` at twice the returns (second review, case 2).
    * - G1
      - One vss pin shared by both ports cannot hold mu above 1 with 10 pH, and damping that
@@ -214,7 +214,7 @@ around it schematic, unless the entry says otherwise.
      - serious
      - Pins vss (input side and substrate) and vss_out (output side), with the substrate on
        vss alone.
-     - The project row mu_ground. ``make studies`` finds 3.9 pH (ff_cold) as the largest
+     - The project row mu_ground. ``make studies`` finds 4.38 pH (ff_cold) as the largest
        inductance both pins may share, which the datasheet gives.
    * - G2
      - supply_cb_base drove a net inside a cascode cell, which does not survive extraction, so
@@ -232,8 +232,9 @@ around it schematic, unless the entry says otherwise.
      - The fault entry on the rejection row is a listed miss, and the project row
        rejection_typical catches the same patch.
      - The two [[fault]] entries. With the staggered resonators the slip sits in notch 1. Since
-       the retune on the extracted core it leaves 38.6 dB at tt and 33.5 dB at ss_hot, so
-       rejection_typical no longer catches it either, and both entries are listed misses.
+       the retune on the extracted core, and with the drawn wires' resistance, it leaves 37.4 dB
+       at tt and 30.9 dB at ss_hot, so rejection_typical no longer catches it either, and both
+       entries are listed misses. The resonators bench catches it (H5).
    * - G4
      - The Le slip entered against s21_min runs that row alone, and model_gain_24 cannot see
        it, because the model's blocks carry the same slip.
@@ -241,8 +242,8 @@ around it schematic, unless the entry says otherwise.
      - The model bench prints the model's own 24 GHz gain, held at 9 dB or more by the project
        row model_gain_own, and a second entry of the same patch names that row.
      - The [[fault]] emitter_coil_unit_model, caught at every corner. Without the slip the
-       model's 24 GHz gain is 18.2 dB at tt, 19.1 dB at ss_cold, 15.3 dB at ss_hot and 19.6 dB at
-       ff_cold. With it the gain is -1.3, 0.8, -1.7 and -1.4 dB, and the chain's gain moves
+       model's 24 GHz gain is 18.1 dB at tt, 18.9 dB at ss_cold, 15.2 dB at ss_hot and 19.5 dB at
+       ff_cold. With it the gain is -1.1, 0.9, -1.6 and -1.1 dB, and the chain's gain moves
        with it to within 0.002 dB, so model_gain_24 passes under the slip as expected.
    * - G5
      - One piece of work for the realism repairs, the retune and the drawn core does not fit
@@ -311,14 +312,125 @@ around it schematic, unless the entry says otherwise.
        through vss.
      - serious
      - Every network retuned on the extracted core with mu_ground in the search.
-     - mu_ground at every corner, 1.065 at least (ff_cold).
+     - mu_ground at every corner, 1.05 at least (ff_cold).
    * - L5
      - A CE emitter left unconnected in the drawing must not pass.
      - serious
-     - The planted fault tests/faults/emitter_unconnected.patch stops the stage 1 emitter route
-       short of the Metal2 strip.
+     - The planted fault tests/faults/emitter_unconnected.patch leaves out the Via2 array that
+       joins the stage 1 emitter strip to its route.
      - The [[fault]] of signoff/lna2460_core.toml with fails = "lvs", which LVS catches. It
        reports port e1 without its npn13G2 emitter.
+
+.. list-table:: Review of the drawn core, and of the plan for wires, large signal and modes
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - Each emitter route was about 2.9 ohm at the kit's typical via and sheet values, and the
+       netlist held only its inductance. With it in, the stages fell to 0.857 of ten times iref
+       and S21 by 3 dB at tt.
+     - blocking
+     - Every metal from Metal2 to Metal5 over the emitter strip and a TopMetal2 lead to the pad,
+       0.415 ohm. Every port route's resistance stands in ``lna2460`` beside its inductor, and the
+       bias emitter trim is 8 ohm.
+     - tests/test_layout.py holds each resistor equal to the printout of ``make layout`` and the
+       emitter route within 0.5 ohm. The bias rows read 0.987 (ss_hot) to 1.012 (ff_cold), and
+       every row holds at every corner with the resistors in.
+   * - H2
+     - The supply feed of each load rail broke the kit's maximum current densities at 3.65 mA (one
+       TopVia1, 2 x 2 cuts, 1 um Metal1 and Metal4).
+     - serious
+     - Every stage-current route is drawn for 4.5 mA, with via arrays as wide as their plates.
+     - ``make layout`` prints each route's use of its rating, and tests/test_layout.py fails over
+       100%. The most used step is the 5 um rail resistor body of stage 1, at 75%.
+   * - H3
+     - The same feeds added about 30 ohm that no netlist held.
+     - serious
+     - The routes inside the core are 0.24 to 1.09 ohm each (vcc trunk to stage 2's first rail
+       resistor the largest), 2 ohm or less by the same test.
+     - tests/test_layout.py. What the rail drop costs in large signal is left to the large-signal
+       benches.
+   * - H4
+     - The CB collector lead was 1 um of Metal3 carrying the whole stage current.
+     - serious
+     - The collector bar climbs to TopMetal2 over the device and runs to the pad on it, 0.679 ohm.
+     - tests/test_layout.py (26% of its rating).
+   * - H5
+     - The planted notch slip is caught by no rejection row, as four staggered resonators share
+       the stop band.
+     - serious
+     - The resonators bench holds each notch and trap resonance, in place with its route, in its
+       own window.
+     - The fault entry notch_capacitor_unit_resonance, caught at every corner (notch 1 at 1.59 to
+       1.75 GHz against 40 to 45 GHz). The two rejection entries stay listed misses.
+   * - H6
+     - Large signal is not characterised.
+     - serious
+     - The Large signal section of the plan.
+     - Not covered yet. The large-signal benches and rows are the next work.
+   * - I1
+     - Large-signal records and a wake-up judged on S21 would take CI past half an hour.
+     - serious
+     - Tones on a 1 GHz grid, 1 ns records, bisection with a fixed count, wake-up on the stage
+       currents.
+     - Not covered yet, with the large-signal and mode benches.
+   * - I2
+     - Half current misses 9 dB of S21 at ss_hot.
+     - serious
+     - Low-power rows at the datasheet's low-power minimums.
+     - Not covered yet, with the mode benches.
+   * - I3
+     - A standby fault in the schematic alone changes only the LVS reference.
+     - serious
+     - The slip goes into both the schematic and the layout script.
+     - Not covered yet, with the modes.
+   * - I4
+     - A low-power switch in the second reference's emitter sits in the mirror's Vbe loop.
+     - serious
+     - The switch stays out of the Vbe loop.
+     - Not covered yet, with the modes.
+   * - I5
+     - The standby current row would read the bench's 50 kOhm and miss the worst leakage corner.
+     - serious
+     - Measure at the vcc pin without the reference source, at every corner with at.
+     - Not covered yet, with the modes.
+
+The same review saw that the README sent the reader to the datasheet for results, and that S22
+was not reported. The README now opens with a table of each row at its worst corner, and the sparam
+bench prints S22 in each band (-4.6 dB at 24 GHz at ss_hot), which the datasheet gives at every
+corner. It also saw that the model agrees with the chain by construction, since both use the same
+extracted blocks. That stays as it is.
+
+.. list-table:: Found in the drawing of the wires
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The first redrawn leads ran every metal from Metal2 or Metal3 to TopMetal2 along their whole
+       length. That added 23 fF at c1, 10 fF at x1, 11 fF at e1 and 7 fF at b1 to the extracted
+       core, and S21 at ss_hot fell to 8.5 dB at 61 GHz.
+     - blocking
+     - The lower metals stay where a lead climbs, and each lead runs to its pad on TopMetal2
+       alone. The extra capacitance is now 8 fF at c1, 6 fF at x1 and e1, and 3 fF at b1.
+     - s21_min at every corner, 11.7 dB at ss_hot.
+   * - M2
+     - With the route resistors and the redrawn leads in, S21 at 61 GHz fell by 2.1 dB at ss_hot,
+       and the balance stretch row reads 2.67 dB there.
+     - minor
+     - None. ``make retune`` searches the two load tanks from the cells' values, and raises the
+       least S21 over tt, ss_hot and ff_cold only by giving up 2.6 dB of S21 at tt, so the loads
+       keep their tune.
+     - doc/retune.md, from ``make retune``.
 
 The crossed corners of ``make crossed`` (Crossed corners), six crossings of process, supply,
 temperature and passives outside the locked set, found no failing case. Every row holds there.

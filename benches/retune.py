@@ -1,0 +1,139 @@
+"""Coordinate search over the load tanks of lna2460, from the values in cells/lna2460.sp."""
+
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from runner import RunError  # noqa: E402
+from study import ROOT, TOP, Edit, StudyError, make_copy, read_run  # noqa: E402
+
+DOCUMENT = ROOT / "doc" / "retune.md"
+# candidates at once, each running its corners side by side
+WORKERS = 2
+
+# Each knob is one value on a line of the top level, found by its pattern's second group.
+KNOBS = {
+    "load1 parallel": r"(?m)^(xload1 .* parallel=)(\S+)",
+    "load1 parallel_capacitance": r"(?m)^(xload1 .* parallel_capacitance=)(\S+)",
+    "load2 parallel": r"(?m)^(xload2 .* parallel=)(\S+)",
+    "load2 parallel_capacitance": r"(?m)^(xload2 .* parallel_capacitance=)(\S+)",
+}
+# relative steps, each tried up and down on every knob, in this order
+STEPS = (0.04, 0.02, 0.01)
+PASSES = 2
+
+# Gain is scored where it is least, and a candidate must keep rejection and match with margin.
+CORNERS = ("tt", "ss_hot", "ff_cold")
+FIGURES = ("s21_min_db", "rejection_db", "s11_max_db")
+REJECTION_FLOOR_DB = 30.0
+S11_CEILING_DB = -9.5
+
+
+def read_values(text):
+    values = {}
+    for name, pattern in KNOBS.items():
+        found = re.findall(pattern, text)
+        if len(found) != 1:
+            raise StudyError(f"{name}: pattern matches {len(found)} lines of {TOP}, expected 1")
+        values[name] = found[0][1]
+    return values
+
+
+def score(figures):
+    """Least S21 over the corners, or None where a corner breaks a floor."""
+    for corner in CORNERS:
+        if figures[corner]["rejection_db"] < REJECTION_FLOOR_DB or figures[corner]["s11_max_db"] > S11_CEILING_DB:
+            return None
+    return min(figures[corner]["s21_min_db"] for corner in CORNERS)
+
+
+def better(candidate, best):
+    return candidate is not None and (best is None or candidate > best + 1e-3)
+
+
+def edits(values):
+    return tuple(Edit(TOP, KNOBS[name], value, 1) for name, value in values.items())
+
+
+def scaled(value, factor):
+    match = re.fullmatch(r"(\d+(?:\.\d*)?)([a-z]*)", value)
+    if not match:
+        raise StudyError(f"not a number with a unit suffix: {value!r}")
+    return f"{float(match.group(1)) * factor:.4g}{match.group(2)}"
+
+
+def evaluate(label, values):
+    folder = make_copy(f"retune_{label}", edits(values))
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        runs = {corner: pool.submit(read_run, folder, "sparam", corner, FIGURES) for corner in CORNERS}
+        return {corner: run.result() for corner, run in runs.items()}
+
+
+def search(start):
+    record = []
+    best_values = dict(start)
+    best_figures = evaluate("start", best_values)
+    best = score(best_figures)
+    record.append(("start", best_values, best_figures, best))
+    count = 0
+    for step in STEPS:
+        for _ in range(PASSES):
+            moved = False
+            for name in KNOBS:
+                candidates = []
+                for sign in (1, -1):
+                    values = dict(best_values, **{name: scaled(best_values[name], 1 + sign * step)})
+                    candidates.append((f"{name} by {sign * step:+.0%}", str(count), values))
+                    count += 1
+                with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+                    results = list(pool.map(lambda item: evaluate(item[1], item[2]), candidates))
+                for (label, _, values), figures in zip(candidates, results):
+                    if better(score(figures), best):
+                        best_values, best_figures, best = values, figures, score(figures)
+                        moved = True
+                        record.append((label, best_values, best_figures, best))
+            if not moved:
+                break
+    return record
+
+
+def table(record):
+    names = list(KNOBS)
+    lines = ["| step | " + " | ".join(names) + " | " + " | ".join(f"s21_min {corner}" for corner in CORNERS)
+             + " | least rejection | worst S11 |",
+             "|---|" + "---|" * len(names) + "---:|" * (len(CORNERS) + 2)]
+    for label, values, figures, _ in record:
+        gains = [f"{figures[corner]['s21_min_db']:.2f}" for corner in CORNERS]
+        rejection = min(figures[corner]["rejection_db"] for corner in CORNERS)
+        match = max(figures[corner]["s11_max_db"] for corner in CORNERS)
+        lines.append(f"| {label} | " + " | ".join(values[name] for name in names) + " | "
+                     + " | ".join(gains) + f" | {rejection:.2f} | {match:.2f} |")
+    return "\n".join(lines)
+
+
+def main():
+    try:
+        start = read_values((ROOT / TOP).read_text())
+        record = search(start)
+    except (StudyError, RunError) as error:
+        print(f"retune.py: {error}", file=sys.stderr)
+        return 1
+    final = record[-1][1]
+    document = (
+        "Generated by `make retune` (benches/retune.py) from sparam runs with the extracted core.\n\n"
+        "# Load retune\n\n"
+        f"A coordinate search over the two load tanks, starting from the values in {TOP}. Each step "
+        f"scales one value up or down by {', '.join(f'{step:.0%}' for step in STEPS)} in turn and keeps "
+        f"the change that most raises the least s21_min_db over {', '.join(CORNERS)}, while rejection "
+        f"stays at {REJECTION_FLOOR_DB:g} dB or more and S11 at {S11_CEILING_DB:g} dB or less at each of "
+        "them. The last line holds the values that the search ends on.\n\n" + table(record) + "\n")
+    DOCUMENT.write_text(document)
+    print(document, end="")
+    print("\nnew values: " + ", ".join(f"{name}={value}" for name, value in final.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

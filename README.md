@@ -34,32 +34,36 @@ From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the dr
 
 | Row | Limit | Unit | Source | Worst at | Value |
 |---|---|---|---|---|---|
-| function_tt | ≥ 0 | dB | extracted | tt | 9.228 |
-| function | ≥ 0 | dB | extracted | ss_hot | 5.37 |
-| s21_min | ≥ 9 | dB | extracted | ss_hot | 13.84 |
-| rejection | ≥ 20 | dB | extracted | ff_cold | 35.78 |
-| nf_max | ≤ 7 | dB | extracted | ss_hot | 5.227 |
+| function_tt | ≥ 0 | dB | extracted | tt | 8.777 |
+| function | ≥ 0 | dB | extracted | ss_hot | 3.433 |
+| s21_min | ≥ 9 | dB | extracted | ss_hot | 11.72 |
+| rejection | ≥ 20 | dB | extracted | ff_cold | 36.07 |
+| nf_max | ≤ 7 | dB | extracted | ss_hot | 5.613 |
 | s11_max | ≤ -7 | dB | extracted | ff_cold | -10.07 |
-| supply_lf | ≤ -20 | dB | extracted | ff_cold | -46.94 |
-| supply_band | ≤ -15 | dB | extracted | tt | -31.78 |
-| power | ≤ 24 | mW | extracted | tt | 11.49 |
+| supply_lf | ≤ -20 | dB | extracted | ff_cold | -47.11 |
+| supply_band | ≤ -15 | dB | extracted | ff_cold | -31.29 |
+| power | ≤ 24 | mW | extracted | tt | 11.53 |
 | mu_min | ≥ 1 |  | extracted | tt | 1.078 |
-| s21_mismatch | ≥ 9 | dB | extracted | tt sample 18 | 15.08 |
-| rejection_mismatch | ≥ 20 | dB | extracted | tt sample 14 | 42.74 |
-| s11_mismatch | ≤ -7 | dB | extracted | tt sample 13 | -10.51 |
+| s21_mismatch | ≥ 9 | dB | extracted | tt sample 18 | 15.09 |
+| rejection_mismatch | ≥ 20 | dB | extracted | tt sample 12 | 41.42 |
+| s11_mismatch | ≤ -7 | dB | extracted | tt sample 1 | -10.51 |
 | mu_mismatch | ≥ 1 |  | extracted | tt sample 1 | 1.078 |
-| nf_mismatch | ≤ 7 | dB | extracted | tt sample 9 | 3.791 |
-| model_gain_24 | ≤ 1 | dB | model against extracted | ss_cold | 0.0004 |
-| rejection_30 (stretch) | ≥ 30 | dB | extracted | ff_cold | 35.78 |
-| balance (stretch) | ≤ 2 | dB | extracted | ss_hot | 0.9009 |
-| bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | extracted | ss_hot | 0.985 |
-| bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | extracted | ss_hot | 0.9848 |
-| rejection_typical | ≥ 35 | dB | extracted | tt | 43.29 |
-| cb_base_ripple | ≤ -25 | dB | extracted | ff_cold | -37.84 |
-| mu_ground | ≥ 1 |  | extracted | ff_cold | 1.065 |
-| ringing | ≤ 0.1 |  | extracted | ss_hot | 0.0017 |
+| nf_mismatch | ≤ 7 | dB | extracted | tt sample 9 | 3.957 |
+| model_gain_24 | ≤ 1 | dB | model against extracted | ss_hot | 0.0005 |
+| rejection_30 (stretch) | ≥ 30 | dB | extracted | ff_cold | 36.07 |
+| balance (stretch) | ≤ 2 | dB | extracted | ss_hot | 2.666 |
+| bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | extracted | ss_hot | 0.9876 |
+| bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | extracted | ss_hot | 0.9874 |
+| rejection_typical | ≥ 35 | dB | extracted | tt | 42.16 |
+| cb_base_ripple | ≤ -25 | dB | extracted | ff_cold | -37.67 |
+| mu_ground | ≥ 1 |  | extracted | ff_cold | 1.05 |
+| ringing | ≤ 0.1 |  | extracted | ff_cold | 0.0025 |
 | coil_self_resonance | ≥ 61 | GHz | extracted | tt | 71.79 |
-| model_gain_own | ≥ 9 | dB | model | ss_hot | 15.32 |
+| notch1_resonance | ≥ 40 and ≤ 45 | GHz | extracted | ss_hot | 41.13 |
+| notch2_resonance | ≥ 44 and ≤ 50.5 | GHz | extracted | ff_cold | 49.02 |
+| trap1_resonance | ≥ 37.5 and ≤ 43.5 | GHz | extracted | ss_hot | 38.53 |
+| trap2_resonance | ≥ 29.5 and ≤ 34 | GHz | extracted | ss_hot | 30.27 |
+| model_gain_own | ≥ 9 | dB | model | ss_hot | 15.19 |
 
 <!-- end of summary -->
 
@@ -99,9 +103,13 @@ make test     # pytest, then signoff run on each configuration
 `make test` also runs the model's self-checking Icarus bench (tests/model_check.sv) through
 pytest. `make layout` draws the core into build/gds with the kit's PCells (layout/core.py) and
 prints the drawn length of every route and bypass return that cells/lna2460.sp holds as an inductor.
-The signoff targets build it first, and no GDS is committed. `make sim` prints the main benches at
-typical, `make studies` runs the study sweeps into doc/studies.md and `make crossed` runs the
-crossed corners into doc/crossed.md. `make plots` redraws the datasheet's plots, `make coils`
+For every route that carries stage current or RF it also prints the resistance at the kit's typical
+via and sheet values and the most that any step of the route uses of the kit's current rating at
+4.5 mA. cells/lna2460.sp holds the resistance of each port route beside its inductor, and
+tests/test_layout.py keeps both equal to the printout and every route within its budget. The
+signoff targets build the core first, and no GDS is committed. `make sim` prints the main benches at
+typical, `make studies` runs the study sweeps into doc/studies.md, `make retune` runs the search over
+the load tanks into doc/retune.md and `make crossed` runs the crossed corners into doc/crossed.md. `make plots` redraws the datasheet's plots, `make coils`
 rewrites its coil table and `make datasheet` rewrites its result and S22 tables and the results
 above from the last signoff run. `bash .ci/run` is what CI runs. It took 103 s on 8 cores in a
 fresh clone, most of it in the two `signoff run` calls.
@@ -111,12 +119,12 @@ fresh clone, most of it in the two `signoff run` calls.
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, with the top level lna2460.sp |
-| benches/ | ngspice decks, one analysis each. figures.py turns their data into figures and runner.py runs one bench through signoff. study.py runs the study sweeps, crossed.py the crossed corners, and model.py with its decks is the model bench |
+| benches/ | ngspice decks, one analysis each. figures.py turns their data into figures and runner.py runs one bench through signoff. study.py runs the study sweeps, retune.py the load search, crossed.py the crossed corners, and model.py with its decks is the model bench |
 | model/ | lna2460.sv, the real-number model |
-| layout/ | core.py, which draws lna_core, and picture.py, which draws doc/core.png |
+| layout/ | core.py, which draws lna_core, wires.py, which rates its routes, and picture.py, which draws doc/core.png |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | pytest cases and the model's Icarus bench, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design failures, study and crossed-corner results, plots, the picture of the core, and the scripts that write the datasheet's tables and plots and the results above |
+| doc/ | datasheet, design review, design failures, study, retune and crossed-corner results, plots, the picture of the core, and the scripts that write the datasheet's tables and plots and the results above |
 
 ## License
 

@@ -67,37 +67,41 @@ From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the dr
 
 | Row | Limit | Unit | Source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| function_tt | ≥ 0 | dB | extracted | 9.228 |  |  |  |
-| function | ≥ 0 | dB | extracted | 9.228 | 9.965 | 5.37 | 10.02 |
-| s21_min | ≥ 9 | dB | extracted | 17.22 | 18.65 | 13.84 | 17.42 |
-| rejection | ≥ 20 | dB | extracted | 43.29 | 41.19 | 41.98 | 35.78 |
-| nf_max | ≤ 7 | dB | extracted | 3.529 | 3.227 | 5.227 | 2.417 |
-| s11_max | ≤ -7 | dB | extracted | -10.93 | -10.62 | -10.42 | -10.07 |
-| supply_lf | ≤ -20 | dB | extracted | -47.05 | -47.49 | -47.33 | -46.94 |
-| supply_band | ≤ -15 | dB | extracted | -31.78 | -32.38 | -34.29 | -33.16 |
-| power | ≤ 24 | mW | extracted | 11.49 |  |  |  |
+| function_tt | ≥ 0 | dB | extracted | 8.777 |  |  |  |
+| function | ≥ 0 | dB | extracted | 8.777 | 8.246 | 3.433 | 10.48 |
+| s21_min | ≥ 9 | dB | extracted | 17.14 | 16.63 | 11.72 | 18.04 |
+| rejection | ≥ 20 | dB | extracted | 42.16 | 38.5 | 39.14 | 36.07 |
+| nf_max | ≤ 7 | dB | extracted | 3.769 | 3.465 | 5.613 | 2.498 |
+| s11_max | ≤ -7 | dB | extracted | -10.99 | -10.82 | -10.61 | -10.07 |
+| supply_lf | ≤ -20 | dB | extracted | -47.17 | -47.63 | -47.43 | -47.11 |
+| supply_band | ≤ -15 | dB | extracted | -31.85 | -33.17 | -35.04 | -31.29 |
+| power | ≤ 24 | mW | extracted | 11.53 |  |  |  |
 | mu_min | ≥ 1 |  | extracted | 1.078 | 1.078 | 1.078 | 1.078 |
-| model_gain_24 | ≤ 1 | dB | model against extracted | 0.0003 | 0.0004 | 0.0004 | 0.0003 |
-| rejection_30 (stretch) | ≥ 30 | dB | extracted | 43.29 | 41.19 | 41.98 | 35.78 |
-| balance (stretch) | ≤ 2 | dB | extracted | 0.3488 | 0.0735 | 0.9009 | 0.615 |
-| bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | extracted | 1.006 | 0.9987 | 0.985 | 1.007 |
-| bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | extracted | 1.006 | 0.9985 | 0.9848 | 1.007 |
-| rejection_typical | ≥ 35 | dB | extracted | 43.29 |  |  |  |
-| cb_base_ripple | ≤ -25 | dB | extracted | -40.27 | -40.1 | -43.47 | -37.84 |
-| mu_ground | ≥ 1 |  | extracted | 1.078 | 1.078 | 1.078 | 1.065 |
-| ringing | ≤ 0.1 |  | extracted | 0.0012 | 0.0013 | 0.0017 | 0.0017 |
+| model_gain_24 | ≤ 1 | dB | model against extracted | 0.0004 | 0.0004 | 0.0005 | 0.0004 |
+| rejection_30 (stretch) | ≥ 30 | dB | extracted | 42.16 | 38.5 | 39.14 | 36.07 |
+| balance (stretch) | ≤ 2 | dB | extracted | 0.3042 | 1.574 | 2.666 | 0.3031 |
+| bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | extracted | 1.01 | 1.006 | 0.9876 | 1.012 |
+| bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | extracted | 1.01 | 1.005 | 0.9874 | 1.012 |
+| rejection_typical | ≥ 35 | dB | extracted | 42.16 |  |  |  |
+| cb_base_ripple | ≤ -25 | dB | extracted | -40.12 | -39.92 | -43.22 | -37.67 |
+| mu_ground | ≥ 1 |  | extracted | 1.078 | 1.074 | 1.078 | 1.05 |
+| ringing | ≤ 0.1 |  | extracted | 0.0018 | 0.0021 | 0.0024 | 0.0025 |
 | coil_self_resonance | ≥ 61 | GHz | extracted | 71.79 |  |  |  |
-| model_gain_own | ≥ 9 | dB | model | 18.22 | 19.08 | 15.32 | 19.59 |
+| notch1_resonance | ≥ 40 and ≤ 45 | GHz | extracted | 42.42 | 41.14 | 41.13 | 43.84 |
+| notch2_resonance | ≥ 44 and ≤ 50.5 | GHz | extracted | 47.21 | 45.6 | 45.59 | 49.02 |
+| trap1_resonance | ≥ 37.5 and ≤ 43.5 | GHz | extracted | 40.2 | 38.54 | 38.53 | 42.1 |
+| trap2_resonance | ≥ 29.5 and ≤ 34 | GHz | extracted | 31.61 | 30.27 | 30.27 | 33.16 |
+| model_gain_own | ≥ 9 | dB | model | 18.11 | 18.92 | 15.19 | 19.5 |
 
 Mismatch, 20 fixed seeds at tt:
 
 | Row | Limit | Unit | Source | Samples | Least | Greatest |
 |---|---|---|---|---|---|---|
-| s21_mismatch | ≥ 9 | dB | extracted | 20 | 15.08 | 18.51 |
-| rejection_mismatch | ≥ 20 | dB | extracted | 20 | 42.74 | 44.2 |
-| s11_mismatch | ≤ -7 | dB | extracted | 20 | -11.21 | -10.51 |
+| s21_mismatch | ≥ 9 | dB | extracted | 20 | 15.09 | 18.35 |
+| rejection_mismatch | ≥ 20 | dB | extracted | 20 | 41.42 | 43.03 |
+| s11_mismatch | ≤ -7 | dB | extracted | 20 | -11.16 | -10.51 |
 | mu_mismatch | ≥ 1 |  | extracted | 20 | 1.078 | 1.078 |
-| nf_mismatch | ≤ 7 | dB | extracted | 20 | 3.405 | 3.791 |
+| nf_mismatch | ≤ 7 | dB | extracted | 20 | 3.644 | 3.957 |
 
 <!-- end of results -->
 
@@ -106,15 +110,21 @@ lna_core and ends SIGNOFF PASS. Its one row, the main function with the extracte
 the same netlist as the function row above and reads the same at every corner. mu_min does not move
 with the corner because its least value sits at 1 GHz, the low edge of the range, where the input
 and output networks alone set it. The sparam bench also prints mu_min_above_10_ghz, which shows the
-amplifier itself and reads 1.104 at worst (ss_cold, `signoff sim signoff/lna2460.toml sparam` at
-each corner with the extracted core). `make crossed` runs the short benches once more at six
-crossings of process, supply, temperature and passives that the four corners leave out (Crossed
-corners), with the extracted core, and all rows hold there. The nearest is mu_ground at 1.010 with
-fast HBTs, slow passives, 1.6 V and -40 C. IIP3 and compression are not characterised yet.
+amplifier itself and reads 1.119 at worst (ss_cold, from the sparam runs of the same signoff run).
+`make crossed` runs the short benches once more at six crossings of process, supply, temperature
+and passives that the four corners leave out (Crossed corners), with the extracted core, and all
+rows hold there. The nearest is mu_ground at 1.007 with fast HBTs, slow passives, 1.6 V and -40 C.
+IIP3 and compression are not characterised yet.
+
+The resonator rows hold the series resonance of each notch and load trap, in place with its route,
+inside a window that takes in the four corners with about 2.5% to spare. A unit slip in one notch
+leaves every rejection row met, because the other three resonators still hold the stop band, and
+only these rows see it.
 
 S22 has no limit in the specification. The sparam bench prints the highest S22 over each passband
 (s22_24_db and s22_60_db), and `make datasheet` writes them here from the same run as the table
-above.
+above. The output match at 24 GHz is narrow, so away from tt S22 in that band comes up to about
+-5 dB at a band edge (24.5 GHz at the slow corners, 23.5 GHz at ff_cold).
 
 <!-- s22: generated by doc/tables.py, do not edit by hand -->
 
@@ -122,8 +132,8 @@ From the sparam bench of `signoff run signoff/lna2460.toml`, with lna_core extra
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| S22, highest over 23.5 to 24.5 GHz (dB) | -10.51 | -4.901 | -4.783 | -4.573 |
-| S22, highest over 59 to 61 GHz (dB) | -7.694 | -7.44 | -7.564 | -5.309 |
+| S22, highest over 23.5 to 24.5 GHz (dB) | -10.71 | -4.769 | -4.645 | -4.88 |
+| S22, highest over 59 to 61 GHz (dB) | -7.621 | -5.853 | -5.715 | -8.022 |
 
 <!-- end of s22 -->
 
@@ -222,8 +232,8 @@ notch 2, load 2 or the output needs its substrate ring on vss_out.
 
 L includes the line from the core edge to the coil. The line inside the core is not part of L. It is
 held in lna2460 as a separate inductor at each pin (next section), so a coil built to the L below
-gets it once. The interstage's base coil runs from the c1 pad to the b2 pad, 121 um apart along the
-core's bottom edge, so it may not be shorter than that line's 60.5 pH. A coil must not self-resonate
+gets it once. The interstage's base coil runs from the c1 pad to the b2 pad, 122.5 um apart along
+the core's bottom edge, so it may not be shorter than that line's 61.2 pH. A coil must not self-resonate
 below 61 GHz, and the table gives it with one end grounded. `make studies` reruns sparam and noise
 at ss_cold, ss_hot and ff_cold with every coil's capacitance at 0.5 and 1.5 times the estimate
 (Studies, Coil substrate capacitance).
@@ -254,25 +264,46 @@ in place.
 ### Routes and bypass returns
 
 Extraction gives capacitance only, so lna2460 keeps an inductor for every route from a device to
-its pad and for every bypass return, at 0.5 pH/um of the length that `make layout` prints. A route
-is measured from the middle of the device's terminal bar, and a return as the plate's side and its
-tab to the pad.
+its pad and for every bypass return, at 0.5 pH/um of the length that `make layout` prints, and a
+resistor beside each route inductor. A route is measured from the middle of the device's terminal
+bar, and a return as the plate's side and its tab to the pad. The resistance counts the route's
+cuts and squares at the kit's typical via and sheet values (SG13G2 process specification, contact
+and via resistances, sheet resistances), one step after another along the route, with the cuts of
+a step and the metals that run side by side in it taken in parallel. Use is the most that any step
+takes of the kit's maximum current density (same document, maximum current densities) at 4.5 mA, the
+largest stage current at any corner or crossing plus 20%. Both stages are drawn alike.
 
-| Net | Drawn length | Inductance |
-|---|---|---|
-| b1, b2 | 20.9 um | 10.4 pH |
-| e1, e2 | 21.0 um | 10.5 pH |
-| x1, x2 | 35.6 um | 17.8 pH |
-| c1, c2 | 47.7 um | 23.9 pH |
-| vr1, vr2 | 5.9 um | 3 pH |
-| CB base bypass, four 0.5 pF plates a stage | 21.8 um each | 10.9 pH each |
-| rail and filter, four 1.5 pF plates a stage | 35.2 um each | 17.6 pH each |
+| Net | Drawn length | Inductance | Resistance | Budget | Use at 4.5 mA |
+|---|---|---|---|---|---|
+| b1, b2 | 22.4 um | 11.2 pH | 0.714 ohm | 2 ohm | base current only |
+| e1, e2 | 22.1 um | 11.1 pH | 0.415 ohm | 0.5 ohm | 36% |
+| x1, x2 | 36.1 um | 18.1 pH | 0.591 ohm | 2 ohm | RF only |
+| c1, c2 | 47.7 um | 23.9 pH | 0.679 ohm | 2 ohm | 26% |
+| vr1, vr2 | 5.9 um | 3 pH | 0.648 ohm | 2 ohm | 75% and 47% |
+| CB base bypass, four 0.5 pF plates a stage | 21.8 um each | 10.9 pH each | | | |
+| rail and filter, four 1.5 pF plates a stage | 35.2 um each | 17.6 pH each | | | |
+
+The vr route runs from the rail resistor through the rail plates to the pad, and its use is that
+of the rail resistor's body (5 um wide in stage 1, 8 um in stage 2). The routes inside the core
+cannot be added to an extracted netlist, so they are held to their budget instead:
+
+| Route | Resistance | Budget | Use at 4.5 mA |
+|---|---|---|---|
+| vcc pin to stage 1's first rail resistor | 0.594 ohm | 2 ohm | 75% |
+| vcc pin to stage 2's first rail resistor | 1.093 ohm | 2 ohm | 56% |
+| filter node, stage 1 | 0.750 ohm | 2 ohm | 25% |
+| filter node, stage 2 | 0.321 ohm | 2 ohm | 25% |
+| cascode node bar, each stage | 0.237 ohm | 2 ohm | 26% |
+
+Left out of the netlist, these routes move each rail by at most 8 mV at 4.5 mA. The bias emitter
+trim is 8 ohm, ten times the emitter coil's loss resistor and the emitter route (6.9 ohm) and the
+rest set at tt, so that the stages carry ten times iref.
 
 A single 2 pF plate for each CB base, with its 37 um return, let the stage oscillate near 175 GHz
 (Design failures, CB base bypass oscillated above the mu range), which is why that bypass is split.
 In the netlist that `signoff extract signoff/lna2460_core.toml lna_core` writes, the capacitance at
-the RF ports of stage 1 is 8.6 fF at b1, 12.0 fF at e1, 21.8 fF at x1 and 14.7 fF at c1, and stage 2
-is within 0.7 fF of that. Of the x1 total, 5.9 fF is to c1 and 5.0 fF to e1, the metal of the two
+the RF ports of stage 1 is 11.3 fF at b1, 18.6 fF at e1, 27.9 fF at x1 and 23.0 fF at c1, and stage 2
+is within 0.4 fF of that. Of the x1 total, 8.6 fF is to c1 and 7.0 fF to e1, the metal of the two
 devices' terminals. Magic extracts no capacitance from c2 to b1 or from c1 to b2 (the sparam
 bench prints c2_b1_ff).
 
@@ -283,7 +314,7 @@ The interstage, stage 2's bypass returns, notch 2, load 2's coils and the output
 vss_out. mu stays above 1 with 10 pH in series with each pin (the mu_ground row). Inductance that
 both pins share acts much more strongly, because it couples the output's return into the input, so
 the chip must keep the two pins apart down to its ground plane. The largest shared inductance that
-still holds mu above 1 at every corner is 3.9 pH (ff_cold), from the shared ground study of
+still holds mu above 1 at every corner is 4.38 pH (ff_cold), from the shared ground study of
 `make studies` with the extracted core.
 
 The substrate is on vss, so the capacitance of stage 2's wiring to the substrate also returns
@@ -306,13 +337,24 @@ taps are on vss.
 Each stage has its common-base device above the common-emitter device, with the four CB base plates
 around it. Three sit in a row above it and one beside it, none more than 5 um from the device. The
 load rail's two plates stand beside the collector pad, so the load coil closes on them within 8 um.
-All RF pads are 4 um TopMetal2 squares on the bottom edge, at 2 um from it:
+
+The leads that carry stage current climb from the device on every metal at once, with via arrays as
+wide as the metal, and then run to their pads on TopMetal2. The emitter strip of each common-emitter
+device has Metal2 to Metal5 over its whole length, and the lead drops beside the base on TopMetal2,
+8 um wide. The common-base collector bar climbs to TopMetal2 over the device. The base leaves its bar
+on a Metal1 plate that climbs beside the emitter lead, and Rb sits next to it, fed on Metal2 from the
+bias under the leads. The lower metals stay short on the RF leads, since their capacitance to the
+substrate detunes the networks (Design failures, Full-height leads detuned the 60 GHz band). Each
+rail resistor's ends climb through arrays that cover the resistor's width, one end to TopMetal1 and
+the rail plates, the other on Metal2 to Metal4 under the bias plates to the first section.
+
+All RF pads are labelled on 4 um TopMetal2 squares on the bottom edge, at 2 um from it:
 
 | Pad | x (um) | Pad | x (um) |
 |---|---|---|---|
-| e1 | 34.5 | e2 | 172.0 |
-| b1 | 41.5 | b2 | 179.0 |
-| x1 | 51.0 | x2 | 188.5 |
+| e1 | 33.4 | e2 | 170.9 |
+| b1 | 43.0 | b2 | 180.5 |
+| x1 | 51.5 | x2 | 189.0 |
 | c1 | 58.0 | c2 | 195.5 |
 | vr1 | 65.5 | vr2 | 203.0 |
 
@@ -323,11 +365,11 @@ separate TopMetal2 pad for its return (the ports base_ground, filter_ground and 
 ## Current budget
 
 The bench's reference is a 350 uA source with a 50 kOhm output resistance, which adds about 13 uA at
-one Vbe, so the current into iref is 0.360 to 0.364 mA over the corners and each stage runs at 3.56
-to 3.67 mA (3.65 mA at tt), from the power runs with the extracted core (`signoff sim
-signoff/lna2460.toml power --corner CORNER`). The rail filters are 40 ohm twice for stage 1 and 25
+one Vbe, so the current into iref is 0.360 to 0.364 mA over the corners and each stage runs at 3.57
+to 3.69 mA (3.66 mA at tt), from the sparam runs of `signoff run signoff/lna2460.toml` with the
+extracted core. The rail filters are 40 ohm twice for stage 1 and 25
 ohm twice for stage 2, nominally 280 mV and 175 mV of drop at 3.5 mA. Every bench prints the Vce of
-the common-base devices (vce_cb1_v, vce_cb2_v) from its operating point. In the same power runs the
-least is 0.50 V, stage 1 at ss_hot, where the gain rows above still hold. At the crossed corners
+the common-base devices (vce_cb1_v, vce_cb2_v) from its operating point. In the same runs the
+least is 0.49 V, stage 1 at ss_hot, where the gain rows above still hold. At the crossed corners
 it falls further, with fast HBTs and slow passives at 1.6 V and 85 C, and the rows still hold
 there.

@@ -52,7 +52,9 @@ listed miss, and rejection_typical caught it at 32.7 dB. The retune on the extra
 typical rejection to 43.3 dB, and the same slip now leaves 38.6 dB at tt and 33.5 dB at worst
 (ss_hot). Neither row sees it, and both entries are listed misses. A slip in notch 2 instead leaves
 41.4 dB at tt and 35.5 dB at ff_cold. With four staggered resonators, no rejection row can tell
-one dead notch.
+one dead notch. With the drawn wires' resistance in, the slip leaves 37.4 dB at tt and 30.9 dB at
+ss_hot. The resonators bench now catches it, as notch 1's series resonance falls to 1.6 GHz against
+its window of 40 to 45 GHz.
 
 ## Coil capacitance detuned every network
 
@@ -133,3 +135,33 @@ output stage into the input ground, as the coil pi did before it moved to the gr
 network (Output coils returned through the input ground). The substrate cannot move to vss_out. We
 retuned every network on the extracted core with mu_ground in the search, which brought it to 1.065
 at ff_cold.
+
+## Full-height leads detuned the 60 GHz band
+
+The first drawing for the wire budgets ran every RF lead on every metal from Metal2 or Metal3 up
+to TopMetal2, from the device to its pad. The resistances came out well inside their budgets, but
+the extracted core gained 23 fF at c1, 10 fF at x1, 11 fF at e1 and 7 fF at b1, mostly from the lower
+metals over the substrate. The 60 GHz response moved down, and S21 at 61 GHz read 8.5 dB at ss_hot.
+Each lead now uses the lower metals only where it climbs from the device, and runs to its pad on
+TopMetal2 alone, which left 8 fF more at c1 than before and S21 of 11.7 dB at ss_hot.
+
+## A notch in TopMetal1 at the rail pad
+
+Widening the rail's TopMetal1 to the vr pad left a 0.15 um gap between the pad's TopMetal1 and the
+top plate of the rail capacitor above it, which failed TM1.b and MIM.e. The strip now runs from the
+pad into the plate's TopMetal1, past the capacitor's edge, as the first drawing's strip did.
+
+## Trap resonance read from the coil current
+
+The resonators bench first took each trap's current in its coil's inductor. Below a few GHz the
+load's parallel coil shorts c to vr, and most of that current flows into the coil's substrate
+capacitance, so trap 1 showed a false series resonance at 1.35 GHz. The bench now divides the voltage
+across the trap by the current that leaves it through the trap capacitor, and reads 40.2 GHz at tt.
+
+## Route resistance cost the 60 GHz band at ss_hot
+
+With the route resistors and the redrawn leads in, S21 at 61 GHz fell from 13.8 dB to 11.7 dB at
+ss_hot, while tt held 17.1 dB. The balance stretch row went from 0.90 dB to 2.67 dB there. The
+search of `make retune` over both load tanks raised the least S21 over tt, ss_hot and ff_cold to
+13.2 dB only by taking 2.6 dB off tt, so we kept the tune. Every binding row still holds, with
+2.7 dB to spare on S21 at ss_hot.

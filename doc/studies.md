@@ -8,64 +8,64 @@ Route inductance scales the eight route inductors lb1 to lc2 by 0.5 and 2. Notch
 
 | case | corner | sparam.rejection_db | sparam.s21_min_db |
 |---|---|---:|---:|
-| baseline | ss_cold | 41.19 | 18.65 |
-| baseline | ff_cold | 35.78 | 17.42 |
-| route_x0.5 | ss_cold | 38.83 | 18.24 |
-| route_x0.5 | ff_cold | 34.35 | 16.7 |
-| route_x2 | ss_cold | 44.03 | 18.3 |
-| route_x2 | ff_cold | 37.67 | 17.25 |
+| baseline | ss_cold | 38.5 | 16.63 |
+| baseline | ff_cold | 36.07 | 18.04 |
+| route_x0.5 | ss_cold | 36.54 | 16.3 |
+| route_x0.5 | ff_cold | 34.89 | 17.48 |
+| route_x2 | ss_cold | 41.35 | 17.11 |
+| route_x2 | ff_cold | 37.09 | 17.21 |
 
 ## Notch capacitor corners
 
 | case | corner | sparam.rejection_db | sparam.s21_min_db |
 |---|---|---:|---:|
-| baseline | tt | 43.29 | 17.22 |
-| notch_capacitance_x0.9 | tt | 40.91 | 17.26 |
-| notch_capacitance_x1.1 | tt | 47.15 | 17.18 |
+| baseline | tt | 42.16 | 17.14 |
+| notch_capacitance_x0.9 | tt | 39.79 | 17.15 |
+| notch_capacitance_x1.1 | tt | 45.7 | 17.1 |
 
 ## CB base route and local bypass
 
 | case | corner | sparam.mu_min | kick.ring_ratio |
 |---|---|---:|---:|
-| baseline | ff_cold | 1.078 | 0.0017 |
-| base_return_x2 | ff_cold | 1.078 | 0.0039 |
+| baseline | ff_cold | 1.078 | 0.0025 |
+| base_return_x2 | ff_cold | 1.078 | 0.0014 |
 | open_cb_bypass | ff_cold | 1.078 | 0.0002 |
 
 ## Bypass returns
 
 | case | corner | supply.transfer_band_db |
 |---|---|---:|
-| baseline | tt | -31.78 |
-| baseline | ff_cold | -33.16 |
-| bypass_returns_x2 | tt | -17.83 |
-| bypass_returns_x2 | ff_cold | -16.59 |
+| baseline | tt | -31.85 |
+| baseline | ff_cold | -31.29 |
+| bypass_returns_x2 | tt | -18.51 |
+| bypass_returns_x2 | ff_cold | -15.76 |
 
 | case | corner | sparam.mu_min | mu_ground.mu_min |
 |---|---|---:|---:|
-| baseline | ff_cold | 1.078 | 1.065 |
-| bypass_returns_x2 | ff_cold | 1.078 | 0.9993 |
+| baseline | ff_cold | 1.078 | 1.05 |
+| bypass_returns_x2 | ff_cold | 1.078 | 1.014 |
 
 ## Coil substrate capacitance
 
 | case | corner | sparam.s21_min_db | sparam.rejection_db | sparam.s11_max_db | sparam.mu_min | noise.nf_max_db |
 |---|---|---:|---:|---:|---:|---:|
-| baseline | ss_cold | 18.65 | 41.19 | -10.62 | 1.078 | 3.227 |
-| baseline | ss_hot | 13.84 | 41.98 | -10.42 | 1.078 | 5.227 |
-| baseline | ff_cold | 17.42 | 35.78 | -10.06 | 1.078 | 2.417 |
-| coil_capacitance_x0.5 | ss_cold | 16.68 | 36.02 | -9.831 | 1.078 | 3.446 |
-| coil_capacitance_x0.5 | ss_hot | 13.03 | 36.99 | -8.681 | 1.078 | 5.535 |
-| coil_capacitance_x0.5 | ff_cold | 12.08 | 25.03 | -9.803 | 1.078 | 2.967 |
-| coil_capacitance_x1.5 | ss_cold | 16.75 | 36.77 | -11.84 | 1.078 | 3.25 |
-| coil_capacitance_x1.5 | ss_hot | 12 | 37.62 | -11.94 | 1.078 | 5.251 |
-| coil_capacitance_x1.5 | ff_cold | 20 | 48.47 | -8.707 | 1.078 | 2.276 |
+| baseline | ss_cold | 16.63 | 38.5 | -10.82 | 1.078 | 3.465 |
+| baseline | ss_hot | 11.72 | 39.14 | -10.61 | 1.078 | 5.613 |
+| baseline | ff_cold | 18.04 | 36.07 | -10.07 | 1.078 | 2.498 |
+| coil_capacitance_x0.5 | ss_cold | 17.26 | 35.88 | -9.717 | 1.078 | 3.658 |
+| coil_capacitance_x0.5 | ss_hot | 12.98 | 36.23 | -8.647 | 1.078 | 5.899 |
+| coil_capacitance_x0.5 | ff_cold | 13.66 | 26.62 | -9.972 | 1.078 | 3.04 |
+| coil_capacitance_x1.5 | ss_cold | 14.46 | 34.05 | -12.49 | 1.078 | 3.507 |
+| coil_capacitance_x1.5 | ss_hot | 9.789 | 34.9 | -11.57 | 1.078 | 5.669 |
+| coil_capacitance_x1.5 | ff_cold | 19.85 | 46.66 | -8.969 | 1.078 | 2.416 |
 
 ## Shared ground inductance
 
 | corner | largest lcommon | sparam.mu_min there |
 |---|---|---:|
-| tt | 6.41 pH | 1 |
-| ss_cold | 6.17 pH | 1.005 |
-| ss_hot | 10.39 pH | 1.002 |
-| ff_cold | 3.91 pH | 1.009 |
+| tt | 6.80 pH | 1.003 |
+| ss_cold | 6.48 pH | 1.005 |
+| ss_hot | 10.86 pH | 1.003 |
+| ff_cold | 4.38 pH | 1.006 |
 
-The least over the corners is 3.91 pH, at ff_cold.
+The least over the corners is 4.38 pH, at ff_cold.
