@@ -107,17 +107,13 @@ class Sheet:
         self.place(cell, u, v)
 
     def vias(self, layer, u1, u2, v, step):
-        # a row of 0.19 um cuts centred on v
-        u = u1
+        """A row of 0.19 um cuts centred on v, and its count."""
+        u, count = u1, 0
         while u <= u2 + 1e-6:
             self.rect(layer, u - 0.095, v - 0.095, u + 0.095, v + 0.095)
             u += step
-
-    def via_grid(self, layer, u1, v1, u2, v2, step=0.5):
-        v = v1
-        while v <= v2 + 1e-6:
-            self.vias(layer, u1, u2, v, step)
-            v += step
+            count += 1
+        return count
 
     def resistor(self, u, v, width, length, rotation=0):
         # body's lower left corner at (u, v) in the frame, for rotation 0
@@ -196,9 +192,9 @@ def stage(sheet, number, x):
 
     # cascode node, CE collector bar up to the CB emitter strip
     sheet.rect("Metal2", -9.25, 1.0, 9.25, PITCH - 0.7)
-    sheet.vias("Via1", -9.0, 9.0, 1.24, 0.41)
+    collector_cuts = sheet.vias("Via1", -9.0, 9.0, 1.24, 0.41)
     node = sheet.route("node" + n, "internal", ROUTE_OHMS, STAGE_MA, PITCH - 1.24)
-    node.cuts({"Via1": 44})
+    node.cuts({"Via1": collector_cuts})
     node.strap(("Metal2",), PITCH - 1.24, 18.5)
 
     # cascode node out to the notch, up to TopMetal2 beside the tab and down on it alone
@@ -217,13 +213,13 @@ def stage(sheet, number, x):
 
     # CB collector bar, up to TopMetal2 over the device and out on it
     collector = PITCH + 1.24
-    sheet.vias("Via1", -9.0, 9.0, collector, 0.41)
+    pickup = sheet.vias("Via1", -9.0, 9.0, collector, 0.41)
     bar = sheet.plate("Metal2", "TopMetal2", -9.25, collector - 0.2, 9.25, 11.5)
     sheet.rect("TopMetal2", -22.5, collector - 0.2, 9.25, 13.0)
     sheet.rect("TopMetal2", -22.5, -20.0, -18.5, 13.0)
     port(sheet, "c" + n, -20.5, -18.0)
     lc = sheet.route("lc" + n, "route", ROUTE_OHMS, STAGE_MA, 20.5 + collector + 18.0)
-    lc.cuts({"Via1": 44})
+    lc.cuts({"Via1": pickup})
     lc.cuts(bar)
     lc.strap(("TopMetal2",), 29.75, 13.0 - collector + 0.2)
     lc.strap(("TopMetal2",), collector + 18.0, 4.0)

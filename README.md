@@ -111,7 +111,7 @@ signoff targets build the core first, and no GDS is committed. `make sim` prints
 typical, `make studies` runs the study sweeps into doc/studies.md, `make retune` runs the search over
 the load tanks into doc/retune.md and `make crossed` runs the crossed corners into doc/crossed.md. `make plots` redraws the datasheet's plots, `make coils`
 rewrites its coil table and `make datasheet` rewrites its result and S22 tables and the results
-above from the last signoff run. `bash .ci/run` is what CI runs. It took 103 s on 8 cores in a
+above from the last signoff run. `bash .ci/run` is what CI runs. It took 96 s on 8 cores in a
 fresh clone, most of it in the two `signoff run` calls.
 
 ## Layout of the project
