@@ -29,6 +29,7 @@ layout:
 
 # signoff ends OPEN while rows stand in signoff/pending, and exits non-zero only on FAIL or ERROR
 signoff: layout
+	@echo "open items, signoff/pending:" && cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run signoff/lna2460_core.toml
 
