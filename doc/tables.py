@@ -221,6 +221,13 @@ def replace_block(text, block, path, begin=BEGIN, end=END):
     return pattern.sub(lambda _: block, text)
 
 
+def write_documents(texts):
+    """Write each {path: text}, once every one of them has been read and checked."""
+    for path, text in texts.items():
+        with open(path, "w", encoding="utf-8") as stream:
+            stream.write(text)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/lna2460/spec",
@@ -251,9 +258,7 @@ def main(arguments=None):
     for path in options.readme:
         with open(path, encoding="utf-8") as stream:
             texts[path] = replace_block(stream.read(), summary, path, SUMMARY_BEGIN, SUMMARY_END)
-    for path, text in texts.items():
-        with open(path, "w", encoding="utf-8") as stream:
-            stream.write(text)
+    write_documents(texts)
     return 0
 
 
