@@ -295,7 +295,8 @@ cannot be added to an extracted netlist, so they are held to their budget instea
 | filter node, stage 2 | 0.321 ohm | 2 ohm | 25% |
 | cascode node bar, each stage | 0.237 ohm | 2 ohm | 26% |
 
-Left out of the netlist, these routes move each rail by at most 8 mV at 4.5 mA. The bias emitter
+Left out of the netlist, these routes move a rail by at most 4.9 mV at 4.5 mA, on the vcc trunk to
+stage 2. The bias emitter
 trim is 8 ohm, ten times the emitter coil's loss resistor and the emitter route (6.9 ohm) and the
 rest set at tt, so that the stages carry ten times iref.
 
