@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lna2460.toml
 BENCHES := sparam mu_ground noise supply power concurrent kick coils resonators
 
-.PHONY: setup sim test pytest layout signoff datasheet coils studies retune crossed plots clean
+.PHONY: setup sim test pytest layout signoff datasheet coils studies retune crossed plots views clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -62,3 +62,7 @@ crossed: layout
 plots: layout
 	$(PYTHON) doc/plots.py
 	$(KLAYOUT) -r layout/picture.py -rd input=build/gds/lna_core.gds -rd output=doc/core.png
+
+# Touchstone files of lna2460 at each corner from fresh sparam runs, into build/views
+views: layout
+	$(PYTHON) benches/views.py

@@ -374,3 +374,11 @@ the common-base devices (vce_cb1_v, vce_cb2_v) from its operating point. In the 
 least is 0.49 V, stage 1 at ss_hot, where the gain rows above still hold. At the crossed corners
 it falls further, with fast HBTs and slow passives at 1.6 V and 85 C, and the rows still hold
 there.
+
+## Views
+
+`make views` writes a Touchstone file of lna2460 at each corner into build/views, named
+lna2460_tt.s2p and so on. Each comes from a fresh run of the sparam bench with the extracted core
+and holds the four S-parameters in 50 ohm, real and imaginary, from 1 to 100 GHz in 0.1 GHz steps.
+None is committed, so we rebuild them after any change to the design. tests/test_views.py writes the
+file at tt, reads it back and checks that it gives the figures that the bench prints.
