@@ -34,6 +34,29 @@ SAMPLES_PER_PERIOD = 8
 GAIN_LIMIT_DB = 9.0
 REJECTION_LIMIT_DB = 20.0
 
+# large-signal benches
+LARGE_SIGNAL_WINDOW = 1e-9
+# the repeat count of benches/bisection.sp
+SEARCH_STEPS = 8
+COMPRESSION_DB = 1.0
+# Wider brackets than this leave the interpolated level unsure.
+BRACKET_DB = 0.5
+SMALL_TONE_DBM = -40.0
+STIMULUS_TOLERANCE_DB = 0.05
+# Each figure's measured tones and its swept tone, on a 1 GHz grid so that 1 ns holds whole periods.
+COMPRESSION_SEARCHES = {"ip1db_24": ("compression_24", (24e9,), 24e9),
+                        "ip1db_60": ("compression_61", (61e9,), 61e9)}
+DESENSE_SEARCHES = {"desense_24_by_60": ("desense_24_by_61", (24e9,), 61e9),
+                    "desense_60_by_24": ("desense_61_by_24", (61e9,), 24e9),
+                    "desense_by_40": ("desense_by_41", (24e9, 61e9), 41e9)}
+INTERMODULATION_PAIRS = {"24": (24e9, 25e9), "60": (60e9, 61e9)}
+INTERMODULATION_LEVELS = 2
+# Third-order products rise 3 dB for each dB of input below compression, and numerical noise does not.
+# Fifth-order terms, and the 1 GHz beat at the bias nodes, move the slope of one side by up to 0.45
+# at the corners.
+IM3_SLOPE_RANGE = (2.5, 3.5)
+FUNDAMENTAL_SLOPE_RANGE = (0.9, 1.1)
+
 # kick bench
 KICK_RECORD = 1e-9
 KICK_EARLY_WINDOW = (100e-12, 300e-12)
@@ -170,15 +193,15 @@ def average_power(time, vcc, ivcc):
     return trapezoid(power, window_time) / length
 
 
-def check_uniform(time):
+def check_uniform(time, highest=max(TONES_HZ), window=TONE_WINDOW):
     steps = np.diff(time)
     step = float(np.median(steps))
     if np.max(np.abs(steps - step)) > STEP_UNIFORMITY * step:
         raise FigureError(f"time step varies beyond {STEP_UNIFORMITY:.0%} of {step:g} s")
-    if step > 1 / (SAMPLES_PER_PERIOD * max(TONES_HZ)):
-        raise FigureError(f"time step {step:g} s is too coarse for {max(TONES_HZ) / 1e9:g} GHz")
-    if time[-1] - time[0] < TONE_WINDOW - STEP_UNIFORMITY * step:
-        raise FigureError(f"record of {time[-1] - time[0]:g} s is shorter than {TONE_WINDOW:g} s")
+    if step > 1 / (SAMPLES_PER_PERIOD * highest):
+        raise FigureError(f"time step {step:g} s is too coarse for {highest / 1e9:g} GHz")
+    if time[-1] - time[0] < window - STEP_UNIFORMITY * step:
+        raise FigureError(f"record of {time[-1] - time[0]:g} s is shorter than {window:g} s")
 
 
 def tone_amplitudes(time, values, frequencies=TONES_HZ, window=TONE_WINDOW):
@@ -269,6 +292,152 @@ def concurrent_figures(table):
         "rejection_db": rejection_db,
         "margin_db": min(gain_24 - GAIN_LIMIT_DB, gain_60 - GAIN_LIMIT_DB, rejection_db - REJECTION_LIMIT_DB),
     }
+
+
+def available_dbm(emf):
+    """Power available from a 50 ohm source of this EMF amplitude, in dBm."""
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(np.abs(emf) ** 2 / (8 * SYSTEM_OHMS) / 1e-3)
+
+
+def delivered_dbm(amplitude):
+    """Power of this voltage amplitude across the 50 ohm load, in dBm."""
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(np.abs(amplitude) ** 2 / (2 * SYSTEM_OHMS) / 1e-3)
+
+
+def record_tones(path, frequencies):
+    """Complex amplitudes of the output and the source EMF at each frequency over one record."""
+    table = read_table(path, ("time", "rfout", "source"))
+    time = table["time"]
+    try:
+        check_uniform(time, max(frequencies), LARGE_SIGNAL_WINDOW)
+    except FigureError as error:
+        raise FigureError(f"{path}: {error}") from None
+    return (tone_amplitudes(time, table["rfout"], frequencies, LARGE_SIGNAL_WINDOW),
+            tone_amplitudes(time, table["source"], frequencies, LARGE_SIGNAL_WINDOW))
+
+
+def search_records(folder, record):
+    """Paths of a search's reference record and of its steps, which must all be there."""
+    paths = [os.path.join(folder, f"{record}_{step}.dat") for step in range(SEARCH_STEPS + 1)]
+    missing = [path for path in paths if not os.path.exists(path)]
+    if missing:
+        raise FigureError(f"{missing[0]}: file is missing")
+    return paths[0], paths[1:]
+
+
+def level_for_drop(levels, drops, target=COMPRESSION_DB, widest=BRACKET_DB):
+    """Lowest level at which the gain drop reaches target, interpolated in the bracket that crosses it."""
+    order = np.argsort(levels)
+    levels, drops = np.asarray(levels, dtype=float)[order], np.asarray(drops, dtype=float)[order]
+    reached = np.flatnonzero(drops >= target)
+    if not reached.size:
+        raise FigureError(f"no level up to {levels[-1]:.2f} dBm cuts the gain by {target:g} dB")
+    index = int(reached[0])
+    if index == 0:
+        raise FigureError(f"the lowest level, {levels[0]:.2f} dBm, already cuts the gain by {target:g} dB")
+    low, high = levels[index - 1], levels[index]
+    if high - low > widest:
+        raise FigureError(f"the bracket from {low:.2f} to {high:.2f} dBm is wider than {widest:g} dB")
+    return float(low + (target - drops[index - 1]) * (high - low) / (drops[index] - drops[index - 1]))
+
+
+def compression_search(folder, record, frequency):
+    """Input level and output power at 1 dB compression, and the small-signal gain, of one tone."""
+    reference, steps = search_records(folder, record)
+    output, source = record_tones(reference, (frequency,))
+    small_signal = tone_gain_db(output[0], source[0])
+    levels, drops = [float(available_dbm(source[0]))], [0.0]
+    for path in steps:
+        output, source = record_tones(path, (frequency,))
+        levels.append(float(available_dbm(source[0])))
+        drops.append(small_signal - tone_gain_db(output[0], source[0]))
+    level = level_for_drop(levels, drops)
+    return level, level + small_signal - COMPRESSION_DB, small_signal
+
+
+def compression_figures(folder):
+    found = {}
+    for name, (record, (frequency,), _) in COMPRESSION_SEARCHES.items():
+        level, output, small_signal = compression_search(folder, record, frequency)
+        band = name.rsplit("_", 1)[1]
+        found[name] = level
+        found[f"op1db_{band}"] = output
+        found[f"gain_{band}_db"] = small_signal
+    return found
+
+
+def check_small_tones(path, levels):
+    for level in levels:
+        if abs(level - SMALL_TONE_DBM) > STIMULUS_TOLERANCE_DB:
+            raise FigureError(f"{path}: small tone at {level:.2f} dBm, expected {SMALL_TONE_DBM:g} dBm")
+
+
+def desense_search(folder, record, watched, blocker):
+    """Blocker level that cuts the gain of any watched small tone by 1 dB."""
+    frequencies = (*watched, blocker)
+    reference, steps = search_records(folder, record)
+    output, source = record_tones(reference, frequencies)
+    check_small_tones(reference, available_dbm(source[:-1]))
+    if available_dbm(source[-1]) > SMALL_TONE_DBM - 40:
+        raise FigureError(f"{reference}: the blocker is on in the reference record")
+    small_signal = [tone_gain_db(out, src) for out, src in zip(output[:-1], source[:-1])]
+    levels, drops = [], []
+    for path in steps:
+        output, source = record_tones(path, frequencies)
+        check_small_tones(path, available_dbm(source[:-1]))
+        levels.append(float(available_dbm(source[-1])))
+        drops.append(max(gain - tone_gain_db(out, src)
+                         for gain, out, src in zip(small_signal, output[:-1], source[:-1])))
+    return level_for_drop(levels, drops)
+
+
+def desense_figures(folder):
+    return {name: desense_search(folder, record, watched, blocker)
+            for name, (record, watched, blocker) in DESENSE_SEARCHES.items()}
+
+
+def intermodulation_level(path, pair):
+    """Per-tone input level, the fundamentals' and the third-order products' output powers."""
+    low, high = pair
+    output, source = record_tones(path, (low, high, 2 * low - high, 2 * high - low))
+    levels = available_dbm(source[:2])
+    if abs(levels[0] - levels[1]) > STIMULUS_TOLERANCE_DB:
+        raise FigureError(f"{path}: tones at {levels[0]:.2f} and {levels[1]:.2f} dBm are not equal")
+    return float(np.mean(levels)), delivered_dbm(output[:2]), delivered_dbm(output[2:])
+
+
+def intercept_dbm(level, fundamentals, products):
+    """Input third-order intercept, from the weaker side: a product below each fundamental."""
+    return float(level + np.min(fundamentals - products) / 2)
+
+
+def slope(rise, level_rise, name, allowed):
+    value = float(rise / level_rise)
+    if not allowed[0] <= value <= allowed[1]:
+        raise FigureError(f"{name} rises {value:.2f} dB a dB, outside {allowed[0]:g} to {allowed[1]:g}")
+    return value
+
+
+def intermodulation_figures(folder):
+    """Intercepts from the lower level of each pair, after the slopes from the lower to the upper level."""
+    found = {}
+    for band, pair in INTERMODULATION_PAIRS.items():
+        levels = [intermodulation_level(os.path.join(folder, f"intermodulation_{band}_{step}.dat"), pair)
+                  for step in range(1, INTERMODULATION_LEVELS + 1)]
+        (lower, lower_fundamentals, lower_products), (upper, upper_fundamentals, upper_products) = \
+            sorted(levels, key=lambda item: item[0])
+        if upper - lower < 1:
+            raise FigureError(f"intermodulation_{band}: levels {lower:.2f} and {upper:.2f} dBm are too close")
+        for rise in upper_fundamentals - lower_fundamentals:
+            slope(rise, upper - lower, f"the {band} GHz fundamental", FUNDAMENTAL_SLOPE_RANGE)
+        rises = upper_products - lower_products
+        for rise in rises:
+            slope(rise, upper - lower, f"the {band} GHz third-order product", IM3_SLOPE_RANGE)
+        found[f"im3_slope_{band}"] = float(np.mean(rises) / (upper - lower))
+        found[f"iip3_{band}"] = intercept_dbm(lower, lower_fundamentals, lower_products)
+    return found
 
 
 def kick_figures(table):
@@ -480,14 +649,15 @@ BENCHES = {
     "resonators": [("resonators.dat", RESONATOR_COLUMNS, resonator_figures)],
 }
 
-# benches read from the ngspice log, not from wrdata files
-LOG_BENCHES = {"coils": coil_figures}
+# benches that read their ngspice log or several records of their folder
+FOLDER_BENCHES = {"coils": coil_figures, "compression": compression_figures,
+                  "intermodulation": intermodulation_figures, "desense": desense_figures}
 
 
 def bench_figures(bench, folder):
     """All figures of one bench, or FigureError naming the file at fault."""
-    if bench in LOG_BENCHES:
-        return LOG_BENCHES[bench](folder)
+    if bench in FOLDER_BENCHES:
+        return FOLDER_BENCHES[bench](folder)
     figures = coupling_figures(folder) if bench == "sparam" else {}
     for file_name, columns, figure_function in BENCHES[bench]:
         path = os.path.join(folder, file_name)
@@ -505,7 +675,7 @@ def bench_figures(bench, folder):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES | LOG_BENCHES))
+    parser.add_argument("bench", choices=sorted(BENCHES | FOLDER_BENCHES))
     parser.add_argument("--dir", help="folder of the data files (default $SIGNOFF_DIR, else here)")
     options = parser.parse_args(arguments)
     folder = options.dir or os.environ.get("SIGNOFF_DIR") or os.getcwd()
