@@ -57,6 +57,10 @@ INTERMODULATION_LEVELS = 2
 IM3_SLOPE_RANGE = (2.5, 3.5)
 FUNDAMENTAL_SLOPE_RANGE = (0.9, 1.1)
 
+# settling study, the window of the benches and the last 1 ns of a long run
+SETTLING_HZ = 24e9
+EARLY_WINDOW = (0.5e-9, 1.5e-9)
+
 # kick bench
 KICK_RECORD = 1e-9
 KICK_EARLY_WINDOW = (100e-12, 300e-12)
@@ -440,6 +444,43 @@ def intermodulation_figures(folder):
     return found
 
 
+def window_of(table, start, end):
+    """Rows of a table from start to end, both kept."""
+    step = float(np.median(np.diff(table["time"])))
+    inside = (table["time"] >= start - step / 2) & (table["time"] <= end + step / 2)
+    if table["time"][0] > start + step / 2 or table["time"][-1] < end - step / 2:
+        raise FigureError(f"record from {table['time'][0]:g} to {table['time'][-1]:g} s "
+                          f"does not hold {start:g} to {end:g} s")
+    return {name: values[inside] for name, values in table.items()}
+
+
+def window_figures(table, start, end):
+    """Gain at SETTLING_HZ and mean stage currents over one window."""
+    part = window_of(table, start, end)
+    check_uniform(part["time"], SETTLING_HZ, end - start)
+    output, source = (tone_amplitudes(part["time"], part[name], (SETTLING_HZ,), end - start)[0]
+                      for name in ("rfout", "source"))
+    duration = part["time"][-1] - part["time"][0]
+    currents = [1e3 * trapezoid(part[name], part["time"]) / duration for name in ("ic1", "ic2")]
+    return tone_gain_db(output, source), *currents
+
+
+def settling_figures(folder):
+    """Gain drop at the compression level over the benches' window and over the last 1 ns."""
+    reference = read_table(os.path.join(folder, "settling_reference.dat"), ("time", "rfout", "source"))
+    check_uniform(reference["time"], SETTLING_HZ, LARGE_SIGNAL_WINDOW)
+    output, source = (tone_amplitudes(reference["time"], reference[name], (SETTLING_HZ,),
+                                      LARGE_SIGNAL_WINDOW)[0] for name in ("rfout", "source"))
+    small_signal = tone_gain_db(output, source)
+    table = read_table(os.path.join(folder, "settling.dat"), ("time", "rfout", "source", "ic1", "ic2"))
+    early_gain, early_ic1, early_ic2 = window_figures(table, *EARLY_WINDOW)
+    end = float(table["time"][-1])
+    settled_gain, settled_ic1, settled_ic2 = window_figures(table, end - LARGE_SIGNAL_WINDOW, end)
+    return {"drop_early_db": small_signal - early_gain, "drop_settled_db": small_signal - settled_gain,
+            "ic1_early_ma": early_ic1, "ic1_settled_ma": settled_ic1,
+            "ic2_early_ma": early_ic2, "ic2_settled_ma": settled_ic2}
+
+
 def kick_figures(table):
     """Peak output over the last 200 ps of the record against the peak from 100 to 300 ps."""
     time, output = table["time"], np.abs(table["rfout"])
@@ -651,7 +692,8 @@ BENCHES = {
 
 # benches that read their ngspice log or several records of their folder
 FOLDER_BENCHES = {"coils": coil_figures, "compression": compression_figures,
-                  "intermodulation": intermodulation_figures, "desense": desense_figures}
+                  "intermodulation": intermodulation_figures, "desense": desense_figures,
+                  "settling": settling_figures}
 
 
 def bench_figures(bench, folder):

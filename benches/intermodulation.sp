@@ -15,9 +15,6 @@ op
 save rfout source
 set wr_singlescale
 set wr_vecnames
-set watch_a = 24e9
-set watch_b = 60e9
-
 * After 0.5 ns the 24 GHz tanks still ring 63 dB below the tone in the bins next to it, within 10 dB
 * of the products at -40 dBm, so these records settle for 1 ns. After 1 ns the ring is 84 dB down.
 set settle = 1e-9
@@ -25,6 +22,8 @@ set settle = 1e-9
 * two levels a pair, for the intercept and the slopes
 * The lower level of each pair is more than 10 dB below its band's compression point at every corner.
 * The 60 GHz pair starts 8 dB higher, as its products at -40 dBm sit near the solver's noise.
+set watch_a = 24e9
+set watch_b = 25e9
 set step = 1
 foreach level -40 -36
   let amplitude = sqrt(0.4*10^($level/10))
@@ -35,6 +34,8 @@ foreach level -40 -36
   set step = 2
 end
 
+set watch_a = 60e9
+set watch_b = 61e9
 set step = 1
 foreach level -32 -28
   let amplitude = sqrt(0.4*10^($level/10))

@@ -14,7 +14,7 @@ from runner import RunError, run_bench  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 STUDY_DIR = ROOT / "build" / "study"
 COPIED = ("cells", "benches", "signoff", "tests", "layout", "build/gds")
-WORKERS = 2
+WORKERS = 3
 DOCUMENT = ROOT / "doc" / "studies.md"
 
 TOP = "cells/lna2460.sp"
@@ -33,6 +33,10 @@ COIL_EDGE = r"(?m)^(\.subckt coil .* edge=)(\S+)"
 GROUND_PIN = r"(?m)^(lground \S+ \S+ )(\S+)$"
 GROUND_OUT_PIN = r"(?m)^(lground_out \S+ \S+ )(\S+)$"
 COMMON_GROUND = r"(?m)^(lcommon \S+ \S+ )(\S+)$"
+INTERSTAGE = "cells/lna_interstage.sp"
+BLOCK_SIZE = r"(?m)^(xcblock c a cap_cmim )(w=\S+ l=\S+)$"
+STAGE2_EMITTER = r"(?m)^(xlemitter e vss vss coil inductance=)(\S+)( .*)$"
+SETTLING_LEVEL = r"(?m)^(let level = )(\S+)$"
 
 STUDIES = {
     "route": ("Route inductance",
@@ -50,6 +54,20 @@ STUDIES = {
     "coil": ("Coil substrate capacitance",
              "Coil substrate capacitance scales the TopMetal2 area and edge capacitance of every "
              "coil by 0.5 and 1.5, and with them the substrate capacitance of each coil."),
+    "interstage": ("Compression at 24 GHz",
+                   "Compression at 24 GHz records the tries at raising the weaker band's compression "
+                   "point. Stage 2's input sets it, so each case gives stage 2 less 24 GHz drive. "
+                   "The block cases set the interstage DC block, drawn as one cap_cmim of the width "
+                   "and length given, and the cell holds 55 fF. The emitter case makes stage 2's "
+                   "emitter coil 50 pH in place of 38 pH, with the cell's 55 fF block. We took "
+                   "55 fF, the smallest block of these that keeps the imbalance within the 2 dB of "
+                   "the balance goal at every corner."),
+    "settling": ("Settling of the compression reading",
+                 "Settling of the compression reading holds one 24 GHz tone at the compression "
+                 "bench's ip1db_24 of the 55 fF case for 100 ns, and compares the gain drop over "
+                 "the benches' window from 0.5 to 1.5 ns with the drop over the last 1 ns. The "
+                 "bias feeds settle over about 100 ns, and the stage currents show how far the "
+                 "operating point has moved."),
     "ground": ("Shared ground inductance",
                "Shared ground inductance looks for the largest lcommon, the inductance that both "
                "ground pins share, that keeps the mu_min of sparam above 1 with no inductance in "
@@ -72,6 +90,9 @@ OPEN_CB_BYPASS = (Edit(TOP, BASE_RETURN, "1", 8),)
 BYPASS_RETURNS_X2 = (Edit(TOP, BYPASS_RETURNS, 2, 16),)
 COIL_X0_5 = (Edit(COIL, COIL_AREA, 0.5, 1), Edit(COIL, COIL_EDGE, 0.5, 1))
 COIL_X1_5 = (Edit(COIL, COIL_AREA, 1.5, 1), Edit(COIL, COIL_EDGE, 1.5, 1))
+BLOCKS = {"block_72.5f": "w=6.9u l=6.9u", "block_60f": "w=6.27u l=6.27u", "block_55f": "w=6.0u l=6.0u",
+          "block_50f": "w=5.72u l=5.72u"}
+EMITTER_50P = (Edit(INTERSTAGE, STAGE2_EMITTER, "50p", 1),)
 
 # cases with their figures
 SPARAM_GAIN = ("rejection_db", "s21_min_db")
@@ -103,6 +124,30 @@ for coil_name, coil_edits in (("baseline", ()), ("coil_capacitance_x0.5", COIL_X
                               ("coil_capacitance_x1.5", COIL_X1_5)):
     CASES += [Case("coil", coil_name, coil_edits, "sparam", COIL_CORNERS, COIL_SPARAM),
               Case("coil", coil_name, coil_edits, "noise", COIL_CORNERS, ("nf_max_db",))]
+
+ALL_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+COMPRESSION = ("ip1db_24", "ip1db_60")
+BALANCE = ("s21_min_db", "imbalance_db", "rejection_db")
+for block_name, block_size in BLOCKS.items():
+    CASES += [Case("interstage", block_name, (Edit(INTERSTAGE, BLOCK_SIZE, block_size, 1),),
+                   "compression", ALL_CORNERS, COMPRESSION),
+              Case("interstage", block_name, (Edit(INTERSTAGE, BLOCK_SIZE, block_size, 1),),
+                   "sparam", ALL_CORNERS, BALANCE)]
+CASES += [Case("interstage", "emitter_50p", EMITTER_50P, "compression", ALL_CORNERS, COMPRESSION),
+          Case("interstage", "emitter_50p", EMITTER_50P, "sparam", ALL_CORNERS, BALANCE)]
+
+# settling runs, at the level that the named case's compression run finds
+SETTLING_CASE = "block_55f"
+SETTLING_CORNERS = ("tt", "ss_cold")
+SETTLING_FIGURES = ("drop_early_db", "drop_settled_db", "ic1_early_ma", "ic1_settled_ma",
+                    "ic2_early_ma", "ic2_settled_ma")
+# The 100 ns run is far too long for CI, so only the copies' configuration lists it.
+SETTLING_BENCH = """
+[[bench]]
+name = "settling"
+deck = "benches/settling.sp"
+post = "python3 benches/figures.py settling"
+"""
 
 # shared ground search
 GROUND_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -233,6 +278,24 @@ def search_ground(corner):
     return bound, mu_values
 
 
+def settle(corner, level):
+    """Figures of the 100 ns run at one corner, with the tone at LEVEL dBm."""
+    folder = make_copy(f"settling_{corner}", (Edit("benches/settling.sp", SETTLING_LEVEL, f"{level:.3f}", 1),))
+    with open(folder / "signoff" / "lna2460.toml", "a", encoding="utf-8") as stream:
+        stream.write(SETTLING_BENCH)
+    return {"level": level, **read_run(folder, "settling", corner, SETTLING_FIGURES)}
+
+
+def settling_table(settled):
+    lines = ["| corner | level (dBm) | drop at 1.5 ns (dB) | drop at 100 ns (dB) | ic1 at 1.5 ns (mA) "
+             "| ic1 at 100 ns (mA) | ic2 at 1.5 ns (mA) | ic2 at 100 ns (mA) |",
+             "|---|---:|---:|---:|---:|---:|---:|---:|"]
+    for corner, found in settled.items():
+        lines.append(f"| {corner} | {found['level']:.2f} | "
+                     + " | ".join(f"{found[name]:.3f}" for name in SETTLING_FIGURES) + " |")
+    return lines + [""]
+
+
 def table_groups(study):
     """Columns of each table of a study, one table for each set of corners."""
     groups = {}
@@ -274,11 +337,16 @@ def ground_table(searches):
     return lines
 
 
-def tables(results, searches):
+def tables(results, searches, settled):
     lines = []
     for study, (title, _) in STUDIES.items():
         lines += [f"## {title}", ""]
-        lines += ground_table(searches) if study == "ground" else case_tables(study, results)
+        if study == "ground":
+            lines += ground_table(searches)
+        elif study == "settling":
+            lines += settling_table(settled)
+        else:
+            lines += case_tables(study, results)
     return "\n".join(lines)
 
 
@@ -319,8 +387,20 @@ def main():
     if failures:
         print("\n".join(failures), file=sys.stderr)
         return 1
+    settled = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {corner: pool.submit(settle, corner, results[SETTLING_CASE, "compression", corner]["ip1db_24"])
+                   for corner in SETTLING_CORNERS}
+        for corner, future in futures.items():
+            try:
+                settled[corner] = future.result()
+            except (StudyError, RunError) as error:
+                failures.append(f"case settling_{corner} failed: {error}")
+    if failures:
+        print("\n".join(failures), file=sys.stderr)
+        return 1
     try:
-        body = tables(results, searches)
+        body = tables(results, searches, settled)
     except StudyError as error:
         print(error, file=sys.stderr)
         return 1

@@ -1,7 +1,9 @@
 * interstage match from c1 to the stage 2 base
 .subckt lna_interstage c b e vss
-* DC block, 72.5 fF
-xcblock c a cap_cmim w=6.9u l=6.9u
+* DC block, 55 fF
+* Its reactance detunes the 24 GHz match a little, so stage 2's base sees 1.8 dB less drive there.
+* Stage 2's input sets compression at 24 GHz, and 72.5 fF left it 6 dB below the 60 GHz band.
+xcblock c a cap_cmim w=6.0u l=6.0u
 
 * series base coil
 * It includes the 121 um line outside the core from the c1 pad to the b2 pad, which layout/core.py

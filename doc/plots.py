@@ -18,8 +18,9 @@ from PIL import Image
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from figures import (FREQUENCY_TOLERANCE, PASSBANDS, SPARAM_COLUMNS, STEP_UNIFORMITY,  # noqa: E402
-                     SUPPLY_LF_RANGE, TONES_HZ, TRANSFER_COLUMNS, FigureError, band_values, check_uniform,
-                     complex_column, db, noise_figure_db, read_table)
+                     SUPPLY_LF_RANGE, TONES_HZ, TRANSFER_COLUMNS, FigureError, available_dbm, band_values,
+                     check_uniform, complex_column, db, delivered_dbm, level_for_drop, noise_figure_db,
+                     read_table, record_tones, tone_gain_db)
 from runner import RunError, run_bench  # noqa: E402
 from study import COPIED, Edit, StudyError, apply_edits  # noqa: E402
 
@@ -42,6 +43,21 @@ LONG_RECORD = 4e-9
 SPECTRUM_LENGTH = 2e-9
 SPECTRUM_SETTLING = LONG_RECORD - SPECTRUM_LENGTH
 LONG_TRANSIENT = Edit("benches/concurrent.sp", r"(?m)^(tran \S+ )(\S+)", f"{LONG_RECORD * 1e9:g}n", 1)
+
+# large-signal ladders of benches/power_sweep.sp, which only the sweep copy's configuration lists
+SWEEP_COPY = os.path.join(ROOT, PLOT_DIR, "power_sweep")
+# the levels of benches/ladder.sp
+SWEEP_STEPS = 19
+SWEEP_SPACING_DB = 2.0
+SWEEP_BENCH = """
+[[bench]]
+name = "power_sweep"
+deck = "benches/power_sweep.sp"
+"""
+TRANSFERS = {"24 GHz tone": ("sweep_24", 24e9), "61 GHz tone": ("sweep_61", 61e9)}
+DESENSES = {"24 GHz tone, 61 GHz blocker": ("blocked_24_by_61", (24e9,), 61e9),
+            "61 GHz tone, 24 GHz blocker": ("blocked_61_by_24", (61e9,), 24e9),
+            "24 and 61 GHz tones, 41 GHz blocker": ("blocked_by_41", (24e9, 61e9), 41e9)}
 
 LOAD_OHMS = 50.0
 # every second-order product, up to twice 60 GHz
@@ -78,6 +94,107 @@ def simulate_long(copy):
     out = os.path.join("build", f"concurrent_{LONG_CORNER}")
     run_bench("concurrent", LONG_CORNER, out, root=copy)
     return os.path.join(copy, out, "spec", "concurrent", LONG_CORNER)
+
+
+def make_sweep_copy():
+    """Copy of the project whose configuration also lists the power sweep."""
+    shutil.rmtree(SWEEP_COPY, ignore_errors=True)
+    try:
+        for part in COPIED:
+            shutil.copytree(os.path.join(ROOT, part), os.path.join(SWEEP_COPY, part))
+        with open(os.path.join(SWEEP_COPY, "signoff", "lna2460.toml"), "a", encoding="utf-8") as stream:
+            stream.write(SWEEP_BENCH)
+    except OSError as error:
+        raise FigureError(f"cannot copy the project into {SWEEP_COPY}: {error}") from None
+    return SWEEP_COPY
+
+
+def simulate_sweep(corner):
+    """Data folder of the power sweep at one corner."""
+    out = os.path.join("build", f"power_sweep_{corner}")
+    run_bench("power_sweep", corner, out, root=SWEEP_COPY)
+    return os.path.join(SWEEP_COPY, out, "spec", "power_sweep", corner)
+
+
+def ladder_paths(folder, record, first=1):
+    paths = [os.path.join(folder, f"{record}_{step}.dat") for step in range(first, SWEEP_STEPS + 1)]
+    missing = [path for path in paths if not os.path.exists(path)]
+    if missing:
+        raise FigureError(f"{missing[0]}: file is missing")
+    return paths
+
+
+def power_transfer(folder, record, frequency):
+    """Input levels available from the source and output powers into the load, in dBm."""
+    inputs, outputs = [], []
+    for path in ladder_paths(folder, record):
+        output, source = record_tones(path, (frequency,))
+        inputs.append(float(available_dbm(source[0])))
+        outputs.append(float(delivered_dbm(output[0])))
+    return np.array(inputs), np.array(outputs)
+
+
+def desense_curve(folder, record, watched, blocker):
+    """Blocker levels in dBm and the largest fall of any watched tone's gain, in dB."""
+    frequencies = (*watched, blocker)
+    (reference,) = ladder_paths(folder, record, first=0)[:1]
+    output, source = record_tones(reference, frequencies)
+    alone = [tone_gain_db(out, src) for out, src in zip(output[:-1], source[:-1])]
+    levels, falls = [], []
+    for path in ladder_paths(folder, record):
+        output, source = record_tones(path, frequencies)
+        levels.append(float(available_dbm(source[-1])))
+        falls.append(max(gain - tone_gain_db(out, src) for gain, out, src in zip(alone, output[:-1], source[:-1])))
+    return np.array(levels), np.array(falls)
+
+
+def one_db_level(levels, falls):
+    """Level of a 1 dB fall, between two steps of the ladder."""
+    return level_for_drop(levels, falls, widest=SWEEP_SPACING_DB + 0.1)
+
+
+def worst_corner(curves):
+    """Corner whose curve falls by 1 dB at the lowest level."""
+    return min(curves, key=lambda corner: one_db_level(*curves[corner]))
+
+
+def plot_power_transfer(transfers, labels):
+    """Output against input in each band, at tt and at the band's worst corner."""
+    figure = new_figure()
+    for axes, (title, curves) in zip(figure.subplots(1, 2, sharey=True), transfers.items()):
+        falls = {corner: (inputs, outputs[0] - inputs[0] - (outputs - inputs))
+                 for corner, (inputs, outputs) in curves.items()}
+        for corner in dict.fromkeys(("tt", worst_corner(falls))):
+            inputs, outputs = curves[corner]
+            style = {"color": COLORS[corner], "linewidth": 1}
+            axes.plot(inputs, outputs, marker=".", label=labels[corner], **style)
+            axes.plot(inputs, inputs + outputs[0] - inputs[0], linestyle=":", **style)
+            level = one_db_level(*falls[corner])
+            axes.plot([level], [level + outputs[0] - inputs[0] - 1], marker="o", fillstyle="none", **style)
+        axes.set_title(title, fontsize=10)
+        axes.set_xlabel("Input available from 50 ohm (dBm)")
+        axes.grid(alpha=0.3)
+        axes.legend(title="Runs with the extracted core,\ncircles at 1 dB compression", fontsize=8,
+                    title_fontsize=8, loc="lower right")
+    figure.axes[0].set_ylabel("Output into 50 ohm (dBm)")
+    return figure
+
+
+def plot_desense(desenses, labels):
+    """Fall of the small tones' gain against the blocker level, at tt and at each case's worst corner."""
+    figure = new_figure()
+    for axes, (title, curves) in zip(figure.subplots(1, 3, sharey=True), desenses.items()):
+        for corner in dict.fromkeys(("tt", worst_corner(curves))):
+            levels, falls = curves[corner]
+            axes.plot(levels, -falls, marker=".", color=COLORS[corner], linewidth=1, label=labels[corner])
+        axes.axhline(-1, label="1 dB fall", **LIMIT_STYLE)
+        axes.set_title(title, fontsize=9)
+        axes.set_xlabel("Blocker available (dBm)")
+        axes.set_ylim(-6, 0.5)
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7, loc="lower left")
+    figure.axes[0].set_ylabel("Change of the -40 dBm tone's gain (dB)")
+    return figure
 
 
 def read_run(folder, bench):
@@ -283,11 +400,18 @@ def main():
     matplotlib.rcdefaults()
     try:
         copy = make_long_copy()
-        # longest run first
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        make_sweep_copy()
+        # longest runs first
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            sweep_futures = {corner: pool.submit(simulate_sweep, corner) for corner in CORNERS}
             long_future = pool.submit(simulate_long, copy)
             folders = list(pool.map(simulate, RUNS))
             long_folder = long_future.result()
+            sweeps = {corner: future.result() for corner, future in sweep_futures.items()}
+        transfers = {title: {corner: power_transfer(sweeps[corner], record, frequency) for corner in CORNERS}
+                     for title, (record, frequency) in TRANSFERS.items()}
+        desenses = {title: {corner: desense_curve(sweeps[corner], record, watched, blocker) for corner in CORNERS}
+                    for title, (record, watched, blocker) in DESENSES.items()}
         data = {run: read_run(folder, run[0]) for run, folder in zip(RUNS, folders)}
         noises = {corner: data["noise", corner]["noise.dat"] for corner in CORNERS}
         if any(np.any(table["inoise"] <= 0) for table in noises.values()):
@@ -308,6 +432,8 @@ def main():
                                                         labels, spec_limit(specs, "supply_lf", "max"),
                                                         spec_limit(specs, "supply_band", "max")),
             "concurrent_spectrum.png": plot_spectrum(lines, spectrum_label),
+            "power_transfer.png": plot_power_transfer(transfers, labels),
+            "desense.png": plot_desense(desenses, labels),
         }
     except (FigureError, RunError) as error:
         print(f"plots.py: {error}", file=sys.stderr)

@@ -297,3 +297,41 @@ def test_bisection_deck_on_a_cubic_amplifier(tmp_path):
     for band in ("24", "60"):
         assert found[f"ip1db_{band}"] == pytest.approx(IP1DB_DBM, abs=0.05)
         assert found[f"gain_{band}_db"] == pytest.approx(20 * math.log10(LINEAR), abs=0.02)
+
+
+# Settling study
+
+def write_settling(folder, late_gain_db, length=5e-9):
+    time = np.arange(int(round(length / STEP)) + 1) * STEP
+    source = emf(-22) * np.sin(2 * np.pi * 24e9 * time)
+    late = time >= length / 2
+    gain = np.where(late, 10 ** (late_gain_db / 20), 10 ** (16.0 / 20))
+    ic1 = np.where(late, 4e-3, 3e-3)
+    ic2 = np.where(late, 5e-3, 3.5e-3)
+    lines = [" time rfout source ic1 ic2"]
+    lines += [f" {t: .10e} {g * s / 2: .10e} {s: .10e} {a: .10e} {b: .10e}"
+              for t, g, s, a, b in zip(time, gain, source, ic1, ic2)]
+    (folder / "settling.dat").write_text("\n".join(lines) + "\n")
+    reference = SETTLE + np.arange(int(round(1e-9 / STEP)) + 1) * STEP
+    source = emf(-40) * np.sin(2 * np.pi * 24e9 * reference)
+    lines = [" time rfout source"]
+    lines += [f" {t: .10e} {10 ** (17.0 / 20) * s / 2: .10e} {s: .10e}" for t, s in zip(reference, source)]
+    (folder / "settling_reference.dat").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("late_gain_db", [15.5, 16.4])
+def test_settling_reads_the_early_and_the_last_window(tmp_path, late_gain_db):
+    write_settling(tmp_path, late_gain_db)
+    found = figures.settling_figures(tmp_path)
+    assert found["drop_early_db"] == pytest.approx(1.0, abs=1e-3)
+    assert found["drop_settled_db"] == pytest.approx(17.0 - late_gain_db, abs=1e-3)
+    assert found["ic1_early_ma"] == pytest.approx(3.0, abs=1e-6)
+    assert found["ic1_settled_ma"] == pytest.approx(4.0, abs=1e-6)
+    assert found["ic2_early_ma"] == pytest.approx(3.5, abs=1e-6)
+    assert found["ic2_settled_ma"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_settling_run_shorter_than_its_windows_fails(tmp_path):
+    write_settling(tmp_path, 16.0, length=1.2e-9)
+    with pytest.raises(figures.FigureError, match="does not hold"):
+        figures.settling_figures(tmp_path)

@@ -241,3 +241,74 @@ def test_faulty_data_file_fails(tmp_path, fault):
         path.write_text(text)
     with pytest.raises(plots.FigureError, match="supply_band.dat"):
         plots.read_run(tmp_path, "supply")
+
+
+# Large-signal ladders
+
+LINEAR = 4.0
+CUBIC = 100.0
+
+
+def emf(level_dbm):
+    return np.sqrt(8 * 50 * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def write_ladder_record(path, tones, cubic=CUBIC):
+    time = 0.5e-9 + STEP * np.arange(int(round(1e-9 / STEP)) + 1)
+    source = sum(level * np.sin(2 * np.pi * frequency * time + 0.2 * index)
+                 for index, (frequency, level) in enumerate(tones.items()))
+    port = source / 2
+    output = LINEAR * port - cubic * port**3
+    lines = [" time rfout source"] + [f" {t: .10e} {o: .10e} {s: .10e}" for t, o, s in zip(time, output, source)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def sweep_levels():
+    return -40 + plots.SWEEP_SPACING_DB * np.arange(plots.SWEEP_STEPS)
+
+
+def test_ladder_constants_match_the_deck():
+    text = (ROOT / "benches" / "ladder.sp").read_text()
+    levels = [float(value) for value in text.split("foreach level", 1)[1].splitlines()[0].split()]
+    assert len(levels) == plots.SWEEP_STEPS
+    assert np.allclose(np.diff(levels), plots.SWEEP_SPACING_DB)
+
+
+def test_power_transfer_and_its_1_db_point(tmp_path):
+    for step, level in enumerate(sweep_levels(), 1):
+        write_ladder_record(tmp_path / f"sweep_24_{step}.dat", {24e9: emf(level)})
+    inputs, outputs = plots.power_transfer(tmp_path, "sweep_24", 24e9)
+    assert np.allclose(inputs, sweep_levels(), atol=1e-3)
+    gain = 20 * np.log10(LINEAR)
+    assert outputs[0] == pytest.approx(-40 + gain, abs=0.01)
+    compression = np.sqrt(4 / 3 * LINEAR / CUBIC * (1 - 10 ** (-1 / 20)))
+    expected = 10 * np.log10((2 * compression) ** 2 / 400 / 1e-3)
+    level = plots.one_db_level(inputs, outputs[0] - inputs[0] - (outputs - inputs))
+    # linear interpolation over a 2 dB step of a cubic's fall
+    assert level == pytest.approx(expected, abs=0.15)
+
+
+@pytest.mark.parametrize("weak", ["tt", "ss_cold"])
+def test_worst_corner_falls_first(weak):
+    levels = sweep_levels()
+    curves = {corner: (levels, (levels + 40) / (10 if corner == weak else 20)) for corner in ("tt", "ss_cold")}
+    assert plots.worst_corner(curves) == weak
+
+
+def test_desense_curve_of_a_cubic(tmp_path):
+    write_ladder_record(tmp_path / "blocked_24_by_61_0.dat", {24e9: emf(-40)})
+    for step, level in enumerate(sweep_levels(), 1):
+        write_ladder_record(tmp_path / f"blocked_24_by_61_{step}.dat", {24e9: emf(-40), 61e9: emf(level)})
+    levels, falls = plots.desense_curve(tmp_path, "blocked_24_by_61", (24e9,), 61e9)
+    assert np.allclose(levels, sweep_levels(), atol=1e-3)
+    blocker = emf(levels[10]) / 2
+    small = emf(-40) / 2
+    alone = LINEAR - 0.75 * CUBIC * small**2
+    assert falls[10] == pytest.approx(-20 * np.log10((alone - 1.5 * CUBIC * blocker**2) / alone), abs=1e-3)
+
+
+def test_desense_curve_without_its_reference_fails(tmp_path):
+    for step, level in enumerate(sweep_levels(), 1):
+        write_ladder_record(tmp_path / f"blocked_by_41_{step}.dat", {24e9: emf(-40), 61e9: emf(-40), 41e9: emf(level)})
+    with pytest.raises(plots.FigureError, match="blocked_by_41_0.dat: file is missing"):
+        plots.desense_curve(tmp_path, "blocked_by_41", (24e9, 61e9), 41e9)

@@ -1,6 +1,7 @@
 """Tests of the pure parts of benches/study.py, without signoff."""
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -193,7 +194,12 @@ def fake_run_bench(bench, corner, out, root):
         raise study.RunError("noise ss_hot: ngspice: Error: stub")
     lcommon = (root / study.ENVIRONMENT).read_text().rsplit(" ", 1)[1].strip().rstrip("p")
     figures = {"mu_min": 1 + (EDGE_PH[corner] - float(lcommon)) / 100, "rejection_db": 30.0, "s21_min_db": 15.0,
-               "s11_max_db": -10.0, "nf_max_db": 3.0, "transfer_band_db": -30.0, "ring_ratio": 0.001}
+               "s11_max_db": -10.0, "nf_max_db": 3.0, "transfer_band_db": -30.0, "ring_ratio": 0.001,
+               "imbalance_db": 1.0, "ip1db_24": -24.0 - EDGE_PH[corner] / 10, "ip1db_60": -19.0}
+    if bench == "settling":
+        level = re.search(r"(?m)^let level = (\S+)$", (root / "benches" / "settling.sp").read_text()).group(1)
+        figures = {"drop_early_db": 1.0, "drop_settled_db": -float(level) / 20, "ic1_early_ma": 3.6,
+                   "ic1_settled_ma": 3.7, "ic2_early_ma": 4.5, "ic2_settled_ma": 4.6}
     return figures
 
 
@@ -219,3 +225,5 @@ def test_main_writes_the_ground_search(fake_study, monkeypatch):
     assert "| tt | 4.92 pH | 1.001 |" in document
     assert "| ff_cold | 8.98 pH | 1 |" in document
     assert "The least over the corners is 2.97 pH, at ss_hot." in document
+    # each settling run at the level that its corner's compression run found
+    assert "| ss_cold | -24.70 | 1.000 | 1.235 | 3.600 | 3.700 | 4.500 | 4.600 |" in document
