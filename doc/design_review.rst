@@ -372,13 +372,17 @@ around it schematic, unless the entry says otherwise.
      - Large signal is not characterised.
      - serious
      - The Large signal section of the plan.
-     - Not covered yet. The large-signal benches and rows are the next work.
+     - The compression, intermodulation and desense benches, with a row for each of their seven
+       figures at every corner. The least is ip1db_24 at -24.1 dBm (ss_cold), after the
+       interstage block went to 55 fF.
    * - I1
      - Large-signal records and a wake-up judged on S21 would take CI past half an hour.
      - serious
      - Tones on a 1 GHz grid, 1 ns records, bisection with a fixed count, wake-up on the stage
        currents.
-     - Not covered yet, with the large-signal and mode benches.
+     - The large-signal benches run as planned, each family under 3 minutes at one corner. The
+       intermodulation records settle for 1 ns, as the 24 GHz tanks still ring 63 dB below the
+       tone after 0.5 ns. The wake-up is not covered yet, with the mode benches.
    * - I2
      - Half current misses 9 dB of S21 at ss_hot.
      - serious

@@ -109,9 +109,10 @@ via and sheet values and the most that any step of the route uses of the kit's c
 tests/test_layout.py keeps both equal to the printout and every route within its budget. The
 signoff targets build the core first, and no GDS is committed. `make sim` prints the main benches at
 typical, `make studies` runs the study sweeps into doc/studies.md, `make retune` runs the search over
-the load tanks into doc/retune.md and `make crossed` runs the crossed corners into doc/crossed.md. `make plots` redraws the datasheet's plots, `make coils`
-rewrites its coil table and `make datasheet` rewrites its result and S22 tables and the results
-above from the last signoff run. `bash .ci/run` is what CI runs. It took 96 s on 8 cores in a
+the load tanks into doc/retune.md and `make crossed` runs the crossed corners into doc/crossed.md.
+`make plots` redraws the datasheet's plots, `make coils` rewrites its coil table and `make
+datasheet` rewrites its result, S22 and large-signal tables and the results above from the last
+signoff run. `make views` writes a Touchstone file of lna2460 at each corner into build/views. `bash .ci/run` is what CI runs. It took 96 s on 8 cores in a
 fresh clone, most of it in the two `signoff run` calls.
 
 ## Layout of the project
@@ -119,7 +120,7 @@ fresh clone, most of it in the two `signoff run` calls.
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, with the top level lna2460.sp |
-| benches/ | ngspice decks, one analysis each. figures.py turns their data into figures and runner.py runs one bench through signoff. study.py runs the study sweeps, retune.py the load search, crossed.py the crossed corners, and model.py with its decks is the model bench |
+| benches/ | ngspice decks, one analysis each, and the control snippets that the large-signal decks share (tone_level.sp, bisection.sp, ladder.sp). figures.py turns their data into figures and runner.py runs one bench through signoff. study.py runs the study sweeps, retune.py the load search, crossed.py the crossed corners, views.py the Touchstone files, and model.py with its decks is the model bench |
 | model/ | lna2460.sv, the real-number model |
 | layout/ | core.py, which draws lna_core, wires.py, which rates its routes, and picture.py, which draws doc/core.png |
 | signoff/ | the two configurations, the locked limits and the pending list |

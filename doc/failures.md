@@ -165,3 +165,25 @@ ss_hot, while tt held 17.1 dB. The balance stretch row went from 0.90 dB to 2.67
 search of `make retune` over both load tanks raised the least S21 over tt, ss_hot and ff_cold to
 13.2 dB only by taking 2.6 dB off tt, so we kept the tune. Every binding row still holds, with
 2.7 dB to spare on S21 at ss_hot.
+
+## 24 GHz compressed 6 dB before 60 GHz
+
+The first compression runs on the extracted core read ip1db_24 of -25.8 dBm at ss_cold against
+-19.3 dBm for ip1db_60. Stage 2's input sets compression at 24 GHz, and the interstage matched it
+fully there. The interstage DC block went from 72.5 fF to 55 fF, which gives stage 2 1.8 dB less
+24 GHz drive and lifts ip1db_24 to -24.1 dBm at ss_cold. The runs of each block size, and of a
+larger stage 2 emitter coil that gained less, are in the studies.
+
+## Intermodulation read the tanks' ring
+
+The first intermodulation runs read a 24 GHz product slope of 3.95 dB for each dB at tt. After the
+0.5 ns that the compression levels settle, the 24 GHz tanks still ring 63 dB below the tone in the
+bins beside it, and the products at -40 dBm are only 6 to 11 dB above that. The intermodulation
+records now settle for 1 ns, where the ring is 84 dB down, and the 60/61 GHz pair starts at -32 dBm,
+as its products at -40 dBm sit near the solver's noise. The mean slopes now read 2.8 to 3.2 at the four corners.
+
+## The search and the figures disagreed on one level
+
+The desense search at ff_cold once failed with a bracket 5 dB wide. The deck steered the bisection
+with a gain summed over one sample more than the whole periods, which put the fall at -25 dBm over
+1 dB where benches/figures.py read 0.995 dB, so the search went below a level that had not crossed. The deck now drops the record's last sample, and both sums agree to 1e-4 dB.
