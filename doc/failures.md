@@ -180,7 +180,8 @@ The first intermodulation runs read a 24 GHz product slope of 3.95 dB for each d
 0.5 ns that the compression levels settle, the 24 GHz tanks still ring 63 dB below the tone in the
 bins beside it, and the products at -40 dBm are only 6 to 11 dB above that. The intermodulation
 records now settle for 1 ns, where the ring is 84 dB down, and the 60/61 GHz pair starts at -32 dBm,
-as its products at -40 dBm sit near the solver's noise. The mean slopes now read 2.8 to 3.2 at the four corners.
+as its products at -40 dBm sit near the solver's noise. The mean slopes now read 2.8 to 3.2 at the
+four corners.
 
 ## The search and the figures disagreed on one level
 
