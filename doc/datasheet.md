@@ -197,7 +197,13 @@ The intermodulation records settle for 1 ns, not 0.5 ns. After 0.5 ns the 24 GHz
 pair starts at -32 dBm, as its products at -40 dBm sit near the solver's noise. The bench fails when
 a product rises by less than 2.5 or more than 3.5 dB for each dB of input between its two levels.
 
-SETTLING_PARAGRAPH
+The bias feeds settle over about 100 ns, far longer than a level's 1.5 ns. The settling study
+(Settling of the compression reading in doc/studies.md) holds one 24 GHz tone at ip1db_24 for
+100 ns. At tt the gain falls 0.16 dB further by the end, as both stage currents settle lower, and
+with the fall's slope there of 0.19 dB for each dB (from the compression bench's levels) the settled
+compression point is about 0.8 dB lower. At ss_cold, the corner that sets the row, the settled fall
+is 0.02 dB larger, which moves ip1db_24 by less than 0.1 dB. The rows and tables give the readings
+after 1.5 ns.
 
 ![Output against input in both bands](power_transfer.png)
 
