@@ -214,7 +214,7 @@ around it schematic, unless the entry says otherwise.
      - serious
      - Pins vss (input side and substrate) and vss_out (output side), with the substrate on
        vss alone.
-     - The project row mu_ground. ``make studies`` finds 4.38 pH (ff_cold) as the largest
+     - The project row mu_ground. ``make studies`` finds 4.45 pH (ff_cold) as the largest
        inductance both pins may share, which the datasheet gives.
    * - G2
      - supply_cb_base drove a net inside a cascode cell, which does not survive extraction, so

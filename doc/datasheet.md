@@ -374,7 +374,7 @@ The interstage, stage 2's bypass returns, notch 2, load 2's coils and the output
 vss_out. mu stays above 1 with 10 pH in series with each pin (the mu_ground row). Inductance that
 both pins share acts much more strongly, because it couples the output's return into the input, so
 the chip must keep the two pins apart down to its ground plane. The largest shared inductance that
-still holds mu above 1 at every corner is 4.38 pH (ff_cold), from the shared ground study of
+still holds mu above 1 at every corner is 4.45 pH (ff_cold), from the shared ground study of
 `make studies` with the extracted core.
 
 The substrate is on vss, so the capacitance of stage 2's wiring to the substrate also returns
