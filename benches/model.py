@@ -10,13 +10,16 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import FREQUENCY_TOLERANCE, FigureError, noise_figure_db, read_table  # noqa: E402
+from figures import (COMPRESSION_SEARCHES, FREQUENCY_TOLERANCE, FigureError, compression_search,  # noqa: E402
+                     noise_figure_db, read_table, record_tones, tone_gain_db)
 from runner import NUMBER  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "lna2460.sp"
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
 CHAIN_DECK = ROOT / "benches" / "model_chain.sp"
+LARGE_SIGNAL_DECK = ROOT / "benches" / "model_large_signal.sp"
+COMPRESSION_DECK = ROOT / "benches" / "compression.sp"
 MODEL_SOURCES = (ROOT / "model" / "lna2460.sv", ROOT / "benches" / "model_measure.sv")
 MEASURE_TOP = "model_measure"
 
@@ -32,8 +35,27 @@ NOISE_BANDS_GHZ = (24, 40, 60)
 
 MODEL_FIGURES = ("model_gain_24_db", "model_gain_40_db", "model_gain_60_db", "model_rejection_db",
                  "model_nf_24_db", "model_nf_60_db", "model_supply_low_db", "model_supply_24_db",
-                 "model_supply_60_db")
+                 "model_supply_60_db", "model_ip1db_24_dbm", "model_ip1db_60_dbm")
 BIAS_FIGURES = ("ic1_ma", "ic2_ma")
+
+# records of the large-signal deck, STAGE_GHZ_STEP.dat with step 0 the reference at -40 dBm
+# Each model band's tone, on the 1 GHz grid of the records.
+TONE_HZ = {24: 24e9, 60: 61e9, 40: 41e9}
+PILOT_HZ = 24e9
+STAGES = ("stage1", "stage2")
+# A strong tone in another band counts this many times in a stage's drive, as in model/lna2460.sv.
+CROSS_WEIGHT = 2.0
+SHAPE_RANGE = (0.1, 20.0)
+# Drops below this are within the records' numerical noise, so we read them as this much.
+LEAST_DROP_DB = 0.02
+
+# The chain's compression search runs with a longer settle than benches/compression.sp gives it.
+# In the chain, stage 2's base sags for about 1.5 ns after a 24 GHz tone turns on, which the cut
+# does not show, and the gain is down while it lasts. With 0.5 ns to settle, ip1db_24 at ff_cold
+# reads 1.4 dB below the settled figure.
+CHAIN_SETTLE = 1.5e-9
+SETTLE_LINE = re.compile(r"(?m)^set settle = (\S+)\s*$")
+NETWORKS_LINE = re.compile(r"(?m)^\.include benches/networks\.sp[ \t]*\n")
 
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)\s*$")
 NGSPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
@@ -173,6 +195,73 @@ def block_parameters(folder):
     return parameters
 
 
+def level_drop(folder, stage, tone, step, watched=None):
+    """Incident wave of the tone at the stage input in one step, and the watched tone's gain drop
+    against step 0, the reference.
+
+    The incident wave is half the source EMF. The watched tone is the driven one unless given.
+    """
+    frequencies = (tone, watched) if watched else (tone,)
+    readings = []
+    for record in (0, step):
+        path = Path(folder) / f"{stage}_{tone / 1e9:g}_{record}.dat"
+        try:
+            output, source = record_tones(path, frequencies)
+        except FigureError as error:
+            raise BenchError(str(error)) from error
+        readings.append((float(abs(source[0])) / 2, tone_gain_db(output[-1], source[-1])))
+    (_, reference_gain), (amplitude, gain) = readings
+    return amplitude, reference_gain - gain
+
+
+def rapp_saturation(amplitude, drop, shape, weight=1.0):
+    """Saturating amplitude s at which the limiter's drop (10/p) log10(1 + (w (a/s)^2)^p) is this drop."""
+    excess = 10 ** (shape * max(drop, LEAST_DROP_DB) / 10) - 1
+    return amplitude * math.sqrt(weight) / excess ** (1 / (2 * shape))
+
+
+def rapp_fit(lower, upper, what):
+    """Shape and saturating amplitude of the Rapp curve through two (amplitude, drop) points."""
+    (low_amplitude, low_drop), (high_amplitude, high_drop) = lower, upper
+    span_db = 20 * math.log10(high_amplitude / low_amplitude)
+    if not 0 < low_drop < high_drop < low_drop + span_db:
+        raise BenchError(f"{what} drops {low_drop:.3f} and {high_drop:.3f} dB over {span_db:.1f} dB "
+                         "do not fit a limiter")
+
+    # nil at the shape whose curve passes through both points
+    def mismatch(shape):
+        return (math.log(10 ** (shape * high_drop / 10) - 1) - math.log(10 ** (shape * low_drop / 10) - 1)
+                - 2 * shape * math.log(high_amplitude / low_amplitude))
+
+    low, high = SHAPE_RANGE
+    if mismatch(low) <= 0 or mismatch(high) >= 0:
+        raise BenchError(f"{what} needs a shape outside {low:g} to {high:g}")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if mismatch(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    shape = (low + high) / 2
+    return shape, rapp_saturation(high_amplitude, high_drop, shape)
+
+
+def saturation_parameters(folder):
+    """Each stage's shape from its 24 GHz curve, and its saturating amplitude in each band."""
+    parameters = {}
+    for stage in STAGES:
+        curve = [level_drop(folder, stage, TONE_HZ[24], step) for step in (1, 2)]
+        if curve[1][0] <= curve[0][0]:
+            raise BenchError(f"{stage} at 24 GHz has its upper level at or below its lower one")
+        shape, parameters[f"{stage}_saturation_24_v"] = rapp_fit(*curve, f"{stage} at 24 GHz")
+        amplitude, drop = level_drop(folder, stage, TONE_HZ[60], 1)
+        parameters[f"{stage}_saturation_60_v"] = rapp_saturation(amplitude, drop, shape)
+        amplitude, drop = level_drop(folder, stage, TONE_HZ[40], 1, PILOT_HZ)
+        parameters[f"{stage}_saturation_40_v"] = rapp_saturation(amplitude, drop, shape, CROSS_WEIGHT)
+        parameters[f"{stage}_shape"] = shape
+    return parameters
+
+
 def write_parameters(path, parameters, corner):
     lines = [f"# lna2460 model parameters at {corner}, written by benches/model.py from its block simulations"]
     for name, value in parameters.items():
@@ -194,16 +283,44 @@ def run_model(folder, parameter_path):
     return printed_figures(result.stdout, MODEL_FIGURES)
 
 
+def chain_compression_deck(body, header, netlist):
+    """benches/compression.sp for this bench, with CHAIN_SETTLE at least and without the networks."""
+    settles = SETTLE_LINE.findall(body)
+    if len(settles) != 1:
+        raise BenchError(f"expected one settle line in {COMPRESSION_DECK.name}, found {len(settles)}")
+    settle = max(float(settles[0]), CHAIN_SETTLE)
+    body = SETTLE_LINE.sub(f"set settle = {settle:g}", body)
+    # The bench's cell list puts the networks in the netlist already, so we drop the deck's copy
+    # as signoff does.
+    return compose(NETWORKS_LINE.sub("", body), header, netlist)
+
+
+def chain_compression(folder):
+    """ip1db_24 and ip1db_60 of the chain's compression search, in dBm."""
+    found = {}
+    for name in ("ip1db_24", "ip1db_60"):
+        record, (frequency,), _ = COMPRESSION_SEARCHES[name]
+        try:
+            found[name] = compression_search(folder, record, frequency)[0]
+        except FigureError as error:
+            raise BenchError(str(error)) from error
+    return found
+
+
 def chain_gain_db(folder):
     output = read_complex(Path(folder) / "chain.dat", CHAIN_HZ, ("output",))["output"]
     return db_deg(incident_ratio(at(CHAIN_HZ, output, 24)))[0]
 
 
-def report(bias, model, chain_db):
-    """Printed figure lines, with the gain error as an absolute value in dB."""
+def report(bias, model, chain_db, chain_ip1db):
+    """Printed figure lines, with each error as an absolute value in dB."""
     lines = [f"{name} = {value:.4f}" for name, value in {**bias, **model}.items()]
     lines.append(f"chain_gain_24_db = {chain_db:.4f}")
     lines.append(f"gain_error_24_db = {abs(model['model_gain_24_db'] - chain_db):.4f}")
+    for band in ("24", "60"):
+        chain = chain_ip1db[f"ip1db_{band}"]
+        lines.append(f"chain_ip1db_{band}_dbm = {chain:.4f}")
+        lines.append(f"ip1db_error_{band}_db = {abs(model[f'model_ip1db_{band}_dbm'] - chain):.4f}")
     return lines
 
 
@@ -222,17 +339,26 @@ def main():
         blocks.write_text(compose(BLOCKS_DECK.read_text(encoding="utf-8"), header, netlist, top + "\n"),
                           encoding="utf-8")
         bias = printed_figures(run_ngspice(blocks, folder), BIAS_FIGURES)
+        large_signal = folder / "model_large_signal.sp"
+        large_signal.write_text(compose(LARGE_SIGNAL_DECK.read_text(encoding="utf-8"), header, netlist,
+                                        top + "\n"), encoding="utf-8")
+        run_ngspice(large_signal, folder)
         parameter_path = folder / "lna2460.parameters"
-        write_parameters(parameter_path, block_parameters(folder), corner)
+        write_parameters(parameter_path, {**block_parameters(folder), **saturation_parameters(folder)}, corner)
         model = run_model(folder, parameter_path)
         chain = folder / "model_chain.sp"
         chain.write_text(compose(CHAIN_DECK.read_text(encoding="utf-8"), header, netlist), encoding="utf-8")
         run_ngspice(chain, folder)
         chain_db = chain_gain_db(folder)
+        compression = folder / "compression.sp"
+        compression.write_text(chain_compression_deck(COMPRESSION_DECK.read_text(encoding="utf-8"), header,
+                                                      netlist), encoding="utf-8")
+        run_ngspice(compression, folder)
+        chain_ip1db = chain_compression(folder)
     except (BenchError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
-    print("\n".join(report(bias, model, chain_db)))
+    print("\n".join(report(bias, model, chain_db, chain_ip1db)))
     return 0
 
 

@@ -9,7 +9,9 @@ module model_measure #(
   localparam real BANDWIDTH = 1e9;
   localparam real PERIOD = 1.0e12 / BANDWIDTH;
   localparam int SAMPLES = 4096;
-  localparam real DRIVE = 0.01;
+  // -90 dBm, far below compression
+  localparam real DRIVE = 1.0e-5;
+  localparam real COMPRESSION_DB = 1.0;
   localparam real THERMAL = 1.380649e-23 * 290.0 * BANDWIDTH * 50.0;
 
   real rfin_24 = 0.0, rfin_40 = 0.0, rfin_60 = 0.0;
@@ -37,6 +39,15 @@ module model_measure #(
     if (rfout_24 != rfout_24 || rfout_40 != rfout_40 || rfout_60 != rfout_60
         || rfout_low != rfout_low)
       $fatal(1, "model_measure: an output is NaN at %0t", $time);
+
+  task automatic drive(int band, real amplitude);
+    case (band)
+      24: rfin_24 = amplitude;
+      40: rfin_40 = amplitude;
+      60: rfin_60 = amplitude;
+      default: $fatal(1, "model_measure: no input for band %0d", band);
+    endcase
+  endtask
 
   function automatic real output_of(int band);
     case (band)
@@ -66,26 +77,58 @@ module model_measure #(
     return 20.0 * $log10(ratio);
   endfunction
 
+  // amplitude of the incident wave that makes this power available from 50 ohm
+  function automatic real amplitude_of(real dbm);
+    return $sqrt(2.0 * 50.0 * 1.0e-3 * 10.0 ** (dbm / 10.0));
+  endfunction
+
+  // gain at one input amplitude
+  // We read the output at +a and at -a within one noise draw, which cancels the noise, and then
+  // wait out the draw so that the next call starts halfway between draws again.
+  task automatic gain_at(int band, real amplitude, output real gain);
+    real positive, negative;
+    drive(band, amplitude);
+    #1;
+    positive = output_of(band);
+    drive(band, -amplitude);
+    #1;
+    negative = output_of(band);
+    drive(band, 0.0);
+    #(PERIOD - 2);
+    gain = (positive - negative) / (2.0 * amplitude);
+  endtask
+
+  // input level in dBm at which the gain falls 1 dB below small_signal, by bisection
+  task automatic compression_point(int band, real small_signal, output real level);
+    real low = -80.0;
+    real high = 40.0;
+    real gain;
+    gain_at(band, amplitude_of(high), gain);
+    if (db(gain) > db(small_signal) - COMPRESSION_DB)
+      $fatal(1, "model_measure: band %0d is not 1 dB down at %.0f dBm", band, high);
+    repeat (40) begin
+      level = (low + high) / 2.0;
+      gain_at(band, amplitude_of(level), gain);
+      if (db(gain) <= db(small_signal) - COMPRESSION_DB) high = level;
+      else low = level;
+    end
+    level = (low + high) / 2.0;
+  endtask
+
   real mean, rms;
   real gain_24, gain_40, gain_60;
   real nf_24, nf_60;
   real supply_low, supply_24, supply_60;
+  real ip1db_24, ip1db_60;
 
   initial begin
     #(PERIOD / 2.0);
 
-    rfin_24 = DRIVE;
-    measure(24, mean, rms);
-    gain_24 = mean / DRIVE;
-    rfin_24 = 0.0;
-    rfin_40 = DRIVE;
-    measure(40, mean, rms);
-    gain_40 = mean / DRIVE;
-    rfin_40 = 0.0;
-    rfin_60 = DRIVE;
-    measure(60, mean, rms);
-    gain_60 = mean / DRIVE;
-    rfin_60 = 0.0;
+    gain_at(24, DRIVE, gain_24);
+    gain_at(40, DRIVE, gain_40);
+    gain_at(60, DRIVE, gain_60);
+    compression_point(24, gain_24, ip1db_24);
+    compression_point(60, gain_60, ip1db_60);
 
     // the model's in-phase noise, referred back through the gain
     measure(24, mean, rms);
@@ -116,6 +159,8 @@ module model_measure #(
     $display("model_supply_low_db = %.4f", db(supply_low));
     $display("model_supply_24_db = %.4f", db(supply_24));
     $display("model_supply_60_db = %.4f", db(supply_60));
+    $display("model_ip1db_24_dbm = %.4f", ip1db_24);
+    $display("model_ip1db_60_dbm = %.4f", ip1db_60);
     $finish;
   end
 

@@ -22,6 +22,9 @@ module lna2460 #(
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real T0 = 290.0;
   localparam real Z0 = 50.0;
+  // A strong tone in another band takes a weak tone's gain down twice as fast as its own, as in a
+  // cubic, so the other bands count twice in a stage's drive.
+  localparam real CROSS_WEIGHT = 2.0;
 
   // frequency 2 stands for below 2 GHz
   const int frequencies[4] = '{2, 24, 40, 60};
@@ -102,6 +105,14 @@ module lna2460 #(
     return 0;
   endfunction
 
+  function automatic bit is_compression(string name);
+    if (name == "stage1_shape" || name == "stage2_shape") return 1;
+    foreach (bands[i])
+      if (name == $sformatf("stage1_saturation_%0d_v", bands[i]) ||
+          name == $sformatf("stage2_saturation_%0d_v", bands[i])) return 1;
+    return 0;
+  endfunction
+
   function automatic bit is_digit(byte character);
     return character >= "0" && character <= "9";
   endfunction
@@ -172,6 +183,12 @@ module lna2460 #(
       add_name($sformatf("stage1_nf_%0d_db", bands[i]));
       add_name($sformatf("stage2_nf_%0d_db", bands[i]));
     end
+    foreach (bands[i]) begin
+      add_name($sformatf("stage1_saturation_%0d_v", bands[i]));
+      add_name($sformatf("stage2_saturation_%0d_v", bands[i]));
+    end
+    add_name("stage1_shape");
+    add_name("stage2_shape");
 
     file = $fopen(parameter_file, "r");
     if (file == 0) $fatal(1, "lna2460: cannot open parameter file '%s'", parameter_file);
@@ -197,6 +214,8 @@ module lna2460 #(
         $fatal(1, "lna2460: %s line %0d: %s is not finite", parameter_file, line_number, name);
       if (is_noise_figure(name) && number < 0.0)
         $fatal(1, "lna2460: %s line %0d: %s is below 0 dB", parameter_file, line_number, name);
+      if (is_compression(name) && number <= 0.0)
+        $fatal(1, "lna2460: %s line %0d: %s is not above 0", parameter_file, line_number, name);
       if (is_stage1_output_match(name) && number >= 0.0)
         $fatal(1, "lna2460: %s line %0d: %s is 0 dB or more, so stage 1 has no available gain",
                parameter_file, line_number, name);
@@ -223,6 +242,11 @@ module lna2460 #(
     return 10.0 ** (db / 20.0);
   endfunction
 
+  // incident wave at stage 2's input per volt at rfin, |S21A / (1 - S22A S11B)|
+  function automatic real stage2_incident(int frequency);
+    return magnitude(term("stage1_s21", frequency)) / magnitude(loop(frequency));
+  endfunction
+
   function automatic real supply(int frequency);
     complex_t into_stage2 = sum(term("stage1_supply", frequency),
                                 product(term("stage1_s22", frequency),
@@ -242,18 +266,71 @@ module lna2460 #(
     return gain(band) * $sqrt(f * BOLTZMANN * T0 * noise_bandwidth * Z0);
   endfunction
 
+  // soft limiter
+  // (a / s)^2, a band's swing at a stage input against its saturating amplitude
+  function automatic real swing(real amplitude, real saturation);
+    return (amplitude / saturation) * (amplitude / saturation);
+  endfunction
+
+  // Rapp gain factor (1 + d^p)^(-1/(2p)) at drive d and shape p
+  function automatic real limiter(real drive, real shape);
+    return (1.0 + drive ** shape) ** (-0.5 / shape);
+  endfunction
+
   // figures of each band
   real gain_24, gain_40, gain_60;
+  real stage2_incident_24, stage2_incident_40, stage2_incident_60;
+  real stage1_saturation_24, stage1_saturation_40, stage1_saturation_60, stage1_shape;
+  real stage2_saturation_24, stage2_saturation_40, stage2_saturation_60, stage2_shape;
   real supply_low, supply_24, supply_60;
   real sigma_24, sigma_40, sigma_60;
   real noise_24, noise_40, noise_60;
   integer seed_24, seed_40, seed_60;
 
+  // compression
+  // Every factor stays 1 until the parameters are read.
+  bit ready = 0;
+  real stage1_swing_24, stage1_swing_40, stage1_swing_60;
+  real stage2_in_24, stage2_in_40, stage2_in_60;
+  real stage2_swing_24, stage2_swing_40, stage2_swing_60;
+  real stage1_factor_24 = 1.0, stage1_factor_40 = 1.0, stage1_factor_60 = 1.0;
+  real stage2_factor_24 = 1.0, stage2_factor_40 = 1.0, stage2_factor_60 = 1.0;
+
+  always @(rfin_24, rfin_40, rfin_60, ready)
+    if (ready) begin
+      // stage 1, driven by the incident waves at rfin
+      stage1_swing_24 = swing(rfin_24, stage1_saturation_24);
+      stage1_swing_40 = swing(rfin_40, stage1_saturation_40);
+      stage1_swing_60 = swing(rfin_60, stage1_saturation_60);
+      stage1_factor_24 = limiter(stage1_swing_24 + CROSS_WEIGHT * (stage1_swing_40 + stage1_swing_60),
+                                 stage1_shape);
+      stage1_factor_40 = limiter(stage1_swing_40 + CROSS_WEIGHT * (stage1_swing_24 + stage1_swing_60),
+                                 stage1_shape);
+      stage1_factor_60 = limiter(stage1_swing_60 + CROSS_WEIGHT * (stage1_swing_24 + stage1_swing_40),
+                                 stage1_shape);
+
+      // stage 2, driven by stage 1's output through the loop
+      stage2_in_24 = stage1_factor_24 * stage2_incident_24 * rfin_24;
+      stage2_in_40 = stage1_factor_40 * stage2_incident_40 * rfin_40;
+      stage2_in_60 = stage1_factor_60 * stage2_incident_60 * rfin_60;
+      stage2_swing_24 = swing(stage2_in_24, stage2_saturation_24);
+      stage2_swing_40 = swing(stage2_in_40, stage2_saturation_40);
+      stage2_swing_60 = swing(stage2_in_60, stage2_saturation_60);
+      stage2_factor_24 = limiter(stage2_swing_24 + CROSS_WEIGHT * (stage2_swing_40 + stage2_swing_60),
+                                 stage2_shape);
+      stage2_factor_40 = limiter(stage2_swing_40 + CROSS_WEIGHT * (stage2_swing_24 + stage2_swing_60),
+                                 stage2_shape);
+      stage2_factor_60 = limiter(stage2_swing_60 + CROSS_WEIGHT * (stage2_swing_24 + stage2_swing_40),
+                                 stage2_shape);
+    end
+
   // outputs
   // The ripple adds to the signal in phase, which is the worst case.
-  assign rfout_24 = gain_24 * rfin_24 + supply_24 * vcc_ripple_24 + noise_24;
-  assign rfout_40 = gain_40 * rfin_40 + noise_40;
-  assign rfout_60 = gain_60 * rfin_60 + supply_60 * vcc_ripple_60 + noise_60;
+  assign rfout_24 = gain_24 * stage1_factor_24 * stage2_factor_24 * rfin_24
+                    + supply_24 * vcc_ripple_24 + noise_24;
+  assign rfout_40 = gain_40 * stage1_factor_40 * stage2_factor_40 * rfin_40 + noise_40;
+  assign rfout_60 = gain_60 * stage1_factor_60 * stage2_factor_60 * rfin_60
+                    + supply_60 * vcc_ripple_60 + noise_60;
   assign rfout_low = supply_low * vcc_ripple_low;
 
   initial begin
@@ -267,6 +344,18 @@ module lna2460 #(
     sigma_24 = noise_rms(24);
     sigma_40 = noise_rms(40);
     sigma_60 = noise_rms(60);
+    stage2_incident_24 = stage2_incident(24);
+    stage2_incident_40 = stage2_incident(40);
+    stage2_incident_60 = stage2_incident(60);
+    stage1_saturation_24 = value("stage1_saturation_24_v");
+    stage1_saturation_40 = value("stage1_saturation_40_v");
+    stage1_saturation_60 = value("stage1_saturation_60_v");
+    stage1_shape = value("stage1_shape");
+    stage2_saturation_24 = value("stage2_saturation_24_v");
+    stage2_saturation_40 = value("stage2_saturation_40_v");
+    stage2_saturation_60 = value("stage2_saturation_60_v");
+    stage2_shape = value("stage2_shape");
+    ready = 1;
     // Offset the band seeds widely, since nearby seeds give nearly equal first draws.
     seed_24 = seed;
     seed_40 = seed + 32'h2545f491;

@@ -68,6 +68,46 @@ module model_check #(
 
   real square_24, square_40, square_60, product_24_60;
 
+  task automatic drive(int band, real amplitude);
+    case (band)
+      24: rfin_24 = amplitude;
+      40: rfin_40 = amplitude;
+      60: rfin_60 = amplitude;
+      default: $fatal(1, "model_check: no input for band %0d", band);
+    endcase
+  endtask
+
+  // gain at one amplitude from the outputs at +a and -a within one noise draw, noise cancelled
+  task automatic gain_at(int band, real amplitude, output real gain);
+    real positive, negative;
+    drive(band, amplitude);
+    #1;
+    positive = band == 24 ? rfout_24 : band == 40 ? rfout_40 : rfout_60;
+    drive(band, -amplitude);
+    #1;
+    negative = band == 24 ? rfout_24 : band == 40 ? rfout_40 : rfout_60;
+    drive(band, 0.0);
+    #(PERIOD - 2);
+    gain = (positive - negative) / (2.0 * amplitude);
+  endtask
+
+  // gain drop in dB at amplitude against 1 uV
+  real small_signal, large_signal;
+  task automatic check_drop(string name, int band, real amplitude, real expected);
+    gain_at(band, 1.0e-6, small_signal);
+    gain_at(band, amplitude, large_signal);
+    check(name, db(small_signal) - db(large_signal), expected, 0.005);
+  endtask
+
+  // gain drop in dB of a 1 mV tone once a blocker of amplitude is on in another band
+  task automatic check_desense(string name, int band, int blocker_band, real amplitude, real expected);
+    gain_at(band, 1.0e-3, small_signal);
+    drive(blocker_band, amplitude);
+    gain_at(band, 1.0e-3, large_signal);
+    drive(blocker_band, 0.0);
+    check(name, db(small_signal) - db(large_signal), expected, 0.005);
+  endtask
+
   initial begin
     check_outputs();
     #(PERIOD / 2.0);
@@ -143,6 +183,27 @@ module model_check #(
     check("noise_60_rms", $sqrt(square_60) / 2.3668e-4, 1.0, 0.05);
     // bands draw independently
     check("noise_correlation_24_60", product_24_60 / $sqrt(square_24 * square_60), 0.0, 0.1);
+
+    // compression, each stage (1 + d^p)^(-1/(2p)), so a drop of (10/p) log10(1 + d^p)
+    // d sums (a / s)^2 at the stage input, another band's twice.
+    // 24 GHz alone: stage 2, p = 1 and s = 1 V, is 1 dB down at d = 10^0.1 - 1 = 0.2589, that is
+    //   0.50885 V into stage 2. Stage 1's 3.9811 over the loop's 1.2512 gives 3.1818 V into stage 2
+    //   per volt at rfin, so rfin is 0.15992 V (-5.9218 dBm available). Stage 1, s = 1000 V, takes
+    //   1e-15 dB off there.
+    check_drop("compression_24_db", 24, 0.15992, 1.0);
+    // 60 GHz alone: stage 1, p = 2 and s = 0.5 V, is 1 dB down at d^2 = 10^0.2 - 1 = 0.5849, that is
+    //   d = 0.76478 and rfin 0.5 sqrt(d) = 0.43726 V (2.8148 dBm). Stage 2, s = 1000 V, takes 8e-6 dB
+    //   off.
+    check_drop("compression_60_db", 60, 0.43726, 1.0);
+    // 60 GHz at 0.25 V: stage 1 at d = 0.25 loses 5 log10(1 + 0.0625) = 0.1316 dB.
+    check_drop("compression_60_quarter_db", 60, 0.25, 0.1316);
+    // 24 GHz beside 0.25 V at 60 GHz: stage 1 at d = 2 * 0.25 = 0.5 takes 5 log10(1 + 0.25)
+    //   = 0.4846 dB off 24 GHz, and stage 2 6.6e-6 dB. With the other band counted once it would
+    //   be 0.1316 dB.
+    check_desense("desense_24_by_60_db", 24, 60, 0.25, 0.4846);
+    // 60 GHz beside 0.15714 V at 24 GHz: that is 0.5 V into stage 2, so d = 2 * 0.25 = 0.5 there and
+    //   60 GHz loses 10 log10(1.5) = 1.7609 dB, while stage 1 takes 4e-15 dB off it.
+    check_desense("desense_60_by_24_db", 60, 24, 0.15714, 1.7609);
 
     $display("model_check: PASS");
     $finish;

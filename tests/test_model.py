@@ -37,7 +37,8 @@ def test_measure_bench_gives_the_hand_answers(tmp_path):
     figures = measure(tmp_path, CASES / "model_hand.parameters")
     assert list(figures) == ["model_gain_24_db", "model_gain_40_db", "model_gain_60_db",
                              "model_rejection_db", "model_nf_24_db", "model_nf_60_db",
-                             "model_supply_low_db", "model_supply_24_db", "model_supply_60_db"]
+                             "model_supply_low_db", "model_supply_24_db", "model_supply_60_db",
+                             "model_ip1db_24_dbm", "model_ip1db_60_dbm"]
     assert figures["model_gain_24_db"] == pytest.approx(18.0535, abs=0.05)
     assert figures["model_gain_40_db"] == pytest.approx(-9.0669, abs=0.05)
     assert figures["model_gain_60_db"] == pytest.approx(20.0, abs=0.05)
@@ -48,6 +49,9 @@ def test_measure_bench_gives_the_hand_answers(tmp_path):
     assert figures["model_supply_low_db"] == pytest.approx(-27.9588, abs=0.05)
     assert figures["model_supply_24_db"] == pytest.approx(-24.1858, abs=0.05)
     assert figures["model_supply_60_db"] == pytest.approx(-21.9644, abs=0.05)
+    # stage 2 sets 24 GHz and stage 1 sets 60 GHz
+    assert figures["model_ip1db_24_dbm"] == pytest.approx(-5.9218, abs=0.01)
+    assert figures["model_ip1db_60_dbm"] == pytest.approx(2.8148, abs=0.01)
 
 
 def test_rejection_is_from_the_weaker_band_60(tmp_path):
@@ -76,13 +80,15 @@ def test_missing_file_fails(tmp_path):
     ("infinite", "stage1_s21_24_deg is not finite"),
     ("noise_figure", "stage1_nf_24_db is below 0 dB"),
     ("unity_match", "stage1_s22_24_db is 0 dB or more"),
+    ("saturation_zero", "stage1_saturation_24_v is not above 0"),
+    ("shape_negative", "stage2_shape is not above 0"),
 ])
 def test_garbled_line_fails_naming_file_and_line(tmp_path, case, message):
     parameters = CASES / f"model_{case}.parameters"
     assert f"lna2460: {parameters} line 4: {message}" in failure(tmp_path, parameters)
 
 
-def test_missing_name_fails(tmp_path):
-    parameters = CASES / "model_missing.parameters"
-    assert f"lna2460: {parameters} line 64: end of file without stage2_nf_60_db" in failure(
-        tmp_path, parameters)
+@pytest.mark.parametrize("case, name", [("missing", "stage2_nf_60_db"), ("missing_shape", "stage2_shape")])
+def test_missing_name_fails(tmp_path, case, name):
+    parameters = CASES / f"model_{case}.parameters"
+    assert f"lna2460: {parameters} line 73: end of file without {name}" in failure(tmp_path, parameters)

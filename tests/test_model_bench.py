@@ -151,12 +151,23 @@ def test_printed_figures_reads_each_name_once():
             model.printed_figures(garbled, ("ic1_ma", "ic2_ma"))
 
 
+MODEL_IP1DB = {"model_ip1db_24_dbm": -22.0, "model_ip1db_60_dbm": -18.0}
+CHAIN_IP1DB = {"ip1db_24": -22.5, "ip1db_60": -17.25}
+
+
 @pytest.mark.parametrize("model_db, chain_db", [(18.5, 18.0), (18.0, 18.5)])
 def test_gain_error_is_absolute_either_way(model_db, chain_db):
-    lines = model.report({"ic1_ma": 3.6}, {"model_gain_24_db": model_db}, chain_db)
-    assert lines[-1] == "gain_error_24_db = 0.5000"
+    lines = model.report({"ic1_ma": 3.6}, {"model_gain_24_db": model_db, **MODEL_IP1DB}, chain_db, CHAIN_IP1DB)
+    assert "gain_error_24_db = 0.5000" in lines
     assert f"model_gain_24_db = {model_db:.4f}" in lines
     assert f"chain_gain_24_db = {chain_db:.4f}" in lines
+
+
+def test_compression_errors_are_absolute_either_way():
+    lines = model.report({}, {"model_gain_24_db": 18.0, **MODEL_IP1DB}, 18.0, CHAIN_IP1DB)
+    assert lines[-4:] == ["chain_ip1db_24_dbm = -22.5000", "ip1db_error_24_db = 0.5000",
+                          "chain_ip1db_60_dbm = -17.2500", "ip1db_error_60_db = 0.7500"]
+    assert "model_ip1db_24_dbm = -22.0000" in lines
 
 
 def test_chain_gain_at_24_ghz(tmp_path):
@@ -180,3 +191,135 @@ def test_run_model_fails_when_the_model_stops(tmp_path):
 def test_run_model_reads_the_measuring_bench(tmp_path):
     figures = model.run_model(tmp_path, model.ROOT / "tests" / "cases" / "model_hand.parameters")
     assert set(figures) == set(model.MODEL_FIGURES)
+
+
+# large-signal records of stages that are Rapp limiters
+# shape and saturating amplitude in V of the incident wave, by band
+STAGES = {"stage1": (1.2, {24: 0.15, 40: 0.4, 60: 0.3}), "stage2": (0.9, {24: 0.2, 40: 0.35, 60: 0.25})}
+# levels in dBm of the large-signal deck, reference first
+LEVELS = {"stage1": {24: (-40, -24, -16), 60: (-40, -16), 40: (-40, -14)},
+          "stage2": {24: (-40, -18, -11), 60: (-40, -8), 40: (-40, -11)}}
+RECORD_HZ = {24: 24e9, 60: 61e9, 40: 41e9}
+PILOT_DBM = -40
+
+
+def emf(dbm):
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def rapp_factor(incident, shape, saturation, band):
+    """Gain factor of band in a stage driven by the incident waves {band: amplitude}."""
+    drive = sum((1 if other == band else model.CROSS_WEIGHT) * (amplitude / saturation[other]) ** 2
+                for other, amplitude in incident.items())
+    return (1 + drive**shape) ** (-1 / (2 * shape))
+
+
+def write_stage_record(path, tones, shape, saturation, linear=False):
+    """A record of source tones {band: (frequency, EMF)} and the limiter's output of each, at a gain of 3."""
+    time = 0.5e-9 + np.arange(4001) * 0.25e-12
+    incident = {band: amplitude / 2 for band, (_, amplitude) in tones.items()}
+    source = np.zeros_like(time)
+    output = np.zeros_like(time)
+    for index, (band, (frequency, amplitude)) in enumerate(tones.items()):
+        wave = np.sin(2 * np.pi * frequency * time + 0.3 * index)
+        factor = 1 if linear else rapp_factor(incident, shape, saturation, band)
+        source += amplitude * wave
+        output += 3 * factor * amplitude / 2 * wave
+    lines = [" time rfout source"] + [f" {t:.10e} {o:.10e} {v:.10e}" for t, o, v in zip(time, output, source)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def large_signal(tmp_path):
+    for stage, (shape, saturation) in STAGES.items():
+        for band, levels in LEVELS[stage].items():
+            for step, level in enumerate(levels):
+                tones = {band: (RECORD_HZ[band], emf(level))}
+                # The 41 GHz records carry a 24 GHz pilot, whose drop the bench reads.
+                if band == 40:
+                    tones[24] = (24e9, emf(PILOT_DBM))
+                # The bench takes each reference as small-signal, so these are linear.
+                write_stage_record(tmp_path / f"{stage}_{RECORD_HZ[band] / 1e9:g}_{step}.dat", tones, shape,
+                                   saturation, linear=step == 0)
+    return tmp_path
+
+
+def test_saturation_parameters_of_known_limiters(large_signal):
+    parameters = model.saturation_parameters(large_signal)
+    assert len(parameters) == 8
+    for stage, (shape, saturation) in STAGES.items():
+        assert parameters[f"{stage}_shape"] == pytest.approx(shape, rel=1e-3)
+        assert parameters[f"{stage}_saturation_24_v"] == pytest.approx(saturation[24], rel=1e-3)
+        assert parameters[f"{stage}_saturation_60_v"] == pytest.approx(saturation[60], rel=1e-3)
+        # The pilot's own swing, which the bench leaves out, moves the 40 GHz reading by a little.
+        assert parameters[f"{stage}_saturation_40_v"] == pytest.approx(saturation[40], rel=0.02)
+
+
+def test_level_drop_reads_the_incident_wave_and_the_drop(large_signal):
+    shape, saturation = STAGES["stage2"]
+    amplitude, drop = model.level_drop(large_signal, "stage2", 24e9, 2)
+    assert amplitude == pytest.approx(emf(-11) / 2, rel=1e-4)
+    assert drop == pytest.approx(-20 * math.log10(rapp_factor({24: emf(-11) / 2}, shape, saturation, 24)), abs=1e-4)
+
+
+def test_level_drop_reads_the_pilot_beside_41_ghz(large_signal):
+    shape, saturation = STAGES["stage1"]
+    amplitude, drop = model.level_drop(large_signal, "stage1", 41e9, 1, 24e9)
+    assert amplitude == pytest.approx(emf(-14) / 2, rel=1e-4)
+    incident = {40: emf(-14) / 2, 24: emf(PILOT_DBM) / 2}
+    assert drop == pytest.approx(-20 * math.log10(rapp_factor(incident, shape, saturation, 24)), abs=1e-4)
+
+
+def test_rapp_fit_refuses_a_falling_drop():
+    with pytest.raises(model.BenchError, match="do not fit a limiter"):
+        model.rapp_fit((0.02, 0.4), (0.05, 0.3), "stage1 at 24 GHz")
+
+
+def test_rapp_saturation_reads_a_nil_drop_as_the_least():
+    # A drop within the noise gives the saturation of LEAST_DROP_DB, not a division by zero.
+    assert model.rapp_saturation(0.05, -0.1, 1.0) == pytest.approx(model.rapp_saturation(0.05, model.LEAST_DROP_DB, 1.0))
+
+
+@pytest.mark.parametrize("name", ["stage1_24_2.dat", "stage2_41_1.dat", "stage2_61_0.dat"])
+def test_saturation_parameters_fail_on_a_missing_record(large_signal, name):
+    (large_signal / name).unlink()
+    with pytest.raises(model.BenchError):
+        model.saturation_parameters(large_signal)
+
+
+def test_saturation_parameters_fail_on_a_garbled_record(large_signal):
+    path = large_signal / "stage1_61_1.dat"
+    path.write_text(path.read_text().replace("e-", "x-", 5))
+    with pytest.raises(model.BenchError):
+        model.saturation_parameters(large_signal)
+
+
+def test_run_model_fails_without_a_compression_parameter(tmp_path):
+    text = (model.ROOT / "tests" / "cases" / "model_hand.parameters").read_text()
+    parameters = tmp_path / "no_shape.parameters"
+    parameters.write_text("\n".join(line for line in text.splitlines() if not line.startswith("stage1_shape")) + "\n")
+    with pytest.raises(model.BenchError, match="end of file without stage1_shape"):
+        model.run_model(tmp_path, parameters)
+
+
+def test_chain_compression_deck_settles_longer_without_the_networks():
+    body = model.COMPRESSION_DECK.read_text(encoding="utf-8")
+    deck = model.chain_compression_deck(body, "/run/header.spice", "/run/cells.spice")
+    assert "networks.sp" not in deck
+    assert f"set settle = {model.CHAIN_SETTLE:g}" in deck.splitlines()
+    assert deck.count("bisection.sp") == body.count("bisection.sp")
+
+
+def test_chain_compression_deck_keeps_a_longer_settle():
+    deck = model.chain_compression_deck("title\n.control\nset settle = 3e-9\n.endc\n", "h", "n")
+    assert "set settle = 3e-09" in deck.splitlines()
+
+
+def test_chain_compression_deck_refuses_a_deck_without_one_settle():
+    with pytest.raises(model.BenchError, match="settle"):
+        model.chain_compression_deck("title\n.control\n.endc\n", "h", "n")
+
+
+def test_chain_compression_fails_without_its_records(tmp_path):
+    with pytest.raises(model.BenchError, match="compression_24_0.dat"):
+        model.chain_compression(tmp_path)

@@ -81,10 +81,11 @@ unconnected emitter in LVS and runs the main function with the extracted core at
 
 model/lna2460.sv is a real-number SystemVerilog model for top-level chip simulation. It carries the
 24 GHz and 60 GHz signals, the 40 GHz interferer and the supply ripple as amplitudes, and gives each
-band's output from the gain, noise and supply coupling of the two stages in cascade. Its parameters
-come from the model bench (benches/model.py), which simulates each stage with its networks as a
-two-port at the corner, writes the parameter file, runs the model in Icarus and compares its 24 GHz
-gain with the whole chain on the extracted core. The IP has no logic, so no synthesis flow applies
+band's output from the gain, compression, noise and supply coupling of the two stages in cascade.
+Its parameters come from the model bench (benches/model.py), which simulates each stage with its
+networks as a two-port at the corner, small-signal and with single tones, writes the parameter file,
+runs the model in Icarus and compares its 24 GHz gain and compression point with the whole chain on
+the extracted core. The IP has no logic, so no synthesis flow applies
 and there is no netlist or timing to sign off.
 
 ## Running it

@@ -160,8 +160,9 @@ lines such as 12 GHz sit lower.
 ## Model
 
 model/lna2460.sv is a real-number model for top-level chip simulation. Each band travels as an
-amplitude, and the model adds the supply ripple that reaches rfout and noise of the rms that the
-noise figure gives over the stated bandwidth. It has no logic, so no synthesis flow applies to it.
+amplitude, each stage compresses with the drive of every band at its input, and the model adds the
+supply ripple that reaches rfout and noise of the rms that the noise figure gives over the stated
+bandwidth. It has no logic, so no synthesis flow applies to it.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -181,8 +182,9 @@ first cascode, notch 1 and load 1, from rfin to the stage 1 collector node. Stag
 interstage, the second cascode, notch 2, load 2 and the output network, from that node to rfout.
 For each stage the file has S21 and the two reflections that face each other (S22 of stage 1, S11
 of stage 2) at 2, 24, 40 and 60 GHz, the ripple that each stage sends out of its ports per volt at
-vcc at 2, 24 and 60 GHz, and each stage's noise figure at 24, 40 and 60 GHz. The model cascades
-them with the two-port equations:
+vcc at 2, 24 and 60 GHz, each stage's noise figure at 24, 40 and 60 GHz, and each stage's
+saturating amplitude s in each band and its shape p. The model cascades them with the two-port
+equations and a soft limiter in each stage:
 
 | Figure | Equation |
 |---|---|
@@ -190,27 +192,45 @@ them with the two-port equations:
 | noise factor | F = F1 + (F2 - 1) / Ga1, with Ga1 = \|S21a\|^2 / (1 - \|S22a\|^2) |
 | noise rms at rfout | \|S21\| sqrt(F k T0 B Z0), T0 = 290 K, Z0 = 50 ohm, B = noise_bandwidth |
 | supply | H = T2 + S21b (T1 + S22a T2in) / (1 - S22a S11b) |
+| drive of band k at a stage | d = (a_k / s_k)^2 + 2 Σ (a_j / s_j)^2 over the other bands j |
+| stage gain factor | c = (1 + d^p)^(-1/(2p)) |
+| incident wave at stage 2 | a2 = c1 \|S21a\| a1 / \|1 - S22a S11b\| |
 
 T1 is the ripple out of stage 1's output, T2in the ripple out of stage 2's input and T2 the ripple
 out of rfout. Friis takes F2 at 50 ohm rather than at stage 1's output impedance. Each noise sample
 is the in-phase part of the band's noise, redrawn every 1/noise_bandwidth, and the ripple adds to the
-signal in phase, which is the worst case.
+signal in phase, which is the worst case. a1 is the incident wave at rfin, and each band's gain is
+scaled by c1 c2. Another band's drive counts twice, as in a cubic, where a strong tone takes a weak
+one's gain down twice as fast as its own. With it, the model at tt loses 1 dB at 24 GHz beside
+-21.8 dBm at 60 GHz, against -22.2 dBm for the chain at 61 GHz in the desense bench.
 
 The model bench (benches/model.py, the model row) runs the stage simulations on the extracted core at
 each corner, writes the file, runs the model in Icarus through benches/model_measure.sv, and compares
-the model's 24 GHz gain with the whole chain's. Its 24 GHz gain is the model_gain_own row of the
-results table, and the bench prints its other figures too. From the model in the main run,
-`signoff run signoff/lna2460.toml`:
+the model's 24 GHz gain and input 1 dB compression point with the whole chain's. Its 24 GHz gain is
+the model_gain_own row of the results table, the compression error is the model_compression_24 row,
+and the bench prints its other figures too. From the model bench at each corner, `signoff sim
+signoff/lna2460.toml model --corner CORNER`:
 
 | Figure (model) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Gain at 60 GHz (dB) | 18.57 | 19.03 | 14.43 | 18.98 |
-| Rejection at 40 GHz (dB) | 44.3 | 41.6 | 42.6 | 37.3 |
-| NF at 24 GHz (dB) | 2.94 | 2.61 | 3.91 | 2.18 |
-| NF at 60 GHz (dB) | 3.59 | 3.25 | 5.19 | 2.34 |
-| Supply transfer at 2 GHz (dB) | -47.0 | -47.5 | -47.3 | -46.8 |
-| Supply transfer at 24 GHz (dB) | -40.1 | -40.3 | -43.7 | -37.5 |
-| Supply transfer at 60 GHz (dB) | -33.0 | -32.6 | -34.4 | -35.7 |
+| Gain at 60 GHz (dB) | 17.80 | 17.34 | 12.51 | 19.83 |
+| Rejection at 40 GHz (dB) | 42.8 | 39.2 | 39.9 | 37.5 |
+| NF at 24 GHz (dB) | 2.89 | 2.54 | 3.91 | 2.09 |
+| NF at 60 GHz (dB) | 3.80 | 3.42 | 5.49 | 2.46 |
+| Supply transfer at 2 GHz (dB) | -47.1 | -47.7 | -47.4 | -47.0 |
+| Supply transfer at 24 GHz (dB) | -40.0 | -40.2 | -43.5 | -37.3 |
+| Supply transfer at 60 GHz (dB) | -32.4 | -33.2 | -35.1 | -33.4 |
+| Input 1 dB compression at 24 GHz (dBm) | -21.9 | -25.4 | -23.1 | -21.3 |
+| Input 1 dB compression at 60 GHz (dBm) | -18.7 | -19.2 | -16.3 | -18.4 |
+
+The stage simulations that give s and p drive each stage of the cut chain with one tone at a time
+at 24, 61 and 41 GHz, a reference at -40 dBm and one or two levels near compression, each a 1.5 ns
+transient. Each stage's p and its 24 GHz s come from the two 24 GHz levels, and the other bands' s
+from one level against that p. A 41 GHz tone raises its own gain in stage 1, so its s comes from the
+drop of a 24 GHz pilot beside it. The bench then runs the chain's compression search of
+benches/compression.sp with 1.5 ns to settle in place of 0.5 ns. In the chain, stage 2's base sags
+for about 1.5 ns after a 24 GHz tone turns on, and at ff_cold the 0.5 ns search puts ip1db_24 1.4 dB
+below the settled figure. The 61 GHz search reads the same either way.
 
 The model's band figures are at 24, 40 and 60 GHz alone, while the rows take the worst over each
 passband, and its NF takes stage 2 at 50 ohm, so the two differ by a few tenths of a dB.
