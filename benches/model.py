@@ -51,8 +51,7 @@ LEAST_DROP_DB = 0.02
 
 # The chain's compression search runs with a longer settle than benches/compression.sp gives it.
 # In the chain, stage 2's base sags for about 1.5 ns after a 24 GHz tone turns on, which the cut
-# does not show, and the gain is down while it lasts. With 0.5 ns to settle, ip1db_24 at ff_cold
-# reads 1.4 dB below the settled figure.
+# does not show. The model has no memory, so we compare it with the chain after that sag.
 CHAIN_SETTLE = 1.5e-9
 SETTLE_LINE = re.compile(r"(?m)^set settle = (\S+)\s*$")
 NETWORKS_LINE = re.compile(r"(?m)^\.include benches/networks\.sp[ \t]*\n")

@@ -6,25 +6,23 @@ A coordinate search over the two load tanks, starting from the values in cells/l
 
 | step | load1 parallel | load1 parallel_capacitance | load2 parallel | load2 parallel_capacitance | s21_min tt | s21_min ss_hot | s21_min ff_cold | least rejection | worst S11 |
 |---|---|---|---|---|---:|---:|---:|---:|---:|
-| start | 119p | 9.5f | 133p | 58f | 17.14 | 11.72 | 18.04 | 36.07 | -10.07 |
-| load1 parallel by -4% | 114.2p | 9.5f | 133p | 58f | 16.09 | 11.81 | 17.15 | 35.11 | -10.10 |
-| load1 parallel_capacitance by -4% | 114.2p | 9.12f | 133p | 58f | 16.07 | 11.82 | 17.13 | 35.09 | -10.11 |
-| load2 parallel by -4% | 114.2p | 9.12f | 127.7p | 58f | 15.90 | 12.05 | 16.77 | 34.85 | -10.11 |
-| load2 parallel_capacitance by -4% | 114.2p | 9.12f | 127.7p | 55.68f | 15.88 | 12.30 | 16.72 | 34.84 | -10.11 |
-| load1 parallel by -4% | 109.6p | 9.12f | 127.7p | 55.68f | 14.90 | 12.38 | 15.88 | 33.93 | -10.14 |
-| load1 parallel_capacitance by -4% | 109.6p | 8.755f | 127.7p | 55.68f | 14.88 | 12.39 | 15.87 | 33.91 | -10.14 |
-| load2 parallel by -4% | 109.6p | 8.755f | 122.6p | 55.68f | 14.65 | 12.60 | 15.47 | 33.63 | -10.14 |
-| load2 parallel_capacitance by -4% | 109.6p | 8.755f | 122.6p | 53.45f | 14.62 | 12.78 | 15.42 | 33.63 | -10.14 |
-| load1 parallel_capacitance by +2% | 109.6p | 8.93f | 122.6p | 53.45f | 14.63 | 12.79 | 15.43 | 33.64 | -10.14 |
-| load2 parallel by -2% | 109.6p | 8.93f | 120.1p | 53.45f | 14.48 | 12.82 | 15.21 | 33.48 | -10.14 |
-| load2 parallel_capacitance by -2% | 109.6p | 8.93f | 120.1p | 52.38f | 14.46 | 12.82 | 15.19 | 33.48 | -10.14 |
-| load1 parallel by +2% | 111.8p | 8.93f | 120.1p | 52.38f | 14.93 | 12.94 | 15.59 | 33.91 | -10.13 |
-| load1 parallel_capacitance by -2% | 111.8p | 8.751f | 120.1p | 52.38f | 14.92 | 12.95 | 15.58 | 33.90 | -10.13 |
-| load2 parallel by -2% | 111.8p | 8.751f | 117.7p | 52.38f | 14.76 | 13.03 | 15.36 | 33.75 | -10.13 |
-| load2 parallel_capacitance by -2% | 111.8p | 8.751f | 117.7p | 51.33f | 14.74 | 13.10 | 15.34 | 33.74 | -10.13 |
-| load1 parallel_capacitance by -1% | 111.8p | 8.663f | 117.7p | 51.33f | 14.73 | 13.11 | 15.33 | 33.74 | -10.13 |
-| load2 parallel by -1% | 111.8p | 8.663f | 116.5p | 51.33f | 14.65 | 13.14 | 15.22 | 33.66 | -10.13 |
-| load2 parallel_capacitance by -1% | 111.8p | 8.663f | 116.5p | 50.82f | 14.64 | 13.17 | 15.21 | 33.65 | -10.13 |
-| load1 parallel_capacitance by -1% | 111.8p | 8.576f | 116.5p | 50.82f | 14.63 | 13.17 | 15.21 | 33.65 | -10.13 |
-| load2 parallel by -1% | 111.8p | 8.576f | 115.3p | 50.82f | 14.54 | 13.21 | 15.09 | 33.56 | -10.13 |
-| load2 parallel_capacitance by -1% | 111.8p | 8.576f | 115.3p | 50.31f | 14.53 | 13.23 | 15.08 | 33.56 | -10.13 |
+| start | 119p | 9.5f | 133p | 58f | 15.30 | 12.24 | 16.33 | 35.64 | -10.03 |
+| load1 parallel_capacitance by -4% | 119p | 9.12f | 133p | 58f | 15.27 | 12.26 | 16.31 | 35.62 | -10.04 |
+| load2 parallel by -4% | 119p | 9.12f | 127.7p | 58f | 15.11 | 12.50 | 15.95 | 35.37 | -10.04 |
+| load2 parallel_capacitance by -4% | 119p | 9.12f | 127.7p | 55.68f | 15.09 | 12.74 | 15.90 | 35.37 | -10.04 |
+| load1 parallel_capacitance by -4% | 119p | 8.755f | 127.7p | 55.68f | 15.07 | 12.77 | 15.89 | 35.35 | -10.04 |
+| load2 parallel by -4% | 119p | 8.755f | 122.6p | 55.68f | 14.83 | 12.97 | 15.49 | 35.07 | -10.04 |
+| load2 parallel_capacitance by -4% | 119p | 8.755f | 122.6p | 53.45f | 14.80 | 13.18 | 15.44 | 35.06 | -10.04 |
+| load1 parallel_capacitance by -2% | 119p | 8.58f | 122.6p | 53.45f | 14.79 | 13.19 | 15.43 | 35.05 | -10.04 |
+| load2 parallel by -2% | 119p | 8.58f | 120.1p | 53.45f | 14.64 | 13.28 | 15.21 | 34.90 | -10.05 |
+| load2 parallel_capacitance by -2% | 119p | 8.58f | 120.1p | 52.38f | 14.63 | 13.28 | 15.19 | 34.89 | -10.05 |
+| load1 parallel by +2% | 121.4p | 8.58f | 120.1p | 52.38f | 15.15 | 13.30 | 15.63 | 35.36 | -10.02 |
+| load1 parallel_capacitance by -2% | 121.4p | 8.408f | 120.1p | 52.38f | 15.13 | 13.31 | 15.62 | 35.35 | -10.03 |
+| load2 parallel by -2% | 121.4p | 8.408f | 117.7p | 52.38f | 14.98 | 13.39 | 15.40 | 35.19 | -10.03 |
+| load2 parallel_capacitance by -2% | 121.4p | 8.408f | 117.7p | 51.33f | 14.96 | 13.46 | 15.38 | 35.19 | -10.03 |
+| load1 parallel by -1% | 120.2p | 8.408f | 117.7p | 51.33f | 14.70 | 13.49 | 15.16 | 34.95 | -10.04 |
+| load1 parallel_capacitance by -1% | 120.2p | 8.324f | 117.7p | 51.33f | 14.69 | 13.50 | 15.15 | 34.95 | -10.04 |
+| load2 parallel by -1% | 120.2p | 8.324f | 116.5p | 51.33f | 14.61 | 13.53 | 15.04 | 34.87 | -10.04 |
+| load2 parallel_capacitance by -1% | 120.2p | 8.324f | 116.5p | 50.82f | 14.60 | 13.56 | 15.03 | 34.87 | -10.04 |
+| load1 parallel_capacitance by -1% | 120.2p | 8.241f | 116.5p | 50.82f | 14.59 | 13.57 | 15.03 | 34.86 | -10.04 |
+| load2 parallel by -1% | 120.2p | 8.241f | 115.3p | 50.82f | 14.50 | 13.57 | 14.91 | 34.78 | -10.04 |
