@@ -57,9 +57,10 @@ INTERMODULATION_LEVELS = 2
 IM3_SLOPE_RANGE = (2.5, 3.5)
 FUNDAMENTAL_SLOPE_RANGE = (0.9, 1.1)
 
-# settling study, the window of the benches and the last 1 ns of a long run
+# settling study, the windows of the benches and of the model bench's chain, and the last 1 ns
 SETTLING_HZ = 24e9
-EARLY_WINDOW = (0.5e-9, 1.5e-9)
+BENCH_WINDOW = (0.5e-9, 1.5e-9)
+MODEL_WINDOW = (1.5e-9, 2.5e-9)
 
 # kick bench
 KICK_RECORD = 1e-9
@@ -466,17 +467,19 @@ def window_figures(table, start, end):
 
 
 def settling_figures(folder):
-    """Gain drop at the compression level over the benches' window and over the last 1 ns."""
+    """Gain drop at the compression level over the benches' window, the model bench's and the last 1 ns."""
     reference = read_table(os.path.join(folder, "settling_reference.dat"), ("time", "rfout", "source"))
     check_uniform(reference["time"], SETTLING_HZ, LARGE_SIGNAL_WINDOW)
     output, source = (tone_amplitudes(reference["time"], reference[name], (SETTLING_HZ,),
                                       LARGE_SIGNAL_WINDOW)[0] for name in ("rfout", "source"))
     small_signal = tone_gain_db(output, source)
     table = read_table(os.path.join(folder, "settling.dat"), ("time", "rfout", "source", "ic1", "ic2"))
-    early_gain, early_ic1, early_ic2 = window_figures(table, *EARLY_WINDOW)
+    early_gain, early_ic1, early_ic2 = window_figures(table, *BENCH_WINDOW)
+    model_gain, _, _ = window_figures(table, *MODEL_WINDOW)
     end = float(table["time"][-1])
     settled_gain, settled_ic1, settled_ic2 = window_figures(table, end - LARGE_SIGNAL_WINDOW, end)
-    return {"drop_early_db": small_signal - early_gain, "drop_settled_db": small_signal - settled_gain,
+    return {"drop_early_db": small_signal - early_gain, "drop_model_db": small_signal - model_gain,
+            "drop_settled_db": small_signal - settled_gain,
             "ic1_early_ma": early_ic1, "ic1_settled_ma": settled_ic1,
             "ic2_early_ma": early_ic2, "ic2_settled_ma": settled_ic2}
 

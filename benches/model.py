@@ -19,7 +19,7 @@ TOP = ROOT / "cells" / "lna2460.sp"
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
 CHAIN_DECK = ROOT / "benches" / "model_chain.sp"
 LARGE_SIGNAL_DECK = ROOT / "benches" / "model_large_signal.sp"
-COMPRESSION_DECK = ROOT / "benches" / "compression.sp"
+COMPRESSION_DECK = ROOT / "benches" / "model_compression.sp"
 MODEL_SOURCES = (ROOT / "model" / "lna2460.sv", ROOT / "benches" / "model_measure.sv")
 MEASURE_TOP = "model_measure"
 
@@ -49,12 +49,6 @@ SHAPE_RANGE = (0.1, 20.0)
 # Drops below this are within the records' numerical noise, so we read them as this much.
 LEAST_DROP_DB = 0.02
 
-# The chain's compression search runs with a longer settle than benches/compression.sp gives it.
-# In the chain, stage 2's base sags for about 1.5 ns after a 24 GHz tone turns on, which the cut
-# does not show. The model has no memory, so we compare it with the chain after that sag.
-CHAIN_SETTLE = 1.5e-9
-SETTLE_LINE = re.compile(r"(?m)^set settle = (\S+)\s*$")
-NETWORKS_LINE = re.compile(r"(?m)^\.include benches/networks\.sp[ \t]*\n")
 
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)\s*$")
 NGSPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
@@ -282,28 +276,13 @@ def run_model(folder, parameter_path):
     return printed_figures(result.stdout, MODEL_FIGURES)
 
 
-def chain_compression_deck(body, header, netlist):
-    """benches/compression.sp for this bench, with CHAIN_SETTLE at least and without the networks."""
-    settles = SETTLE_LINE.findall(body)
-    if len(settles) != 1:
-        raise BenchError(f"expected one settle line in {COMPRESSION_DECK.name}, found {len(settles)}")
-    settle = max(float(settles[0]), CHAIN_SETTLE)
-    body = SETTLE_LINE.sub(f"set settle = {settle:g}", body)
-    # The bench's cell list puts the networks in the netlist already, so we drop the deck's copy
-    # as signoff does.
-    return compose(NETWORKS_LINE.sub("", body), header, netlist)
-
-
 def chain_compression(folder):
-    """ip1db_24 and ip1db_60 of the chain's compression search, in dBm."""
-    found = {}
-    for name in ("ip1db_24", "ip1db_60"):
-        record, (frequency,), _ = COMPRESSION_SEARCHES[name]
-        try:
-            found[name] = compression_search(folder, record, frequency)[0]
-        except FigureError as error:
-            raise BenchError(str(error)) from error
-    return found
+    """ip1db_24 of the chain's compression search, in dBm."""
+    record, (frequency,), _ = COMPRESSION_SEARCHES["ip1db_24"]
+    try:
+        return compression_search(folder, record, frequency)[0]
+    except FigureError as error:
+        raise BenchError(str(error)) from error
 
 
 def chain_gain_db(folder):
@@ -316,10 +295,8 @@ def report(bias, model, chain_db, chain_ip1db):
     lines = [f"{name} = {value:.4f}" for name, value in {**bias, **model}.items()]
     lines.append(f"chain_gain_24_db = {chain_db:.4f}")
     lines.append(f"gain_error_24_db = {abs(model['model_gain_24_db'] - chain_db):.4f}")
-    for band in ("24", "60"):
-        chain = chain_ip1db[f"ip1db_{band}"]
-        lines.append(f"chain_ip1db_{band}_dbm = {chain:.4f}")
-        lines.append(f"ip1db_error_{band}_db = {abs(model[f'model_ip1db_{band}_dbm'] - chain):.4f}")
+    lines.append(f"chain_ip1db_24_dbm = {chain_ip1db:.4f}")
+    lines.append(f"ip1db_error_24_db = {abs(model['model_ip1db_24_dbm'] - chain_ip1db):.4f}")
     return lines
 
 
@@ -350,8 +327,8 @@ def main():
         run_ngspice(chain, folder)
         chain_db = chain_gain_db(folder)
         compression = folder / "compression.sp"
-        compression.write_text(chain_compression_deck(COMPRESSION_DECK.read_text(encoding="utf-8"), header,
-                                                      netlist), encoding="utf-8")
+        compression.write_text(compose(COMPRESSION_DECK.read_text(encoding="utf-8"), header, netlist),
+                               encoding="utf-8")
         run_ngspice(compression, folder)
         chain_ip1db = chain_compression(folder)
     except (BenchError, OSError) as error:

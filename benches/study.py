@@ -64,10 +64,11 @@ STUDIES = {
                    "the balance goal at every corner."),
     "settling": ("Settling of the compression reading",
                  "Settling of the compression reading holds one 24 GHz tone at the compression "
-                 "bench's ip1db_24 of the 55 fF case for 100 ns, and compares the gain drop over "
-                 "the benches' window from 0.5 to 1.5 ns with the drop over the last 1 ns. The "
-                 "bias feeds settle over about 100 ns, and the stage currents show how far the "
-                 "operating point has moved."),
+                 "bench's ip1db_24 of the 55 fF case for 100 ns. It gives the gain drop over the "
+                 "1 ns up to 1.5 ns, the benches' window, over the 1 ns up to 2.5 ns, the model "
+                 "bench's window for the chain, and over the last 1 ns. The bias feeds settle over "
+                 "about 100 ns, and the mean stage currents show how far the operating point has "
+                 "moved."),
     "ground": ("Shared ground inductance",
                "Shared ground inductance looks for the largest lcommon, the inductance that both "
                "ground pins share, that keeps the mu_min of sparam above 1 with no inductance in "
@@ -138,8 +139,8 @@ CASES += [Case("interstage", "emitter_50p", EMITTER_50P, "compression", ALL_CORN
 
 # settling runs, at the level that the named case's compression run finds
 SETTLING_CASE = "block_55f"
-SETTLING_CORNERS = ("tt", "ss_cold")
-SETTLING_FIGURES = ("drop_early_db", "drop_settled_db", "ic1_early_ma", "ic1_settled_ma",
+SETTLING_CORNERS = ALL_CORNERS
+SETTLING_FIGURES = ("drop_early_db", "drop_model_db", "drop_settled_db", "ic1_early_ma", "ic1_settled_ma",
                     "ic2_early_ma", "ic2_settled_ma")
 # The 100 ns run is far too long for CI, so only the copies' configuration lists it.
 SETTLING_BENCH = """
@@ -287,9 +288,9 @@ def settle(corner, level):
 
 
 def settling_table(settled):
-    lines = ["| corner | level (dBm) | drop at 1.5 ns (dB) | drop at 100 ns (dB) | ic1 at 1.5 ns (mA) "
-             "| ic1 at 100 ns (mA) | ic2 at 1.5 ns (mA) | ic2 at 100 ns (mA) |",
-             "|---|---:|---:|---:|---:|---:|---:|---:|"]
+    lines = ["| corner | level (dBm) | drop to 1.5 ns (dB) | drop to 2.5 ns (dB) | drop to 100 ns (dB) "
+             "| ic1 to 1.5 ns (mA) | ic1 to 100 ns (mA) | ic2 to 1.5 ns (mA) | ic2 to 100 ns (mA) |",
+             "|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for corner, found in settled.items():
         lines.append(f"| {corner} | {found['level']:.2f} | "
                      + " | ".join(f"{found[name]:.3f}" for name in SETTLING_FIGURES) + " |")

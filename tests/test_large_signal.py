@@ -305,7 +305,8 @@ def write_settling(folder, late_gain_db, length=5e-9):
     time = np.arange(int(round(length / STEP)) + 1) * STEP
     source = emf(-22) * np.sin(2 * np.pi * 24e9 * time)
     late = time >= length / 2
-    gain = np.where(late, 10 ** (late_gain_db / 20), 10 ** (16.0 / 20))
+    # 0.5 dB lower gain for the 1 ns up to 1.5 ns, which the model's window from 1.5 to 2.5 ns leaves out
+    gain = np.where(late, 10 ** (late_gain_db / 20), np.where(time < 1.5e-9, 10 ** (15.5 / 20), 10 ** (16.0 / 20)))
     ic1 = np.where(late, 4e-3, 3e-3)
     ic2 = np.where(late, 5e-3, 3.5e-3)
     lines = [" time rfout source ic1 ic2"]
@@ -323,7 +324,8 @@ def write_settling(folder, late_gain_db, length=5e-9):
 def test_settling_reads_the_early_and_the_last_window(tmp_path, late_gain_db):
     write_settling(tmp_path, late_gain_db)
     found = figures.settling_figures(tmp_path)
-    assert found["drop_early_db"] == pytest.approx(1.0, abs=1e-3)
+    assert found["drop_early_db"] == pytest.approx(1.5, abs=1e-3)
+    assert found["drop_model_db"] == pytest.approx(1.0, abs=1e-3)
     assert found["drop_settled_db"] == pytest.approx(17.0 - late_gain_db, abs=1e-3)
     assert found["ic1_early_ma"] == pytest.approx(3.0, abs=1e-6)
     assert found["ic1_settled_ma"] == pytest.approx(4.0, abs=1e-6)

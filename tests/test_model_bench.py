@@ -1,6 +1,7 @@
 """benches/model.py on known port voltages and data files."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -152,7 +153,7 @@ def test_printed_figures_reads_each_name_once():
 
 
 MODEL_IP1DB = {"model_ip1db_24_dbm": -22.0, "model_ip1db_60_dbm": -18.0}
-CHAIN_IP1DB = {"ip1db_24": -22.5, "ip1db_60": -17.25}
+CHAIN_IP1DB = -22.5
 
 
 @pytest.mark.parametrize("model_db, chain_db", [(18.5, 18.0), (18.0, 18.5)])
@@ -165,8 +166,9 @@ def test_gain_error_is_absolute_either_way(model_db, chain_db):
 
 def test_compression_errors_are_absolute_either_way():
     lines = model.report({}, {"model_gain_24_db": 18.0, **MODEL_IP1DB}, 18.0, CHAIN_IP1DB)
-    assert lines[-4:] == ["chain_ip1db_24_dbm = -22.5000", "ip1db_error_24_db = 0.5000",
-                          "chain_ip1db_60_dbm = -17.2500", "ip1db_error_60_db = 0.7500"]
+    assert lines[-2:] == ["chain_ip1db_24_dbm = -22.5000", "ip1db_error_24_db = 0.5000"]
+    lines = model.report({}, {"model_gain_24_db": 18.0, **MODEL_IP1DB}, 18.0, -21.5)
+    assert lines[-1] == "ip1db_error_24_db = 0.5000"
     assert "model_ip1db_24_dbm = -22.0000" in lines
 
 
@@ -302,22 +304,12 @@ def test_run_model_fails_without_a_compression_parameter(tmp_path):
         model.run_model(tmp_path, parameters)
 
 
-def test_chain_compression_deck_settles_longer_without_the_networks():
-    body = model.COMPRESSION_DECK.read_text(encoding="utf-8")
-    deck = model.chain_compression_deck(body, "/run/header.spice", "/run/cells.spice")
-    assert "networks.sp" not in deck
-    assert f"set settle = {model.CHAIN_SETTLE:g}" in deck.splitlines()
-    assert deck.count("bisection.sp") == body.count("bisection.sp")
-
-
-def test_chain_compression_deck_keeps_a_longer_settle():
-    deck = model.chain_compression_deck("title\n.control\nset settle = 3e-9\n.endc\n", "h", "n")
-    assert "set settle = 3e-09" in deck.splitlines()
-
-
-def test_chain_compression_deck_refuses_a_deck_without_one_settle():
-    with pytest.raises(model.BenchError, match="settle"):
-        model.chain_compression_deck("title\n.control\n.endc\n", "h", "n")
+def test_chain_compression_deck_settles_longer_than_the_bench():
+    deck = model.COMPRESSION_DECK.read_text(encoding="utf-8")
+    bench = (model.ROOT / "benches" / "compression.sp").read_text(encoding="utf-8")
+    settle = [float(value) for value in re.findall(r"(?m)^set settle = (\S+)$", deck)]
+    assert settle == [1.5e-9] and re.findall(r"(?m)^set settle = (\S+)$", bench) == ["0.5e-9"]
+    assert "networks.sp" not in deck and deck.count("bisection.sp") == 1
 
 
 def test_chain_compression_fails_without_its_records(tmp_path):

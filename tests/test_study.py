@@ -198,7 +198,7 @@ def fake_run_bench(bench, corner, out, root):
                "imbalance_db": 1.0, "ip1db_24": -24.0 - EDGE_PH[corner] / 10, "ip1db_60": -19.0}
     if bench == "settling":
         level = re.search(r"(?m)^let level = (\S+)$", (root / "benches" / "settling.sp").read_text()).group(1)
-        figures = {"drop_early_db": 1.0, "drop_settled_db": -float(level) / 20, "ic1_early_ma": 3.6,
+        figures = {"drop_early_db": 1.0, "drop_model_db": 0.9, "drop_settled_db": -float(level) / 20, "ic1_early_ma": 3.6,
                    "ic1_settled_ma": 3.7, "ic2_early_ma": 4.5, "ic2_settled_ma": 4.6}
     return figures
 
@@ -226,4 +226,4 @@ def test_main_writes_the_ground_search(fake_study, monkeypatch):
     assert "| ff_cold | 8.98 pH | 1 |" in document
     assert "The least over the corners is 2.97 pH, at ss_hot." in document
     # each settling run at the level that its corner's compression run found
-    assert "| ss_cold | -24.70 | 1.000 | 1.235 | 3.600 | 3.700 | 4.500 | 4.600 |" in document
+    assert "| ss_cold | -24.70 | 1.000 | 0.900 | 1.235 | 3.600 | 3.700 | 4.500 | 4.600 |" in document

@@ -220,7 +220,8 @@ def documents(folder):
     datasheet = folder / "datasheet.md"
     readme = folder / "README.md"
     datasheet.write_text(f"head\n{tables.BEGIN}\nstale text\n{tables.END}\nmiddle\n{tables.S22_BEGIN}\nstale text\n"
-                         f"{tables.S22_END}\n{tables.LARGE_BEGIN}\nstale text\n{tables.LARGE_END}\n")
+                         f"{tables.S22_END}\n{tables.LARGE_BEGIN}\nstale text\n{tables.LARGE_END}\n"
+                         f"{tables.MODEL_BEGIN}\nstale text\n{tables.MODEL_END}\n")
     readme.write_text(f"lna2460\n{tables.SUMMARY_BEGIN}\nstale text\n{tables.SUMMARY_END}\ntail\n")
     return datasheet, readme
 
@@ -239,12 +240,13 @@ def test_datasheet_and_readme_get_their_blocks(tmp_path):
     assert "| S22, highest over 59 to 61 GHz (dB) | -7.25 | -8.125 | -5.5 | -3.375 |" in text
     assert "| Output at 1 dB compression, 61 GHz (dBm) | -2.15 | -3.69 | -6.02 | 0.36 |" in text
     assert "From the compression and intermodulation benches of `signoff run" in text
+    assert "| Gain at 60 GHz (dB) | 17.8 | 17.34 | 12.51 | 19.83 |" in text
     text = readme.read_text()
     assert text.startswith("lna2460\n") and text.endswith("\ntail\n") and "stale text" not in text
     assert "| gain | ≥ 9 | dB | schematic | ss_hot | 9.5 |" in text
 
 
-@pytest.mark.parametrize("fault", ["values", "s22", "large signal", "readme block"])
+@pytest.mark.parametrize("fault", ["values", "s22", "large signal", "model", "readme block"])
 def test_failed_input_leaves_both_documents_untouched(tmp_path, fault):
     datasheet, readme = documents(tmp_path)
     copy_run(tmp_path / "run")
@@ -254,6 +256,9 @@ def test_failed_input_leaves_both_documents_untouched(tmp_path, fault):
         (tmp_path / "run" / "sparam" / "tt" / "post.log").write_text("s22_24_db = -3.0\n")
     elif fault == "large signal":
         (tmp_path / "run" / "intermodulation" / "ss_hot" / "post.log").unlink()
+    elif fault == "model":
+        log = tmp_path / "run" / "model" / "ff_cold" / "command.log"
+        log.write_text(log.read_text().replace("model_nf_60_db = 3.8000", "model_nf_60_db = nan"))
     else:
         readme.write_text("no block here\n")
     before = datasheet.read_text(), readme.read_text()
