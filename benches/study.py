@@ -362,6 +362,15 @@ def planned_runs():
     return runs, edits
 
 
+def collect(futures, found, failures, what):
+    """Each future's result into found by its key, or a line naming it into failures."""
+    for key, future in futures.items():
+        try:
+            found[key] = future.result()
+        except (StudyError, RunError) as error:
+            failures.append(f"{what(key)} failed: {error}")
+
+
 def main():
     try:
         runs, edits = planned_runs()
@@ -375,16 +384,8 @@ def main():
         futures = {key: pool.submit(read_run, folders[key[0]], key[1], key[2], names)
                    for key, names in runs.items()}
         ground_futures = {corner: pool.submit(search_ground, corner) for corner in GROUND_CORNERS}
-        for (name, bench, corner), future in futures.items():
-            try:
-                results[name, bench, corner] = future.result()
-            except (StudyError, RunError) as error:
-                failures.append(f"case {name}, {bench} at {corner} failed: {error}")
-        for corner, future in ground_futures.items():
-            try:
-                searches[corner] = future.result()
-            except (StudyError, RunError) as error:
-                failures.append(f"case lcommon_{corner}, sparam at {corner} failed: {error}")
+        collect(futures, results, failures, lambda key: f"case {key[0]}, {key[1]} at {key[2]}")
+        collect(ground_futures, searches, failures, lambda corner: f"case lcommon_{corner}, sparam at {corner}")
     if failures:
         print("\n".join(failures), file=sys.stderr)
         return 1
@@ -392,11 +393,7 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {corner: pool.submit(settle, corner, results[SETTLING_CASE, "compression", corner]["ip1db_24"])
                    for corner in SETTLING_CORNERS}
-        for corner, future in futures.items():
-            try:
-                settled[corner] = future.result()
-            except (StudyError, RunError) as error:
-                failures.append(f"case settling_{corner} failed: {error}")
+        collect(futures, settled, failures, lambda corner: f"case settling_{corner}")
     if failures:
         print("\n".join(failures), file=sys.stderr)
         return 1

@@ -74,19 +74,26 @@ def simulate(run):
     return os.path.join(ROOT, out, "spec", bench, corner)
 
 
-def make_long_copy():
-    """Copy of the project whose concurrent bench runs LONG_RECORD."""
-    shutil.rmtree(LONG_COPY, ignore_errors=True)
+def make_copy(copy, edits=(), bench=""):
+    """Copy of the project with EDITS applied and BENCH added to its configuration."""
+    shutil.rmtree(copy, ignore_errors=True)
     try:
         for part in COPIED:
-            shutil.copytree(os.path.join(ROOT, part), os.path.join(LONG_COPY, part))
+            shutil.copytree(os.path.join(ROOT, part), os.path.join(copy, part))
+        with open(os.path.join(copy, "signoff", "lna2460.toml"), "a", encoding="utf-8") as stream:
+            stream.write(bench)
     except OSError as error:
-        raise FigureError(f"cannot copy the project into {LONG_COPY}: {error}") from None
+        raise FigureError(f"cannot copy the project into {copy}: {error}") from None
     try:
-        apply_edits(Path(LONG_COPY), (LONG_TRANSIENT,))
+        apply_edits(Path(copy), edits)
     except StudyError as error:
-        raise FigureError(f"{LONG_COPY}: {error}") from None
-    return LONG_COPY
+        raise FigureError(f"{copy}: {error}") from None
+    return copy
+
+
+def make_long_copy():
+    """Copy of the project whose concurrent bench runs LONG_RECORD."""
+    return make_copy(LONG_COPY, (LONG_TRANSIENT,))
 
 
 def simulate_long(copy):
@@ -98,15 +105,7 @@ def simulate_long(copy):
 
 def make_sweep_copy():
     """Copy of the project whose configuration also lists the power sweep."""
-    shutil.rmtree(SWEEP_COPY, ignore_errors=True)
-    try:
-        for part in COPIED:
-            shutil.copytree(os.path.join(ROOT, part), os.path.join(SWEEP_COPY, part))
-        with open(os.path.join(SWEEP_COPY, "signoff", "lna2460.toml"), "a", encoding="utf-8") as stream:
-            stream.write(SWEEP_BENCH)
-    except OSError as error:
-        raise FigureError(f"cannot copy the project into {SWEEP_COPY}: {error}") from None
-    return SWEEP_COPY
+    return make_copy(SWEEP_COPY, bench=SWEEP_BENCH)
 
 
 def simulate_sweep(corner):
