@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crossed import CONFIG as CROSSED_CONFIG, CROSSINGS, config_text  # noqa: E402
 from runner import RunError, run_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,13 +59,14 @@ STUDIES = {
                    "Compression at 24 GHz records the tries at raising the weaker band's compression "
                    "point. Stage 2's input sets it, so each case gives stage 2 less 24 GHz drive. "
                    "The block cases set the interstage DC block, drawn as one cap_cmim of the width "
-                   "and length given, and the cell holds 55 fF. The emitter case makes stage 2's "
-                   "emitter coil 50 pH in place of 38 pH, with the cell's 55 fF block. We took "
-                   "55 fF, the smallest block of these that keeps the imbalance within the 2 dB of "
-                   "the balance goal at every corner."),
+                   "and length given, and the cell holds 60 fF. The emitter case makes stage 2's "
+                   "emitter coil 50 pH in place of 38 pH, with the cell's 60 fF block. Each case "
+                   "also runs sparam at the crossed corner hbt_wcs_passives_bcs_hot of `make "
+                   "crossed`, where a smaller block takes the most S21 at 23.5 GHz. We took 60 fF. "
+                   "55 fF gains 0.5 dB more ip1db_24 but leaves S21 at that crossing below 9 dB."),
     "settling": ("Settling of the compression reading",
                  "Settling of the compression reading holds one 24 GHz tone at the compression "
-                 "bench's ip1db_24 of the 55 fF case for 100 ns. It gives the gain drop over the "
+                 "bench's ip1db_24 of the 60 fF case for 100 ns. It gives the gain drop over the "
                  "1 ns up to 1.5 ns, the benches' window, over the 1 ns up to 2.5 ns, the model "
                  "bench's window for the chain, and over the last 1 ns. The bias feeds settle over "
                  "about 100 ns, and the mean stage currents show how far the operating point has "
@@ -127,18 +129,22 @@ for coil_name, coil_edits in (("baseline", ()), ("coil_capacitance_x0.5", COIL_X
               Case("coil", coil_name, coil_edits, "noise", COIL_CORNERS, ("nf_max_db",))]
 
 ALL_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CROSSING_NAMES = tuple(crossing.name for crossing in CROSSINGS)
+# where a smaller block costs the most S21, at the low edge of the 24 GHz band
+WEAKEST_CROSSING = ("hbt_wcs_passives_bcs_hot",)
 COMPRESSION = ("ip1db_24", "ip1db_60")
 BALANCE = ("s21_min_db", "imbalance_db", "rejection_db")
 for block_name, block_size in BLOCKS.items():
-    CASES += [Case("interstage", block_name, (Edit(INTERSTAGE, BLOCK_SIZE, block_size, 1),),
-                   "compression", ALL_CORNERS, COMPRESSION),
-              Case("interstage", block_name, (Edit(INTERSTAGE, BLOCK_SIZE, block_size, 1),),
-                   "sparam", ALL_CORNERS, BALANCE)]
+    block_edits = (Edit(INTERSTAGE, BLOCK_SIZE, block_size, 1),)
+    CASES += [Case("interstage", block_name, block_edits, "compression", ALL_CORNERS, COMPRESSION),
+              Case("interstage", block_name, block_edits, "sparam", ALL_CORNERS, BALANCE),
+              Case("interstage", block_name, block_edits, "sparam", WEAKEST_CROSSING, ("s21_min_db",))]
 CASES += [Case("interstage", "emitter_50p", EMITTER_50P, "compression", ALL_CORNERS, COMPRESSION),
-          Case("interstage", "emitter_50p", EMITTER_50P, "sparam", ALL_CORNERS, BALANCE)]
+          Case("interstage", "emitter_50p", EMITTER_50P, "sparam", ALL_CORNERS, BALANCE),
+          Case("interstage", "emitter_50p", EMITTER_50P, "sparam", WEAKEST_CROSSING, ("s21_min_db",))]
 
 # settling runs, at the level that the named case's compression run finds
-SETTLING_CASE = "block_55f"
+SETTLING_CASE = "block_60f"
 SETTLING_CORNERS = ALL_CORNERS
 SETTLING_FIGURES = ("drop_early_db", "drop_model_db", "drop_settled_db", "ic1_early_ma", "ic1_settled_ma",
                     "ic2_early_ma", "ic2_settled_ma")
@@ -208,7 +214,14 @@ def make_copy(name, edits):
 
 
 def read_run(folder, bench, corner, names):
-    figures = run_bench(bench, corner, f"build/{bench}_{corner}", root=folder)
+    """Named figures of one run, a crossed corner from the copy's crossed configuration."""
+    if corner in CROSSING_NAMES:
+        crossed = folder / CROSSED_CONFIG
+        crossed.parent.mkdir(parents=True, exist_ok=True)
+        crossed.write_text(config_text())
+        figures = run_bench(bench, corner, f"build/{bench}_{corner}", root=folder, config=CROSSED_CONFIG)
+    else:
+        figures = run_bench(bench, corner, f"build/{bench}_{corner}", root=folder)
     missing = sorted(name for name in names if name not in figures)
     if missing:
         raise StudyError(f"no {', '.join(missing)} in the {bench} {corner} figures")

@@ -56,7 +56,7 @@ around it schematic, unless the entry says otherwise.
      - The two notches and the traps of the two dual-band loads are staggered from 32 to 47 GHz
        and were tuned together against all four corners, so the stop band is wide enough for
        the capacitor corners.
-     - sparam at every corner (rejection is 36.1 dB at worst, at ff_cold), and ``make studies``
+     - sparam at every corner (rejection is 35.8 dB at worst, at ff_cold), and ``make studies``
        with both notch capacitors scaled by 0.9 and 1.1 at tt (Studies, Notch capacitor
        corners), where the 0.9 case gives 39.8 dB.
    * - R5
@@ -89,7 +89,7 @@ around it schematic, unless the entry says otherwise.
      - The networks were tuned against all four corners at once, for 15 dB or more at the band
        edges at typical, with each band's peak within 2 dB of its band at typical.
      - sparam prints S21 at 23.5, 24.5, 59 and 61 GHz at every corner. The lowest passband S21 is
-       11.7 dB (ss_hot).
+       12.1 dB (ss_hot).
    * - R8
      - A fault planted in a cell that is later drawn stops acting on every figure once the
        extracted netlist replaces the schematic.
@@ -189,7 +189,7 @@ around it schematic, unless the entry says otherwise.
      - Two ground pins (G1). Stage 1 and stage 2 sit at the two ends of the drawn core, 137.5 um
        apart, with two grounded strips and the reference between them.
      - On the extracted core mu_min reads 1.078 and the project row mu_ground (10 pH in each pin,
-       every corner) 1.05 at least. The sparam bench prints c2_b1_ff from the extracted
+       every corner) 1.068 at least. The sparam bench prints c2_b1_ff from the extracted
        netlist, and Magic extracts no capacitance between c2 and b1 (0 fF).
    * - F4
      - Rb ended ``lna_bias``, so the whole bias route hung on the RF base. 20 fF more at b1 took
@@ -198,7 +198,7 @@ around it schematic, unless the entry says otherwise.
      - Rb sits in each cascode cell beside the CE base, and ``lna_bias`` ends at its filter
        capacitors, so the route runs on the filtered feed.
      - s11_max and nf_max at every corner on the extracted core, where b1 carries 11.3 fF of
-       wiring. S11 is -10.1 dB at worst (ff_cold) and NF 5.6 dB (ss_hot).
+       wiring. S11 is -10.0 dB at worst (ff_cold) and NF 5.6 dB (ss_hot).
    * - F5
      - The bypass returns were shorter than their plates. 20 pH on the rail returns took
        supply_band to -17.8 dB at ff_cold, and 25 pH on the CB base returns mu to 0.96.
@@ -232,8 +232,9 @@ around it schematic, unless the entry says otherwise.
      - The fault entry on the rejection row is a listed miss, and the project row
        rejection_typical catches the same patch.
      - The two [[fault]] entries. With the staggered resonators the slip sits in notch 1. Since
-       the retune on the extracted core, and with the drawn wires' resistance, it leaves 37.4 dB
-       at tt and 30.9 dB at ss_hot, so rejection_typical no longer catches it either, and both
+       the retune on the extracted core, and with the drawn wires' resistance and the 60 fF
+       interstage block, it leaves 37.0 dB at tt and 32.3 dB at ss_hot, so rejection_typical no
+       longer catches it either, and both
        entries are listed misses. The resonators bench catches it (H5).
    * - G4
      - The Le slip entered against s21_min runs that row alone, and model_gain_24 cannot see
@@ -312,7 +313,7 @@ around it schematic, unless the entry says otherwise.
        through vss.
      - serious
      - Every network retuned on the extracted core with mu_ground in the search.
-     - mu_ground at every corner, 1.05 at least (ff_cold).
+     - mu_ground at every corner, 1.068 at least (ff_cold).
    * - L5
      - A CE emitter left unconnected in the drawing must not pass.
      - serious
@@ -373,8 +374,8 @@ around it schematic, unless the entry says otherwise.
      - serious
      - The Large signal section of the plan.
      - The compression, intermodulation and desense benches, with a row for each of their seven
-       figures at every corner. The least is ip1db_24 at -24.1 dBm (ss_cold), after the
-       interstage block went to 55 fF.
+       figures at every corner. The least is ip1db_24 at -24.7 dBm (ss_cold), after the
+       interstage block went to 60 fF.
    * - I1
      - Large-signal records and a wake-up judged on S21 would take CI past half an hour.
      - serious
@@ -426,7 +427,7 @@ extracted blocks. That stays as it is.
      - blocking
      - The lower metals stay where a lead climbs, and each lead runs to its pad on TopMetal2
        alone. The extra capacitance is now 8 fF at c1, 6 fF at x1 and e1, and 3 fF at b1.
-     - s21_min at every corner, 11.7 dB at ss_hot.
+     - s21_min at every corner, 12.1 dB at ss_hot.
    * - M2
      - With the route resistors and the redrawn leads in, S21 at 61 GHz fell by 2.1 dB at ss_hot,
        and the balance stretch row reads 2.67 dB there.

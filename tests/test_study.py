@@ -188,8 +188,13 @@ def test_every_case_name_has_one_set_of_edits():
 EDGE_PH = {"tt": 5.0, "ss_cold": 7.0, "ss_hot": 3.0, "ff_cold": 9.0}
 
 
-def fake_run_bench(bench, corner, out, root):
+def fake_run_bench(bench, corner, out, root, config=None):
     """Figures of a fake circuit whose mu_min falls through 1 at EDGE_PH."""
+    if corner in study.CROSSING_NAMES:
+        assert config == study.CROSSED_CONFIG
+        assert f'name = "{corner}"' in (root / config).read_text()
+        return {"s21_min_db": 9.5}
+    assert config is None
     if root.name == "coil_capacitance_x1.5" and (bench, corner) == ("noise", "ss_hot"):
         raise study.RunError("noise ss_hot: ngspice: Error: stub")
     lcommon = (root / study.ENVIRONMENT).read_text().rsplit(" ", 1)[1].strip().rstrip("p")
@@ -225,5 +230,7 @@ def test_main_writes_the_ground_search(fake_study, monkeypatch):
     assert "| tt | 4.92 pH | 1.001 |" in document
     assert "| ff_cold | 8.98 pH | 1 |" in document
     assert "The least over the corners is 2.97 pH, at ss_hot." in document
+    # the crossed corner from the copy's crossed configuration
+    assert "| block_60f | hbt_wcs_passives_bcs_hot | 9.5 |" in document
     # each settling run at the level that its corner's compression run found
     assert "| ss_cold | -24.70 | 1.000 | 0.900 | 1.235 | 3.600 | 3.700 | 4.500 | 4.600 |" in document

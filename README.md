@@ -34,36 +34,46 @@ From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the dr
 
 | Row | Limit | Unit | Source | Worst at | Value |
 |---|---|---|---|---|---|
-| function_tt | ≥ 0 | dB | extracted | tt | 8.777 |
-| function | ≥ 0 | dB | extracted | ss_hot | 3.433 |
-| s21_min | ≥ 9 | dB | extracted | ss_hot | 11.72 |
-| rejection | ≥ 20 | dB | extracted | ff_cold | 36.07 |
-| nf_max | ≤ 7 | dB | extracted | ss_hot | 5.613 |
-| s11_max | ≤ -7 | dB | extracted | ff_cold | -10.07 |
-| supply_lf | ≤ -20 | dB | extracted | ff_cold | -47.11 |
-| supply_band | ≤ -15 | dB | extracted | ff_cold | -31.29 |
+| function_tt | ≥ 0 | dB | extracted | tt | 7.85 |
+| function | ≥ 0 | dB | extracted | ss_hot | 3.822 |
+| s21_min | ≥ 9 | dB | extracted | ss_hot | 12.07 |
+| rejection | ≥ 20 | dB | extracted | ff_cold | 35.77 |
+| nf_max | ≤ 7 | dB | extracted | ss_hot | 5.556 |
+| s11_max | ≤ -7 | dB | extracted | ff_cold | -10.03 |
+| supply_lf | ≤ -20 | dB | extracted | tt | -47.21 |
+| supply_band | ≤ -15 | dB | extracted | tt | -32.01 |
 | power | ≤ 24 | mW | extracted | tt | 11.53 |
 | mu_min | ≥ 1 |  | extracted | tt | 1.078 |
-| s21_mismatch | ≥ 9 | dB | extracted | tt sample 18 | 15.09 |
-| rejection_mismatch | ≥ 20 | dB | extracted | tt sample 12 | 41.42 |
-| s11_mismatch | ≤ -7 | dB | extracted | tt sample 1 | -10.51 |
+| s21_mismatch | ≥ 9 | dB | extracted | tt sample 18 | 13.94 |
+| rejection_mismatch | ≥ 20 | dB | extracted | tt sample 14 | 41.29 |
+| s11_mismatch | ≤ -7 | dB | extracted | tt sample 13 | -10.33 |
 | mu_mismatch | ≥ 1 |  | extracted | tt sample 1 | 1.078 |
-| nf_mismatch | ≤ 7 | dB | extracted | tt sample 9 | 3.957 |
-| model_gain_24 | ≤ 1 | dB | model against extracted | ss_hot | 0.0005 |
-| rejection_30 (stretch) | ≥ 30 | dB | extracted | ff_cold | 36.07 |
-| balance (stretch) | ≤ 2 | dB | extracted | ss_hot | 2.666 |
+| nf_mismatch | ≤ 7 | dB | extracted | tt sample 9 | 3.989 |
+| model_gain_24 | ≤ 1 | dB | model against extracted | tt | 0.0001 |
+| rejection_30 (stretch) | ≥ 30 | dB | extracted | ff_cold | 35.77 |
+| balance (stretch) | ≤ 2 | dB | extracted | tt | 1.017 |
 | bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | extracted | ss_hot | 0.9876 |
 | bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | extracted | ss_hot | 0.9874 |
-| rejection_typical | ≥ 35 | dB | extracted | tt | 42.16 |
-| cb_base_ripple | ≤ -25 | dB | extracted | ff_cold | -37.67 |
-| mu_ground | ≥ 1 |  | extracted | ff_cold | 1.05 |
-| ringing | ≤ 0.1 |  | extracted | ff_cold | 0.0025 |
+| rejection_typical | ≥ 35 | dB | extracted | tt | 41.83 |
+| cb_base_ripple | ≤ -25 | dB | extracted | ff_cold | -38.78 |
+| mu_ground | ≥ 1 |  | extracted | ff_cold | 1.068 |
+| ringing | ≤ 0.1 |  | extracted | ff_cold | 0.0032 |
 | coil_self_resonance | ≥ 61 | GHz | extracted | tt | 71.79 |
 | notch1_resonance | ≥ 40 and ≤ 45 | GHz | extracted | ss_hot | 41.13 |
 | notch2_resonance | ≥ 44 and ≤ 50.5 | GHz | extracted | ff_cold | 49.02 |
 | trap1_resonance | ≥ 37.5 and ≤ 43.5 | GHz | extracted | ss_hot | 38.53 |
 | trap2_resonance | ≥ 29.5 and ≤ 34 | GHz | extracted | ss_hot | 30.27 |
-| model_gain_own | ≥ 9 | dB | model | ss_hot | 15.19 |
+| ip1db_24 | ≥ -25 | dBm | extracted | ss_cold | -24.67 |
+| ip1db_60 | ≥ -20 | dBm | extracted | ss_cold | -19.53 |
+| iip3_24 | ≥ -18 | dBm | extracted | ss_cold | -17.54 |
+| iip3_60 | ≥ -10 | dBm | extracted | ss_cold | -9.565 |
+| desense_24_by_60 | ≥ -24 | dBm | extracted | ff_cold | -23.69 |
+| desense_60_by_24 | ≥ -29 | dBm | extracted | ss_cold | -28 |
+| desense_by_40 | ≥ -15 | dBm | extracted | ff_cold | -14.83 |
+| ip1db_24_goal (stretch) | ≥ -20 | dBm | extracted | ss_cold | -24.67 |
+| ip1db_60_goal (stretch) | ≥ -20 | dBm | extracted | ss_cold | -19.53 |
+| model_gain_own | ≥ 9 | dB | model | ss_hot | 13.87 |
+| model_compression_24 | ≤ 1 | dB | model against extracted | tt | 0.354 |
 
 <!-- end of summary -->
 

@@ -67,41 +67,51 @@ From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the dr
 
 | Row | Limit | Unit | Source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| function_tt | ≥ 0 | dB | extracted | 8.777 |  |  |  |
-| function | ≥ 0 | dB | extracted | 8.777 | 8.246 | 3.433 | 10.48 |
-| s21_min | ≥ 9 | dB | extracted | 17.14 | 16.63 | 11.72 | 18.04 |
-| rejection | ≥ 20 | dB | extracted | 42.16 | 38.5 | 39.14 | 36.07 |
-| nf_max | ≤ 7 | dB | extracted | 3.769 | 3.465 | 5.613 | 2.498 |
-| s11_max | ≤ -7 | dB | extracted | -10.99 | -10.82 | -10.61 | -10.07 |
-| supply_lf | ≤ -20 | dB | extracted | -47.17 | -47.63 | -47.43 | -47.11 |
-| supply_band | ≤ -15 | dB | extracted | -31.85 | -33.17 | -35.04 | -31.29 |
+| function_tt | ≥ 0 | dB | extracted | 7.85 |  |  |  |
+| function | ≥ 0 | dB | extracted | 7.85 | 8.595 | 3.822 | 9.322 |
+| s21_min | ≥ 9 | dB | extracted | 15.9 | 16.99 | 12.07 | 16.89 |
+| rejection | ≥ 20 | dB | extracted | 41.83 | 39.76 | 40.46 | 35.77 |
+| nf_max | ≤ 7 | dB | extracted | 3.742 | 3.434 | 5.556 | 2.571 |
+| s11_max | ≤ -7 | dB | extracted | -10.78 | -10.53 | -10.36 | -10.03 |
+| supply_lf | ≤ -20 | dB | extracted | -47.21 | -47.69 | -47.44 | -47.24 |
+| supply_band | ≤ -15 | dB | extracted | -32.01 | -33.13 | -35.01 | -32.43 |
 | power | ≤ 24 | mW | extracted | 11.53 |  |  |  |
 | mu_min | ≥ 1 |  | extracted | 1.078 | 1.078 | 1.078 | 1.078 |
-| model_gain_24 | ≤ 1 | dB | model against extracted | 0.0004 | 0.0004 | 0.0005 | 0.0004 |
-| rejection_30 (stretch) | ≥ 30 | dB | extracted | 42.16 | 38.5 | 39.14 | 36.07 |
-| balance (stretch) | ≤ 2 | dB | extracted | 0.3042 | 1.574 | 2.666 | 0.3031 |
+| model_gain_24 | ≤ 1 | dB | model against extracted | 0.0001 | 0.0001 | 0.0001 | 0 |
+| rejection_30 (stretch) | ≥ 30 | dB | extracted | 41.83 | 39.76 | 40.46 | 35.77 |
+| balance (stretch) | ≤ 2 | dB | extracted | 1.017 | 0.0285 | 0.9877 | 0.7695 |
 | bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | extracted | 1.01 | 1.006 | 0.9876 | 1.012 |
 | bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | extracted | 1.01 | 1.005 | 0.9874 | 1.012 |
-| rejection_typical | ≥ 35 | dB | extracted | 42.16 |  |  |  |
-| cb_base_ripple | ≤ -25 | dB | extracted | -40.12 | -39.92 | -43.22 | -37.67 |
-| mu_ground | ≥ 1 |  | extracted | 1.078 | 1.074 | 1.078 | 1.05 |
-| ringing | ≤ 0.1 |  | extracted | 0.0018 | 0.0021 | 0.0024 | 0.0025 |
+| rejection_typical | ≥ 35 | dB | extracted | 41.83 |  |  |  |
+| cb_base_ripple | ≤ -25 | dB | extracted | -41.5 | -41.25 | -44.77 | -38.78 |
+| mu_ground | ≥ 1 |  | extracted | 1.078 | 1.078 | 1.078 | 1.068 |
+| ringing | ≤ 0.1 |  | extracted | 0.0021 | 0.0021 | 0.0026 | 0.0032 |
 | coil_self_resonance | ≥ 61 | GHz | extracted | 71.79 |  |  |  |
 | notch1_resonance | ≥ 40 and ≤ 45 | GHz | extracted | 42.42 | 41.14 | 41.13 | 43.84 |
 | notch2_resonance | ≥ 44 and ≤ 50.5 | GHz | extracted | 47.21 | 45.6 | 45.59 | 49.02 |
 | trap1_resonance | ≥ 37.5 and ≤ 43.5 | GHz | extracted | 40.2 | 38.54 | 38.53 | 42.1 |
 | trap2_resonance | ≥ 29.5 and ≤ 34 | GHz | extracted | 31.61 | 30.27 | 30.27 | 33.16 |
-| model_gain_own | ≥ 9 | dB | model | 18.11 | 18.92 | 15.19 | 19.5 |
+| ip1db_24 | ≥ -25 | dBm | extracted | -21.39 | -24.67 | -22.1 | -21.79 |
+| ip1db_60 | ≥ -20 | dBm | extracted | -18.81 | -19.53 | -17.02 | -18.94 |
+| iip3_24 | ≥ -18 | dBm | extracted | -13.47 | -17.54 | -13.81 | -15.12 |
+| iip3_60 | ≥ -10 | dBm | extracted | -9.519 | -9.565 | -7.748 | -8.698 |
+| desense_24_by_60 | ≥ -24 | dBm | extracted | -22.39 | -22.56 | -19.02 | -23.69 |
+| desense_60_by_24 | ≥ -29 | dBm | extracted | -24.5 | -28 | -25.4 | -23.72 |
+| desense_by_40 | ≥ -15 | dBm | extracted | -13.6 | -14.2 | -12.26 | -14.83 |
+| ip1db_24_goal (stretch) | ≥ -20 | dBm | extracted | -21.39 | -24.67 | -22.1 | -21.79 |
+| ip1db_60_goal (stretch) | ≥ -20 | dBm | extracted | -18.81 | -19.53 | -17.02 | -18.94 |
+| model_gain_own | ≥ 9 | dB | model | 16.85 | 17.67 | 13.87 | 18.34 |
+| model_compression_24 | ≤ 1 | dB | model against extracted | 0.354 | 0.0619 | 0.124 | 0.016 |
 
 Mismatch, 20 fixed seeds at tt:
 
 | Row | Limit | Unit | Source | Samples | Least | Greatest |
 |---|---|---|---|---|---|---|
-| s21_mismatch | ≥ 9 | dB | extracted | 20 | 15.09 | 18.35 |
-| rejection_mismatch | ≥ 20 | dB | extracted | 20 | 41.42 | 43.03 |
-| s11_mismatch | ≤ -7 | dB | extracted | 20 | -11.16 | -10.51 |
+| s21_mismatch | ≥ 9 | dB | extracted | 20 | 13.94 | 17.1 |
+| rejection_mismatch | ≥ 20 | dB | extracted | 20 | 41.29 | 42.75 |
+| s11_mismatch | ≤ -7 | dB | extracted | 20 | -11.08 | -10.33 |
 | mu_mismatch | ≥ 1 |  | extracted | 20 | 1.078 | 1.078 |
-| nf_mismatch | ≤ 7 | dB | extracted | 20 | 3.644 | 3.957 |
+| nf_mismatch | ≤ 7 | dB | extracted | 20 | 3.625 | 3.989 |
 
 <!-- end of results -->
 
@@ -131,8 +141,8 @@ From the sparam bench of `signoff run signoff/lna2460.toml`, with lna_core extra
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| S22, highest over 23.5 to 24.5 GHz (dB) | -10.71 | -4.769 | -4.645 | -4.88 |
-| S22, highest over 59 to 61 GHz (dB) | -7.621 | -5.853 | -5.715 | -8.022 |
+| S22, highest over 23.5 to 24.5 GHz (dB) | -10.74 | -4.782 | -4.659 | -4.899 |
+| S22, highest over 59 to 61 GHz (dB) | -7.592 | -5.799 | -5.681 | -8.171 |
 
 <!-- end of s22 -->
 
@@ -177,18 +187,30 @@ whole dB, and the results table above gives every corner. The benches also print
 at compression and how fast the third-order products rise.
 
 <!-- large signal: generated by doc/tables.py, do not edit by hand -->
+
+From the compression and intermodulation benches of `signoff run signoff/lna2460.toml`, with lna_core extracted from the drawing and every other cell schematic.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Output at 1 dB compression, 24 GHz (dBm) | -5.542 | -8.011 | -9.24 | -4.452 |
+| Output at 1 dB compression, 61 GHz (dBm) | -1.984 | -3.574 | -5.985 | 0.4288 |
+| Rise of the 24/25 GHz products, dB for each dB | 2.934 | 2.94 | 3.033 | 2.966 |
+| Rise of the 60/61 GHz products, dB for each dB | 2.965 | 3.136 | 3.279 | 2.801 |
+
 <!-- end of large signal -->
 
 Stage 2's input compresses first at 24 GHz, so less 24 GHz drive at its base raises ip1db_24. We
-made the interstage DC block 55 fF for that reason. Its reactance detunes the 24 GHz match a little,
-which takes 1.8 dB of 24 GHz gain at ss_cold and raises ip1db_24 there by 1.7 dB (Compression at 24
-GHz in the studies, doc/studies.md). The same change brings the two bands' gains within 1.6 dB of
-each other at every corner, and moves ip1db_60 by less than 1 dB.
+made the interstage DC block 60 fF for that reason. Its reactance detunes the 24 GHz match a little,
+which takes 1.2 dB of 24 GHz gain at ss_cold and raises ip1db_24 there by 1.1 dB (Compression at 24
+GHz in the studies, doc/studies.md). The same change brings the two bands' gains within about 1 dB
+of each other at every corner, and moves ip1db_60 by less than 0.6 dB. A smaller block raises
+ip1db_24 further but takes S21 at 23.5 GHz down with slow HBTs and fast passives at 85 C, where
+55 fF leaves 8.9 dB.
 
 The goal is -20 dBm in both bands, printed as the stretch rows ip1db_24_goal and ip1db_60_goal.
-ip1db_60 meets it at every corner. ip1db_24 misses it at every corner, by 0.9 dB at tt and by 4.1 dB
+ip1db_60 meets it at every corner. ip1db_24 misses it at every corner, by 1.4 dB at tt and by 4.7 dB
 at ss_cold. A strong 24 GHz signal desensitises the 61 GHz band before it compresses itself
-(desense_60_by_24 is 3.2 dB below ip1db_24 at ss_cold), as both pass stage 2's input. A 41 GHz
+(desense_60_by_24 is 3.3 dB below ip1db_24 at ss_cold), as both pass stage 2's input. A 41 GHz
 blocker reaches stage 2's input only through notch 1 and the load 1 trap, so it takes about 10 dB
 more.
 
@@ -269,6 +291,22 @@ the model_gain_own row of the results table, the compression error is the model_
 and the bench prints its other figures too:
 
 <!-- model: generated by doc/tables.py, do not edit by hand -->
+
+From the model bench of `signoff run signoff/lna2460.toml`, with lna_core extracted from the drawing and every other cell schematic.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Gain at 60 GHz (dB) | 17.87 | 17.67 | 12.89 | 19.12 |
+| Rejection at 40 GHz (dB) | 42.79 | 40.44 | 41.27 | 37.22 |
+| NF at 24 GHz (dB) | 2.915 | 2.561 | 3.959 | 2.107 |
+| NF at 60 GHz (dB) | 3.841 | 3.448 | 5.537 | 2.495 |
+| Supply transfer at 2 GHz (dB) | -47.18 | -47.72 | -47.44 | -47.11 |
+| Supply transfer at 24 GHz (dB) | -41.38 | -41.58 | -45.11 | -38.41 |
+| Supply transfer at 60 GHz (dB) | -32.88 | -33.16 | -35.01 | -34.89 |
+| Input 1 dB compression at 24 GHz (dBm) | -21.06 | -24.41 | -22.05 | -20.51 |
+| The same for the chain after 1.5 ns to settle (dBm) | -20.71 | -24.34 | -21.92 | -20.49 |
+| Input 1 dB compression at 61 GHz (dBm) | -18.79 | -19.53 | -16.59 | -17.35 |
+
 <!-- end of model -->
 
 The stage simulations that give s and p drive each stage of the cut chain with one tone at a time

@@ -170,9 +170,13 @@ search of `make retune` over both load tanks raised the least S21 over tt, ss_ho
 
 The first compression runs on the extracted core read ip1db_24 of -25.8 dBm at ss_cold against
 -19.3 dBm for ip1db_60. Stage 2's input sets compression at 24 GHz, and the interstage matched it
-fully there. The interstage DC block went from 72.5 fF to 55 fF, which gives stage 2 1.8 dB less
-24 GHz drive and lifts ip1db_24 to -24.1 dBm at ss_cold. The runs of each block size, and of a
-larger stage 2 emitter coil that gained less, are in the studies.
+fully there. We first cut the interstage DC block from 72.5 fF to 55 fF, which lifted ip1db_24 to
+-24.1 dBm at ss_cold and met the balance goal at every corner, and set the large-signal rows from
+that design. `make crossed` then read S21 of 8.9 dB at 23.5 GHz with slow HBTs and fast passives at
+85 C, below the 9 dB of the specification. The block is now 60 fF, which gives stage 2 1.2 dB less
+24 GHz drive, lifts ip1db_24 to -24.7 dBm at ss_cold and leaves 9.5 dB at that crossing. Two of the
+rows set from 55 fF, iip3_24 and desense_60_by_24, came down by 1 dB with it. The runs of each block
+size, and of a larger stage 2 emitter coil that gained less, are in the studies.
 
 ## Intermodulation read the tanks' ring
 
