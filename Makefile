@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/lna2460.toml
-BENCHES := sparam mu_ground noise supply power concurrent kick coils resonators
+BENCHES := sparam mu_ground noise supply power concurrent kick coils resonators compression intermodulation desense
 
 .PHONY: setup sim test pytest layout signoff datasheet coils studies retune crossed plots views clean
 
