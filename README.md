@@ -95,8 +95,8 @@ band's output from the gain, compression, noise and supply coupling of the two s
 Its parameters come from the model bench (benches/model.py), which simulates each stage with its
 networks as a two-port at the corner, small-signal and with single tones, writes the parameter file,
 runs the model in Icarus and compares its 24 GHz gain and compression point with the whole chain on
-the extracted core. The IP has no logic, so no synthesis flow applies
-and there is no netlist or timing to sign off.
+the extracted core. The IP has no logic, so no synthesis flow applies and there is no netlist or
+timing to sign off.
 
 ## Running it
 
@@ -111,20 +111,21 @@ make setup    # Python packages for the benches, tests and plots
 make test     # pytest, then signoff run on each configuration
 ```
 
-`make test` also runs the model's self-checking Icarus bench (tests/model_check.sv) through
-pytest. `make layout` draws the core into build/gds with the kit's PCells (layout/core.py) and
-prints the drawn length of every route and bypass return that cells/lna2460.sp holds as an inductor.
-For every route that carries stage current or RF it also prints the resistance at the kit's typical
-via and sheet values and the most that any step of the route uses of the kit's current rating at
-4.5 mA. cells/lna2460.sp holds the resistance of each port route beside its inductor, and
-tests/test_layout.py keeps both equal to the printout and every route within its budget. The
-signoff targets build the core first, and no GDS is committed. `make sim` prints the main benches at
-typical, `make studies` runs the study sweeps into doc/studies.md, `make retune` runs the search over
-the load tanks into doc/retune.md and `make crossed` runs the crossed corners into doc/crossed.md.
-`make plots` redraws the datasheet's plots, `make coils` rewrites its coil table and `make
-datasheet` rewrites its result, S22 and large-signal tables and the results above from the last
-signoff run. `make views` writes a Touchstone file of lna2460 at each corner into build/views. `bash .ci/run` is what CI runs. It took 96 s on 8 cores in a
-fresh clone, most of it in the two `signoff run` calls.
+`make test` also runs the model's self-checking Icarus bench (tests/model_check.sv) through pytest.
+`make layout` draws the core into build/gds with the kit's PCells (layout/core.py) and prints the
+drawn length of every route and bypass return that cells/lna2460.sp holds as an inductor. For every
+route that carries stage current or RF it also prints the resistance at the kit's typical via and
+sheet values and the most that any step of the route uses of the kit's current rating at 4.5 mA.
+cells/lna2460.sp holds the resistance of each port route beside its inductor, and
+tests/test_layout.py keeps both equal to the printout and every route within its budget. The signoff
+targets build the core first, and no GDS is committed. `make sim` prints the main benches at
+typical, `make studies` runs the study sweeps into doc/studies.md, `make retune` runs the search
+over the load tanks into doc/retune.md and `make crossed` runs the crossed corners into
+doc/crossed.md. `make plots` redraws the datasheet's plots, `make coils` rewrites its coil table and
+`make datasheet` rewrites its result, S22, large-signal and model tables and the results above from
+the last signoff run. `make views` writes a Touchstone file of lna2460 at each corner into
+build/views. `bash .ci/run` is what CI runs. It took 96 s on 8 cores in a fresh clone, most of it in
+the two `signoff run` calls.
 
 ## Layout of the project
 
