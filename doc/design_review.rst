@@ -433,9 +433,11 @@ extracted blocks. That stays as it is.
        and the balance stretch row reads 2.67 dB there.
      - minor
      - None. ``make retune`` searches the two load tanks from the cells' values, and raises the
-       least S21 over tt, ss_hot and ff_cold only by giving up 2.6 dB of S21 at tt, so the loads
-       keep their tune.
+       least S21 over tt, ss_hot and ff_cold from 12.1 to 13.5 dB only by giving up 1.3 dB of S21
+       at tt, so the loads keep their tune. The 60 fF interstage block later met the balance goal.
      - doc/retune.md, from ``make retune``.
 
 The crossed corners of ``make crossed`` (Crossed corners), six crossings of process, supply,
-temperature and passives outside the locked set, found no failing case. Every row holds there.
+temperature and passives outside the locked set, found no failing case with the 60 fF
+interstage block. Every row that gates holds there. With 55 fF, S21 read 8.9 dB at the crossing
+of slow HBTs and fast passives at 85 C, which is why the block is 60 fF.

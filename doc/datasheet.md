@@ -122,8 +122,10 @@ with the corner because its least value sits at 1 GHz, the low edge of the range
 and output networks alone set it. The sparam bench also prints mu_min_above_10_ghz, which shows the
 amplifier itself and reads 1.119 at worst (ss_cold, from the sparam runs of the same signoff run).
 `make crossed` runs the short benches once more at six crossings of process, supply, temperature
-and passives that the four corners leave out (Crossed corners), with the extracted core, and all
-rows hold there. The nearest is mu_ground at 1.007 with fast HBTs, slow passives, 1.6 V and -40 C.
+and passives that the four corners leave out (Crossed corners), with the extracted core, and every
+row that gates holds there. The nearest are S21 at 9.53 dB at 23.5 GHz with slow HBTs, fast passives,
+1.4 V and 85 C, and mu_ground at 1.027 with fast HBTs, slow passives, 1.6 V and -40 C. The balance
+stretch row is missed at one crossing, fast at 1.4 V and 85 C, by 0.19 dB.
 
 The resonator rows hold the series resonance of each notch and load trap, in place with its route,
 inside a window that takes in the four corners with about 2.5% to spare. A unit slip in one notch

@@ -6,23 +6,26 @@ A coordinate search over the two load tanks, starting from the values in cells/l
 
 | step | load1 parallel | load1 parallel_capacitance | load2 parallel | load2 parallel_capacitance | s21_min tt | s21_min ss_hot | s21_min ff_cold | least rejection | worst S11 |
 |---|---|---|---|---|---:|---:|---:|---:|---:|
-| start | 119p | 9.5f | 133p | 58f | 15.30 | 12.24 | 16.33 | 35.64 | -10.03 |
-| load1 parallel_capacitance by -4% | 119p | 9.12f | 133p | 58f | 15.27 | 12.26 | 16.31 | 35.62 | -10.04 |
-| load2 parallel by -4% | 119p | 9.12f | 127.7p | 58f | 15.11 | 12.50 | 15.95 | 35.37 | -10.04 |
-| load2 parallel_capacitance by -4% | 119p | 9.12f | 127.7p | 55.68f | 15.09 | 12.74 | 15.90 | 35.37 | -10.04 |
-| load1 parallel_capacitance by -4% | 119p | 8.755f | 127.7p | 55.68f | 15.07 | 12.77 | 15.89 | 35.35 | -10.04 |
-| load2 parallel by -4% | 119p | 8.755f | 122.6p | 55.68f | 14.83 | 12.97 | 15.49 | 35.07 | -10.04 |
-| load2 parallel_capacitance by -4% | 119p | 8.755f | 122.6p | 53.45f | 14.80 | 13.18 | 15.44 | 35.06 | -10.04 |
-| load1 parallel_capacitance by -2% | 119p | 8.58f | 122.6p | 53.45f | 14.79 | 13.19 | 15.43 | 35.05 | -10.04 |
-| load2 parallel by -2% | 119p | 8.58f | 120.1p | 53.45f | 14.64 | 13.28 | 15.21 | 34.90 | -10.05 |
-| load2 parallel_capacitance by -2% | 119p | 8.58f | 120.1p | 52.38f | 14.63 | 13.28 | 15.19 | 34.89 | -10.05 |
-| load1 parallel by +2% | 121.4p | 8.58f | 120.1p | 52.38f | 15.15 | 13.30 | 15.63 | 35.36 | -10.02 |
-| load1 parallel_capacitance by -2% | 121.4p | 8.408f | 120.1p | 52.38f | 15.13 | 13.31 | 15.62 | 35.35 | -10.03 |
-| load2 parallel by -2% | 121.4p | 8.408f | 117.7p | 52.38f | 14.98 | 13.39 | 15.40 | 35.19 | -10.03 |
-| load2 parallel_capacitance by -2% | 121.4p | 8.408f | 117.7p | 51.33f | 14.96 | 13.46 | 15.38 | 35.19 | -10.03 |
-| load1 parallel by -1% | 120.2p | 8.408f | 117.7p | 51.33f | 14.70 | 13.49 | 15.16 | 34.95 | -10.04 |
-| load1 parallel_capacitance by -1% | 120.2p | 8.324f | 117.7p | 51.33f | 14.69 | 13.50 | 15.15 | 34.95 | -10.04 |
-| load2 parallel by -1% | 120.2p | 8.324f | 116.5p | 51.33f | 14.61 | 13.53 | 15.04 | 34.87 | -10.04 |
-| load2 parallel_capacitance by -1% | 120.2p | 8.324f | 116.5p | 50.82f | 14.60 | 13.56 | 15.03 | 34.87 | -10.04 |
-| load1 parallel_capacitance by -1% | 120.2p | 8.241f | 116.5p | 50.82f | 14.59 | 13.57 | 15.03 | 34.86 | -10.04 |
-| load2 parallel by -1% | 120.2p | 8.241f | 115.3p | 50.82f | 14.50 | 13.57 | 14.91 | 34.78 | -10.04 |
+| start | 119p | 9.5f | 133p | 58f | 15.90 | 12.07 | 16.89 | 35.77 | -10.03 |
+| load1 parallel by -4% | 114.2p | 9.5f | 133p | 58f | 14.87 | 12.18 | 16.01 | 34.83 | -10.08 |
+| load1 parallel_capacitance by -4% | 114.2p | 9.12f | 133p | 58f | 14.84 | 12.19 | 16.00 | 34.81 | -10.08 |
+| load2 parallel by -4% | 114.2p | 9.12f | 127.7p | 58f | 14.68 | 12.43 | 15.63 | 34.57 | -10.08 |
+| load2 parallel_capacitance by -4% | 114.2p | 9.12f | 127.7p | 55.68f | 14.66 | 12.55 | 15.59 | 34.56 | -10.08 |
+| load1 parallel by +4% | 118.8p | 9.12f | 127.7p | 55.68f | 15.64 | 12.58 | 16.42 | 35.46 | -10.04 |
+| load1 parallel_capacitance by -4% | 118.8p | 8.755f | 127.7p | 55.68f | 15.62 | 12.60 | 16.40 | 35.44 | -10.05 |
+| load2 parallel by -4% | 118.8p | 8.755f | 122.6p | 55.68f | 15.39 | 12.80 | 16.00 | 35.16 | -10.05 |
+| load2 parallel_capacitance by -4% | 118.8p | 8.755f | 122.6p | 53.45f | 15.36 | 13.01 | 15.96 | 35.15 | -10.05 |
+| load1 parallel by -2% | 116.4p | 8.755f | 122.6p | 53.45f | 14.84 | 13.06 | 15.52 | 34.68 | -10.07 |
+| load1 parallel_capacitance by -2% | 116.4p | 8.58f | 122.6p | 53.45f | 14.83 | 13.07 | 15.51 | 34.67 | -10.07 |
+| load2 parallel by -2% | 116.4p | 8.58f | 120.1p | 53.45f | 14.68 | 13.16 | 15.30 | 34.52 | -10.07 |
+| load2 parallel_capacitance by -2% | 116.4p | 8.58f | 120.1p | 52.38f | 14.66 | 13.24 | 15.27 | 34.52 | -10.07 |
+| load1 parallel_capacitance by +2% | 116.4p | 8.752f | 120.1p | 52.38f | 14.68 | 13.24 | 15.28 | 34.53 | -10.07 |
+| load2 parallel by -2% | 116.4p | 8.752f | 117.7p | 52.38f | 14.52 | 13.26 | 15.06 | 34.37 | -10.07 |
+| load2 parallel_capacitance by -2% | 116.4p | 8.752f | 117.7p | 51.33f | 14.50 | 13.26 | 15.04 | 34.36 | -10.07 |
+| load1 parallel by +1% | 117.6p | 8.752f | 117.7p | 51.33f | 14.76 | 13.36 | 15.26 | 34.60 | -10.06 |
+| load1 parallel_capacitance by -1% | 117.6p | 8.664f | 117.7p | 51.33f | 14.75 | 13.37 | 15.25 | 34.59 | -10.06 |
+| load2 parallel by -1% | 117.6p | 8.664f | 116.5p | 51.33f | 14.66 | 13.40 | 15.14 | 34.51 | -10.06 |
+| load2 parallel_capacitance by -1% | 117.6p | 8.664f | 116.5p | 50.82f | 14.65 | 13.43 | 15.13 | 34.51 | -10.06 |
+| load1 parallel_capacitance by -1% | 117.6p | 8.577f | 116.5p | 50.82f | 14.65 | 13.44 | 15.12 | 34.51 | -10.06 |
+| load2 parallel by -1% | 117.6p | 8.577f | 115.3p | 50.82f | 14.56 | 13.47 | 15.01 | 34.42 | -10.06 |
+| load2 parallel_capacitance by -1% | 117.6p | 8.577f | 115.3p | 50.31f | 14.55 | 13.49 | 15.00 | 34.42 | -10.06 |
