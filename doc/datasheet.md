@@ -223,11 +223,15 @@ pair starts at -32 dBm, as its products at -40 dBm sit near the solver's noise. 
 a product rises by less than 2.5 or more than 3.5 dB for each dB of input between its two levels.
 
 The bias feeds settle over about 100 ns, far longer than a level's 1.5 ns. The settling study
-(Settling of the compression reading in doc/studies.md) holds one 24 GHz tone at ip1db_24 for
-100 ns. At tt the gain falls 0.16 dB further by the end, as both stage currents settle lower, and
-with the fall's slope there of 0.19 dB for each dB (from the compression bench's levels) the settled
-compression point is about 0.8 dB lower. At ss_cold, the corner that sets the row, the settled fall
-is 0.02 dB larger, which moves ip1db_24 by less than 0.1 dB. The rows and tables give the readings
+(Settling of the compression reading in doc/studies.md) holds one 24 GHz tone at each corner's
+ip1db_24 for 100 ns and reads the fall of the gain over the 1 ns up to 1.5 ns (the benches' window),
+up to 2.5 ns and at the end. Two things move it. Stage 2's base sags for about 1.5 ns after the tone
+turns on, so the fall up to 2.5 ns is 0.05 to 0.2 dB smaller. Over 100 ns the stage currents drift,
+and the fall at the end is 0.03 to 0.29 dB larger than the benches' reading at tt and the slow
+corners, and 0.19 dB smaller at ff_cold. With the slope of the fall near 1 dB (0.19 to 0.26 dB for
+each dB, from the compression bench's levels), the settled ip1db_24 lies about 0.7 dB lower at tt,
+0.1 dB lower at ss_cold and 1.2 dB lower at ss_hot, and 1.0 dB higher at ff_cold. Its worst corner
+stays ss_cold, at about -24.8 dBm, inside the ip1db_24 row. The rows and tables give the readings
 after 1.5 ns.
 
 ![Output against input in both bands](power_transfer.png)
