@@ -16,6 +16,7 @@ save rfout source
 set wr_singlescale
 set wr_vecnames
 
+* settling before each 1 ns record
 set settle = 0.5e-9
 
 * 6.32 mV of EMF is -40 dBm available from 50 ohm

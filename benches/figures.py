@@ -52,8 +52,8 @@ DESENSE_SEARCHES = {"desense_24_by_60": ("desense_24_by_61", (24e9,), 61e9),
 INTERMODULATION_PAIRS = {"24": (24e9, 25e9), "60": (60e9, 61e9)}
 INTERMODULATION_LEVELS = 2
 # Third-order products rise 3 dB for each dB of input below compression, and numerical noise does not.
-# Fifth-order terms, and the 1 GHz beat at the bias nodes, move the slope of one side by up to 0.45
-# at the corners.
+# Fifth-order terms, and the 1 GHz beat at the bias nodes, move the slope of one side by several
+# tenths at the corners.
 IM3_SLOPE_RANGE = (2.5, 3.5)
 FUNDAMENTAL_SLOPE_RANGE = (0.9, 1.1)
 
