@@ -207,8 +207,8 @@ made the interstage DC block 60 fF for that reason. Its reactance detunes the 24
 which takes 1.2 dB of 24 GHz gain at ss_cold and raises ip1db_24 there by 1.1 dB (Compression at 24
 GHz in the studies, doc/studies.md). The same change brings the two bands' gains within about 1 dB
 of each other at every corner, and moves ip1db_60 by less than 0.6 dB. A smaller block raises
-ip1db_24 further but takes S21 at 23.5 GHz down with slow HBTs and fast passives at 85 C, where
-55 fF leaves 8.9 dB.
+ip1db_24 further but takes S21 at 23.5 GHz down with slow HBTs and fast passives at 85 C, where 55
+fF leaves 8.9 dB (the same study, at that crossed corner of `make crossed`).
 
 The goal is -20 dBm in both bands, printed as the stretch rows ip1db_24_goal and ip1db_60_goal.
 ip1db_60 meets it at every corner. ip1db_24 misses it at every corner, by 1.4 dB at tt and by 4.7 dB
