@@ -44,6 +44,8 @@ set level_record = blocked_24_by_61_0
 .include benches/tone_level.sp
 .include benches/ladder.sp
 
+* the 24 GHz small tone of the ladder above goes off, as it is the blocker here
+alter @vtone24[sin] = [ 0 0 24g ]
 alter @vtone61[sin] = [ 0 6.325e-3 61g ]
 set swept = vtone24
 set swept_hz = 24g
