@@ -323,12 +323,18 @@ def record_tones(path, frequencies):
             tone_amplitudes(time, table["source"], frequencies, LARGE_SIGNAL_WINDOW))
 
 
-def search_records(folder, record):
-    """Paths of a search's reference record and of its steps, which must all be there."""
-    paths = [os.path.join(folder, f"{record}_{step}.dat") for step in range(SEARCH_STEPS + 1)]
+def record_paths(folder, record, steps, first=0):
+    """Paths of RECORD_first.dat to RECORD_steps.dat, which must all be there."""
+    paths = [os.path.join(folder, f"{record}_{step}.dat") for step in range(first, steps + 1)]
     missing = [path for path in paths if not os.path.exists(path)]
     if missing:
         raise FigureError(f"{missing[0]}: file is missing")
+    return paths
+
+
+def search_records(folder, record):
+    """Paths of a search's reference record and of its steps."""
+    paths = record_paths(folder, record, SEARCH_STEPS)
     return paths[0], paths[1:]
 
 
@@ -379,10 +385,10 @@ def check_small_tones(path, levels):
             raise FigureError(f"{path}: small tone at {level:.2f} dBm, expected {SMALL_TONE_DBM:g} dBm")
 
 
-def desense_search(folder, record, watched, blocker):
-    """Blocker level that cuts the gain of any watched small tone by 1 dB."""
+def blocker_falls(reference, steps, watched, blocker):
+    """Blocker levels in dBm and the largest fall of any watched small tone's gain against the
+    reference record, where the blocker is off."""
     frequencies = (*watched, blocker)
-    reference, steps = search_records(folder, record)
     output, source = record_tones(reference, frequencies)
     check_small_tones(reference, available_dbm(source[:-1]))
     if available_dbm(source[-1]) > SMALL_TONE_DBM - 40:
@@ -395,7 +401,12 @@ def desense_search(folder, record, watched, blocker):
         levels.append(float(available_dbm(source[-1])))
         drops.append(max(gain - tone_gain_db(out, src)
                          for gain, out, src in zip(small_signal, output[:-1], source[:-1])))
-    return level_for_drop(levels, drops)
+    return np.array(levels), np.array(drops)
+
+
+def desense_search(folder, record, watched, blocker):
+    """Blocker level that cuts the gain of any watched small tone by 1 dB."""
+    return level_for_drop(*blocker_falls(*search_records(folder, record), watched, blocker))
 
 
 def desense_figures(folder):

@@ -19,8 +19,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from figures import (FREQUENCY_TOLERANCE, PASSBANDS, SPARAM_COLUMNS, STEP_UNIFORMITY,  # noqa: E402
                      SUPPLY_LF_RANGE, TONES_HZ, TRANSFER_COLUMNS, FigureError, available_dbm, band_values,
-                     check_uniform, complex_column, db, delivered_dbm, level_for_drop, noise_figure_db,
-                     read_table, record_tones, tone_gain_db)
+                     blocker_falls, check_uniform, complex_column, db, delivered_dbm, level_for_drop,
+                     noise_figure_db, read_table, record_paths, record_tones)
 from runner import RunError, run_bench  # noqa: E402
 from study import COPIED, Edit, StudyError, apply_edits  # noqa: E402
 
@@ -115,18 +115,10 @@ def simulate_sweep(corner):
     return os.path.join(SWEEP_COPY, out, "spec", "power_sweep", corner)
 
 
-def ladder_paths(folder, record, first=1):
-    paths = [os.path.join(folder, f"{record}_{step}.dat") for step in range(first, SWEEP_STEPS + 1)]
-    missing = [path for path in paths if not os.path.exists(path)]
-    if missing:
-        raise FigureError(f"{missing[0]}: file is missing")
-    return paths
-
-
 def power_transfer(folder, record, frequency):
     """Input levels available from the source and output powers into the load, in dBm."""
     inputs, outputs = [], []
-    for path in ladder_paths(folder, record):
+    for path in record_paths(folder, record, SWEEP_STEPS, first=1):
         output, source = record_tones(path, (frequency,))
         inputs.append(float(available_dbm(source[0])))
         outputs.append(float(delivered_dbm(output[0])))
@@ -135,16 +127,8 @@ def power_transfer(folder, record, frequency):
 
 def desense_curve(folder, record, watched, blocker):
     """Blocker levels in dBm and the largest fall of any watched tone's gain, in dB."""
-    frequencies = (*watched, blocker)
-    (reference,) = ladder_paths(folder, record, first=0)[:1]
-    output, source = record_tones(reference, frequencies)
-    alone = [tone_gain_db(out, src) for out, src in zip(output[:-1], source[:-1])]
-    levels, falls = [], []
-    for path in ladder_paths(folder, record):
-        output, source = record_tones(path, frequencies)
-        levels.append(float(available_dbm(source[-1])))
-        falls.append(max(gain - tone_gain_db(out, src) for gain, out, src in zip(alone, output[:-1], source[:-1])))
-    return np.array(levels), np.array(falls)
+    paths = record_paths(folder, record, SWEEP_STEPS)
+    return blocker_falls(paths[0], paths[1:], watched, blocker)
 
 
 def one_db_level(levels, falls):
