@@ -205,8 +205,8 @@ def render_summary(rows, values, drawn=(), config=""):
     return "\n".join(lines)
 
 
-def read_s22(folder, figures=S22_FIGURES):
-    """{corner: {figure: value}} from each bench's post.log at each corner of a run."""
+def read_bench_table(folder, figures=S22_FIGURES):
+    """{corner: {figure: value}} from each bench's log at each corner of a run, post.log or LOGS."""
     found = {corner: {} for corner in CORNERS}
     for bench in dict.fromkeys(bench for bench, _, _ in figures):
         names = [name for figure_bench, name, _ in figures if figure_bench == bench]
@@ -216,7 +216,7 @@ def read_s22(folder, figures=S22_FIGURES):
     return found
 
 
-def s22_text(drawn, config, figures=S22_FIGURES):
+def bench_table_text(drawn, config, figures=S22_FIGURES):
     benches = " and ".join(dict.fromkeys(bench for bench, _, _ in figures))
     kind = "bench" if " and " not in benches else "benches"
     run = f"From the {benches} {kind} of `signoff run {config}`" if config else f"From the {benches} {kind}"
@@ -225,8 +225,8 @@ def s22_text(drawn, config, figures=S22_FIGURES):
     return f"{run}, with {', '.join(drawn)} extracted from the drawing and every other cell schematic."
 
 
-def render_s22(found, drawn=(), config="", figures=S22_FIGURES, markers=(S22_BEGIN, S22_END)):
-    lines = [markers[0], "", s22_text(drawn, config, figures), "",
+def render_bench_table(found, drawn=(), config="", figures=S22_FIGURES, markers=(S22_BEGIN, S22_END)):
+    lines = [markers[0], "", bench_table_text(drawn, config, figures), "",
              "| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for _, name, heading in figures:
         lines.append(f"| {heading} | " + " | ".join(f"{found[corner][name]:.4g}" for corner in CORNERS) + " |")
@@ -272,9 +272,9 @@ def main(arguments=None):
     run = options.config[-1]
     results = render(rows, values, drawn, run)
     summary = render_summary(rows, values, drawn, run)
-    s22 = render_s22(read_s22(options.run), drawn, run)
-    large = render_s22(read_s22(options.run, LARGE_FIGURES), drawn, run, LARGE_FIGURES, (LARGE_BEGIN, LARGE_END))
-    model = render_s22(read_s22(options.run, MODEL_FIGURES), drawn, run, MODEL_FIGURES, (MODEL_BEGIN, MODEL_END))
+    s22 = render_bench_table(read_bench_table(options.run), drawn, run)
+    large = render_bench_table(read_bench_table(options.run, LARGE_FIGURES), drawn, run, LARGE_FIGURES, (LARGE_BEGIN, LARGE_END))
+    model = render_bench_table(read_bench_table(options.run, MODEL_FIGURES), drawn, run, MODEL_FIGURES, (MODEL_BEGIN, MODEL_END))
     if not options.documents and not options.readme:
         print(summary, results, s22, large, model, sep="\n\n")
     # every document is checked before any is written

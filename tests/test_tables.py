@@ -173,10 +173,10 @@ def test_garbled_or_missing_value_fails(tmp_path, fault):
 # S22 from the run's sparam folders
 
 def test_s22_of_each_corner_and_band():
-    figures = tables.read_s22(RUN)
+    figures = tables.read_bench_table(RUN)
     assert figures["ss_cold"] == {"s22_24_db": -4.75, "s22_60_db": -8.125}
     assert figures["ff_cold"] == {"s22_24_db": -12.25, "s22_60_db": -3.375}
-    lines = tables.render_s22(figures, ["lna_core"], "signoff/lna2460.toml").splitlines()
+    lines = tables.render_bench_table(figures, ["lna_core"], "signoff/lna2460.toml").splitlines()
     assert "| S22, highest over 23.5 to 24.5 GHz (dB) | -10.5 | -4.75 | -6 | -12.25 |" in lines
     assert "| S22, highest over 59 to 61 GHz (dB) | -7.25 | -8.125 | -5.5 | -3.375 |" in lines
     assert ("From the sparam bench of `signoff run signoff/lna2460.toml`, with lna_core extracted from the "
@@ -211,7 +211,7 @@ def test_garbled_or_missing_s22_fails(tmp_path, fault):
     else:
         path.write_text(text)
     with pytest.raises(SystemExit, match="ss_hot/post.log"):
-        tables.read_s22(tmp_path / "run")
+        tables.read_bench_table(tmp_path / "run")
 
 
 # make datasheet
