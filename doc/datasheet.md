@@ -217,10 +217,12 @@ at ss_cold. A strong 24 GHz signal desensitises the 61 GHz band before it compre
 blocker reaches stage 2's input only through notch 1 and the load 1 trap, so it takes about 10 dB
 more.
 
-The intermodulation records settle for 1 ns, not 0.5 ns. After 0.5 ns the 24 GHz tanks still ring
-63 dB below the tone in the bins beside it, within 10 dB of the products at -40 dBm. The 60/61 GHz
-pair starts at -32 dBm, as its products at -40 dBm sit near the solver's noise. The bench fails when
-a product rises by less than 2.5 or more than 3.5 dB for each dB of input between its two levels.
+The intermodulation records settle for 1 ns, not 0.5 ns. In a one-off run of one -40 dBm tone at 24
+GHz at tt with the extracted core, outside the benches, the tanks still rang 63 dB below the tone in
+the bins beside it after 0.5 ns, within 10 dB of the products at -40 dBm, and 84 dB below after 1
+ns. The 60/61 GHz pair starts at -32 dBm, as its products at -40 dBm sit near the solver's noise.
+The bench fails when a product rises by less than 2.5 or more than 3.5 dB for each dB of input
+between its two levels.
 
 The bias feeds settle over about 100 ns, far longer than a level's 1.5 ns. The settling study
 (Settling of the compression reading in doc/studies.md) holds one 24 GHz tone at each corner's

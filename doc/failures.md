@@ -190,5 +190,23 @@ four corners.
 ## The search and the figures disagreed on one level
 
 The desense search at ff_cold once failed with a bracket 5 dB wide. The deck steered the bisection
-with a gain summed over one sample more than the whole periods, which put the fall at -25 dBm over
-1 dB where benches/figures.py read 0.995 dB, so the search went below a level that had not crossed. The deck now drops the record's last sample, and both sums agree to 1e-4 dB.
+with a gain summed over one sample more than the whole periods, which put the fall at -25 dBm over 1
+dB where benches/figures.py read 0.995 dB, so the search went below a level that had not crossed.
+The deck now drops the record's last sample, and both sums agree to 1e-4 dB.
+
+## The model could not follow the chain's first nanoseconds
+
+The model bench first compared the model's ip1db_24 with the chain searched as the compression bench
+searches it, after 0.5 ns of settling, and missed by 1.9 dB at ff_cold with the 72.5 fF interstage
+block. In the chain, stage 2's base sags for about 1.5 ns after a 24 GHz tone turns on, which the
+cut stages do not show, and a model with no memory cannot follow it. The model bench now searches
+the chain after 1.5 ns of settling with its own deck, benches/model_compression.sp, and the
+compression bench keeps the plan's 0.5 ns. The settling study gives the fall in both windows and
+after 100 ns.
+
+## A small tone left on as the blocker
+
+The power sweep behind the desensitisation plot left its 24 GHz small tone on at -40 dBm when it
+went on to sweep 24 GHz as the blocker of the 61 GHz tone, so that ladder's reference had the
+blocker on. The desense plot now reads its records with the desense bench's function, which refused
+the reference, and the deck turns the tone off before that ladder.
