@@ -1,7 +1,7 @@
 lna2460 coil values as ngspice expands them
 .include cells/lna2460.sp
 .include benches/environment.sp
-xdut rfin rfout iref vcc vss vss_out lna2460
+xdut rfin rfout iref en lp vcc vss vss_out lna2460
 rsource rfin 0 50
 rload rfout 0 50
 

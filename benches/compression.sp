@@ -2,7 +2,7 @@ lna2460 compression, one tone at 24 GHz and then one at 61 GHz
 .include cells/lna2460.sp
 .include benches/networks.sp
 .include benches/environment.sp
-xdut rfin rfout iref vcc vss vss_out lna2460
+xdut rfin rfout iref en lp vcc vss vss_out lna2460
 vtone24 source tone61 dc 0 sin(0 0 24g)
 vtone61 tone61 0 dc 0 sin(0 0 61g)
 rsource source rfin 50

@@ -2,7 +2,7 @@ lna2460 three tones at once, -40 dBm each
 .include cells/lna2460.sp
 .include benches/networks.sp
 .include benches/environment.sp
-xdut rfin rfout iref vcc vss vss_out lna2460
+xdut rfin rfout iref en lp vcc vss vss_out lna2460
 * 6.32 mV of EMF is -40 dBm available from 50 ohm
 vtone24 source tone40 dc 0 sin(0 6.32m 24g)
 vtone40 tone40 tone60 dc 0 sin(0 6.32m 40g)

@@ -11,6 +11,13 @@ rreference vcc reference 50k
 * ammeter for the current into the iref pin
 vreference reference iref 0
 
+* mode pins from 1.2 V logic, on and at full power
+* Each logic driver has 1 kOhm of output resistance. A low-power bench alters vlow_power to 1.2 V.
+venable enable 0 1.2
+renable enable en 1k
+vlow_power low_power 0 0
+rlow_power low_power lp 1k
+
 * ground pins, ideal until a bench alters them
 * Each pin has its own inductor to a common node, and lcommon is the part that both pins share.
 lground vss common 0

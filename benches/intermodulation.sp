@@ -2,7 +2,7 @@ lna2460 third-order intermodulation, the pairs 24/25 and 60/61 GHz
 .include cells/lna2460.sp
 .include benches/networks.sp
 .include benches/environment.sp
-xdut rfin rfout iref vcc vss vss_out lna2460
+xdut rfin rfout iref en lp vcc vss vss_out lna2460
 vlower source upper dc 0 sin(0 0 24g)
 vupper upper 0 dc 0 sin(0 0 25g)
 rsource source rfin 50

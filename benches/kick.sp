@@ -1,7 +1,7 @@
 lna2460 ringing after a current kick at both cascode nodes, no RF
 .include cells/lna2460.sp
 .include benches/environment.sp
-xdut rfin rfout iref vcc vss vss_out lna2460
+xdut rfin rfout iref en lp vcc vss vss_out lna2460
 rsource rfin 0 50
 rload rfout 0 50
 

@@ -1,7 +1,7 @@
 lna2460 model blocks, the chain cut at the stage 1 collector node
 * benches/model.py puts the kit header, the cells and the cut top level lna2460_cut ahead of this.
 .include benches/environment.sp
-xdut rfin rfout iref vcc vss vss_out stage1_out stage2_in lna2460_cut
+xdut rfin rfout iref en lp vcc vss vss_out stage1_out stage2_in lna2460_cut
 
 * four 50 ohm ports, stage 1 from rfin to stage1_port, stage 2 from stage2_in to rfout
 * Only the two source resistors make noise, each at 290 K, so each noise run sees its own source.

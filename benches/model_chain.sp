@@ -2,7 +2,7 @@ lna2460 whole chain at 24 GHz, against the model
 * benches/model.py puts the kit header and the cells ahead of this.
 .include cells/lna2460.sp
 .include benches/environment.sp
-xdut rfin rfout iref vcc vss vss_out lna2460
+xdut rfin rfout iref en lp vcc vss vss_out lna2460
 vport1 port1 0 dc 0 ac 1
 rport1 port1 rfin 50
 rport2 rfout 0 50

@@ -2,7 +2,7 @@ lna2460 compression at 24 GHz for the model bench, after 1.5 ns to settle
 * benches/model.py puts the kit header and the cells ahead of this.
 .include cells/lna2460.sp
 .include benches/environment.sp
-xdut rfin rfout iref vcc vss vss_out lna2460
+xdut rfin rfout iref en lp vcc vss vss_out lna2460
 vtone24 source 0 dc 0 sin(0 0 24g)
 rsource source rfin 50
 rload rfout 0 50

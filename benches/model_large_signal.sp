@@ -1,7 +1,7 @@
 lna2460 model large-signal blocks, each stage of the cut chain driven by one tone at a time
 * benches/model.py puts the kit header, the cells and the cut top level lna2460_cut ahead of this.
 .include benches/environment.sp
-xdut rfin rfout iref vcc vss vss_out stage1_out stage2_in lna2460_cut
+xdut rfin rfout iref en lp vcc vss vss_out stage1_out stage2_in lna2460_cut
 
 * stage 1 from a 50 ohm source at rfin to a 50 ohm port at its collector node
 vtone1 stage1_source pilot1 dc 0 sin(0 0 24g)

@@ -1,7 +1,7 @@
 lna2460 noise figure, both passbands
 .include cells/lna2460.sp
 .include benches/environment.sp
-xdut rfin rfout iref vcc vss vss_out lna2460
+xdut rfin rfout iref en lp vcc vss vss_out lna2460
 vin source 0 dc 0 ac 1
 rsource source rfin 50
 * A noisy load would add 1/G to F.

@@ -2,7 +2,7 @@ lna2460 output and desensitisation against input level, fixed 2 dB steps
 .include cells/lna2460.sp
 .include benches/networks.sp
 .include benches/environment.sp
-xdut rfin rfout iref vcc vss vss_out lna2460
+xdut rfin rfout iref en lp vcc vss vss_out lna2460
 vtone24 source tone61 dc 0 sin(0 0 24g)
 vtone61 tone61 tone41 dc 0 sin(0 0 61g)
 vtone41 tone41 0 dc 0 sin(0 0 41g)

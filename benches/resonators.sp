@@ -1,7 +1,7 @@
 lna2460 notch and trap impedances in place, 0.5 to 100 GHz
 .include cells/lna2460.sp
 .include benches/environment.sp
-xdut rfin rfout iref vcc vss vss_out lna2460
+xdut rfin rfout iref en lp vcc vss vss_out lna2460
 vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -2,7 +2,7 @@ lna2460 compression reading after 1.5 ns and after 100 ns, one 24 GHz tone
 .include cells/lna2460.sp
 .include benches/networks.sp
 .include benches/environment.sp
-xdut rfin rfout iref vcc vss vss_out lna2460
+xdut rfin rfout iref en lp vcc vss vss_out lna2460
 vtone source 0 dc 0 sin(0 0 24g)
 rsource source rfin 50
 rload rfout 0 50

@@ -1,6 +1,6 @@
 * concurrent 24/60 GHz low-noise amplifier
-.subckt lna2460 rfin rfout iref vcc vss vss_out
-xcore iref vcc vss
+.subckt lna2460 rfin rfout iref en lp vcc vss vss_out
+xcore iref en lp vcc vss
 + b1 e1 x1 c1 vr1 cb_base1 base_ground1_a base_ground1_b base_ground1_c base_ground1_d
 + filter_ground1_a filter_ground1_b rail_ground1_a rail_ground1_b
 + b2 e2 x2 c2 vr2 cb_base2 base_ground2_a base_ground2_b base_ground2_c base_ground2_d

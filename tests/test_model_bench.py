@@ -59,7 +59,7 @@ def blocks(tmp_path):
 
 def test_cut_top_opens_the_interstage_input():
     cut = model.cut_top(TOP_TEXT)
-    assert ".subckt lna2460_cut rfin rfout iref vcc vss vss_out c1_edge stage2_in" in cut
+    assert ".subckt lna2460_cut rfin rfout iref en lp vcc vss vss_out c1_edge stage2_in" in cut
     assert "\nxinterstage stage2_in b2_edge" in cut
     assert "xinterstage c1_edge" not in cut
     assert cut.rstrip().endswith(".ends lna2460_cut")
