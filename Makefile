@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lna2460.toml
-BENCHES := sparam mu_ground noise supply power concurrent kick coils resonators compression intermodulation desense
+BENCHES := sparam mu_ground noise supply power concurrent kick coils resonators compression intermodulation desense \
+	standby sparam_lp noise_lp supply_lp power_lp
 
 .PHONY: setup sim test pytest layout signoff datasheet coils studies retune crossed plots views clean
 

@@ -31,7 +31,7 @@ CROSSINGS = (
     Crossing("hbt_bcs_passives_wcs_hot", "tt", "wcs", "wcs", "bcs", 1.6, 85),
 )
 
-SHORT_BENCHES = ("sparam", "noise", "supply", "supply_cb_base", "mu_ground", "kick", "power")
+SHORT_BENCHES = ("sparam", "noise", "supply", "supply_cb_base", "mu_ground", "kick", "power", "standby")
 FUNCTION_BENCH = "concurrent"
 FUNCTION_RUNS = 2
 # sparam rows that the function's margin repeats (gain over 9 dB, rejection over 20 dB)
@@ -49,8 +49,10 @@ CHOICE = ("The four locked corners pair slow transistors with low supply and fas
           "crossings below. A fast capacitor corner raises the notch and trap frequencies by about "
           "5%, which costs rejection, and slow HBTs cost gain. Each passive crossing therefore runs "
           "at both temperature ends. Slow HBTs run at 1.4 V, where gain and the headroom of the CE "
-          "devices are least, and fast ones at 1.6 V, where gain and stage current are highest. MOS "
-          "devices stay at tt, since the design has none.")
+          "devices are least, and fast ones at 1.6 V, where gain and stage current are highest. The "
+          "MOS devices of the mode switches follow the process corner, so the standby bench at "
+          "ff_hot_low_supply shows fast switches at 85 C and the HBT crossings show the wake-up "
+          "with typical switches.")
 RUNS = ("Each crossing runs {benches} once, with lna_core extracted from the drawing and the "
         "networks schematic. The concurrent three-tone bench runs where the sparam figures that its "
         "margin repeats ({proxies}) come closest to their limits, here at {chosen}. Rows judged at tt "

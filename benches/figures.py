@@ -62,6 +62,17 @@ SETTLING_HZ = 24e9
 BENCH_WINDOW = (0.5e-9, 1.5e-9)
 MODEL_WINDOW = (1.5e-9, 2.5e-9)
 
+# standby bench
+# S21 stays within 1 dB of its settled value over both passbands while each stage current is within
+# 10% of its own (doc/studies.md, "Stage current and S21").
+WAKE_BAND = 0.10
+# The deck takes en low at 10 ns, so the on state is read before that.
+ON_STATE_END = 9e-9
+LOGIC_THRESHOLD_V = 0.6
+STANDBY_STAGE_NAMES = ("ic1_na", "ic2_na", "iref_ua", "iref_v")
+STANDBY_SUPPLY_NAMES = ("vcc_full_power_na", "vcc_low_power_na")
+PRINTED_VALUE = re.compile(r"^(\w+) = (\S+)$")
+
 # kick bench
 KICK_RECORD = 1e-9
 KICK_EARLY_WINDOW = (100e-12, 300e-12)
@@ -244,6 +255,15 @@ def sparam_figures(table):
         "s21_59_db": value_at(frequency, s21_db, BAND_60[0]),
         "s21_61_db": value_at(frequency, s21_db, BAND_60[1]),
     }
+
+
+def s21_shift_db(reference, table):
+    """Largest change of |S21| in dB over both passbands between two sweeps on one grid."""
+    if reference["frequency"].shape != table["frequency"].shape or np.any(
+            np.abs(reference["frequency"] - table["frequency"]) > FREQUENCY_TOLERANCE):
+        raise FigureError("the two sweeps are not on one frequency grid")
+    shift = db(complex_column(table, "s21")) - db(complex_column(reference, "s21"))
+    return float(max(np.max(np.abs(band_values(table["frequency"], shift, band))) for band in PASSBANDS))
 
 
 def stability_figures(table):
@@ -495,6 +515,87 @@ def settling_figures(folder):
             "ic2_early_ma": early_ic2, "ic2_settled_ma": settled_ic2}
 
 
+def read_printed(path, names):
+    """Values of the `name = number` lines that ngspice's print wrote, each name exactly once."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            lines = [line.strip() for line in stream if line.strip()]
+    except FileNotFoundError:
+        raise FigureError(f"{path}: file is missing") from None
+    values = {}
+    for line in lines:
+        match = PRINTED_VALUE.match(line)
+        if not match or not NUMBER.fullmatch(match.group(2)) or not math.isfinite(float(match.group(2))):
+            raise FigureError(f"{path}: unreadable line {line!r}")
+        if match.group(1) not in names:
+            raise FigureError(f"{path}: unexpected value {match.group(1)}")
+        if match.group(1) in values:
+            raise FigureError(f"{path}: {match.group(1)} given twice")
+        values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FigureError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def rising_edge(time, values, threshold):
+    """Time of the first upward crossing of threshold after values have been below it."""
+    below = np.flatnonzero(values < threshold)
+    if below.size == 0:
+        raise FigureError("en never goes low")
+    after = np.flatnonzero((values >= threshold) & (np.arange(values.size) > below[0]))
+    if after.size == 0:
+        raise FigureError("en never rises again")
+    k = after[0]
+    fraction = (threshold - values[k - 1]) / (values[k] - values[k - 1])
+    return time[k - 1] + fraction * (time[k] - time[k - 1])
+
+
+def settling_time(time, current, settled, start, band):
+    """Time from start until the current stays within band of settled, or the record's length left if
+    it is still outside at the end."""
+    outside = np.abs(current / settled - 1) > band
+    outside &= time >= start
+    if not np.any(outside):
+        return 0.0
+    k = np.flatnonzero(outside)[-1]
+    if k == time.size - 1:
+        return time[-1] - start
+    # into the band between samples k and k + 1
+    error = np.abs(current[k:k + 2] / settled - 1)
+    fraction = (error[0] - band) / (error[0] - error[1])
+    return time[k] + fraction * (time[k + 1] - time[k]) - start
+
+
+def wakeup_ns(table, band=WAKE_BAND):
+    """Time from en rising to both stage currents within band of their on-state values, in ns."""
+    time = table["time"]
+    if time[0] > 0 or time[-1] < ON_STATE_END:
+        raise FigureError("record does not hold the on state before en goes low")
+    rise = rising_edge(time, table["en"], LOGIC_THRESHOLD_V)
+    on = time <= ON_STATE_END
+    times = []
+    for name in ("ic1", "ic2"):
+        settled = float(np.mean(table[name][on]))
+        if settled <= 0:
+            raise FigureError(f"{name} is {settled:g} A before en goes low, not on")
+        times.append(settling_time(time, table[name], settled, rise, band))
+    return 1e9 * max(times)
+
+
+def standby_figures(folder):
+    """Stage and vcc pin currents in standby, the iref pin's sink current, and the wake-up time."""
+    stages = read_printed(os.path.join(folder, "standby_stages.txt"), STANDBY_STAGE_NAMES)
+    supply = read_printed(os.path.join(folder, "standby_supply.txt"), STANDBY_SUPPLY_NAMES)
+    table = read_table(os.path.join(folder, "wakeup.dat"), ("time", "en", "ic1", "ic2"))
+    return {"stage_na": max(abs(stages["ic1_na"]), abs(stages["ic2_na"])),
+            "stage1_na": stages["ic1_na"], "stage2_na": stages["ic2_na"],
+            "iref_sink_ua": stages["iref_ua"], "iref_v": stages["iref_v"],
+            "vcc_na": max(abs(supply["vcc_full_power_na"]), abs(supply["vcc_low_power_na"])),
+            "vcc_full_power_na": supply["vcc_full_power_na"], "vcc_low_power_na": supply["vcc_low_power_na"],
+            "wakeup_ns": wakeup_ns(table)}
+
+
 def kick_figures(table):
     """Peak output over the last 200 ps of the record against the peak from 100 to 300 ps."""
     time, output = table["time"], np.abs(table["rfout"])
@@ -707,7 +808,7 @@ BENCHES = {
 # benches that read their ngspice log or several records of their folder
 FOLDER_BENCHES = {"coils": coil_figures, "compression": compression_figures,
                   "intermodulation": intermodulation_figures, "desense": desense_figures,
-                  "settling": settling_figures}
+                  "settling": settling_figures, "standby": standby_figures}
 
 
 def bench_figures(bench, folder):

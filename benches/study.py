@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from crossed import CONFIG as CROSSED_CONFIG, CROSSINGS, config_text  # noqa: E402
+from figures import SPARAM_COLUMNS, FigureError, read_table, s21_shift_db  # noqa: E402
 from runner import RunError, run_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,6 +39,7 @@ INTERSTAGE = "cells/lna_interstage.sp"
 BLOCK_SIZE = r"(?m)^(xcblock c a cap_cmim )(w=\S+ l=\S+)$"
 STAGE2_EMITTER = r"(?m)^(xlemitter e vss vss coil inductance=)(\S+)( .*)$"
 SETTLING_LEVEL = r"(?m)^(let level = )(\S+)$"
+IREFERENCE = r"(?m)^(ireference vcc reference )(\S+)$"
 
 STUDIES = {
     "route": ("Route inductance",
@@ -71,6 +73,11 @@ STUDIES = {
                  "bench's window for the chain, and over the last 1 ns. The bias feeds settle over "
                  "about 100 ns, and the mean stage currents show how far the operating point has "
                  "moved."),
+    "current": ("Stage current and S21",
+                "Stage current and S21 scales the bench's 350 uA reference source by 0.9 and 1.1 and "
+                "gives the largest change of S21 over both passbands against the unscaled run at the "
+                "same corner. It sets the band of the standby bench's wake-up time. Within 10% of its "
+                "settled current each stage keeps S21 within 1 dB of its settled value."),
     "ground": ("Shared ground inductance",
                "Shared ground inductance looks for the largest lcommon, the inductance that both "
                "ground pins share, that keeps the mu_min of sparam above 1 with no inductance in "
@@ -142,6 +149,13 @@ for block_name, block_size in BLOCKS.items():
 CASES += [Case("interstage", "emitter_50p", EMITTER_50P, "compression", ALL_CORNERS, COMPRESSION),
           Case("interstage", "emitter_50p", EMITTER_50P, "sparam", ALL_CORNERS, BALANCE),
           Case("interstage", "emitter_50p", EMITTER_50P, "sparam", WEAKEST_CROSSING, ("s21_min_db",))]
+
+# stage current cases, each against the baseline at its corner
+CURRENT_CASES = {"iref_x0.9": 0.9, "iref_x1.1": 1.1}
+CURRENT_FIGURES = ("ic1_ma", "ic2_ma", "s21_min_db")
+CASES += [Case("current", "baseline", (), "sparam", ALL_CORNERS, CURRENT_FIGURES)]
+CASES += [Case("current", name, (Edit(ENVIRONMENT, IREFERENCE, factor, 1),), "sparam", ALL_CORNERS,
+               CURRENT_FIGURES) for name, factor in CURRENT_CASES.items()]
 
 # settling runs, at the level that the named case's compression run finds
 SETTLING_CASE = "block_60f"
@@ -310,6 +324,28 @@ def settling_table(settled):
     return lines + [""]
 
 
+def sweep_path(folder, bench, corner):
+    """The data file of a run that read_run made in a copy."""
+    return folder / "build" / f"{bench}_{corner}" / "spec" / bench / corner / f"{bench}.dat"
+
+
+def current_table(results, folders):
+    lines = ["| case | corner | ic1 (mA) | ic2 (mA) | ic1 over baseline | largest S21 change (dB) |",
+             "|---|---|---:|---:|---:|---:|"]
+    for name in ("baseline", *CURRENT_CASES):
+        for corner in ALL_CORNERS:
+            found = results[name, "sparam", corner]
+            ratio = found["ic1_ma"] / results["baseline", "sparam", corner]["ic1_ma"]
+            try:
+                shift = s21_shift_db(read_table(sweep_path(folders["baseline"], "sparam", corner), SPARAM_COLUMNS),
+                                     read_table(sweep_path(folders[name], "sparam", corner), SPARAM_COLUMNS))
+            except FigureError as error:
+                raise StudyError(f"case {name} at {corner}: {error}") from None
+            lines.append(f"| {name} | {corner} | {found['ic1_ma']:.4g} | {found['ic2_ma']:.4g} | {ratio:.3f} "
+                         f"| {shift:.3f} |")
+    return lines + [""]
+
+
 def table_groups(study):
     """Columns of each table of a study, one table for each set of corners."""
     groups = {}
@@ -351,7 +387,7 @@ def ground_table(searches):
     return lines
 
 
-def tables(results, searches, settled):
+def tables(results, searches, settled, folders):
     lines = []
     for study, (title, _) in STUDIES.items():
         lines += [f"## {title}", ""]
@@ -359,6 +395,8 @@ def tables(results, searches, settled):
             lines += ground_table(searches)
         elif study == "settling":
             lines += settling_table(settled)
+        elif study == "current":
+            lines += current_table(results, folders)
         else:
             lines += case_tables(study, results)
     return "\n".join(lines)
@@ -411,7 +449,7 @@ def main():
         print("\n".join(failures), file=sys.stderr)
         return 1
     try:
-        body = tables(results, searches, settled)
+        body = tables(results, searches, settled, folders)
     except StudyError as error:
         print(error, file=sys.stderr)
         return 1

@@ -20,19 +20,21 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from figures import (FREQUENCY_TOLERANCE, PASSBANDS, SPARAM_COLUMNS, STEP_UNIFORMITY,  # noqa: E402
                      SUPPLY_LF_RANGE, TONES_HZ, TRANSFER_COLUMNS, FigureError, available_dbm, band_values,
                      blocker_falls, check_uniform, complex_column, db, delivered_dbm, level_for_drop,
-                     noise_figure_db, read_table, record_paths, record_tones)
+                     noise_figure_db, read_table, record_paths, record_tones, rising_edge, wakeup_ns,
+                     LOGIC_THRESHOLD_V, ON_STATE_END, WAKE_BAND)
 from runner import RunError, run_bench  # noqa: E402
 from study import COPIED, Edit, StudyError, apply_edits  # noqa: E402
 
 LIMITS = "signoff/lna2460.limits.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
-RUNS = [(bench, corner) for bench in ("sparam", "noise", "supply") for corner in CORNERS]
+RUNS = [(bench, corner) for bench in ("sparam", "noise", "supply", "standby") for corner in CORNERS]
 DATA_FILES = {
     "sparam": {"sparam.dat": SPARAM_COLUMNS},
     "noise": {"noise.dat": ("frequency", "inoise")},
     "supply": {"supply_lf.dat": TRANSFER_COLUMNS, "supply_band.dat": TRANSFER_COLUMNS},
     "concurrent": {"concurrent.dat": ("time", "rfout", "source")},
+    "standby": {"wakeup.dat": ("time", "en", "ic1", "ic2")},
 }
 PLOT_DIR = os.path.join("build", "plots")
 
@@ -202,6 +204,12 @@ def spec_limit(specs, name, side):
     return next(row[side] for row in specs if row["name"] == name)
 
 
+def project_limit(name, side):
+    """A limit of the project's own configuration."""
+    with open(os.path.join(ROOT, "signoff", "lna2460.toml"), "rb") as stream:
+        return spec_limit(tomllib.load(stream)["spec"], name, side)
+
+
 def corner_labels(corners):
     return {row["name"]: f"{row['name']}, {row['vdd']:g} V, {row['temp']:g} °C" for row in corners}
 
@@ -250,6 +258,31 @@ def plot_noise_figure(noises, labels, nf_max):
     band_axes[0].set_ylim(0, nf_max + 1)
     figure.legend(*band_axes[0].get_legend_handles_labels(), title="Runs with the extracted core", fontsize=8,
                   title_fontsize=8, loc="outside lower center", ncol=3)
+    return figure
+
+
+def plot_wakeup(wakeups, labels, wakeup_max):
+    """Both stage currents over their on-state values after en rises, with the band and the limit."""
+    figure = new_figure()
+    axes = figure.subplots()
+    for corner, table in wakeups.items():
+        rise = rising_edge(table["time"], table["en"], LOGIC_THRESHOLD_V)
+        on = table["time"] <= ON_STATE_END
+        after = table["time"] >= rise - 5e-9
+        label = f"{labels[corner]}, {wakeup_ns(table):.0f} ns"
+        for name, style in (("ic1", "-"), ("ic2", ":")):
+            ratio = table[name][after] / np.mean(table[name][on])
+            axes.plot((table["time"][after] - rise) * 1e9, ratio, style, color=COLORS[corner], linewidth=1.3,
+                      label=label if name == "ic1" else None)
+    axes.axhspan(1 - WAKE_BAND, 1 + WAKE_BAND, color="tab:orange", alpha=0.25, linewidth=0,
+                 label=f"within {100 * WAKE_BAND:g}% of the on state")
+    axes.axvline(wakeup_max, label="limit", **LIMIT_STYLE)
+    axes.set_xlabel("Time after en rises (ns)")
+    axes.set_ylabel("Stage current over its on-state value")
+    axes.set_ylim(-0.05, 1.2)
+    axes.grid(alpha=0.3)
+    figure.legend(*axes.get_legend_handles_labels(), fontsize=8, loc="outside lower center", ncol=3,
+                  title="Standby bench with the extracted core, stage 1 solid, stage 2 dotted", title_fontsize=8)
     return figure
 
 
@@ -417,6 +450,8 @@ def main():
             "concurrent_spectrum.png": plot_spectrum(lines, spectrum_label),
             "power_transfer.png": plot_power_transfer(transfers, labels),
             "desense.png": plot_desense(desenses, labels),
+            "wakeup.png": plot_wakeup({corner: data["standby", corner]["wakeup.dat"] for corner in CORNERS}, labels,
+                                      project_limit("wakeup", "max")),
         }
     except (FigureError, RunError) as error:
         print(f"plots.py: {error}", file=sys.stderr)

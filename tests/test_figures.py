@@ -551,3 +551,21 @@ def test_supply_prints_nothing_when_second_file_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "supply_band.dat" in result.stderr
+
+
+@pytest.mark.parametrize("moved_24, moved_60", [(11.2, 12.0), (12.0, 11.2), (12.8, 12.0)])
+def test_s21_shift_is_the_largest_change_in_either_passband(moved_24, moved_60):
+    reference = sparam_case(12.0, 12.0)
+    moved = sparam_case(moved_24, moved_60)
+    # a change outside the passbands does not count
+    moved["s21_re"] = np.where(SWEEP < 20e9, 3 * moved["s21_re"], moved["s21_re"])
+    assert figures.s21_shift_db(reference, moved) == pytest.approx(0.8, abs=1e-9)
+    assert figures.s21_shift_db(moved, reference) == pytest.approx(0.8, abs=1e-9)
+
+
+def test_s21_shift_of_two_grids_fails():
+    reference = sparam_case(12.0, 12.0)
+    shifted = {name: column.copy() for name, column in reference.items()}
+    shifted["frequency"] = shifted["frequency"] + 50e6
+    with pytest.raises(figures.FigureError, match="one frequency grid"):
+        figures.s21_shift_db(reference, shifted)

@@ -4,6 +4,7 @@ import importlib.util
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -185,6 +186,16 @@ def test_every_case_name_has_one_set_of_edits():
     assert runs["baseline", "sparam", "ff_cold"] >= {"mu_min", "rejection_db", "s11_max_db"}
 
 
+def write_sweep(path, factor):
+    """A flat S21 of 4 scaled by factor, with S11, S12 and S22 of zero."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    frequency = 1e9 + 0.1e9 * np.arange(991)
+    lines = ["frequency s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im"]
+    lines += [f"{value:.10e} 0.0e+00 0.0e+00 {4 * factor:.10e} 0.0e+00 0.0e+00 0.0e+00 0.0e+00 0.0e+00"
+              for value in frequency]
+    path.write_text("\n".join(lines) + "\n")
+
+
 EDGE_PH = {"tt": 5.0, "ss_cold": 7.0, "ss_hot": 3.0, "ff_cold": 9.0}
 
 
@@ -201,6 +212,11 @@ def fake_run_bench(bench, corner, out, root, config=None):
     figures = {"mu_min": 1 + (EDGE_PH[corner] - float(lcommon)) / 100, "rejection_db": 30.0, "s21_min_db": 15.0,
                "s11_max_db": -10.0, "nf_max_db": 3.0, "transfer_band_db": -30.0, "ring_ratio": 0.001,
                "imbalance_db": 1.0, "ip1db_24": -24.0 - EDGE_PH[corner] / 10, "ip1db_60": -19.0}
+    if bench == "sparam":
+        factor = float(re.search(r"(?m)^ireference vcc reference (\S+)u$",
+                                 (root / study.ENVIRONMENT).read_text()).group(1)) / 350
+        figures.update(ic1_ma=3.6 * factor, ic2_ma=3.7 * factor)
+        write_sweep(study.sweep_path(root, bench, corner), factor)
     if bench == "settling":
         level = re.search(r"(?m)^let level = (\S+)$", (root / "benches" / "settling.sp").read_text()).group(1)
         figures = {"drop_early_db": 1.0, "drop_model_db": 0.9, "drop_settled_db": -float(level) / 20, "ic1_early_ma": 3.6,
@@ -234,3 +250,6 @@ def test_main_writes_the_ground_search(fake_study, monkeypatch):
     assert "| block_60f | hbt_wcs_passives_bcs_hot | 9.5 |" in document
     # each settling run at the level that its corner's compression run found
     assert "| ss_cold | -24.70 | 1.000 | 0.900 | 1.235 | 3.600 | 3.700 | 4.500 | 4.600 |" in document
+    # 20 log 1.1 against the baseline's sweep at the same corner
+    assert "| iref_x1.1 | ss_hot | 3.96 | 4.07 | 1.100 | 0.828 |" in document
+    assert "| baseline | tt | 3.6 | 3.7 | 1.000 | 0.000 |" in document

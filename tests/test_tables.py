@@ -129,6 +129,36 @@ def test_worst_of_incomplete_row_fails(row, found):
         tables.worst(row, found)
 
 
+AT_ROW = {**MAX_ROW, "figure": "standby.vcc_na", "at": {"temp": [-40, 85], "vdd": [1.4, 1.6]}}
+
+
+def at_points(high_point):
+    """Values of AT_ROW at every corner, 2 everywhere but 6 at one point of ss_hot."""
+    found = {}
+    for corner in tables.CORNERS:
+        for temp in ("-40", "85"):
+            for vdd in ("1.4", "1.6"):
+                where = f"{corner} temp={temp} vdd={vdd}"
+                found[where] = (6.0 if where == f"ss_hot {high_point}" else 2.0, "extracted")
+    return found
+
+
+@pytest.mark.parametrize("high_point", ["temp=85 vdd=1.6", "temp=-40 vdd=1.4"])
+def test_row_with_an_at_table_gives_its_worst_point(high_point):
+    assert tables.worst(AT_ROW, at_points(high_point)) == (f"ss_hot {high_point}", 6.0)
+    lines = tables.corner_table([AT_ROW], {"noise": at_points(high_point)}, ["lna_core"])
+    assert lines[-1] == "| noise | ≤ 7 |  | extracted | 2 | 2 | 6 | 2 |"
+
+
+def test_row_with_an_at_table_needs_every_point():
+    found = at_points("temp=85 vdd=1.6")
+    del found["tt temp=-40 vdd=1.6"]
+    with pytest.raises(SystemExit):
+        tables.worst(AT_ROW, found)
+    with pytest.raises(SystemExit):
+        tables.worst(AT_ROW, {**at_points("temp=85 vdd=1.6"), "tt": (2.0, "extracted")})
+
+
 def summary_rows():
     return tables.tomllib.loads((RUN / "summary.toml").read_text())["spec"]
 
@@ -221,7 +251,8 @@ def documents(folder):
     readme = folder / "README.md"
     datasheet.write_text(f"head\n{tables.BEGIN}\nstale text\n{tables.END}\nmiddle\n{tables.S22_BEGIN}\nstale text\n"
                          f"{tables.S22_END}\n{tables.LARGE_BEGIN}\nstale text\n{tables.LARGE_END}\n"
-                         f"{tables.MODEL_BEGIN}\nstale text\n{tables.MODEL_END}\n")
+                         f"{tables.MODEL_BEGIN}\nstale text\n{tables.MODEL_END}\n"
+                         f"{tables.MODES_BEGIN}\nstale text\n{tables.MODES_END}\n")
     readme.write_text(f"lna2460\n{tables.SUMMARY_BEGIN}\nstale text\n{tables.SUMMARY_END}\ntail\n")
     return datasheet, readme
 
@@ -241,12 +272,14 @@ def test_datasheet_and_readme_get_their_blocks(tmp_path):
     assert "| Output at 1 dB compression, 61 GHz (dBm) | -2.15 | -3.69 | -6.02 | 0.36 |" in text
     assert "From the compression and intermodulation benches of `signoff run" in text
     assert "| Gain at 60 GHz (dB) | 17.8 | 17.34 | 12.51 | 19.83 |" in text
+    assert "| Wake-up from en rising (ns) | 105 | 126 | 97 | 102 |" in text
+    assert "| Supply power in low power (mW) | 6.1 | 5.6 | 5.7 | 6.5 |" in text
     text = readme.read_text()
     assert text.startswith("lna2460\n") and text.endswith("\ntail\n") and "stale text" not in text
     assert "| gain | ≥ 9 | dB | schematic | ss_hot | 9.5 |" in text
 
 
-@pytest.mark.parametrize("fault", ["values", "s22", "large signal", "model", "readme block"])
+@pytest.mark.parametrize("fault", ["values", "s22", "large signal", "model", "modes", "readme block"])
 def test_failed_input_leaves_both_documents_untouched(tmp_path, fault):
     datasheet, readme = documents(tmp_path)
     copy_run(tmp_path / "run")
@@ -259,6 +292,8 @@ def test_failed_input_leaves_both_documents_untouched(tmp_path, fault):
     elif fault == "model":
         log = tmp_path / "run" / "model" / "ff_cold" / "command.log"
         log.write_text(log.read_text().replace("model_nf_60_db = 3.8000", "model_nf_60_db = nan"))
+    elif fault == "modes":
+        (tmp_path / "run" / "standby" / "ss_cold" / "post.log").write_text("wakeup_ns = 126.0000\n")
     else:
         readme.write_text("no block here\n")
     before = datasheet.read_text(), readme.read_text()

@@ -36,6 +36,8 @@ networks, notches and loads around the core are lumped models that stay schemati
 | vcc | supply | shared with the digital baseband |
 | vss | ground | input network, bias, stage 1, notch 1, and the substrate with every substrate tap |
 | vss_out | ground | interstage, stage 2's bypass returns, notch 2, load 2's coils and the output network |
+| en | control | 1.2 V logic, high for on and low for standby (Modes) |
+| lp | control | 1.2 V logic, high for low power (Modes) |
 
 ## Operating conditions
 
@@ -44,6 +46,7 @@ networks, notches and loads around the core are lumped models that stay schemati
 | Supply vcc | 1.4 to 1.6 V |
 | Temperature | -40 to 85 C |
 | Reference current into iref | 350 uA |
+| en and lp | 0 V or 1.2 V, static |
 | Passbands | 23.5 to 24.5 GHz and 59 to 61 GHz |
 | Stop band | 40 GHz |
 | Source and load | 50 ohm |
