@@ -49,8 +49,10 @@ xreference2 iref base2 emitter2 vss npn13G2 Nx=1
 xremitter2 emitter2 vss vss rppd w=25u l=0.5u
 xrreference2 switched base2 vss rppd w=0.5u l=80u
 * 40 um keeps the switch near 1 kOhm, a 1 mV drop at 175 uA in the second reference
+* Junctions as the kit's PCell draws four fingers: the source on both outer strips and the middle
+* one, the drain on the two between.
 xbase_switch switched full_power iref iref sg13_hv_pmos w=40u l=0.4u ng=4
-+ ad=6.8p as=6.8p pd=44u ps=44u
++ ad=7.6p as=10.6p pd=41.52u ps=62.12u
 * holds the second reference's base feed at vss at full power
 xbase_hold switched full_power vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends lna_bias

@@ -11,12 +11,12 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wires import STAGE_MA, Route  # noqa: E402
+from wires import REFERENCE_MA, STAGE_MA, STANDBY_MA, Route  # noqa: E402
 
 CELL = "lna_core"
 CENTRE = 123.1
 WIDTH = 2 * CENTRE
-HEIGHT = 206.0
+HEIGHT = 220.0
 STAGE_Y = 20.0
 STAGE_X = (37.5, 175.0)
 TRUNK = (76.0, 80.0)  # vcc on TopMetal2, between the device band and the bias plates
@@ -27,6 +27,7 @@ FILTER_STRAP = (83.5, 86.5)  # filter node, under the bias plates
 PH_PER_UM = 0.5
 
 LAYERS = {
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "GatPoly": (5, 0), "Cont": (6, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
@@ -46,9 +47,31 @@ GRID = 0.005
 # route budgets in ohms
 EMITTER_OHMS = 0.5
 ROUTE_OHMS = 2.0
+# The second reference's emitter lead sits in its Vbe loop, where 1.5 ohm moves the low-power stage
+# current by 1%. Its collector lead only sets its Vce and a standby path only holds a feed near vss,
+# so 10 ohm there, under 2 mV, is enough.
+REFERENCE_EMITTER_OHMS = 1.5
+LEAD_OHMS = 10.0
+
+# top strip above the bias plates, for the mode devices
+GROUND = (201.6, 202.6)  # vss on Metal1, with its taps
+LINE = (202.95, 203.35)  # standby on Metal3, along the switches' gates
+ROW = 203.6  # NMOS Activ, bottom edge
+PAD = 8.0  # en and lp, either side of iref
 
 # middle emitter of an npn13G2 with Nx = 10, in the cell's coordinates
 NPN10_CENTRE = 8.325
+
+
+class Device:
+    """Where the kit's MOS PCell puts its source and drain bars and its gates."""
+
+    def __init__(self, u, v, width, length, fingers):
+        self.v = v
+        self.top = v + width / fingers
+        pitch = length + 0.38
+        self.bars = [(u + 0.07 + k * pitch, u + 0.23 + k * pitch) for k in range(fingers + 1)]
+        self.gates = [(u + 0.34 + k * pitch, u + 0.34 + k * pitch + length) for k in range(fingers)]
 
 
 class Sheet:
@@ -127,6 +150,35 @@ class Sheet:
 
     def tap(self, u, v):
         self.place(self.pcell("ptap1", w="1u", l="1u"), u, v, centre=(0.5, 0.5))
+
+    def well_tap(self, u, v):
+        self.place(self.pcell("ntap1", w="1u", l="1u"), u, v, centre=(0.5, 0.5))
+
+    def mos(self, name, u, v, width, length, fingers=1):
+        # Activ's lower left corner at (u, v), in an unmirrored frame, width summed over the fingers
+        self.place(self.pcell(name, w=f"{width}u", l=f"{length}u", ng=str(fingers)), u, v)
+        return Device(u, v, width, length, fingers)
+
+    def gate(self, device, side):
+        """Poly across the fingers' ends on one side (+1 top, -1 bottom), a contact on each finger
+        and a Metal1 strap over them, whose box it returns. The kit's PCell leaves its gates
+        uncontacted and, with several fingers, apart."""
+        edge = device.top if side > 0 else device.v
+
+        def band(near, far):
+            return sorted((edge + side * near, edge + side * far))
+
+        poly, contact, metal = band(0.18, 0.55), band(0.28, 0.44), band(0.23, 0.6)
+        left, right = device.gates[0][0], device.gates[-1][1]
+        self.rect("GatPoly", left, poly[0], right, poly[1])
+        for start, end in device.gates:
+            middle = (start + end) / 2
+            self.rect("Cont", middle - 0.08, contact[0], middle + 0.08, contact[1])
+        if len(device.gates) == 1:
+            middle = (left + right) / 2
+            left, right = middle - 0.13, middle + 0.13
+        self.rect("Metal1", left, metal[0], right, metal[1])
+        return left, metal[0], right, metal[1]
 
     def array(self, via, u1, v1, u2, v2):
         """Cuts of one via level filling a region that both metals cover, and their count."""
@@ -447,12 +499,227 @@ def bias(sheet):
         sheet.rect("Metal2", min(drop, rb) - 0.5, 10.0, max(drop, rb) + 0.5, 11.0)
 
 
+def second_reference(sheet):
+    # low-power reference, beside the first
+    sheet.frame(CENTRE, 0.0)
+    plates = TRUNK[1] + 3.0
+    u = 8.0
+    sheet.place(sheet.pcell("npn13G2", Nx=1), u, STAGE_Y)
+
+    # collector to the iref column
+    sheet.rect("Metal1", u - 1.0, STAGE_Y + 1.0, u + 0.925, STAGE_Y + 1.4)
+    riser = sheet.plate("Metal1", "Metal3", u - 1.1, STAGE_Y + 1.3, u + 0.6, STAGE_Y + 4.3)
+    sheet.rect("Metal3", -1.5, STAGE_Y + 1.3, u + 0.6, STAGE_Y + 3.8)
+    column = sheet.plate("Metal3", "Metal4", -1.5, STAGE_Y + 2.6, 1.5, STAGE_Y + 4.6)
+    collector = sheet.route("reference2_collector", "internal", LEAD_OHMS, REFERENCE_MA, u - 0.25)
+    collector.cuts(riser)
+    collector.strap(("Metal3",), u - 0.25, 2.5)
+    collector.cuts(column)
+
+    # emitter trim, far end grounded
+    bottom = STAGE_Y + 4.6
+    top = bottom + TRIM_WIDTH
+    trim = u + 2.5
+    sheet.place(sheet.pcell("rppd", w=f"{TRIM_WIDTH}u", l="0.5u"), trim, bottom, rotation=90)
+    sheet.rect("Metal1", trim + 0.13, bottom, trim + 1.1, top)
+    sheet.rect("Metal2", u, STAGE_Y - 0.785, u + 1.95, STAGE_Y + 0.77)
+    sheet.rect("Metal2", u + 0.9, STAGE_Y - 0.785, u + 1.95, bottom)
+    sheet.rect("Metal2", u - 0.5, bottom, u + 1.95, top)
+    cuts = sum(sheet.vias("Via1", trim - 0.78, trim - 0.78, v, 1.0) for v in range(int(bottom) + 1, int(top)))
+    rise = bottom - (STAGE_Y + 0.77)
+    emitter = sheet.route("reference2_emitter", "internal", REFERENCE_EMITTER_OHMS, REFERENCE_MA,
+                          1.4 + rise + TRIM_WIDTH / 2)
+    emitter.strap(("Metal2",), 1.4, 1.555)
+    emitter.strap(("Metal2",), rise, 1.05)
+    # The trim takes its current all along its bar, so we count the lead to the bar's middle.
+    emitter.strap(("Metal2",), TRIM_WIDTH / 2, 2.45)
+    emitter.cuts({"Via1": cuts})
+
+    # base resistor, mirroring the first
+    # Its base end runs down on Metal3 past the first trim's ground plate, and on Metal2 under the
+    # iref bar of the feed filters.
+    sheet.resistor(3.75, plates + 10.0, 0.5, 80.0)
+    sheet.vias("Via1", 4.0, 4.0, plates + 9.72, 1.0)
+    sheet.rect("Metal2", 3.6, plates + 8.0, 4.4, plates + 10.0)
+    sheet.stack("Metal2", "Metal3", 4.0, plates + 8.5)
+    sheet.rect("Metal3", 3.6, 40.0, 4.4, plates + 8.8)
+    sheet.stack("Metal2", "Metal3", 4.0, 40.3)
+    sheet.rect("Metal2", 3.6, STAGE_Y - 1.5, 4.4, 40.6)
+    sheet.vias("Via1", 4.0, 4.0, STAGE_Y - 1.26, 1.0)
+    sheet.rect("Metal1", 3.6, STAGE_Y - 1.5, u + 0.975, STAGE_Y - 1.02)
+    # switched end up the column
+    sheet.vias("Via1", 4.0, 4.0, plates + 90.28, 1.0)
+    sheet.rect("Metal2", 3.6, plates + 90.0, 4.4, ROW)
+
+
+def inverter(sheet, u):
+    """Thick-oxide inverter on vcc, NMOS below and PMOS above on one gate. Returns its input and
+    output nodes, each on a Metal2 pad, and where its vcc stack stands."""
+    n = sheet.mos("nmosHV", u, ROW, 4.0, 0.45)
+    p = sheet.mos("pmosHV", u, n.top + 1.3, 1.0, 0.4)
+    middle = (n.top + p.v) / 2
+    sheet.rect("GatPoly", u + 0.34, n.top + 0.1, u + 0.74, p.v - 0.1)
+    sheet.rect("Cont", u + 0.46, middle - 0.08, u + 0.62, middle + 0.08)
+    # input left, output right
+    sheet.rect("Metal1", u - 0.55, middle - 0.13, u + 0.62, middle + 0.13)
+    sheet.rect("Metal1", u + 0.85, n.top - 0.1, u + 1.06, p.v + 0.1)
+    sheet.rect("Metal1", u + 0.85, middle - 0.22, u + 1.6, middle + 0.22)
+    nodes = {}
+    for name, at in (("input", u - 0.4), ("output", u + 1.35)):
+        sheet.vias("Via1", at, at, middle, 1.0)
+        sheet.rect("Metal2", at - 0.2, middle - 0.22, at + 0.2, middle + 0.22)
+        nodes[name] = (at, middle)
+
+    # sources to vss and vcc
+    sheet.rect("Metal1", n.bars[0][0], GROUND[0], n.bars[0][1], ROW)
+    sheet.rect("Metal1", p.bars[0][0], p.top, p.bars[0][1], p.top + 0.7)
+    sheet.well_tap(u + 0.5, p.top + 1.3)
+    sheet.rect("Metal1", u - 0.3, p.top + 0.7, u + 2.9, p.top + 1.8)
+    sheet.rect("NWell", u - 0.62, p.v - 0.62, u + 1.7, p.top + 2.42)
+    sheet.rect("ThickGateOx", u - 0.9, GROUND[1] + 0.3, u + 1.9, p.top + 2.1)
+    nodes["supply"] = (u + 2.4, p.top + 1.25)
+    sheet.stack("Metal1", "TopMetal2", *nodes["supply"])
+    return nodes
+
+
+def drop(sheet, node):
+    """Takes an inverter node on Metal2 down to the standby line, and gives where it lands."""
+    u, v = node
+    sheet.rect("Metal2", u - 0.2, LINE[0], u + 0.2, v + 0.22)
+    sheet.vias("Via2", u, u, sum(LINE) / 2, 1.0)
+    return u
+
+
+def line(sheet, gate, end):
+    sheet.rect("Metal3", min(gate, end) - 0.2, LINE[0], max(gate, end) + 0.2, LINE[1])
+
+
+def standby_switch(sheet, number, u):
+    """NMOS from a feed's top plate to vss, its gate on the standby line below it. Returns where the
+    gate meets the line."""
+    n = sheet.mos("nmosHV", u, ROW, 4.0, 0.45)
+    source, drain = n.bars
+    gate = sheet.gate(n, -1)
+    middle = (gate[0] + gate[2]) / 2
+    sheet.vias("Via1", middle, middle, sum(LINE) / 2, 1.0)
+    sheet.rect("Metal2", middle - 0.17, LINE[0], middle + 0.17, LINE[1] + 0.05)
+    sheet.vias("Via2", middle, middle, sum(LINE) / 2, 1.0)
+    sheet.rect("ThickGateOx", u - 0.5, GROUND[1] + 0.3, u + 1.7, n.top + 0.8)
+
+    # source to the bottom plates' Metal5
+    sheet.rect("Metal1", source[0] - 0.32, GROUND[0], source[1], ROW)
+    ground = sheet.plate("Metal1", "Metal5", u - 2.2, GROUND[0] - 1.3, source[1], GROUND[1])
+    # drain to the feed's top plate
+    sheet.rect("Metal1", drain[0], n.top, drain[1] + 0.24, n.top + 1.0)
+    feed = sheet.plate("Metal1", "TopMetal1", u + 0.5, n.top + 1.0, u + 3.5, n.top + 4.0)
+    plate = TRUNK[1] + 3.0 + 59.5 + 57.2  # top edge of the upper plates' TopMetal1
+    sheet.rect("TopMetal1", u + 0.5, plate - 0.7, u + 3.5, n.top + 4.0)
+
+    run = n.top + 2.5 - plate
+    leads = (1.0, ROW - GROUND[1])
+    route = sheet.route(f"standby{number}", "internal", LEAD_OHMS, STANDBY_MA, run + sum(leads) + n.top - ROW)
+    route.strap(("TopMetal1",), run, 3.0)
+    route.cuts(feed)
+    route.strap(("Metal1",), leads[0], 0.4)
+    route.strap(("Metal1",), leads[1], 0.48)
+    route.cuts(ground)
+    return middle
+
+
+def base_switch(sheet):
+    """PMOS from iref to the second reference's base resistor, in its own well on iref, and the
+    NMOS that holds that node at vss at full power. Returns the points where full_power reaches
+    their gates on Metal3."""
+    p = sheet.mos("pmosHV", 3.0, ROW + 0.4, 40.0, 0.4, fingers=4)
+    sources, drains = p.bars[0::2], p.bars[1::2]
+    # sources across to iref
+    for left, right in sources:
+        middle = (left + right) / 2
+        sheet.rect("Metal1", middle - 0.15, p.v, middle + 0.15, p.top)
+        v = p.v + 0.3
+        while v < p.top - 0.3:
+            sheet.vias("Via1", middle, middle, v, 1.0)
+            v += 0.6
+    sheet.rect("Metal2", sources[0][0] - 0.12, p.v + 0.1, sources[-1][1] + 0.12, p.top - 0.1)
+    sheet.rect("Metal2", -1.5, 206.0, sources[0][0], 212.0)
+    sheet.plate("Metal2", "Metal4", -1.5, 206.0, 1.5, 212.0)
+    # well tap on iref
+    sheet.well_tap(2.1, 209.0)
+    sheet.rect("Metal1", 2.4, 208.6, sources[0][0], 209.4)
+    sheet.rect("NWell", 0.9, p.v - 0.62, sources[-1][1] + 0.69, p.top + 0.62)
+
+    # drains joined below, to the column
+    hold = sheet.mos("nmosHV", 8.0, ROW, 1.0, 0.45)
+    for left, right in drains:
+        sheet.rect("Metal1", left, ROW - 0.4, right, p.v)
+    sheet.rect("Metal1", 3.6, ROW - 0.4, hold.bars[0][1], ROW - 0.1)
+    sheet.rect("Metal1", hold.bars[0][0], ROW - 0.4, hold.bars[0][1], ROW)
+    sheet.vias("Via1", 4.0, 4.0, ROW - 0.25, 1.0)
+    sheet.rect("Metal2", 3.6, ROW - 0.5, 4.4, ROW)
+    sheet.rect("Metal1", hold.bars[1][0], GROUND[0], hold.bars[1][1] + 0.24, ROW)
+    sheet.rect("ThickGateOx", 0.7, GROUND[1] + 0.3, 11.2, p.top + 1.3)
+
+    # gates up to full_power
+    switch_gate = sheet.gate(p, 1)
+    sheet.rect("Metal1", 4.45, switch_gate[1], 4.95, switch_gate[3] + 0.5)
+    hold_gate = sheet.gate(hold, 1)
+    ends = [(4.7, switch_gate[3] + 0.25),
+            ((hold_gate[0] + hold_gate[2]) / 2, (hold_gate[1] + hold_gate[3]) / 2)]
+    for u, v in ends:
+        sheet.vias("Via1", u, u, v, 1.0)
+        sheet.rect("Metal2", u - 0.17, v - 0.225, u + 0.17, v + 0.225)
+        sheet.vias("Via2", u, u, v, 1.0)
+    return ends
+
+
+def modes(sheet):
+    # mode devices above the bias plates
+    sheet.frame(CENTRE, 0.0)
+    # ground rail and its taps
+    sheet.rect("Metal1", -24.5, GROUND[0], 24.5, GROUND[1])
+    for k in range(17):
+        sheet.tap(-24.0 + 3.0 * k, sum(GROUND) / 2)
+
+    # enable inverter and standby switches
+    enable = inverter(sheet, -14.0)
+    output = drop(sheet, enable["output"])
+    line(sheet, standby_switch(sheet, 1, -22.0), output)
+    line(sheet, standby_switch(sheet, 2, 22.0), output)
+
+    # low-power inverter and base switch
+    low_power = inverter(sheet, 12.0)
+    (switch_u, switch_v), (hold_u, hold_v) = base_switch(sheet)
+    spine = 7.3
+    sheet.rect("Metal3", spine, hold_v - 0.225, spine + 0.5, switch_v + 0.225)
+    sheet.rect("Metal3", spine, hold_v - 0.225, hold_u + 0.17, hold_v + 0.225)
+    sheet.rect("Metal3", switch_u - 0.25, switch_v - 0.225, spine + 0.5, switch_v + 0.225)
+    out_u, out_v = low_power["output"]
+    sheet.rect("Metal3", spine, out_v - 0.22, out_u + 0.2, out_v + 0.22)
+    sheet.vias("Via2", out_u, out_u, out_v, 1.0)
+
+    # en and lp pads
+    for name, sense, nodes in (("en", -1.0, enable), ("lp", 1.0, low_power)):
+        pad = sense * PAD
+        port(sheet, name, pad, HEIGHT - 2.0)
+        sheet.stack("Metal2", "TopMetal2", pad, HEIGHT - 2.0)
+        in_u, in_v = nodes["input"]
+        sheet.rect("Metal2", pad - 0.2, 212.8, pad + 0.2, HEIGHT - 2.0)
+        sheet.rect("Metal2", min(pad, in_u) - 0.2, 212.8, max(pad, in_u) + 0.2, 213.2)
+        sheet.rect("Metal2", in_u - 0.2, in_v, in_u + 0.2, 213.2)
+        # vcc branch from the trunk
+        # Over the plates it brings the feed's capacitance to vcc to 11 to 13 fF, against its 10 pF.
+        supply_u, supply_v = nodes["supply"]
+        sheet.rect("TopMetal2", supply_u - 2.0, TRUNK[1], supply_u + 2.0, supply_v + 1.0)
+
+
 def main():
     sheet = Sheet()
     for number, x in ((1, STAGE_X[0]), (2, STAGE_X[1])):
         rail_cuts = stage(sheet, number, x)
         filters(sheet, number, 5.0 if number == 1 else 8.0, rail_cuts)
     bias(sheet)
+    second_reference(sheet)
+    modes(sheet)
 
     sheet.frame()
     sheet.rect("TopMetal2", 0.0, TRUNK[0], WIDTH, TRUNK[1])

@@ -16,6 +16,9 @@ NARROW_UM = {"Metal1": 0.36, "Metal2": 0.3, "Metal3": 0.3, "Metal4": 0.3, "Metal
 
 # 3.7 mA, the largest stage current at any corner or crossing, plus 20%
 STAGE_MA = 4.5
+# the second reference's half of iref in low power, and each feed's half of iref in standby
+REFERENCE_MA = 0.175
+STANDBY_MA = 0.185
 
 
 class WireError(Exception):

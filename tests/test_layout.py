@@ -18,18 +18,19 @@ TOLERANCE_OHMS = 0.0005
 
 
 def parse_drawn(text):
-    """{name: (kind, pH, ohms, budget, use)}, with ohms, budget and use None for returns and lines."""
+    """{name: (kind, pH, ohms, budget, use, mA)}, with the last four None for returns and lines."""
     drawn = {}
     for line in text.splitlines():
         match = WIRE.match(line)
         if match:
-            kind, name, _, picohenry, ohms, budget = match.groups()[:6]
-            drawn[name] = (kind, float(picohenry), float(ohms), float(budget), int(match.group(10)) / 100)
+            kind, name, _, picohenry, ohms, budget, current = match.groups()[:7]
+            drawn[name] = (kind, float(picohenry), float(ohms), float(budget), int(match.group(10)) / 100,
+                           float(current))
             continue
         match = LENGTH.match(line)
         if match is None:
             raise ValueError(f"unparsed line of the layout script: {line!r}")
-        drawn[match.group(2)] = (match.group(1), float(match.group(4)), None, None, None)
+        drawn[match.group(2)] = (match.group(1), float(match.group(4)), None, None, None, None)
     return drawn
 
 
@@ -38,7 +39,7 @@ def mismatches(drawn, top_level):
     inductors = {name: float(value) for name, value in INDUCTOR.findall(top_level)}
     resistors = {name: float(value) for name, value in RESISTOR.findall(top_level)}
     found = []
-    for name, (kind, picohenry, ohms, _, _) in drawn.items():
+    for name, (kind, picohenry, ohms, *_) in drawn.items():
         if kind in ("line", "internal"):
             continue
         if name not in inductors or abs(inductors[name] - picohenry) > TOLERANCE_PH:
@@ -55,7 +56,7 @@ def mismatches(drawn, top_level):
 
 def over_limits(drawn):
     """Routes over their resistance budget or over a current rating."""
-    return sorted(name for name, (kind, _, ohms, budget, use) in drawn.items()
+    return sorted(name for name, (kind, _, ohms, budget, use, _) in drawn.items()
                   if kind in ("route", "internal") and (ohms > budget or use > 1.0))
 
 
@@ -80,6 +81,13 @@ def test_every_port_route_is_printed(drawn):
     assert {f"{name}{stage}" for name in ("node", "supply", "filter") for stage in (1, 2)} <= set(drawn)
 
 
+def test_every_mode_route_is_printed_with_its_current(drawn):
+    # the second reference at low power, and each feed's half of iref through its standby switch
+    expected = {"reference2_emitter": 0.175, "reference2_collector": 0.175, "standby1": 0.185, "standby2": 0.185}
+    assert {name: drawn[name][0] for name in expected} == dict.fromkeys(expected, "internal")
+    assert {name: drawn[name][5] for name in expected} == pytest.approx(expected)
+
+
 def test_every_route_holds_its_budget_and_current_rating(drawn):
     assert over_limits(drawn) == []
 
@@ -101,8 +109,13 @@ def test_a_route_over_its_budget_or_rating_is_reported():
     text = ("route le1 22.1 um 11.1 pH 0.510 ohm of 0.5 at 4.5 mA narrowest 1.55 um fewest 25 cuts use 36%\n"
             "route lc1 47.7 um 23.9 pH 0.679 ohm of 2 at 4.5 mA narrowest 3.96 um fewest 9 cuts use 100%\n"
             "internal filter1 56.6 um 28.3 pH 0.750 ohm of 2 at 4.5 mA narrowest 3.00 um fewest 80 cuts use 101%\n"
+            "internal reference2_emitter 17.7 um 8.9 pH 1.524 ohm of 1.5 at 0.175 mA narrowest 1.05 um fewest 24 cuts "
+            "use 8%\n"
+            "internal standby1 16.4 um 8.2 pH 3.611 ohm of 10 at 0.185 mA narrowest 0.40 um fewest 9 cuts use 46%\n"
             "return lrail_return1_a 35.2 um 17.6 pH\n")
-    assert over_limits(parse_drawn(text)) == ["filter1", "le1"]
+    drawn = parse_drawn(text)
+    assert drawn["standby1"][5] == 0.185
+    assert over_limits(drawn) == ["filter1", "le1", "reference2_emitter"]
 
 
 def test_interstage_base_coil_covers_the_line_between_its_pads(drawn):

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "layout"))
-from wires import Route, WireError  # noqa: E402
+from wires import REFERENCE_MA, STANDBY_MA, Route, WireError  # noqa: E402
 
 
 def route(current=4.5):
@@ -55,6 +55,33 @@ def test_resistor_body_limits_at_its_width():
     wire.resistor(5.0)
     assert wire.ohms == 0.0
     assert wire.use == pytest.approx(4.5 / 6.0)
+
+
+def test_mode_currents_are_shares_of_iref():
+    # 350 uA of iref, split between two references at low power and between two feeds in standby
+    assert REFERENCE_MA == pytest.approx(0.35 / 2)
+    assert 2 * STANDBY_MA == pytest.approx(0.37)
+
+
+def test_reference_lead_at_its_current():
+    wire = Route("reference2_emitter", "internal", 1.5, REFERENCE_MA, 17.7)
+    wire.strap(("Metal2",), 12.5, 2.45)
+    wire.cuts({"Via1": 24})
+    assert wire.ohms == pytest.approx(0.088 * 12.5 / 2.45 + 9.0 / 24)
+    assert wire.use == pytest.approx(0.175 / 4.9)
+
+
+def test_standby_path_at_its_current():
+    # One Via1 cut would carry a feed's half of iref at 46% of its rating, and a 0.4 um Metal1
+    # strap at the same use.
+    wire = Route("standby1", "internal", 10.0, STANDBY_MA, 16.4)
+    wire.cuts({"TopVia1": 9, "Via1": 1})
+    wire.strap(("Metal1",), 1.0, 0.4)
+    assert wire.ohms == pytest.approx(2.2 / 9 + 9.0 + 0.11 * 1.0 / 0.4)
+    assert [step.capacity_ma for step in wire.steps] == pytest.approx([12.6, 0.4, 0.4])
+    assert wire.use == pytest.approx(0.185 / 0.4)
+    assert wire.line(0.5) == ("internal standby1 16.4 um 8.2 pH 9.519 ohm of 10 at 0.185 mA "
+                              "narrowest 0.40 um fewest 1 cuts use 46%")
 
 
 def test_printed_line_names_the_figures():
