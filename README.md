@@ -6,8 +6,9 @@ the weaker band, while its supply is shared with the chip's digital baseband. Tw
 carry a dual-band collector load each. A series L-C notch at each cascode node shorts the stop band
 to ground where the node impedance is only 1/gm of the common-base device, and the traps in the
 loads add zeros of their own. The four resonators are staggered around 40 GHz, which keeps the
-rejection through the capacitor corners. Every circuit is an ngspice subcircuit in cells/, one
-block a file.
+rejection through the capacitor corners. Two logic pins set the mode: en low puts the block in
+standby, where it draws leakage only, and lp high halves the stage current. Every circuit is an
+ngspice subcircuit in cells/, one block a file.
 
 ```
                        vcc (shared with logic)
@@ -85,7 +86,10 @@ the main run, `signoff run signoff/lna2460.toml`, lna_core is the netlist that s
 from build/gds/lna_core.gds, and the networks around it (coils, matching, notches and loads, which
 are never drawn) are schematic. The core's own run, `signoff run signoff/lna2460_core.toml`, checks
 DRC (the kit's KLayout deck), LVS (Magic and netgen) and extraction. It catches the planted
-unconnected emitter in LVS and runs the main function with the extracted core at every corner.
+unconnected emitter in LVS and runs the main function with the extracted core at every corner. The
+standby and low-power rows run in the main run, and the planted standby switch wired to the wrong
+side of its inverter, made in the cell and the layout script alike, is caught there by the row on
+the stage currents in standby.
 
 ## Model
 
@@ -115,15 +119,16 @@ make test     # pytest, then signoff run on each configuration
 `make layout` draws the core into build/gds with the kit's PCells (layout/core.py) and prints the
 drawn length of every route and bypass return that cells/lna2460.sp holds as an inductor. For every
 route that carries stage current or RF it also prints the resistance at the kit's typical via and
-sheet values and the most that any step of the route uses of the kit's current rating at 4.5 mA.
+sheet values and the most that any step of the route uses of the kit's current rating at 4.5 mA,
+and the same for the second reference's leads and the standby switches' paths at their own currents.
 cells/lna2460.sp holds the resistance of each port route beside its inductor, and
 tests/test_layout.py keeps both equal to the printout and every route within its budget. The signoff
 targets build the core first, and no GDS is committed. `make sim` prints the main benches at
 typical, `make studies` runs the study sweeps into doc/studies.md, `make retune` runs the search
 over the load tanks into doc/retune.md and `make crossed` runs the crossed corners into
 doc/crossed.md. `make plots` redraws the datasheet's plots, `make coils` rewrites its coil table and
-`make datasheet` rewrites its result, S22, large-signal and model tables and the results above from
-the last signoff run. `make views` writes a Touchstone file of lna2460 at each corner into
+`make datasheet` rewrites its result, S22, large-signal, model and mode tables and the results above
+from the last signoff run. `make views` writes a Touchstone file of lna2460 at each corner into
 build/views. `bash .ci/run` is what CI runs. It took 709 s on 8 cores in a fresh clone, most of it
 in the two `signoff run` calls, where the model bench under its planted fault runs the four corners
 one after another.
