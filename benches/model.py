@@ -23,7 +23,8 @@ COMPRESSION_DECK = ROOT / "benches" / "model_compression.sp"
 MODEL_SOURCES = (ROOT / "model" / "lna2460.sv", ROOT / "benches" / "model_measure.sv")
 MEASURE_TOP = "model_measure"
 
-# sweeps of the blocks deck (ac lin 30 2g 60g, noise lin 19 24g 60g) and the chain deck (ac lin 3 23.5g 24.5g)
+# sweeps of the blocks deck (ac lin 30 2g 60g, noise lin 19 24g 60g) and the chain deck (ac lin 3 23.5g 24.5g,
+# and the blocks deck's sweep in standby)
 SWEEP_HZ = np.linspace(2e9, 60e9, 30)
 NOISE_SWEEP_HZ = np.linspace(24e9, 60e9, 19)
 CHAIN_HZ = np.array([23.5e9, 24e9, 24.5e9])
@@ -32,13 +33,26 @@ CHAIN_HZ = np.array([23.5e9, 24e9, 24.5e9])
 S_FREQUENCIES_GHZ = (2, 24, 40, 60)
 SUPPLY_FREQUENCIES_GHZ = (2, 24, 60)
 NOISE_BANDS_GHZ = (24, 40, 60)
+STANDBY_BANDS_GHZ = (24, 40, 60)
+
+# parameter and file prefixes of the modes, none at full power
+LOW_POWER = "low_power_"
+STANDBY = "standby_"
 
 MODEL_FIGURES = ("model_gain_24_db", "model_gain_40_db", "model_gain_60_db", "model_rejection_db",
                  "model_nf_24_db", "model_nf_60_db", "model_supply_low_db", "model_supply_24_db",
-                 "model_supply_60_db", "model_ip1db_24_dbm", "model_ip1db_60_dbm")
-BIAS_FIGURES = ("ic1_ma", "ic2_ma")
+                 "model_supply_60_db", "model_ip1db_24_dbm", "model_ip1db_60_dbm",
+                 "model_gain_24_lp_db", "model_gain_40_lp_db", "model_gain_60_lp_db", "model_rejection_lp_db",
+                 "model_nf_24_lp_db", "model_nf_60_lp_db", "model_supply_low_lp_db", "model_supply_24_lp_db",
+                 "model_supply_60_lp_db",
+                 "model_ip1db_24_lp_dbm", "model_ip1db_60_lp_dbm",
+                 "model_gain_24_standby_db", "model_gain_40_standby_db", "model_gain_60_standby_db",
+                 "model_supply_low_standby_db", "model_supply_24_standby_db", "model_supply_60_standby_db")
+BIAS_FIGURES = ("ic1_ma", "ic2_ma", "ic1_lp_ma", "ic2_lp_ma")
+STANDBY_BIAS_FIGURES = ("ic1_standby_pa", "ic2_standby_pa")
 
-# records of the large-signal deck, STAGE_GHZ_STEP.dat with step 0 the reference at -40 dBm
+# records of the large-signal deck in each mode, PREFIXSTAGE_GHZ_STEP.dat against PREFIXSTAGE_reference.dat,
+# whose tones are all at -40 dBm
 # Each model band's tone, on the 1 GHz grid of the records.
 TONE_HZ = {24: 24e9, 60: 61e9, 40: 41e9}
 PILOT_HZ = 24e9
@@ -46,7 +60,8 @@ STAGES = ("stage1", "stage2")
 # A strong tone in another band counts this many times in a stage's drive, as in model/lna2460.sv.
 CROSS_WEIGHT = 2.0
 SHAPE_RANGE = (0.1, 20.0)
-# Drops below this are within the records' numerical noise, so we read them as this much.
+# Drops below this are within the records' numerical noise, so we read them as this much. A rise of
+# the gain, as stage 1 shows in low power, reads so as well, since a limiter cannot rise.
 LEAST_DROP_DB = 0.02
 
 
@@ -153,13 +168,16 @@ def db_deg(value):
     return 20 * math.log10(abs(value)), math.degrees(np.angle(value))
 
 
-def block_parameters(folder):
-    """The model's parameter set, by name, from the data files of the blocks deck."""
+def block_parameters(folder, prefix=""):
+    """The model's parameter set of one mode, by name, from the data files of the blocks deck.
+
+    Files and names both carry the mode's prefix.
+    """
     folder = Path(folder)
-    stage1 = read_complex(folder / "stage1_forward.dat", SWEEP_HZ, ("input", "output"))
-    stage1_reverse = read_complex(folder / "stage1_reverse.dat", SWEEP_HZ, ("output",))
-    stage2 = read_complex(folder / "stage2_forward.dat", SWEEP_HZ, ("input", "output"))
-    supply = read_complex(folder / "supply.dat", SWEEP_HZ, ("stage1", "stage2_in", "stage2"))
+    stage1 = read_complex(folder / f"{prefix}stage1_forward.dat", SWEEP_HZ, ("input", "output"))
+    stage1_reverse = read_complex(folder / f"{prefix}stage1_reverse.dat", SWEEP_HZ, ("output",))
+    stage2 = read_complex(folder / f"{prefix}stage2_forward.dat", SWEEP_HZ, ("input", "output"))
+    supply = read_complex(folder / f"{prefix}supply.dat", SWEEP_HZ, ("stage1", "stage2_in", "stage2"))
     terms = {
         "stage1_s21": incident_ratio(stage1["output"]),
         "stage1_s22": reflection(stage1_reverse["output"]),
@@ -171,33 +189,52 @@ def block_parameters(folder):
     parameters = {}
     for ghz in S_FREQUENCIES_GHZ:
         for name, values in terms.items():
-            parameters[f"{name}_{ghz}_db"], parameters[f"{name}_{ghz}_deg"] = db_deg(at(SWEEP_HZ, values, ghz))
+            parameters[f"{prefix}{name}_{ghz}_db"], parameters[f"{prefix}{name}_{ghz}_deg"] = \
+                db_deg(at(SWEEP_HZ, values, ghz))
     for ghz in SUPPLY_FREQUENCIES_GHZ:
         for name, values in supply_terms.items():
-            parameters[f"{name}_{ghz}_db"], parameters[f"{name}_{ghz}_deg"] = db_deg(at(SWEEP_HZ, values, ghz))
+            parameters[f"{prefix}{name}_{ghz}_db"], parameters[f"{prefix}{name}_{ghz}_deg"] = \
+                db_deg(at(SWEEP_HZ, values, ghz))
     for stage in ("stage1", "stage2"):
+        name = f"{prefix}{stage}_noise.dat"
         try:
-            table = read_table(folder / f"{stage}_noise.dat", ("frequency", "inoise"))
+            table = read_table(folder / name, ("frequency", "inoise"))
         except FigureError as error:
             raise BenchError(str(error)) from error
-        check_grid(table["frequency"], NOISE_SWEEP_HZ, f"{stage}_noise.dat")
+        check_grid(table["frequency"], NOISE_SWEEP_HZ, name)
         if np.any(table["inoise"] <= 0):
-            raise BenchError(f"{stage}_noise.dat has noise that is not positive")
+            raise BenchError(f"{name} has noise that is not positive")
         for ghz in NOISE_BANDS_GHZ:
-            parameters[f"{stage}_nf_{ghz}_db"] = float(noise_figure_db(at(table["frequency"], table["inoise"], ghz)))
+            parameters[f"{prefix}{stage}_nf_{ghz}_db"] = float(noise_figure_db(at(table["frequency"], table["inoise"], ghz)))
     return parameters
 
 
-def level_drop(folder, stage, tone, step, watched=None):
+def standby_parameters(folder):
+    """Feedthrough of the whole chain in standby in each band, and its ripple at rfout per volt at vcc.
+
+    The model uses these alone in standby, so only their magnitudes are kept.
+    """
+    folder = Path(folder)
+    feedthrough = incident_ratio(read_complex(folder / "standby.dat", SWEEP_HZ, ("output",))["output"])
+    supply = read_complex(folder / "standby_supply.dat", SWEEP_HZ, ("supply",))["supply"]
+    parameters = {}
+    for ghz in STANDBY_BANDS_GHZ:
+        parameters[f"{STANDBY}s21_{ghz}_db"] = db_deg(at(SWEEP_HZ, feedthrough, ghz))[0]
+    for ghz in SUPPLY_FREQUENCIES_GHZ:
+        parameters[f"{STANDBY}supply_{ghz}_db"] = db_deg(at(SWEEP_HZ, supply, ghz))[0]
+    return parameters
+
+
+def level_drop(folder, stage, tone, step, watched=None, prefix=""):
     """Incident wave of the tone at the stage input in one step, and the watched tone's gain drop
-    against step 0, the reference.
+    against the mode's reference record.
 
     The incident wave is half the source EMF. The watched tone is the driven one unless given.
     """
     frequencies = (tone, watched) if watched else (tone,)
     readings = []
-    for record in (0, step):
-        path = Path(folder) / f"{stage}_{tone / 1e9:g}_{record}.dat"
+    for record in ("reference", f"{tone / 1e9:g}_{step}"):
+        path = Path(folder) / f"{prefix}{stage}_{record}.dat"
         try:
             output, source = record_tones(path, frequencies)
         except FigureError as error:
@@ -215,10 +252,11 @@ def rapp_saturation(amplitude, drop, shape, weight=1.0):
 
 def rapp_fit(lower, upper, what):
     """Shape and saturating amplitude of the Rapp curve through two (amplitude, drop) points."""
-    (low_amplitude, low_drop), (high_amplitude, high_drop) = lower, upper
+    (low_amplitude, measured_drop), (high_amplitude, high_drop) = lower, upper
+    low_drop = max(measured_drop, LEAST_DROP_DB)
     span_db = 20 * math.log10(high_amplitude / low_amplitude)
-    if not 0 < low_drop < high_drop < low_drop + span_db:
-        raise BenchError(f"{what} drops {low_drop:.3f} and {high_drop:.3f} dB over {span_db:.1f} dB "
+    if not low_drop < high_drop < low_drop + span_db:
+        raise BenchError(f"{what} drops {measured_drop:.3f} and {high_drop:.3f} dB over {span_db:.1f} dB "
                          "do not fit a limiter")
 
     # nil at the shape whose curve passes through both points
@@ -239,19 +277,30 @@ def rapp_fit(lower, upper, what):
     return shape, rapp_saturation(high_amplitude, high_drop, shape)
 
 
-def saturation_parameters(folder):
-    """Each stage's shape from its 24 GHz curve, and its saturating amplitude in each band."""
+def saturation_parameters(folder, prefix=""):
+    """Each stage's shape from its 24 GHz curve, and its saturating amplitude in each band, in one mode."""
     parameters = {}
     for stage in STAGES:
-        curve = [level_drop(folder, stage, TONE_HZ[24], step) for step in (1, 2)]
+        what = f"{prefix}{stage}"
+        curve = [level_drop(folder, stage, TONE_HZ[24], step, prefix=prefix) for step in (1, 2)]
         if curve[1][0] <= curve[0][0]:
-            raise BenchError(f"{stage} at 24 GHz has its upper level at or below its lower one")
-        shape, parameters[f"{stage}_saturation_24_v"] = rapp_fit(*curve, f"{stage} at 24 GHz")
-        amplitude, drop = level_drop(folder, stage, TONE_HZ[60], 1)
-        parameters[f"{stage}_saturation_60_v"] = rapp_saturation(amplitude, drop, shape)
-        amplitude, drop = level_drop(folder, stage, TONE_HZ[40], 1, PILOT_HZ)
-        parameters[f"{stage}_saturation_40_v"] = rapp_saturation(amplitude, drop, shape, CROSS_WEIGHT)
-        parameters[f"{stage}_shape"] = shape
+            raise BenchError(f"{what} at 24 GHz has its upper level at or below its lower one")
+        shape, parameters[f"{what}_saturation_24_v"] = rapp_fit(*curve, f"{what} at 24 GHz")
+        amplitude, drop = level_drop(folder, stage, TONE_HZ[60], 1, prefix=prefix)
+        parameters[f"{what}_saturation_60_v"] = rapp_saturation(amplitude, drop, shape)
+        amplitude, drop = level_drop(folder, stage, TONE_HZ[40], 1, PILOT_HZ, prefix)
+        parameters[f"{what}_saturation_40_v"] = rapp_saturation(amplitude, drop, shape, CROSS_WEIGHT)
+        parameters[f"{what}_shape"] = shape
+    return parameters
+
+
+def mode_parameters(folder):
+    """The whole parameter file's set: full power, low power and standby."""
+    parameters = {}
+    for prefix in ("", LOW_POWER):
+        parameters.update(block_parameters(folder, prefix))
+        parameters.update(saturation_parameters(folder, prefix))
+    parameters.update(standby_parameters(folder))
     return parameters
 
 
@@ -285,18 +334,20 @@ def chain_compression(folder):
         raise BenchError(str(error)) from error
 
 
-def chain_gain_db(folder):
-    output = read_complex(Path(folder) / "chain.dat", CHAIN_HZ, ("output",))["output"]
+def chain_gain_db(folder, name="chain.dat"):
+    output = read_complex(Path(folder) / name, CHAIN_HZ, ("output",))["output"]
     return db_deg(incident_ratio(at(CHAIN_HZ, output, 24)))[0]
 
 
-def report(bias, model, chain_db, chain_ip1db):
+def report(bias, model, chain_db, chain_ip1db, chain_lp_db):
     """Printed figure lines, with each error as an absolute value in dB."""
     lines = [f"{name} = {value:.4f}" for name, value in {**bias, **model}.items()]
     lines.append(f"chain_gain_24_db = {chain_db:.4f}")
     lines.append(f"gain_error_24_db = {abs(model['model_gain_24_db'] - chain_db):.4f}")
     lines.append(f"chain_ip1db_24_dbm = {chain_ip1db:.4f}")
     lines.append(f"ip1db_error_24_db = {abs(model['model_ip1db_24_dbm'] - chain_ip1db):.4f}")
+    lines.append(f"chain_gain_24_lp_db = {chain_lp_db:.4f}")
+    lines.append(f"gain_error_24_lp_db = {abs(model['model_gain_24_lp_db'] - chain_lp_db):.4f}")
     return lines
 
 
@@ -319,13 +370,15 @@ def main():
         large_signal.write_text(compose(LARGE_SIGNAL_DECK.read_text(encoding="utf-8"), header, netlist,
                                         top + "\n"), encoding="utf-8")
         run_ngspice(large_signal, folder)
-        parameter_path = folder / "lna2460.parameters"
-        write_parameters(parameter_path, {**block_parameters(folder), **saturation_parameters(folder)}, corner)
-        model = run_model(folder, parameter_path)
+        # The chain deck runs ahead of the model, since it gives the standby parameters.
         chain = folder / "model_chain.sp"
         chain.write_text(compose(CHAIN_DECK.read_text(encoding="utf-8"), header, netlist), encoding="utf-8")
-        run_ngspice(chain, folder)
+        bias.update(printed_figures(run_ngspice(chain, folder), STANDBY_BIAS_FIGURES))
         chain_db = chain_gain_db(folder)
+        chain_lp_db = chain_gain_db(folder, "chain_low_power.dat")
+        parameter_path = folder / "lna2460.parameters"
+        write_parameters(parameter_path, mode_parameters(folder), corner)
+        model = run_model(folder, parameter_path)
         compression = folder / "compression.sp"
         compression.write_text(compose(COMPRESSION_DECK.read_text(encoding="utf-8"), header, netlist),
                                encoding="utf-8")
@@ -334,7 +387,7 @@ def main():
     except (BenchError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
-    print("\n".join(report(bias, model, chain_db, chain_ip1db)))
+    print("\n".join(report(bias, model, chain_db, chain_ip1db, chain_lp_db)))
     return 0
 
 

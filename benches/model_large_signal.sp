@@ -1,4 +1,4 @@
-lna2460 model large-signal blocks, each stage of the cut chain driven by one tone at a time
+lna2460 model large-signal blocks at full and low power, each stage of the cut chain driven by one tone at a time
 * benches/model.py puts the kit header, the cells and the cut top level lna2460_cut ahead of this.
 .include benches/environment.sp
 xdut rfin rfout iref en lp vcc vss vss_out stage1_out stage2_in lna2460_cut
@@ -32,53 +32,33 @@ set settle = 0.5e-9
 * curve bends sooner than a limiter's, and a pair above the point put the model's 1 dB point up to
 * 1 dB high.
 
-* 24 GHz, a reference and two levels
-set band = 24
-set hz = 24g
-set watch_a = 24e9
-set watch_b = 24e9
-set stage1_level = -40
-set stage2_level = -40
-set step = 0
-.include benches/model_level.sp
-set stage1_level = -24
-set stage2_level = -18
-set step = 1
-.include benches/model_level.sp
-set stage1_level = -16
-set stage2_level = -11
-set step = 2
-.include benches/model_level.sp
+* full power
+set prefix = ""
+set stage1_24_low = -24
+set stage2_24_low = -18
+set stage1_24_high = -16
+set stage2_24_high = -11
+set stage1_61 = -16
+set stage2_61 = -8
+set stage1_41 = -14
+set stage2_41 = -11
+.include benches/model_large_signal_levels.sp
 
-* 61 GHz, a reference and one level
-set band = 61
-set hz = 61g
-set watch_a = 61e9
-set watch_b = 61e9
-set stage1_level = -40
-set stage2_level = -40
-set step = 0
-.include benches/model_level.sp
-set stage1_level = -16
-set stage2_level = -8
-set step = 1
-.include benches/model_level.sp
-
-* 41 GHz beside a 24 GHz pilot at -40 dBm into each stage
-* The 41 GHz tone raises its own gain in stage 1, so we read its saturation from the pilot's drop.
-alter @vpilot1[sin] = [ 0 6.325e-3 24g ]
-alter @vpilot2[sin] = [ 0 6.325e-3 24g ]
-set band = 41
-set hz = 41g
-set watch_a = 24e9
-set watch_b = 41e9
-set stage1_level = -40
-set stage2_level = -40
-set step = 0
-.include benches/model_level.sp
-set stage1_level = -14
-set stage2_level = -11
-set step = 1
-.include benches/model_level.sp
+* low power
+* At tt the chain's 1 dB point moves up to -8 dBm at 24 GHz and -9.4 dBm at 61 GHz, with stage 2
+* then taking about -1 and -3 dBm, so stage 2's levels sit at and below those. Stage 1 at 41 GHz,
+* and at 61 GHz above -5 dBm, raises the watched gain instead, and benches/model.py reads a rise as
+* the least drop that it resolves.
+alter vlow_power dc = 1.2
+set prefix = low_power_
+set stage1_24_low = -12
+set stage2_24_low = -8
+set stage1_24_high = -4
+set stage2_24_high = -1
+set stage1_61 = -10
+set stage2_61 = -3
+set stage1_41 = -3
+set stage2_41 = 0
+.include benches/model_large_signal_levels.sp
 .endc
 .end

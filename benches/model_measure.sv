@@ -1,6 +1,7 @@
 `timescale 1ps/1fs
 
-// Figures of the lna2460 model, measured at its ports one input at a time.
+// Figures of the lna2460 model, measured at its ports one input at a time, at full power, in low
+// power and in standby.
 module model_measure #(
   parameter string parameter_file = "",
   parameter integer seed = 1
@@ -16,6 +17,7 @@ module model_measure #(
 
   real rfin_24 = 0.0, rfin_40 = 0.0, rfin_60 = 0.0;
   real vcc_ripple_low = 0.0, vcc_ripple_24 = 0.0, vcc_ripple_60 = 0.0;
+  logic en = 1'b1, lp = 1'b0;
   real rfout_24, rfout_40, rfout_60, rfout_low;
 
   lna2460 #(
@@ -29,6 +31,8 @@ module model_measure #(
     .vcc_ripple_low(vcc_ripple_low),
     .vcc_ripple_24(vcc_ripple_24),
     .vcc_ripple_60(vcc_ripple_60),
+    .en(en),
+    .lp(lp),
     .rfout_24(rfout_24),
     .rfout_40(rfout_40),
     .rfout_60(rfout_60),
@@ -116,27 +120,29 @@ module model_measure #(
   endtask
 
   real mean, rms;
+
+  // figures of one mode
   real gain_24, gain_40, gain_60;
   real nf_24, nf_60;
   real supply_low, supply_24, supply_60;
   real ip1db_24, ip1db_60;
 
-  initial begin
-    #(PERIOD / 2.0);
-
+  task automatic measure_gains;
     gain_at(24, DRIVE, gain_24);
     gain_at(40, DRIVE, gain_40);
     gain_at(60, DRIVE, gain_60);
-    compression_point(24, gain_24, ip1db_24);
-    compression_point(60, gain_60, ip1db_60);
+  endtask
 
-    // the model's in-phase noise, referred back through the gain
+  // the model's in-phase noise, referred back through the gain
+  task automatic measure_noise;
     measure(24, mean, rms);
     nf_24 = 10.0 * $log10((rms / (gain_24 * $sqrt(THERMAL))) ** 2);
     measure(60, mean, rms);
     nf_60 = 10.0 * $log10((rms / (gain_60 * $sqrt(THERMAL))) ** 2);
+  endtask
 
-    // below 2 GHz has no noise
+  // below 2 GHz has no noise
+  task automatic measure_supply;
     vcc_ripple_low = 1.0;
     #(PERIOD);
     supply_low = rfout_low;
@@ -149,18 +155,46 @@ module model_measure #(
     measure(60, mean, rms);
     supply_60 = mean;
     vcc_ripple_60 = 0.0;
+  endtask
 
-    $display("model_gain_24_db = %.4f", db(gain_24));
-    $display("model_gain_40_db = %.4f", db(gain_40));
-    $display("model_gain_60_db = %.4f", db(gain_60));
-    $display("model_rejection_db = %.4f", db(gain_24 < gain_60 ? gain_24 : gain_60) - db(gain_40));
-    $display("model_nf_24_db = %.4f", nf_24);
-    $display("model_nf_60_db = %.4f", nf_60);
-    $display("model_supply_low_db = %.4f", db(supply_low));
-    $display("model_supply_24_db = %.4f", db(supply_24));
-    $display("model_supply_60_db = %.4f", db(supply_60));
-    $display("model_ip1db_24_dbm = %.4f", ip1db_24);
-    $display("model_ip1db_60_dbm = %.4f", ip1db_60);
+  // the gains, noise, supply and compression of the present power setting, under names ending in
+  // mode
+  task automatic report_stages(string mode);
+    measure_gains();
+    compression_point(24, gain_24, ip1db_24);
+    compression_point(60, gain_60, ip1db_60);
+    measure_noise();
+    measure_supply();
+    $display("model_gain_24%s_db = %.4f", mode, db(gain_24));
+    $display("model_gain_40%s_db = %.4f", mode, db(gain_40));
+    $display("model_gain_60%s_db = %.4f", mode, db(gain_60));
+    $display("model_rejection%s_db = %.4f", mode,
+             db(gain_24 < gain_60 ? gain_24 : gain_60) - db(gain_40));
+    $display("model_nf_24%s_db = %.4f", mode, nf_24);
+    $display("model_nf_60%s_db = %.4f", mode, nf_60);
+    $display("model_supply_low%s_db = %.4f", mode, db(supply_low));
+    $display("model_supply_24%s_db = %.4f", mode, db(supply_24));
+    $display("model_supply_60%s_db = %.4f", mode, db(supply_60));
+    $display("model_ip1db_24%s_dbm = %.4f", mode, ip1db_24);
+    $display("model_ip1db_60%s_dbm = %.4f", mode, ip1db_60);
+  endtask
+
+  initial begin
+    #(PERIOD / 2.0);
+    report_stages("");
+    lp = 1'b1;
+    report_stages("_lp");
+
+    // standby, feedthrough and ripple
+    en = 1'b0;
+    measure_gains();
+    measure_supply();
+    $display("model_gain_24_standby_db = %.4f", db(gain_24));
+    $display("model_gain_40_standby_db = %.4f", db(gain_40));
+    $display("model_gain_60_standby_db = %.4f", db(gain_60));
+    $display("model_supply_low_standby_db = %.4f", db(supply_low));
+    $display("model_supply_24_standby_db = %.4f", db(supply_24));
+    $display("model_supply_60_standby_db = %.4f", db(supply_60));
     $finish;
   end
 

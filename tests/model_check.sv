@@ -1,6 +1,7 @@
 `timescale 1ps/1fs
 
-// Check of the lna2460 model on round-number stages, with each expected figure derived below.
+// Check of the lna2460 model on round-number stages, with each expected figure derived below, at
+// full power, in low power, in standby and back at full power.
 module model_check #(
   parameter string parameter_file = "tests/cases/model_hand.parameters"
 );
@@ -11,6 +12,7 @@ module model_check #(
 
   real rfin_24 = 0.0, rfin_40 = 0.0, rfin_60 = 0.0;
   real vcc_ripple_low = 0.0, vcc_ripple_24 = 0.0, vcc_ripple_60 = 0.0;
+  logic en = 1'b1, lp = 1'b0;
   real rfout_24, rfout_40, rfout_60, rfout_low;
 
   lna2460 #(
@@ -24,6 +26,8 @@ module model_check #(
     .vcc_ripple_low(vcc_ripple_low),
     .vcc_ripple_24(vcc_ripple_24),
     .vcc_ripple_60(vcc_ripple_60),
+    .en(en),
+    .lp(lp),
     .rfout_24(rfout_24),
     .rfout_40(rfout_40),
     .rfout_60(rfout_60),
@@ -34,7 +38,11 @@ module model_check #(
     return !$isunknown($realtobits(value)) && value - value == 0.0;
   endfunction
 
+  // set while a mode pin is unknown on purpose
+  bit unknown_mode = 0;
+
   task automatic check_outputs;
+    if (unknown_mode) return;
     if (!(is_finite(rfout_24) && is_finite(rfout_40) && is_finite(rfout_60)
           && is_finite(rfout_low)))
       $fatal(1, "model_check: an output is X, NaN or infinite at %0t", $time);
@@ -66,7 +74,28 @@ module model_check #(
     end
   endtask
 
+  // noise rms of each band over 4096 draws against its expected value, within 5%
   real square_24, square_40, square_60, product_24_60;
+  task automatic check_noise(string mode, real expected_24, real expected_40, real expected_60);
+    square_24 = 0.0;
+    square_40 = 0.0;
+    square_60 = 0.0;
+    product_24_60 = 0.0;
+    repeat (4096) begin
+      #(PERIOD);
+      check_outputs();
+      square_24 += rfout_24 ** 2 / 4096;
+      square_40 += rfout_40 ** 2 / 4096;
+      square_60 += rfout_60 ** 2 / 4096;
+      product_24_60 += rfout_24 * rfout_60 / 4096;
+    end
+    check({"noise_24_rms", mode}, $sqrt(square_24) / expected_24, 1.0, 0.05);
+    check({"noise_40_rms", mode}, $sqrt(square_40) / expected_40, 1.0, 0.05);
+    check({"noise_60_rms", mode}, $sqrt(square_60) / expected_60, 1.0, 0.05);
+    // bands draw independently
+    check({"noise_correlation_24_60", mode}, product_24_60 / $sqrt(square_24 * square_60), 0.0,
+          0.1);
+  endtask
 
   task automatic drive(int band, real amplitude);
     case (band)
@@ -91,8 +120,30 @@ module model_check #(
     gain = (positive - negative) / (2.0 * amplitude);
   endtask
 
-  // gain drop in dB at amplitude against 1 uV
+  // small-signal gain in dB at 1 uV
   real small_signal, large_signal;
+  task automatic check_gain(string name, int band, real expected);
+    gain_at(band, 1.0e-6, small_signal);
+    check(name, db(small_signal), expected, 0.005);
+  endtask
+
+  // ripple at the output per volt at vcc in dB, in the passbands the mean over the noise
+  task automatic check_supply(string mode, real expected_low, real expected_24, real expected_60);
+    vcc_ripple_low = 1.0;
+    #(PERIOD);
+    check({"supply_low_db", mode}, db(rfout_low), expected_low, 0.05);
+    vcc_ripple_low = 0.0;
+    vcc_ripple_24 = 1.0;
+    average(1024);
+    check({"supply_24_db", mode}, db(mean_24), expected_24, 0.05);
+    vcc_ripple_24 = 0.0;
+    vcc_ripple_60 = 1.0;
+    average(1024);
+    check({"supply_60_db", mode}, db(mean_60), expected_60, 0.05);
+    vcc_ripple_60 = 0.0;
+  endtask
+
+  // gain drop in dB at amplitude against 1 uV
   task automatic check_drop(string name, int band, real amplitude, real expected);
     gain_at(band, 1.0e-6, small_signal);
     gain_at(band, amplitude, large_signal);
@@ -166,23 +217,7 @@ module model_check #(
     //   0.3521 * sqrt(17.623 * 2.0019e-10) = 2.0913e-5 V
     // 60 GHz: G1 = 12.59 / (1 - 0.5012) = 25.24, F = 1.5849 + (31.62 - 1) / 25.24 = 2.7982
     //   10 * sqrt(2.7982 * 2.0019e-10) = 2.3668e-4 V, and 2.836e-4 V if G1 ignored S22A
-    square_24 = 0.0;
-    square_40 = 0.0;
-    square_60 = 0.0;
-    product_24_60 = 0.0;
-    repeat (4096) begin
-      #(PERIOD);
-      check_outputs();
-      square_24 += rfout_24 ** 2 / 4096;
-      square_40 += rfout_40 ** 2 / 4096;
-      square_60 += rfout_60 ** 2 / 4096;
-      product_24_60 += rfout_24 * rfout_60 / 4096;
-    end
-    check("noise_24_rms", $sqrt(square_24) / 1.7594e-4, 1.0, 0.05);
-    check("noise_40_rms", $sqrt(square_40) / 2.0913e-5, 1.0, 0.05);
-    check("noise_60_rms", $sqrt(square_60) / 2.3668e-4, 1.0, 0.05);
-    // bands draw independently
-    check("noise_correlation_24_60", product_24_60 / $sqrt(square_24 * square_60), 0.0, 0.1);
+    check_noise("", 1.7594e-4, 2.0913e-5, 2.3668e-4);
 
     // compression, each stage (1 + d^p)^(-1/(2p)), so a drop of (10/p) log10(1 + d^p)
     // d sums (a / s)^2 at the stage input, another band's twice.
@@ -204,6 +239,84 @@ module model_check #(
     // 60 GHz beside 0.15714 V at 24 GHz: that is 0.5 V into stage 2, so d = 2 * 0.25 = 0.5 there and
     //   60 GHz loses 10 log10(1.5) = 1.7609 dB, while stage 1 takes 4e-15 dB off it.
     check_desense("desense_60_by_24_db", 60, 24, 0.15714, 1.7609);
+
+    // low power, the file's own set
+    // Stage 1's S21 is 2 dB lower (4 dB at 40 GHz), stage 2's 1 dB lower (2 dB at 40 GHz), and the
+    // loop is as at full power.
+    lp = 1'b1;
+    // 24 GHz: 10 + 7 - 1.9464 = 15.0535 dB, 40 GHz: -9 - 8 + 1.9331 = -15.0669 dB,
+    // 60 GHz: 9 + 8 = 17 dB
+    check_gain("gain_24_lp_db", 24, 15.0535);
+    check_gain("gain_40_lp_db", 40, -15.0669);
+    check_gain("gain_60_lp_db", 60, 17.0);
+    // supply, S21B 1 dB lower and the T terms as at full power
+    // low: 0.2818 * 0.04747 / 0.7488 = 0.01787, plus T2 0.01995 gives 0.03782 (-28.4456 dB)
+    // 24 GHz: 2.239 * 0.01501 / 1.2512 = 0.02686, plus T2 0.03162 in phase gives 0.05848
+    //   (-24.6594 dB)
+    // 60 GHz: 2.512 * 0.01708 = 0.04290, plus T2 0.03162 in phase gives 0.07452 (-22.5543 dB)
+    check_supply("_lp", -28.4456, -24.6594, -22.5543);
+    // noise, stage 1's NF 1 dB higher
+    // 24 GHz: G1 = 10 / 0.7488 = 13.35, F = 2.5119 + 9 / 13.35 = 3.1858
+    //   5.6582 * sqrt(3.1858 * 2.0019e-10) = 1.4289e-4 V
+    // 40 GHz: G1 = 0.1259 / 0.9 = 0.1399, F = 3.1623 + 5.3096 / 0.1399 = 41.120
+    //   0.1765 * sqrt(41.120 * 2.0019e-10) = 1.6011e-5 V
+    // 60 GHz: G1 = 7.943 / 0.4988 = 15.92, F = 1.9953 + 30.62 / 15.92 = 3.9183
+    //   7.0795 * sqrt(3.9183 * 2.0019e-10) = 1.9828e-4 V
+    check_noise("_lp", 1.4289e-4, 1.6011e-5, 1.9828e-4);
+    // compression, both compressing saturations halved and stage 1's shape 1
+    // 24 GHz: stage 2, p = 1 and s = 0.5 V, is 1 dB down at 0.5 sqrt(0.2589) = 0.25443 V into
+    //   stage 2. Stage 1's 3.1623 over 1.2512 gives 2.5274 V there per volt at rfin, so rfin is
+    //   0.10067 V.
+    check_drop("compression_24_lp_db", 24, 0.10067, 1.0);
+    // 60 GHz: stage 1, p = 1 and s = 0.25 V, is 1 dB down at 0.25 sqrt(0.2589) = 0.12721 V, where
+    //   the full-power shape of 2 would put it at 0.21863 V.
+    check_drop("compression_60_lp_db", 60, 0.12721, 1.0);
+
+    // standby with lp still high, the file's whole-chain feedthrough and ripple
+    en = 1'b0;
+    check_gain("gain_24_standby_db", 24, -30.0);
+    check_gain("gain_40_standby_db", 40, -45.0);
+    check_gain("gain_60_standby_db", 60, -25.0);
+    // no limiter, so 1 V passes as 1 uV does, and a blocker takes nothing off
+    check_drop("compression_24_standby_db", 24, 1.0, 0.0);
+    check_desense("desense_60_by_24_standby_db", 60, 24, 1.0, 0.0);
+    check_supply("_standby", -60.0, -50.0, -40.0);
+    // noise of 50 ohm at T0 in each band, sqrt(2.0019e-10) = 1.4149e-5 V
+    check_noise("_standby", 1.4149e-5, 1.4149e-5, 1.4149e-5);
+    // lp has no say in standby
+    lp = 1'b0;
+    check_gain("gain_24_standby_full_power_db", 24, -30.0);
+
+    // back on at full power, every figure as at the start
+    en = 1'b1;
+    check_gain("gain_24_again_db", 24, 18.0535);
+    check_gain("gain_40_again_db", 40, -9.0669);
+    check_gain("gain_60_again_db", 60, 20.0);
+    check_supply("_again", -27.9588, -24.1858, -21.9644);
+    check_noise("_again", 1.7594e-4, 2.0913e-5, 2.3668e-4);
+    check_drop("compression_24_again_db", 24, 0.15992, 1.0);
+    check_drop("compression_60_again_db", 60, 0.43726, 1.0);
+
+    // An undriven or unknown mode pin makes every output NaN until it is driven again.
+    unknown_mode = 1;
+    en = 1'bz;
+    rfin_24 = DRIVE;
+    vcc_ripple_low = 1.0;
+    #(PERIOD);
+    if (!(rfout_24 != rfout_24 && rfout_40 != rfout_40 && rfout_60 != rfout_60
+          && rfout_low != rfout_low))
+      $fatal(1, "model_check: an output is a number with en undriven");
+    en = 1'b1;
+    lp = 1'bx;
+    #(PERIOD);
+    if (rfout_24 == rfout_24) $fatal(1, "model_check: rfout_24 is a number with lp unknown");
+    lp = 1'b0;
+    rfin_24 = 0.0;
+    vcc_ripple_low = 0.0;
+    #(PERIOD);
+    unknown_mode = 0;
+    check_outputs();
+    check_gain("gain_24_known_db", 24, 18.0535);
 
     $display("model_check: PASS");
     $finish;

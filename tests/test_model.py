@@ -35,10 +35,12 @@ def test_self_check_bench_passes(tmp_path):
 # answers worked out in the self-check bench
 def test_measure_bench_gives_the_hand_answers(tmp_path):
     figures = measure(tmp_path, CASES / "model_hand.parameters")
-    assert list(figures) == ["model_gain_24_db", "model_gain_40_db", "model_gain_60_db",
-                             "model_rejection_db", "model_nf_24_db", "model_nf_60_db",
-                             "model_supply_low_db", "model_supply_24_db", "model_supply_60_db",
-                             "model_ip1db_24_dbm", "model_ip1db_60_dbm"]
+    assert list(figures)[:11] == ["model_gain_24_db", "model_gain_40_db", "model_gain_60_db",
+                                  "model_rejection_db", "model_nf_24_db", "model_nf_60_db",
+                                  "model_supply_low_db", "model_supply_24_db", "model_supply_60_db",
+                                  "model_ip1db_24_dbm", "model_ip1db_60_dbm"]
+    # the same figures in low power, each name with _lp before its unit
+    assert list(figures)[11:22] == [re.sub(r"_(dbm?)$", r"_lp_\1", name) for name in list(figures)[:11]]
     assert figures["model_gain_24_db"] == pytest.approx(18.0535, abs=0.05)
     assert figures["model_gain_40_db"] == pytest.approx(-9.0669, abs=0.05)
     assert figures["model_gain_60_db"] == pytest.approx(20.0, abs=0.05)
@@ -52,6 +54,33 @@ def test_measure_bench_gives_the_hand_answers(tmp_path):
     # stage 2 sets 24 GHz and stage 1 sets 60 GHz
     assert figures["model_ip1db_24_dbm"] == pytest.approx(-5.9218, abs=0.01)
     assert figures["model_ip1db_60_dbm"] == pytest.approx(2.8148, abs=0.01)
+
+
+def test_measure_bench_gives_the_low_power_answers(tmp_path):
+    figures = measure(tmp_path, CASES / "model_hand.parameters")
+    assert figures["model_gain_24_lp_db"] == pytest.approx(15.0535, abs=0.01)
+    assert figures["model_gain_40_lp_db"] == pytest.approx(-15.0669, abs=0.01)
+    assert figures["model_gain_60_lp_db"] == pytest.approx(17.0, abs=0.01)
+    assert figures["model_rejection_lp_db"] == pytest.approx(30.1205, abs=0.01)
+    # F of 3.1858 and 3.9183
+    assert figures["model_nf_24_lp_db"] == pytest.approx(5.0322, abs=0.2)
+    assert figures["model_nf_60_lp_db"] == pytest.approx(5.9310, abs=0.2)
+    assert figures["model_supply_low_lp_db"] == pytest.approx(-28.4456, abs=0.05)
+    assert figures["model_supply_24_lp_db"] == pytest.approx(-24.6594, abs=0.05)
+    assert figures["model_supply_60_lp_db"] == pytest.approx(-22.5543, abs=0.05)
+    # 0.10067 V and 0.12721 V at rfin, from the low-power saturations and stage 1's shape of 1
+    assert figures["model_ip1db_24_lp_dbm"] == pytest.approx(-9.9424, abs=0.01)
+    assert figures["model_ip1db_60_lp_dbm"] == pytest.approx(-7.9095, abs=0.01)
+
+
+def test_measure_bench_gives_the_standby_feedthrough(tmp_path):
+    figures = measure(tmp_path, CASES / "model_hand.parameters")
+    expected = {"model_gain_24_standby_db": -30, "model_gain_40_standby_db": -45, "model_gain_60_standby_db": -25,
+                "model_supply_low_standby_db": -60, "model_supply_24_standby_db": -50,
+                "model_supply_60_standby_db": -40}
+    assert list(figures)[22:] == list(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.01)
 
 
 def test_rejection_is_from_the_weaker_band_60(tmp_path):
@@ -82,13 +111,22 @@ def test_missing_file_fails(tmp_path):
     ("unity_match", "stage1_s22_24_db is 0 dB or more"),
     ("saturation_zero", "stage1_saturation_24_v is not above 0"),
     ("shape_negative", "stage2_shape is not above 0"),
+    ("low_power_word", "thirty is not a decimal number"),
+    ("low_power_noise_figure", "low_power_stage2_nf_60_db is below 0 dB"),
+    ("low_power_unity_match", "low_power_stage1_s22_60_db is 0 dB or more"),
+    ("low_power_saturation_zero", "low_power_stage2_saturation_24_v is not above 0"),
+    ("standby_gain", "standby_s21_60_db is above 0 dB, which a passive chain cannot give"),
+    ("standby_word", "-50dB is not a decimal number"),
+    ("standby_angle", "unknown name standby_s21_24_deg"),
 ])
 def test_garbled_line_fails_naming_file_and_line(tmp_path, case, message):
     parameters = CASES / f"model_{case}.parameters"
     assert f"lna2460: {parameters} line 4: {message}" in failure(tmp_path, parameters)
 
 
-@pytest.mark.parametrize("case, name", [("missing", "stage2_nf_60_db"), ("missing_shape", "stage2_shape")])
+@pytest.mark.parametrize("case, name", [("missing", "stage2_nf_60_db"), ("missing_shape", "stage2_shape"),
+                                        ("missing_low_power", "low_power_stage2_shape"),
+                                        ("missing_standby", "standby_supply_60_db")])
 def test_missing_name_fails(tmp_path, case, name):
     parameters = CASES / f"model_{case}.parameters"
-    assert f"lna2460: {parameters} line 73: end of file without {name}" in failure(tmp_path, parameters)
+    assert f"lna2460: {parameters} line 155: end of file without {name}" in failure(tmp_path, parameters)

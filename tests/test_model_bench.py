@@ -42,18 +42,30 @@ STAGE2_INPUT = 0.5 + 0.5j
 STAGE2_OUTPUT = -2.0
 SUPPLY = {"stage1": 0.1j, "stage2_in": -0.01, "stage2": 0.001 - 0.001j}
 NOISE_FACTOR = 2.0
+# low power, stage 1 S21 = 2 * 0.25 at 30 degrees (-6.02 dB) and both noise densities doubled
+LOW_POWER_STAGE1_OUTPUT = 0.25 * np.exp(1j * math.radians(30))
+# standby, S21 of the whole chain = 2 * 0.005 (-40 dB) and ripple of 0.001 at rfout (-60 dB)
+STANDBY_OUTPUT = 0.005j
+STANDBY_SUPPLY = -0.001
+
+
+def write_blocks(folder, prefix, stage1_output, density):
+    grid = model.SWEEP_HZ
+    write_complex(folder / f"{prefix}stage1_forward.dat", grid, {"input": STAGE1_INPUT, "output": stage1_output})
+    write_complex(folder / f"{prefix}stage1_reverse.dat", grid, {"output": STAGE1_REVERSE})
+    write_complex(folder / f"{prefix}stage2_forward.dat", grid, {"input": STAGE2_INPUT, "output": STAGE2_OUTPUT})
+    write_complex(folder / f"{prefix}supply.dat", grid, SUPPLY)
+    write_noise(folder / f"{prefix}stage1_noise.dat", density)
+    write_noise(folder / f"{prefix}stage2_noise.dat", 2 * density)
 
 
 @pytest.fixture
 def blocks(tmp_path):
-    grid = model.SWEEP_HZ
-    write_complex(tmp_path / "stage1_forward.dat", grid, {"input": STAGE1_INPUT, "output": STAGE1_OUTPUT})
-    write_complex(tmp_path / "stage1_reverse.dat", grid, {"output": STAGE1_REVERSE})
-    write_complex(tmp_path / "stage2_forward.dat", grid, {"input": STAGE2_INPUT, "output": STAGE2_OUTPUT})
-    write_complex(tmp_path / "supply.dat", grid, SUPPLY)
     density = math.sqrt(NOISE_FACTOR * 4 * BOLTZMANN * REFERENCE_KELVIN * SYSTEM_OHMS)
-    write_noise(tmp_path / "stage1_noise.dat", density)
-    write_noise(tmp_path / "stage2_noise.dat", 2 * density)
+    write_blocks(tmp_path, "", STAGE1_OUTPUT, density)
+    write_blocks(tmp_path, model.LOW_POWER, LOW_POWER_STAGE1_OUTPUT, 2 * density)
+    write_complex(tmp_path / "standby.dat", model.SWEEP_HZ, {"output": STANDBY_OUTPUT})
+    write_complex(tmp_path / "standby_supply.dat", model.SWEEP_HZ, {"supply": STANDBY_SUPPLY})
     return tmp_path
 
 
@@ -104,6 +116,53 @@ def test_block_parameters_from_known_port_voltages(blocks):
     assert len(parameters) == 56
 
 
+def test_low_power_parameters_from_their_own_files(blocks):
+    parameters = model.block_parameters(blocks, model.LOW_POWER)
+    assert all(name.startswith("low_power_") for name in parameters)
+    assert len(parameters) == 56
+    assert parameters["low_power_stage1_s21_24_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert parameters["low_power_stage1_s21_24_deg"] == pytest.approx(30.0, abs=1e-4)
+    assert parameters["low_power_stage2_s21_2_db"] == pytest.approx(12.0412, abs=1e-3)
+    # F of 8 and 32
+    assert parameters["low_power_stage1_nf_24_db"] == pytest.approx(9.0309, abs=1e-3)
+    assert parameters["low_power_stage2_nf_60_db"] == pytest.approx(15.0515, abs=1e-3)
+
+
+def test_standby_parameters_from_the_chain(blocks):
+    parameters = model.standby_parameters(blocks)
+    assert parameters == pytest.approx({"standby_s21_24_db": -40.0, "standby_s21_40_db": -40.0,
+                                        "standby_s21_60_db": -40.0, "standby_supply_2_db": -60.0,
+                                        "standby_supply_24_db": -60.0, "standby_supply_60_db": -60.0}, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["standby.dat", "standby_supply.dat"])
+def test_standby_parameters_fail_on_a_missing_file(blocks, name):
+    (blocks / name).unlink()
+    with pytest.raises(model.BenchError, match=name):
+        model.standby_parameters(blocks)
+
+
+def test_standby_parameters_fail_on_a_garbled_file(blocks):
+    path = blocks / "standby_supply.dat"
+    path.write_text(path.read_text().replace("e-03", "x-03", 2))
+    with pytest.raises(model.BenchError):
+        model.standby_parameters(blocks)
+
+
+def test_standby_parameters_fail_without_feedthrough(blocks):
+    # A chain that passes nothing at all has no level in dB.
+    write_complex(blocks / "standby.dat", model.SWEEP_HZ, {"output": 0.0})
+    with pytest.raises(model.BenchError, match="no magnitude"):
+        model.standby_parameters(blocks)
+
+
+@pytest.mark.parametrize("name", ["low_power_stage1_reverse.dat", "low_power_stage2_noise.dat"])
+def test_low_power_parameters_fail_on_a_missing_file(blocks, name):
+    (blocks / name).unlink()
+    with pytest.raises(model.BenchError, match=name):
+        model.block_parameters(blocks, model.LOW_POWER)
+
+
 def test_stage1_reflection_keeps_its_sign(blocks):
     # 0.25 V at the output gives S22 = -0.5, where a flipped sign would give +0.5.
     write_complex(blocks / "stage1_reverse.dat", model.SWEEP_HZ, {"output": 0.25})
@@ -152,30 +211,42 @@ def test_printed_figures_reads_each_name_once():
             model.printed_figures(garbled, ("ic1_ma", "ic2_ma"))
 
 
-MODEL_IP1DB = {"model_ip1db_24_dbm": -22.0, "model_ip1db_60_dbm": -18.0}
+MODEL_IP1DB = {"model_ip1db_24_dbm": -22.0, "model_ip1db_60_dbm": -18.0, "model_gain_24_lp_db": 15.0}
 CHAIN_IP1DB = -22.5
+CHAIN_LP_DB = 15.0
 
 
 @pytest.mark.parametrize("model_db, chain_db", [(18.5, 18.0), (18.0, 18.5)])
 def test_gain_error_is_absolute_either_way(model_db, chain_db):
-    lines = model.report({"ic1_ma": 3.6}, {"model_gain_24_db": model_db, **MODEL_IP1DB}, chain_db, CHAIN_IP1DB)
+    lines = model.report({"ic1_ma": 3.6}, {"model_gain_24_db": model_db, **MODEL_IP1DB}, chain_db, CHAIN_IP1DB,
+                         CHAIN_LP_DB)
     assert "gain_error_24_db = 0.5000" in lines
     assert f"model_gain_24_db = {model_db:.4f}" in lines
     assert f"chain_gain_24_db = {chain_db:.4f}" in lines
 
 
 def test_compression_errors_are_absolute_either_way():
-    lines = model.report({}, {"model_gain_24_db": 18.0, **MODEL_IP1DB}, 18.0, CHAIN_IP1DB)
-    assert lines[-2:] == ["chain_ip1db_24_dbm = -22.5000", "ip1db_error_24_db = 0.5000"]
-    lines = model.report({}, {"model_gain_24_db": 18.0, **MODEL_IP1DB}, 18.0, -21.5)
-    assert lines[-1] == "ip1db_error_24_db = 0.5000"
+    lines = model.report({}, {"model_gain_24_db": 18.0, **MODEL_IP1DB}, 18.0, CHAIN_IP1DB, CHAIN_LP_DB)
+    assert "chain_ip1db_24_dbm = -22.5000" in lines and "ip1db_error_24_db = 0.5000" in lines
+    lines = model.report({}, {"model_gain_24_db": 18.0, **MODEL_IP1DB}, 18.0, -21.5, CHAIN_LP_DB)
+    assert "ip1db_error_24_db = 0.5000" in lines
     assert "model_ip1db_24_dbm = -22.0000" in lines
+
+
+@pytest.mark.parametrize("chain_lp_db", [14.75, 15.25])
+def test_low_power_gain_error_is_absolute_either_way(chain_lp_db):
+    lines = model.report({"ic1_lp_ma": 1.8}, {"model_gain_24_db": 18.0, **MODEL_IP1DB}, 18.0, CHAIN_IP1DB,
+                         chain_lp_db)
+    assert lines[-2:] == [f"chain_gain_24_lp_db = {chain_lp_db:.4f}", "gain_error_24_lp_db = 0.2500"]
+    assert "ic1_lp_ma = 1.8000" in lines
 
 
 def test_chain_gain_at_24_ghz(tmp_path):
     # 2.5 V across the load behind 1 V of EMF is S21 = 5 (13.98 dB), at 24 GHz only
     write_complex(tmp_path / "chain.dat", model.CHAIN_HZ, {"output": np.array([1.0, 2.5j, 1.0])})
     assert model.chain_gain_db(tmp_path) == pytest.approx(13.9794, abs=1e-3)
+    write_complex(tmp_path / "chain_low_power.dat", model.CHAIN_HZ, {"output": np.array([1.0, 2.0, 1.0])})
+    assert model.chain_gain_db(tmp_path, "chain_low_power.dat") == pytest.approx(12.0412, abs=1e-3)
 
 
 def test_run_ngspice_fails_on_a_broken_deck(tmp_path):
@@ -196,11 +267,15 @@ def test_run_model_reads_the_measuring_bench(tmp_path):
 
 
 # large-signal records of stages that are Rapp limiters
-# shape and saturating amplitude in V of the incident wave, by band
-STAGES = {"stage1": (1.2, {24: 0.15, 40: 0.4, 60: 0.3}), "stage2": (0.9, {24: 0.2, 40: 0.35, 60: 0.25})}
-# levels in dBm of the large-signal deck, reference first
-LEVELS = {"stage1": {24: (-40, -24, -16), 60: (-40, -16), 40: (-40, -14)},
-          "stage2": {24: (-40, -18, -11), 60: (-40, -8), 40: (-40, -11)}}
+# shape and saturating amplitude in V of the incident wave, by band, in each mode
+STAGES = {"": {"stage1": (1.2, {24: 0.15, 40: 0.4, 60: 0.3}), "stage2": (0.9, {24: 0.2, 40: 0.35, 60: 0.25})},
+          model.LOW_POWER: {"stage1": (1.5, {24: 0.06, 40: 0.15, 60: 0.12}),
+                            "stage2": (0.8, {24: 0.12, 40: 0.25, 60: 0.15})}}
+# levels in dBm of the large-signal deck's steps
+LEVELS = {"": {"stage1": {24: (-24, -16), 60: (-16,), 40: (-14,)},
+               "stage2": {24: (-18, -11), 60: (-8,), 40: (-11,)}},
+          model.LOW_POWER: {"stage1": {24: (-27, -19), 60: (-19,), 40: (-17,)},
+                            "stage2": {24: (-21, -14), 60: (-11,), 40: (-14,)}}}
 RECORD_HZ = {24: 24e9, 60: 61e9, 40: 41e9}
 PILOT_DBM = -40
 
@@ -233,43 +308,68 @@ def write_stage_record(path, tones, shape, saturation, linear=False):
 
 @pytest.fixture
 def large_signal(tmp_path):
-    for stage, (shape, saturation) in STAGES.items():
-        for band, levels in LEVELS[stage].items():
-            for step, level in enumerate(levels):
-                tones = {band: (RECORD_HZ[band], emf(level))}
-                # The 41 GHz records carry a 24 GHz pilot, whose drop the bench reads.
-                if band == 40:
-                    tones[24] = (24e9, emf(PILOT_DBM))
-                # The bench takes each reference as small-signal, so these are linear.
-                write_stage_record(tmp_path / f"{stage}_{RECORD_HZ[band] / 1e9:g}_{step}.dat", tones, shape,
-                                   saturation, linear=step == 0)
+    for prefix, stages in STAGES.items():
+        for stage, (shape, saturation) in stages.items():
+            # The bench takes the reference as small-signal, so it is linear.
+            write_stage_record(tmp_path / f"{prefix}{stage}_reference.dat",
+                               {24: (24e9, emf(PILOT_DBM)), 60: (61e9, emf(PILOT_DBM))}, shape, saturation,
+                               linear=True)
+            for band, levels in LEVELS[prefix][stage].items():
+                for step, level in enumerate(levels, 1):
+                    tones = {band: (RECORD_HZ[band], emf(level))}
+                    # The 41 GHz records carry a 24 GHz pilot, whose drop the bench reads.
+                    if band == 40:
+                        tones[24] = (24e9, emf(PILOT_DBM))
+                    write_stage_record(tmp_path / f"{prefix}{stage}_{RECORD_HZ[band] / 1e9:g}_{step}.dat", tones,
+                                       shape, saturation)
     return tmp_path
 
 
-def test_saturation_parameters_of_known_limiters(large_signal):
-    parameters = model.saturation_parameters(large_signal)
+@pytest.mark.parametrize("prefix", ["", model.LOW_POWER])
+def test_saturation_parameters_of_known_limiters(large_signal, prefix):
+    parameters = model.saturation_parameters(large_signal, prefix)
     assert len(parameters) == 8
-    for stage, (shape, saturation) in STAGES.items():
-        assert parameters[f"{stage}_shape"] == pytest.approx(shape, rel=1e-3)
-        assert parameters[f"{stage}_saturation_24_v"] == pytest.approx(saturation[24], rel=1e-3)
-        assert parameters[f"{stage}_saturation_60_v"] == pytest.approx(saturation[60], rel=1e-3)
+    for stage, (shape, saturation) in STAGES[prefix].items():
+        assert parameters[f"{prefix}{stage}_shape"] == pytest.approx(shape, rel=1e-3)
+        assert parameters[f"{prefix}{stage}_saturation_24_v"] == pytest.approx(saturation[24], rel=1e-3)
+        assert parameters[f"{prefix}{stage}_saturation_60_v"] == pytest.approx(saturation[60], rel=1e-3)
         # The pilot's own swing, which the bench leaves out, moves the 40 GHz reading by a little.
-        assert parameters[f"{stage}_saturation_40_v"] == pytest.approx(saturation[40], rel=0.02)
+        assert parameters[f"{prefix}{stage}_saturation_40_v"] == pytest.approx(saturation[40], rel=0.02)
 
 
 def test_level_drop_reads_the_incident_wave_and_the_drop(large_signal):
-    shape, saturation = STAGES["stage2"]
+    shape, saturation = STAGES[""]["stage2"]
     amplitude, drop = model.level_drop(large_signal, "stage2", 24e9, 2)
     assert amplitude == pytest.approx(emf(-11) / 2, rel=1e-4)
     assert drop == pytest.approx(-20 * math.log10(rapp_factor({24: emf(-11) / 2}, shape, saturation, 24)), abs=1e-4)
 
 
 def test_level_drop_reads_the_pilot_beside_41_ghz(large_signal):
-    shape, saturation = STAGES["stage1"]
+    shape, saturation = STAGES[""]["stage1"]
     amplitude, drop = model.level_drop(large_signal, "stage1", 41e9, 1, 24e9)
     assert amplitude == pytest.approx(emf(-14) / 2, rel=1e-4)
     incident = {40: emf(-14) / 2, 24: emf(PILOT_DBM) / 2}
     assert drop == pytest.approx(-20 * math.log10(rapp_factor(incident, shape, saturation, 24)), abs=1e-4)
+
+
+def test_level_drop_reads_the_low_power_records(large_signal):
+    shape, saturation = STAGES[model.LOW_POWER]["stage2"]
+    amplitude, drop = model.level_drop(large_signal, "stage2", 61e9, 1, prefix=model.LOW_POWER)
+    assert amplitude == pytest.approx(emf(-11) / 2, rel=1e-4)
+    assert drop == pytest.approx(-20 * math.log10(rapp_factor({60: emf(-11) / 2}, shape, saturation, 60)), abs=1e-4)
+
+
+def test_mode_parameters_are_what_the_model_reads(blocks, large_signal, tmp_path):
+    # Both fixtures write into tmp_path, so one folder holds every record of the three modes.
+    parameters = model.mode_parameters(tmp_path)
+    assert len(parameters) == 2 * (56 + 8) + 6
+    path = tmp_path / "lna2460.parameters"
+    model.write_parameters(path, parameters, "tt")
+    figures = model.run_model(tmp_path, path)
+    assert figures["model_gain_24_standby_db"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["model_supply_60_standby_db"] == pytest.approx(-60.0, abs=0.01)
+    # Low power differs from full power only in stage 1's S21, 6.02 dB lower.
+    assert figures["model_gain_24_db"] - figures["model_gain_24_lp_db"] == pytest.approx(6.0206, abs=0.01)
 
 
 def test_rapp_fit_refuses_a_falling_drop():
@@ -282,11 +382,13 @@ def test_rapp_saturation_reads_a_nil_drop_as_the_least():
     assert model.rapp_saturation(0.05, -0.1, 1.0) == pytest.approx(model.rapp_saturation(0.05, model.LEAST_DROP_DB, 1.0))
 
 
-@pytest.mark.parametrize("name", ["stage1_24_2.dat", "stage2_41_1.dat", "stage2_61_0.dat"])
-def test_saturation_parameters_fail_on_a_missing_record(large_signal, name):
-    (large_signal / name).unlink()
-    with pytest.raises(model.BenchError):
-        model.saturation_parameters(large_signal)
+@pytest.mark.parametrize("prefix, name", [("", "stage1_24_2.dat"), ("", "stage2_41_1.dat"),
+                                          ("", "stage2_reference.dat"), (model.LOW_POWER, "stage1_61_1.dat"),
+                                          (model.LOW_POWER, "stage1_reference.dat")])
+def test_saturation_parameters_fail_on_a_missing_record(large_signal, prefix, name):
+    (large_signal / f"{prefix}{name}").unlink()
+    with pytest.raises(model.BenchError, match=f"{prefix}{name}"):
+        model.saturation_parameters(large_signal, prefix)
 
 
 def test_saturation_parameters_fail_on_a_garbled_record(large_signal):
