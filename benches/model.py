@@ -63,6 +63,10 @@ SHAPE_RANGE = (0.1, 20.0)
 # Drops below this are within the records' numerical noise, so we read them as this much. A rise of
 # the gain, as stage 1 shows in low power, reads so as well, since a limiter cannot rise.
 LEAST_DROP_DB = 0.02
+# A stage whose gain does not fall at either level compresses later than its runs show, as stage 1
+# does in low power with a slipped emitter coil. We give it this shape and the saturation at which
+# the upper level would just fall by LEAST_DROP_DB, the earliest compression that the runs allow.
+UNRESOLVED_SHAPE = 1.0
 
 
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -253,6 +257,8 @@ def rapp_saturation(amplitude, drop, shape, weight=1.0):
 def rapp_fit(lower, upper, what):
     """Shape and saturating amplitude of the Rapp curve through two (amplitude, drop) points."""
     (low_amplitude, measured_drop), (high_amplitude, high_drop) = lower, upper
+    if high_drop <= LEAST_DROP_DB and measured_drop <= LEAST_DROP_DB:
+        return UNRESOLVED_SHAPE, rapp_saturation(high_amplitude, LEAST_DROP_DB, UNRESOLVED_SHAPE)
     low_drop = max(measured_drop, LEAST_DROP_DB)
     span_db = 20 * math.log10(high_amplitude / low_amplitude)
     if not low_drop < high_drop < low_drop + span_db:

@@ -383,27 +383,31 @@ around it schematic, unless the entry says otherwise.
        currents.
      - The large-signal benches run as planned, each family under 3 minutes at one corner. The
        intermodulation records settle for 1 ns, as the 24 GHz tanks still ring 63 dB below the
-       tone after 0.5 ns. The wake-up is not covered yet, with the mode benches.
+       tone after 0.5 ns. The standby bench judges the wake-up on the stage currents in a 410 ns
+       transient with no RF, within a band set by the stage-current study.
    * - I2
      - Half current misses 9 dB of S21 at ss_hot.
      - serious
      - Low-power rows at the datasheet's low-power minimums.
-     - Not covered yet, with the mode benches.
+     - The _lp rows, set from the first low-power run with the extracted core (S21 of 6.3 dB at
+       ss_hot), and power_lp at 6.5 mW at tt.
    * - I3
      - A standby fault in the schematic alone changes only the LVS reference.
      - serious
      - The slip goes into both the schematic and the layout script.
-     - Not covered yet, with the modes.
+     - The standby_gate fault, built with make layout, fails standby_stages.
    * - I4
      - A low-power switch in the second reference's emitter sits in the mirror's Vbe loop.
      - serious
      - The switch stays out of the Vbe loop.
-     - Not covered yet, with the modes.
+     - The switch sits in the second reference's base feed and carries its base current alone.
+       bias_stage1_lp and bias_stage2_lp hold five times iref within 5%.
    * - I5
      - The standby current row would read the bench's 50 kOhm and miss the worst leakage corner.
      - serious
      - Measure at the vcc pin without the reference source, at every corner with at.
-     - Not covered yet, with the modes.
+     - standby_current, with an ammeter at the vcc pin and the reference source and its 50 kOhm
+       taken out, at -40 and 85 C and 1.4 and 1.6 V at every corner.
 
 The same review saw that the README sent the reader to the datasheet for results, and that S22
 was not reported. The README now opens with a table of each row at its worst corner, and the sparam

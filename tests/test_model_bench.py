@@ -377,6 +377,20 @@ def test_rapp_fit_refuses_a_falling_drop():
         model.rapp_fit((0.02, 0.4), (0.05, 0.3), "stage1 at 24 GHz")
 
 
+@pytest.mark.parametrize("drops", [(-0.184, -0.214), (-0.214, -0.184), (0.01, 0.015)])
+def test_rapp_fit_of_a_stage_that_does_not_compress_takes_the_earliest_limiter(drops):
+    shape, saturation = model.rapp_fit((0.02, drops[0]), (0.05, drops[1]), "low_power_stage1 at 24 GHz")
+    assert shape == model.UNRESOLVED_SHAPE
+    # (10/p) log10(1 + (a/s)^2p) is LEAST_DROP_DB at the upper level
+    drop = 10 / shape * math.log10(1 + (0.05 / saturation) ** (2 * shape))
+    assert drop == pytest.approx(model.LEAST_DROP_DB, rel=1e-9)
+
+
+def test_rapp_fit_refuses_a_drop_that_vanishes_at_the_upper_level():
+    with pytest.raises(model.BenchError, match="do not fit a limiter"):
+        model.rapp_fit((0.02, 0.3), (0.05, -0.1), "stage1 at 24 GHz")
+
+
 def test_rapp_saturation_reads_a_nil_drop_as_the_least():
     # A drop within the noise gives the saturation of LEAST_DROP_DB, not a division by zero.
     assert model.rapp_saturation(0.05, -0.1, 1.0) == pytest.approx(model.rapp_saturation(0.05, model.LEAST_DROP_DB, 1.0))

@@ -252,7 +252,8 @@ def documents(folder):
     datasheet.write_text(f"head\n{tables.BEGIN}\nstale text\n{tables.END}\nmiddle\n{tables.S22_BEGIN}\nstale text\n"
                          f"{tables.S22_END}\n{tables.LARGE_BEGIN}\nstale text\n{tables.LARGE_END}\n"
                          f"{tables.MODEL_BEGIN}\nstale text\n{tables.MODEL_END}\n"
-                         f"{tables.MODES_BEGIN}\nstale text\n{tables.MODES_END}\n")
+                         f"{tables.MODES_BEGIN}\nstale text\n{tables.MODES_END}\n"
+                         f"{tables.MODEL_MODES_BEGIN}\nstale text\n{tables.MODEL_MODES_END}\n")
     readme.write_text(f"lna2460\n{tables.SUMMARY_BEGIN}\nstale text\n{tables.SUMMARY_END}\ntail\n")
     return datasheet, readme
 
@@ -274,6 +275,7 @@ def test_datasheet_and_readme_get_their_blocks(tmp_path):
     assert "| Gain at 60 GHz (dB) | 17.8 | 17.34 | 12.51 | 19.83 |" in text
     assert "| Wake-up from en rising (ns) | 105 | 126 | 97 | 102 |" in text
     assert "| Supply power in low power (mW) | 6.1 | 5.6 | 5.7 | 6.5 |" in text
+    assert "| S21 at 60 GHz in standby (dB) | -79.6 | -71.7 | -67.6 | -96.7 |" in text
     text = readme.read_text()
     assert text.startswith("lna2460\n") and text.endswith("\ntail\n") and "stale text" not in text
     assert "| gain | ≥ 9 | dB | schematic | ss_hot | 9.5 |" in text

@@ -210,3 +210,19 @@ The power sweep behind the desensitisation plot left its 24 GHz small tone on at
 went on to sweep 24 GHz as the blocker of the 61 GHz tone, so that ladder's reference had the
 blocker on. The desense plot now reads its records with the desense bench's function, which refused
 the reference, and the deck turns the tone off before that ladder.
+
+## Low power cost more gain than the half-current estimate
+
+The plan's estimate, made by halving the bench's iref before the modes existed, read S21 of 7.2 dB
+at ss_hot. The drawn low-power mirror reads 6.3 dB there in the first low-power run with the
+extracted core, and 9.2 dB at tt. The networks stay tuned for full current, as planned, and we set
+the low-power rows from that run, so s21_min_lp holds 6 dB. The design review put the current that
+9 dB at ss_hot needs at about 0.6 of full.
+
+## The model misses low-power compression at the slow corners
+
+The model's low-power stages come from their own single-tone runs, and the model's ip1db_24 in low
+power matches the chain within 0.1 dB at tt. At ss_cold and ss_hot the chain's gain in low power
+falls slowly from about -30 dBm and crosses 1 dB on that slow part, 4 to 7 dB below the model's
+point, which a limiter fitted near the steep fall cannot show. No row holds the model's low-power
+compression, and the datasheet's Model section gives both sets of figures.
