@@ -53,11 +53,21 @@ ROUTE_OHMS = 2.0
 REFERENCE_EMITTER_OHMS = 1.5
 LEAD_OHMS = 10.0
 
-# top strip above the bias plates, for the mode devices
+# top strip above the bias plates, for the mode switches
 GROUND = (201.6, 202.6)  # vss on Metal1, with its taps
 LINE = (202.95, 203.35)  # standby on Metal3, along the switches' gates
 ROW = 203.6  # NMOS Activ, bottom edge
 PAD = 8.0  # en and lp, either side of iref
+
+# mode inverters outside the grounded strips, under the trunk
+# We keep them out of the centre column, where their stacks stood 2 um from the feeds' TopMetal1
+# and beside the strips' Metal5, and put 0.1 fF more on each feed and 0.6 fF more from vcc to vss.
+INVERTER_STACK = 18.0  # vcc stack, from the centre
+INVERTER_GATE = 75.5  # gate contact
+# logic lanes up the centre column on Metal2, between the plates' Metal5 columns
+LANES = {"en": -5.2, "standby": -2.6, "lp": 2.4, "full_power": 5.0}
+INPUT_JOG = 81.5  # Metal1, under the Metal5 vss band
+OUTPUT_JOG = 80.0  # Metal3
 
 # middle emitter of an npn13G2 with Nx = 10, in the cell's coordinates
 NPN10_CENTRE = 8.325
@@ -155,8 +165,12 @@ class Sheet:
         self.place(self.pcell("ntap1", w="1u", l="1u"), u, v, centre=(0.5, 0.5))
 
     def mos(self, name, u, v, width, length, fingers=1):
-        # Activ's lower left corner at (u, v), in an unmirrored frame, width summed over the fingers
-        self.place(self.pcell(name, w=f"{width}u", l=f"{length}u", ng=str(fingers)), u, v)
+        # Activ's lower left corner at (u, v) in the frame, width summed over the fingers
+        # The PCell is symmetric about its Activ's middle, so we place it by that point and a
+        # mirrored frame puts its bars where Device says.
+        span = fingers * (length + 0.38) + 0.3
+        self.place(self.pcell(name, w=f"{width}u", l=f"{length}u", ng=str(fingers)), u + span / 2, v,
+                   centre=(span / 2, 0.0))
         return Device(u, v, width, length, fingers)
 
     def gate(self, device, side):
@@ -552,42 +566,46 @@ def second_reference(sheet):
     sheet.rect("Metal2", 3.6, plates + 90.0, 4.4, ROW)
 
 
-def inverter(sheet, u):
-    """Thick-oxide inverter on vcc, NMOS below and PMOS above on one gate. Returns its input and
-    output nodes, each on a Metal2 pad, and where its vcc stack stands."""
-    n = sheet.mos("nmosHV", u, ROW, 4.0, 0.45)
+def inverter(sheet, side):
+    """Thick-oxide inverter on vcc beside a grounded strip (side -1 left, +1 right), NMOS below
+    and PMOS above on one gate, its vcc stack under the trunk on the outer side. Returns the core
+    frame's u of its input and output risers on Metal2."""
+    sheet.frame(CENTRE + side * INVERTER_STACK, 0.0, -side)
+    # u runs inward from the stack
+    u = 0.3
+    n = sheet.mos("nmosHV", u, INVERTER_GATE - 4.65, 4.0, 0.45)
     p = sheet.mos("pmosHV", u, n.top + 1.3, 1.0, 0.4)
-    middle = (n.top + p.v) / 2
+    middle = INVERTER_GATE
     sheet.rect("GatPoly", u + 0.34, n.top + 0.1, u + 0.74, p.v - 0.1)
     sheet.rect("Cont", u + 0.46, middle - 0.08, u + 0.62, middle + 0.08)
-    # input left, output right
-    sheet.rect("Metal1", u - 0.55, middle - 0.13, u + 0.62, middle + 0.13)
+    # input above the gate contact, output on the inner drains
+    sheet.rect("Metal1", u + 0.37, middle - 0.13, u + 0.66, middle + 0.445)
     sheet.rect("Metal1", u + 0.85, n.top - 0.1, u + 1.06, p.v + 0.1)
     sheet.rect("Metal1", u + 0.85, middle - 0.22, u + 1.6, middle + 0.22)
-    nodes = {}
-    for name, at in (("input", u - 0.4), ("output", u + 1.35)):
-        sheet.vias("Via1", at, at, middle, 1.0)
-        sheet.rect("Metal2", at - 0.2, middle - 0.22, at + 0.2, middle + 0.22)
-        nodes[name] = (at, middle)
+    risers = {"input": (u + 0.515, middle + 0.3, INPUT_JOG), "output": (u + 1.35, middle, OUTPUT_JOG)}
+    for at, v, jog in risers.values():
+        sheet.vias("Via1", at, at, v, 1.0)
+        sheet.rect("Metal2", at - 0.2, v - 0.22, at + 0.2, jog + 0.22)
 
-    # sources to vss and vcc
-    sheet.rect("Metal1", n.bars[0][0], GROUND[0], n.bars[0][1], ROW)
-    sheet.rect("Metal1", p.bars[0][0], p.top, p.bars[0][1], p.top + 0.7)
+    # source to vss on its own tap, and across to the grounded strip
+    sheet.tap(u + 0.565, n.v - 1.5)
+    sheet.rect("Metal1", n.bars[0][0], n.v - 1.5, n.bars[0][1], n.v)
+    sheet.rect("Metal1", u + 0.565, n.v - 1.8, INVERTER_STACK - 14.0, n.v - 1.2)
+    # source and well tap to the stack, which stands in the well
+    sheet.stack("Metal1", "TopMetal2", 0.0, p.top + 0.45)
+    sheet.rect("Metal1", -0.35, p.top, p.bars[0][1], p.top + 0.7)
     sheet.well_tap(u + 0.5, p.top + 1.3)
-    sheet.rect("Metal1", u - 0.3, p.top + 0.7, u + 2.9, p.top + 1.8)
-    sheet.rect("NWell", u - 0.62, p.v - 0.62, u + 1.7, p.top + 2.42)
-    sheet.rect("ThickGateOx", u - 0.9, GROUND[1] + 0.3, u + 1.9, p.top + 2.1)
-    nodes["supply"] = (u + 2.4, p.top + 1.25)
-    sheet.stack("Metal1", "TopMetal2", *nodes["supply"])
-    return nodes
+    sheet.rect("Metal1", -0.35, p.top + 0.7, u + 1.1, p.top + 1.8)
+    sheet.rect("NWell", -0.45, p.v - 0.62, u + 1.7, p.top + 2.42)
+    sheet.rect("ThickGateOx", -0.75, n.v - 0.7, u + 1.9, p.top + 2.1)
+    sheet.frame(CENTRE, 0.0)
+    return {name: side * (INVERTER_STACK - at) for name, (at, *_) in risers.items()}
 
 
-def drop(sheet, node):
-    """Takes an inverter node on Metal2 down to the standby line, and gives where it lands."""
-    u, v = node
-    sheet.rect("Metal2", u - 0.2, LINE[0], u + 0.2, v + 0.22)
-    sheet.vias("Via2", u, u, sum(LINE) / 2, 1.0)
-    return u
+def join(sheet, lane):
+    """Takes a lane on Metal2 up to the standby line, and gives where it lands."""
+    sheet.vias("Via2", lane, lane, sum(LINE) / 2, 1.0)
+    return lane
 
 
 def line(sheet, gate, end):
@@ -672,44 +690,66 @@ def base_switch(sheet):
     return ends
 
 
+def lanes(sheet, risers, ends):
+    """Takes an inverter's risers inward to their lanes and up them on Metal2. The input jogs on
+    Metal1 and the output on Metal3, both under the Metal5 vss band. ends holds each lane's u and
+    top."""
+    for node, jog, layer, via in (("input", INPUT_JOG, "Metal1", "Via1"),
+                                  ("output", OUTPUT_JOG, "Metal3", "Via2")):
+        riser = risers[node]
+        lane, top = ends[node]
+        sheet.rect(layer, min(riser, lane) - 0.2, jog - 0.22, max(riser, lane) + 0.2, jog + 0.22)
+        for u in (riser, lane):
+            sheet.vias(via, u, u, jog, 1.0)
+        sheet.rect("Metal2", lane - 0.2, jog - 0.22, lane + 0.2, top)
+
+
 def modes(sheet):
-    # mode devices above the bias plates
+    # mode devices and their lanes
     sheet.frame(CENTRE, 0.0)
+    pads = 213.0  # Metal2 jogs to the en and lp pads
+    hop = 201.0  # lp onto Metal3, between the plates' Metal5 and the rail
+    cross = 202.0  # full_power over the rail on Metal2
     # ground rail and its taps
     sheet.rect("Metal1", -24.5, GROUND[0], 24.5, GROUND[1])
     for k in range(17):
         sheet.tap(-24.0 + 3.0 * k, sum(GROUND) / 2)
 
-    # enable inverter and standby switches
-    enable = inverter(sheet, -14.0)
-    output = drop(sheet, enable["output"])
-    line(sheet, standby_switch(sheet, 1, -22.0), output)
-    line(sheet, standby_switch(sheet, 2, 22.0), output)
+    # inverters at the trunk, their lanes up the centre column
+    lanes(sheet, inverter(sheet, -1.0),
+          {"input": (LANES["en"], pads + 0.2), "output": (LANES["standby"], LINE[1])})
+    lanes(sheet, inverter(sheet, 1.0),
+          {"input": (LANES["lp"], hop + 0.22), "output": (LANES["full_power"], cross + 0.2)})
 
-    # low-power inverter and base switch
-    low_power = inverter(sheet, 12.0)
+    # standby switches on the standby lane
+    standby = join(sheet, LANES["standby"])
+    line(sheet, standby_switch(sheet, 1, -22.0), standby)
+    line(sheet, standby_switch(sheet, 2, 22.0), standby)
+
+    # base switch, full_power over to its gates' spine
     (switch_u, switch_v), (hold_u, hold_v) = base_switch(sheet)
     spine = 7.3
     sheet.rect("Metal3", spine, hold_v - 0.225, spine + 0.5, switch_v + 0.225)
     sheet.rect("Metal3", spine, hold_v - 0.225, hold_u + 0.17, hold_v + 0.225)
     sheet.rect("Metal3", switch_u - 0.25, switch_v - 0.225, spine + 0.5, switch_v + 0.225)
-    out_u, out_v = low_power["output"]
-    sheet.rect("Metal3", spine, out_v - 0.22, out_u + 0.2, out_v + 0.22)
-    sheet.vias("Via2", out_u, out_u, out_v, 1.0)
+    foot = spine + 0.25
+    sheet.rect("Metal2", LANES["full_power"] - 0.2, cross - 0.2, foot + 0.2, cross + 0.2)
+    sheet.rect("Metal2", foot - 0.2, cross - 0.2, foot + 0.2, hold_v + 0.225)
+    sheet.vias("Via2", foot, foot, hold_v, 1.0)
 
     # en and lp pads
-    for name, sense, nodes in (("en", -1.0, enable), ("lp", 1.0, low_power)):
+    # lp leaves its lane on Metal3 below the rail, since the base switch stands over the lane.
+    riser = 9.8
+    sheet.rect("Metal3", LANES["lp"] - 0.2, hop - 0.22, riser + 0.2, hop + 0.22)
+    for u in (LANES["lp"], riser):
+        sheet.vias("Via2", u, u, hop, 1.0)
+    sheet.rect("Metal2", riser - 0.2, hop - 0.22, riser + 0.2, pads + 0.2)
+    for name, sense, lane in (("en", -1.0, LANES["en"]), ("lp", 1.0, riser)):
         pad = sense * PAD
         port(sheet, name, pad, HEIGHT - 2.0)
         sheet.stack("Metal2", "TopMetal2", pad, HEIGHT - 2.0)
-        in_u, in_v = nodes["input"]
-        sheet.rect("Metal2", pad - 0.2, 212.8, pad + 0.2, HEIGHT - 2.0)
-        sheet.rect("Metal2", min(pad, in_u) - 0.2, 212.8, max(pad, in_u) + 0.2, 213.2)
-        sheet.rect("Metal2", in_u - 0.2, in_v, in_u + 0.2, 213.2)
-        # vcc branch from the trunk
-        # Over the plates it brings the feed's capacitance to vcc to 11 to 13 fF, against its 10 pF.
-        supply_u, supply_v = nodes["supply"]
-        sheet.rect("TopMetal2", supply_u - 2.0, TRUNK[1], supply_u + 2.0, supply_v + 1.0)
+        sheet.rect("Metal2", pad - 0.2, pads - 0.2, pad + 0.2, HEIGHT - 2.0)
+        sheet.rect("Metal2", min(pad, lane) - 0.2, pads - 0.2, max(pad, lane) + 0.2, pads + 0.2)
 
 
 def main():
