@@ -39,8 +39,10 @@ def parse_figures(line, bench, corner):
 
 
 def read_output(output, bench, corner):
-    """Figures of a run's first line, refused if any row was not measured."""
-    lines = output.splitlines()
+    """Figures of the corner's own line, which comes first but for the lines of a row's at points,
+    refused if any row was not measured."""
+    at_point = re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: \w+=[^\s:]+)+: ")
+    lines = [line for line in output.splitlines() if not at_point.match(line)]
     figures = parse_figures(lines[0] if lines else None, bench, corner)
     unmeasured = [line for line in lines[1:] if NOT_MEASURED.match(line)]
     if unmeasured:

@@ -189,7 +189,7 @@ around it schematic, unless the entry says otherwise.
      - Two ground pins (G1). Stage 1 and stage 2 sit at the two ends of the drawn core, 137.5 um
        apart, with two grounded strips and the reference between them.
      - On the extracted core mu_min reads 1.078 and the project row mu_ground (10 pH in each pin,
-       every corner) 1.068 at least. The sparam bench prints c2_b1_ff from the extracted
+       every corner) 1.069 at least. The sparam bench prints c2_b1_ff from the extracted
        netlist, and Magic extracts no capacitance between c2 and b1 (0 fF).
    * - F4
      - Rb ended ``lna_bias``, so the whole bias route hung on the RF base. 20 fF more at b1 took
@@ -313,7 +313,7 @@ around it schematic, unless the entry says otherwise.
        through vss.
      - serious
      - Every network retuned on the extracted core with mu_ground in the search.
-     - mu_ground at every corner, 1.068 at least (ff_cold).
+     - mu_ground at every corner, 1.069 at least (ff_cold).
    * - L5
      - A CE emitter left unconnected in the drawing must not pass.
      - serious
@@ -374,7 +374,7 @@ around it schematic, unless the entry says otherwise.
      - serious
      - The Large signal section of the plan.
      - The compression, intermodulation and desense benches, with a row for each of their seven
-       figures at every corner. The least is ip1db_24 at -24.7 dBm (ss_cold), after the
+       figures at every corner. The least is ip1db_24 at -24.8 dBm (ss_cold), after the
        interstage block went to 60 fF.
    * - I1
      - Large-signal records and a wake-up judged on S21 would take CI past half an hour.

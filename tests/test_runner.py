@@ -57,6 +57,19 @@ def test_read_output_refuses_another_corner_first():
         runner.read_output("sparam ff_cold: mu_min=1.17\nsparam tt: mu_min=1.07\n", "sparam", "tt")
 
 
+def test_read_output_takes_the_corner_line_after_the_at_points():
+    output = ("standby tt temp=-40 vdd=1.4: vcc_na=0.0086, wakeup_ns=115.8\n"
+              "standby tt temp=85 vdd=1.6: vcc_na=20.6, wakeup_ns=97.8\n"
+              "standby tt: vcc_na=0.17, wakeup_ns=105.6\n"
+              "row wakeup, met: 105.6 ns (at most 200) at tt\n")
+    assert runner.read_output(output, "standby", "tt") == {"vcc_na": 0.17, "wakeup_ns": 105.6}
+
+
+def test_read_output_refuses_at_points_alone():
+    with pytest.raises(runner.RunError):
+        runner.read_output("standby tt temp=85 vdd=1.6: vcc_na=20.6\n", "standby", "tt")
+
+
 def test_read_output_refuses_empty_output():
     with pytest.raises(runner.RunError):
         runner.read_output("", "sparam", "tt")

@@ -273,8 +273,8 @@ def test_datasheet_and_readme_get_their_blocks(tmp_path):
     assert "| Output at 1 dB compression, 61 GHz (dBm) | -2.15 | -3.69 | -6.02 | 0.36 |" in text
     assert "From the compression and intermodulation benches of `signoff run" in text
     assert "| Gain at 60 GHz (dB) | 17.8 | 17.34 | 12.51 | 19.83 |" in text
-    assert "| Wake-up from en rising (ns) | 105 | 126 | 97 | 102 |" in text
-    assert "| Supply power in low power (mW) | 6.1 | 5.6 | 5.7 | 6.5 |" in text
+    assert "| iref pin in standby, iref on (V) | 0.46 | 0.47 | 0.48 | 0.49 |" in text
+    assert "| Stage 2 current in low power (mA) | 1.83 | 1.84 | 1.85 | 1.86 |" in text
     assert "| S21 at 60 GHz in standby (dB) | -79.6 | -71.7 | -67.6 | -96.7 |" in text
     text = readme.read_text()
     assert text.startswith("lna2460\n") and text.endswith("\ntail\n") and "stale text" not in text

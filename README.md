@@ -45,11 +45,11 @@ From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the dr
 | supply_band | ≤ -15 | dB | extracted | tt | -32.01 |
 | power | ≤ 24 | mW | extracted | tt | 11.53 |
 | mu_min | ≥ 1 |  | extracted | tt | 1.078 |
-| s21_mismatch | ≥ 9 | dB | extracted | tt sample 18 | 13.94 |
-| rejection_mismatch | ≥ 20 | dB | extracted | tt sample 14 | 41.29 |
-| s11_mismatch | ≤ -7 | dB | extracted | tt sample 13 | -10.33 |
+| s21_mismatch | ≥ 9 | dB | extracted | tt sample 17 | 14.27 |
+| rejection_mismatch | ≥ 20 | dB | extracted | tt sample 3 | 41.31 |
+| s11_mismatch | ≤ -7 | dB | extracted | tt sample 10 | -10.21 |
 | mu_mismatch | ≥ 1 |  | extracted | tt sample 1 | 1.078 |
-| nf_mismatch | ≤ 7 | dB | extracted | tt sample 9 | 3.989 |
+| nf_mismatch | ≤ 7 | dB | extracted | tt sample 20 | 3.885 |
 | model_gain_24 | ≤ 1 | dB | model against extracted | tt | 0.0001 |
 | rejection_30 (stretch) | ≥ 30 | dB | extracted | ff_cold | 35.77 |
 | balance (stretch) | ≤ 2 | dB | extracted | tt | 1.017 |
@@ -57,24 +57,38 @@ From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the dr
 | bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | extracted | ss_hot | 0.9874 |
 | rejection_typical | ≥ 35 | dB | extracted | tt | 41.83 |
 | cb_base_ripple | ≤ -25 | dB | extracted | ff_cold | -38.78 |
-| mu_ground | ≥ 1 |  | extracted | ff_cold | 1.068 |
+| mu_ground | ≥ 1 |  | extracted | ff_cold | 1.069 |
 | ringing | ≤ 0.1 |  | extracted | ff_cold | 0.0032 |
 | coil_self_resonance | ≥ 61 | GHz | extracted | tt | 71.79 |
 | notch1_resonance | ≥ 40 and ≤ 45 | GHz | extracted | ss_hot | 41.13 |
 | notch2_resonance | ≥ 44 and ≤ 50.5 | GHz | extracted | ff_cold | 49.02 |
 | trap1_resonance | ≥ 37.5 and ≤ 43.5 | GHz | extracted | ss_hot | 38.53 |
 | trap2_resonance | ≥ 29.5 and ≤ 34 | GHz | extracted | ss_hot | 30.27 |
-| ip1db_24 | ≥ -25 | dBm | extracted | ss_cold | -24.67 |
+| ip1db_24 | ≥ -25 | dBm | extracted | ss_cold | -24.8 |
 | ip1db_60 | ≥ -20 | dBm | extracted | ss_cold | -19.53 |
-| iip3_24 | ≥ -18 | dBm | extracted | ss_cold | -17.54 |
-| iip3_60 | ≥ -10 | dBm | extracted | ss_cold | -9.565 |
+| iip3_24 | ≥ -18 | dBm | extracted | ss_cold | -17.59 |
+| iip3_60 | ≥ -10 | dBm | extracted | ss_cold | -9.668 |
 | desense_24_by_60 | ≥ -24 | dBm | extracted | ff_cold | -23.69 |
-| desense_60_by_24 | ≥ -29 | dBm | extracted | ss_cold | -28 |
+| desense_60_by_24 | ≥ -29 | dBm | extracted | ss_cold | -28.18 |
 | desense_by_40 | ≥ -15 | dBm | extracted | ff_cold | -14.83 |
-| ip1db_24_goal (stretch) | ≥ -20 | dBm | extracted | ss_cold | -24.67 |
+| ip1db_24_goal (stretch) | ≥ -20 | dBm | extracted | ss_cold | -24.8 |
 | ip1db_60_goal (stretch) | ≥ -20 | dBm | extracted | ss_cold | -19.53 |
 | model_gain_own | ≥ 9 | dB | model | ss_hot | 13.87 |
-| model_compression_24 | ≤ 1 | dB | model against extracted | tt | 0.354 |
+| model_gain_24_lp | ≤ 1 | dB | model against extracted | ss_hot | 0.0199 |
+| model_compression_24 | ≤ 1 | dB | model against extracted | tt | 0.2652 |
+| standby_current | ≤ 1000 | nA | extracted | ff_cold temp=85 vdd=1.6 | 86.61 |
+| standby_stages | ≤ 1000 | nA | extracted | ss_hot | 2.588 |
+| wakeup | ≤ 200 | ns | extracted | ss_cold | 126.8 |
+| bias_stage1_lp | ≥ 0.95 and ≤ 1.05 |  | extracted | tt | 1.017 |
+| bias_stage2_lp | ≥ 0.95 and ≤ 1.05 |  | extracted | tt | 1.017 |
+| s21_min_lp | ≥ 6 | dB | extracted | ss_hot | 6.285 |
+| rejection_lp | ≥ 37 | dB | extracted | ff_cold | 37.43 |
+| nf_max_lp | ≤ 7 | dB | extracted | ss_hot | 6.887 |
+| s11_max_lp | ≤ -9 | dB | extracted | ss_hot | -9.132 |
+| mu_min_lp | ≥ 1 |  | extracted | tt | 1.078 |
+| supply_lf_lp | ≤ -20 | dB | extracted | tt | -46.87 |
+| supply_band_lp | ≤ -15 | dB | extracted | tt | -34.34 |
+| power_lp | ≤ 6.5 | mW | extracted | tt | 6.095 |
 
 <!-- end of summary -->
 

@@ -77,7 +77,7 @@ From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the dr
 | nf_max | ≤ 7 | dB | extracted | 3.742 | 3.434 | 5.556 | 2.571 |
 | s11_max | ≤ -7 | dB | extracted | -10.78 | -10.53 | -10.36 | -10.03 |
 | supply_lf | ≤ -20 | dB | extracted | -47.21 | -47.69 | -47.44 | -47.24 |
-| supply_band | ≤ -15 | dB | extracted | -32.01 | -33.13 | -35.01 | -32.43 |
+| supply_band | ≤ -15 | dB | extracted | -32.01 | -33.13 | -35 | -32.42 |
 | power | ≤ 24 | mW | extracted | 11.53 |  |  |  |
 | mu_min | ≥ 1 |  | extracted | 1.078 | 1.078 | 1.078 | 1.078 |
 | model_gain_24 | ≤ 1 | dB | model against extracted | 0.0001 | 0.0001 | 0.0001 | 0 |
@@ -87,34 +87,48 @@ From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the dr
 | bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | extracted | 1.01 | 1.005 | 0.9874 | 1.012 |
 | rejection_typical | ≥ 35 | dB | extracted | 41.83 |  |  |  |
 | cb_base_ripple | ≤ -25 | dB | extracted | -41.5 | -41.25 | -44.77 | -38.78 |
-| mu_ground | ≥ 1 |  | extracted | 1.078 | 1.078 | 1.078 | 1.068 |
+| mu_ground | ≥ 1 |  | extracted | 1.078 | 1.078 | 1.078 | 1.069 |
 | ringing | ≤ 0.1 |  | extracted | 0.0021 | 0.0021 | 0.0026 | 0.0032 |
 | coil_self_resonance | ≥ 61 | GHz | extracted | 71.79 |  |  |  |
 | notch1_resonance | ≥ 40 and ≤ 45 | GHz | extracted | 42.42 | 41.14 | 41.13 | 43.84 |
 | notch2_resonance | ≥ 44 and ≤ 50.5 | GHz | extracted | 47.21 | 45.6 | 45.59 | 49.02 |
 | trap1_resonance | ≥ 37.5 and ≤ 43.5 | GHz | extracted | 40.2 | 38.54 | 38.53 | 42.1 |
 | trap2_resonance | ≥ 29.5 and ≤ 34 | GHz | extracted | 31.61 | 30.27 | 30.27 | 33.16 |
-| ip1db_24 | ≥ -25 | dBm | extracted | -21.39 | -24.67 | -22.1 | -21.79 |
+| ip1db_24 | ≥ -25 | dBm | extracted | -21.49 | -24.8 | -22.25 | -21.86 |
 | ip1db_60 | ≥ -20 | dBm | extracted | -18.81 | -19.53 | -17.02 | -18.94 |
-| iip3_24 | ≥ -18 | dBm | extracted | -13.47 | -17.54 | -13.81 | -15.12 |
-| iip3_60 | ≥ -10 | dBm | extracted | -9.519 | -9.565 | -7.748 | -8.698 |
-| desense_24_by_60 | ≥ -24 | dBm | extracted | -22.39 | -22.56 | -19.02 | -23.69 |
-| desense_60_by_24 | ≥ -29 | dBm | extracted | -24.5 | -28 | -25.4 | -23.72 |
-| desense_by_40 | ≥ -15 | dBm | extracted | -13.6 | -14.2 | -12.26 | -14.83 |
-| ip1db_24_goal (stretch) | ≥ -20 | dBm | extracted | -21.39 | -24.67 | -22.1 | -21.79 |
+| iip3_24 | ≥ -18 | dBm | extracted | -13.47 | -17.59 | -13.81 | -15.12 |
+| iip3_60 | ≥ -10 | dBm | extracted | -9.508 | -9.668 | -7.654 | -8.693 |
+| desense_24_by_60 | ≥ -24 | dBm | extracted | -22.39 | -22.61 | -19.03 | -23.69 |
+| desense_60_by_24 | ≥ -29 | dBm | extracted | -24.66 | -28.18 | -25.53 | -23.79 |
+| desense_by_40 | ≥ -15 | dBm | extracted | -13.62 | -14.21 | -12.23 | -14.83 |
+| ip1db_24_goal (stretch) | ≥ -20 | dBm | extracted | -21.49 | -24.8 | -22.25 | -21.86 |
 | ip1db_60_goal (stretch) | ≥ -20 | dBm | extracted | -18.81 | -19.53 | -17.02 | -18.94 |
 | model_gain_own | ≥ 9 | dB | model | 16.85 | 17.67 | 13.87 | 18.34 |
-| model_compression_24 | ≤ 1 | dB | model against extracted | 0.354 | 0.0619 | 0.124 | 0.016 |
+| model_gain_24_lp | ≤ 1 | dB | model against extracted | 0 | 0.0023 | 0.0199 | 0.0001 |
+| model_compression_24 | ≤ 1 | dB | model against extracted | 0.2652 | 0.0539 | 0.0066 | 0.0046 |
+| standby_current | ≤ 1000 | nA | extracted | 20.62 | 4.611 | 4.611 | 86.61 |
+| standby_stages | ≤ 1000 | nA | extracted | 0.0043 | 0.003 | 2.588 | 0.0039 |
+| wakeup | ≤ 200 | ns | extracted | 105.6 | 126.8 | 97.47 | 102.9 |
+| bias_stage1_lp | ≥ 0.95 and ≤ 1.05 |  | extracted | 1.017 | 1.013 | 1.017 | 1.012 |
+| bias_stage2_lp | ≥ 0.95 and ≤ 1.05 |  | extracted | 1.017 | 1.013 | 1.017 | 1.012 |
+| s21_min_lp | ≥ 6 | dB | extracted | 9.21 | 11.88 | 6.285 | 11.15 |
+| rejection_lp | ≥ 37 | dB | extracted | 44.78 | 43.15 | 45.67 | 37.43 |
+| nf_max_lp | ≤ 7 | dB | extracted | 4.537 | 4.046 | 6.887 | 3.179 |
+| s11_max_lp | ≤ -9 | dB | extracted | -9.583 | -9.759 | -9.132 | -10.13 |
+| mu_min_lp | ≥ 1 |  | extracted | 1.078 | 1.078 | 1.078 | 1.078 |
+| supply_lf_lp | ≤ -20 | dB | extracted | -46.87 | -47.47 | -47.11 | -46.95 |
+| supply_band_lp | ≤ -15 | dB | extracted | -34.34 | -35.09 | -37.11 | -34.64 |
+| power_lp | ≤ 6.5 | mW | extracted | 6.095 |  |  |  |
 
 Mismatch, 20 fixed seeds at tt:
 
 | Row | Limit | Unit | Source | Samples | Least | Greatest |
 |---|---|---|---|---|---|---|
-| s21_mismatch | ≥ 9 | dB | extracted | 20 | 13.94 | 17.1 |
-| rejection_mismatch | ≥ 20 | dB | extracted | 20 | 41.29 | 42.75 |
-| s11_mismatch | ≤ -7 | dB | extracted | 20 | -11.08 | -10.33 |
+| s21_mismatch | ≥ 9 | dB | extracted | 20 | 14.27 | 16.93 |
+| rejection_mismatch | ≥ 20 | dB | extracted | 20 | 41.31 | 42.39 |
+| s11_mismatch | ≤ -7 | dB | extracted | 20 | -11.05 | -10.21 |
 | mu_mismatch | ≥ 1 |  | extracted | 20 | 1.078 | 1.078 |
-| nf_mismatch | ≤ 7 | dB | extracted | 20 | 3.625 | 3.989 |
+| nf_mismatch | ≤ 7 | dB | extracted | 20 | 3.691 | 3.885 |
 
 <!-- end of results -->
 
@@ -198,10 +212,10 @@ From the compression and intermodulation benches of `signoff run signoff/lna2460
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Output at 1 dB compression, 24 GHz (dBm) | -5.542 | -8.011 | -9.24 | -4.452 |
-| Output at 1 dB compression, 61 GHz (dBm) | -1.984 | -3.574 | -5.985 | 0.4288 |
-| Rise of the 24/25 GHz products, dB for each dB | 2.934 | 2.94 | 3.033 | 2.966 |
-| Rise of the 60/61 GHz products, dB for each dB | 2.965 | 3.136 | 3.279 | 2.801 |
+| Output at 1 dB compression, 24 GHz (dBm) | -5.641 | -8.146 | -9.389 | -4.522 |
+| Output at 1 dB compression, 61 GHz (dBm) | -1.985 | -3.576 | -5.987 | 0.4294 |
+| Rise of the 24/25 GHz products, dB for each dB | 3.032 | 3.076 | 3.095 | 3.019 |
+| Rise of the 60/61 GHz products, dB for each dB | 2.96 | 3.078 | 3.343 | 2.795 |
 
 <!-- end of large signal -->
 
@@ -214,9 +228,9 @@ ip1db_24 further but takes S21 at 23.5 GHz down with slow HBTs and fast passives
 fF leaves 8.9 dB (the same study, at that crossed corner of `make crossed`).
 
 The goal is -20 dBm in both bands, printed as the stretch rows ip1db_24_goal and ip1db_60_goal.
-ip1db_60 meets it at every corner. ip1db_24 misses it at every corner, by 1.4 dB at tt and by 4.7 dB
+ip1db_60 meets it at every corner. ip1db_24 misses it at every corner, by 1.5 dB at tt and by 4.8 dB
 at ss_cold. A strong 24 GHz signal desensitises the 61 GHz band before it compresses itself
-(desense_60_by_24 is 3.3 dB below ip1db_24 at ss_cold), as both pass stage 2's input. A 41 GHz
+(desense_60_by_24 is 3.4 dB below ip1db_24 at ss_cold), as both pass stage 2's input. A 41 GHz
 blocker reaches stage 2's input only through notch 1 and the load 1 trap, so it takes about 10 dB
 more.
 
@@ -231,12 +245,12 @@ The bias feeds settle over about 100 ns, far longer than a level's 1.5 ns. The s
 (Settling of the compression reading in doc/studies.md) holds one 24 GHz tone at each corner's
 ip1db_24 for 100 ns and reads the fall of the gain over the 1 ns up to 1.5 ns (the benches' window),
 up to 2.5 ns and at the end. Two things move it. Stage 2's base sags for about 1.5 ns after the tone
-turns on, so the fall up to 2.5 ns is 0.05 to 0.2 dB smaller. Over 100 ns the stage currents drift,
-and the fall at the end is 0.03 to 0.29 dB larger than the benches' reading at tt and the slow
-corners, and 0.19 dB smaller at ff_cold. With the slope of the fall near 1 dB (0.19 to 0.26 dB for
+turns on, so the fall up to 2.5 ns is 0.03 to 0.19 dB smaller. Over 100 ns the stage currents drift,
+and the fall at the end is 0.01 to 0.29 dB larger than the benches' reading at tt and the slow
+corners, and 0.17 dB smaller at ff_cold. With the slope of the fall near 1 dB (0.19 to 0.26 dB for
 each dB, from the compression bench's levels), the settled ip1db_24 lies about 0.7 dB lower at tt,
-0.1 dB lower at ss_cold and 1.2 dB lower at ss_hot, and 1.0 dB higher at ff_cold. Its worst corner
-stays ss_cold, at about -24.8 dBm, inside the ip1db_24 row. The rows and tables give the readings
+0.1 dB lower at ss_cold and 1.2 dB lower at ss_hot, and 0.9 dB higher at ff_cold. Its worst corner
+stays ss_cold, at about -24.9 dBm, inside the ip1db_24 row. The rows and tables give the readings
 after 1.5 ns.
 
 ![Output against input in both bands](power_transfer.png)
@@ -265,8 +279,8 @@ Every MOS device sits across vcc, so all of them are thick-oxide (sg13_hv_nmos a
 
 **Standby.** With en low, two NMOS switches pull both feed nodes to vss. iref then flows through the
 two feed resistors into the switches, which holds the iref pin low enough that the reference device
-is off as well, and both common-emitter bases sit far below a Vbe. The switches add no component on the RF
-path or on the reference's Vbe loop. Waking up, the reference current first charges the two 10 pF
+is off as well, and both common-emitter bases sit far below a Vbe. The switches add no component on
+the RF path or on the reference's Vbe loop. Waking up, the reference current first charges the two 10 pF
 feed plates from vss, so the stages only start to conduct some tens of nanoseconds after en rises
 (plot below) and then settle with the feed's RC.
 
@@ -277,8 +291,8 @@ stays on iref, and a PMOS switch of 40 um in series with its base resistor turns
 carries only the second reference's base current, 175 uA over the HBT's current gain. With the
 switch replaced by a short, the power_lp bench on the schematic core moved the stage currents by
 0.3% or less at the four corners. A switch in the emitter would carry 175 uA inside the mirror's
-Vbe loop. At full power an NMOS holds the far end of the base resistor at
-vss. The matching networks stay as tuned for full current, so gain falls and noise rises. The
+Vbe loop. At full power an NMOS holds the far end of the base resistor at vss. The matching
+networks stay as tuned for full current, so gain falls and noise rises. The
 low-power rows (names ending in _lp in the results table) are the datasheet's low-power minimums,
 set from the first low-power run with the extracted core at its worst corner and rounded to the
 whole dB on the side of the limit. The specification's rows apply to the on state.
@@ -287,11 +301,34 @@ The standby rows hold the vcc pin current with iref off (its source and 50 kOhm 
 bench) at the four combinations of -40 and 85 C and 1.4 and 1.6 V at every corner, the larger of
 the two stage currents with iref on, and the wake-up time. Wake-up runs from en crossing 0.6 V to
 both stage currents within 10% of their on-state values, which keeps S21 within 1 dB of its settled
-value over both passbands (Studies, "Stage current and S21"). The table below gives the figures of
-the standby and low-power benches that have no row of their own, at each corner's own temperature
-and supply.
+value over both passbands (Studies, "Stage current and S21"). The table below gives the other
+standby and low-power figures at each corner's own temperature and supply.
+
+In the on state the mode circuits change nothing that the small-signal rows see. Against the last
+main run before they were added, every small-signal row, NF among them, reads the same at every
+corner to the four digits printed, except supply_band at ss_hot and ff_cold and mu_ground at ff_cold,
+which moved by 0.01 dB and 0.001. The large-signal rows moved by at most 0.18 dB (desense_60_by_24,
+-28.18 dBm at ss_cold), as the bias nodes now carry the mode devices, and every one still holds. The
+mismatch rows moved by up to 0.36 dB with the same seeds, since the mode devices take part in the
+mismatch draws.
 
 <!-- modes: generated by doc/tables.py, do not edit by hand -->
+
+From the standby and sparam_lp benches of `signoff run signoff/lna2460.toml`, with lna_core extracted from the drawing and every other cell schematic.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Current into iref in standby, iref on (uA) | 370.8 | 368.3 | 365.1 | 374.7 |
+| iref pin in standby, iref on (V) | 0.459 | 0.4858 | 0.6463 | 0.3647 |
+| Stage 1 current in standby, iref on (nA) | 0.0043 | 0.003 | 2.588 | 0.0039 |
+| Stage 2 current in standby, iref on (nA) | 0.0043 | 0.003 | 2.588 | 0.0039 |
+| vcc pin in standby, iref off, lp low (nA) | 0.0108 | 0.0085 | 0.0568 | 0.0101 |
+| vcc pin in standby, iref off, lp high (nA) | 0.1681 | 0.0085 | 0.1217 | 0.6811 |
+| Stage 1 current in low power (mA) | 1.849 | 1.825 | 1.841 | 1.846 |
+| Stage 2 current in low power (mA) | 1.848 | 1.824 | 1.841 | 1.845 |
+| S22 in low power, highest over 23.5 to 24.5 GHz (dB) | -10.6 | -4.755 | -4.641 | -4.84 |
+| S22 in low power, highest over 59 to 61 GHz (dB) | -7.528 | -5.726 | -5.611 | -8.342 |
+
 <!-- end of modes -->
 
 ![Wake-up from standby](wakeup.png)
@@ -376,11 +413,11 @@ From the model bench of `signoff run signoff/lna2460.toml`, with lna_core extrac
 | NF at 24 GHz (dB) | 2.915 | 2.561 | 3.959 | 2.107 |
 | NF at 60 GHz (dB) | 3.841 | 3.448 | 5.537 | 2.495 |
 | Supply transfer at 2 GHz (dB) | -47.18 | -47.72 | -47.44 | -47.11 |
-| Supply transfer at 24 GHz (dB) | -41.38 | -41.58 | -45.11 | -38.41 |
+| Supply transfer at 24 GHz (dB) | -41.38 | -41.57 | -45.11 | -38.4 |
 | Supply transfer at 60 GHz (dB) | -32.88 | -33.16 | -35.01 | -34.89 |
-| Input 1 dB compression at 24 GHz (dBm) | -21.06 | -24.41 | -22.05 | -20.51 |
-| The same for the chain after 1.5 ns to settle (dBm) | -20.71 | -24.34 | -21.92 | -20.49 |
-| Input 1 dB compression at 61 GHz (dBm) | -18.79 | -19.53 | -16.59 | -17.35 |
+| Input 1 dB compression at 24 GHz (dBm) | -21.03 | -24.45 | -22.13 | -20.5 |
+| The same for the chain after 1.5 ns to settle (dBm) | -20.76 | -24.4 | -22.14 | -20.5 |
+| Input 1 dB compression at 61 GHz (dBm) | -18.81 | -19.53 | -16.75 | -17.31 |
 
 <!-- end of model -->
 
@@ -405,6 +442,24 @@ ending in _standby), and the chain's 24 GHz gain in low power, which the model_g
 to the model's within 1 dB:
 
 <!-- model modes: generated by doc/tables.py, do not edit by hand -->
+
+From the model bench of `signoff run signoff/lna2460.toml`, with lna_core extracted from the drawing and every other cell schematic.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Gain at 24 GHz in low power (dB) | 10.15 | 12.08 | 6.453 | 12.61 |
+| The same for the chain (dB) | 10.15 | 12.08 | 6.473 | 12.61 |
+| Gain at 60 GHz in low power (dB) | 13.33 | 13.46 | 7.703 | 15.7 |
+| Rejection at 40 GHz in low power (dB) | 45.73 | 43.35 | 45.84 | 38.9 |
+| NF at 24 GHz in low power (dB) | 3.698 | 3.167 | 5.326 | 2.554 |
+| NF at 60 GHz in low power (dB) | 4.879 | 4.203 | 7.045 | 3.152 |
+| Input 1 dB compression at 24 GHz in low power (dBm) | -8.269 | -19.17 | -8.089 | -10.53 |
+| Input 1 dB compression at 61 GHz in low power (dBm) | -14.29 | -21.44 | -22.53 | -14.74 |
+| S21 at 24 GHz in standby (dB) | -84.77 | -84.48 | -84.18 | -86.9 |
+| S21 at 60 GHz in standby (dB) | -35.22 | -38.58 | -39.42 | -35.81 |
+| Supply transfer at 2 GHz in standby (dB) | -45.99 | -46.7 | -46.46 | -45.63 |
+| Supply transfer at 60 GHz in standby (dB) | -44.34 | -45.94 | -45.71 | -40.84 |
+
 <!-- end of model modes -->
 
 The model's low-power compression points hold to the chain's within about 1 dB at tt and ff_cold
@@ -552,13 +607,14 @@ plates) sits at the top of its side. All npn13G2 devices share one orientation, 
 taps are on vss.
 
 The second reference sits beside the first on the same row, with its trim above it and its base
-resistor beside the first's in the centre column. The MOS devices of the modes sit in a strip along
-the top edge, above the bias plates, inside the thick-oxide marker, with a row of substrate taps on a
-Metal1 vss rail tied down to the plates' vss. The enable inverter and the stage 1 standby switch are
-on the left, and the stage 2 standby switch, the low-power inverter, the base switch and its hold
-device on the right. Each standby switch drops onto its feed plate on TopMetal1. Each inverter has
-its own NWell tied to vcc, fed by a 4 um TopMetal2 branch from the trunk over the plates, and the
-base switch has its own NWell tied to iref.
+resistor beside the first's in the centre column. The two mode inverters sit under the vcc trunk,
+just outside the grounded strips, each in its own NWell on a short stack from the trunk and with its
+own substrate tap. The switches sit in a strip along the top edge, above the bias plates, with a row
+of substrate taps on a Metal1 vss rail tied down to the plates' vss. The stage 1 standby switch is on
+the left, and the stage 2 standby switch, the base switch and its hold device on the right. Each
+standby switch drops onto its feed plate on TopMetal1, and the base switch has its own NWell tied to
+iref. Four narrow Metal2 lanes up the centre column join the inverters to the en and lp pads and to
+the switch gates. Every MOS device sits inside the thick-oxide marker.
 
 Each stage has its common-base device above the common-emitter device, with the four CB base plates
 around it. Three sit in a row above it and one beside it, none more than 5 um from the device. The

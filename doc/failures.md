@@ -226,3 +226,13 @@ power matches the chain within 0.1 dB at tt. At ss_cold and ss_hot the chain's g
 falls slowly from about -30 dBm and crosses 1 dB on that slow part, 4 to 7 dB below the model's
 point, which a limiter fitted near the steep fall cannot show. No row holds the model's low-power
 compression, and the datasheet's Model section gives both sets of figures.
+
+## A vcc branch over the bias plates cost stability margin
+
+The mode inverters first sat at the top edge, each fed by a 4 um TopMetal2 branch from the vcc trunk
+over the 10 pF bias plates. In the extracted core that added 10 to 13 fF from each feed node to vcc
+and 14 fF from vcc to vss, and mu_ground at ff_cold fell from 1.068 to 1.025. Putting either
+capacitance back to its old value in the extracted netlist recovered part of it (1.054 and 1.045),
+and a branch round the plates over bare substrate was worse (1.023). The inverters now sit under the
+trunk on short stacks, with only narrow logic lines up the centre column, and mu_ground reads 1.069
+there again.
