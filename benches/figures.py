@@ -63,8 +63,8 @@ BENCH_WINDOW = (0.5e-9, 1.5e-9)
 MODEL_WINDOW = (1.5e-9, 2.5e-9)
 
 # standby bench
-# S21 stays within 1 dB of its settled value over both passbands while each stage current is within
-# 10% of its own (doc/studies.md, "Stage current and S21").
+# S21 stays within about 1 dB of its settled value over both passbands while each stage current is
+# within 10% of its own (doc/studies.md, "Stage current and S21").
 WAKE_BAND = 0.10
 # The deck takes en low at 10 ns, so the on state is read before that.
 ON_STATE_END = 9e-9

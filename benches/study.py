@@ -76,8 +76,9 @@ STUDIES = {
     "current": ("Stage current and S21",
                 "Stage current and S21 scales the bench's 350 uA reference source by 0.9 and 1.1 and "
                 "gives the largest change of S21 over both passbands against the unscaled run at the "
-                "same corner. It sets the band of the standby bench's wake-up time. Within 10% of its "
-                "settled current each stage keeps S21 within 1 dB of its settled value."),
+                "same corner. It sets the band of the standby bench's wake-up time. The 0.9 case moves "
+                "each stage current by 9.6 to 9.8% and S21 by 0.96 dB at most (ss_hot), so we take a "
+                "10% band, where S21 moves by about 1 dB at ss_hot and by less elsewhere."),
     "ground": ("Shared ground inductance",
                "Shared ground inductance looks for the largest lcommon, the inductance that both "
                "ground pins share, that keeps the mu_min of sparam above 1 with no inductance in "

@@ -312,3 +312,26 @@ def test_desense_curve_without_its_reference_fails(tmp_path):
         write_ladder_record(tmp_path / f"blocked_by_41_{step}.dat", {24e9: emf(-40), 61e9: emf(-40), 41e9: emf(level)})
     with pytest.raises(plots.FigureError, match="blocked_by_41_0.dat: file is missing"):
         plots.desense_curve(tmp_path, "blocked_by_41", (24e9, 61e9), 41e9)
+
+
+def wakeup_table(tau):
+    """en low from 10 to 110 ns, then each stage current back as 1 - exp(-t / tau)."""
+    time = np.arange(0.0, 410e-9, 0.1e-9)
+    en = np.where((time > 10e-9) & (time < 110e-9), 0.0, 1.2)
+    current = np.where(time < 10e-9, 3.6e-3, 3.6e-3 * (1 - np.exp(-np.clip(time - 110e-9, 0, None) / tau)))
+    current[(time >= 10e-9) & (time <= 110e-9)] = 0.0
+    return {"time": time, "en": en, "ic1": current, "ic2": 0.5 * current}
+
+
+def test_wakeup_plot_draws_each_stage_over_its_on_state_from_the_edge():
+    labels = {corner: corner for corner in plots.CORNERS}
+    figure = plots.plot_wakeup({"tt": wakeup_table(20e-9)}, labels, 200.0)
+    (axes,) = figure.axes
+    stage1, stage2 = axes.lines[:2]
+    time = stage1.get_xdata()
+    # en crosses 0.6 V halfway between the samples before and at 110 ns
+    at_tau = np.argmin(np.abs(time - 20.05))
+    assert stage1.get_ydata()[at_tau] == pytest.approx(1 - np.exp(-1), abs=0.01)
+    assert stage2.get_ydata() == pytest.approx(stage1.get_ydata())
+    assert stage1.get_label() == "tt, 46 ns"
+    assert axes.lines[2].get_xdata()[0] == 200.0

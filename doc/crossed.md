@@ -8,7 +8,9 @@ from 1.4 to 1.6 V and from -40 to 85 C, so we also run the crossings below. A fa
 raises the notch and trap frequencies by about 5%, which costs rejection, and slow HBTs cost gain.
 Each passive crossing therefore runs at both temperature ends. Slow HBTs run at 1.4 V, where gain
 and the headroom of the CE devices are least, and fast ones at 1.6 V, where gain and stage current
-are highest. MOS devices stay at tt, since the design has none.
+are highest. The MOS devices of the mode switches follow the process corner, so the standby bench at
+ff_hot_low_supply shows fast switches at 85 C and the HBT crossings show the wake-up with typical
+switches.
 
 | Crossing | Process | Resistors | Capacitors | HBTs | vcc (V) | Temperature (C) |
 |---|---|---|---|---|---|---|
@@ -19,9 +21,9 @@ are highest. MOS devices stay at tt, since the design has none.
 | hbt_bcs_passives_wcs_cold | tt | wcs | wcs | bcs | 1.6 | -40 |
 | hbt_bcs_passives_wcs_hot | tt | wcs | wcs | bcs | 1.6 | 85 |
 
-Each crossing runs sparam, noise, supply, supply_cb_base, mu_ground, kick and power once, with
-lna_core extracted from the drawing and the networks schematic. The concurrent three-tone bench runs
-where the sparam figures that its margin repeats (s21_min and rejection) come closest to their
+Each crossing runs sparam, noise, supply, supply_cb_base, mu_ground, kick, power and standby once,
+with lna_core extracted from the drawing and the networks schematic. The concurrent three-tone bench
+runs where the sparam figures that its margin repeats (s21_min and rejection) come closest to their
 limits, here at hbt_wcs_passives_bcs_hot and ff_hot_low_supply. Rows judged at tt alone are left
 out, except power, whose figure no other row shows. A missed limit reads **miss** after its value,
 and stretch rows gate nothing.
@@ -35,8 +37,8 @@ and stretch rows gate nothing.
 | rejection | ≥ 20 | dB | 39.81 | 36.92 | 36.4 | 37.59 | 39.26 | 41.03 |
 | nf_max | ≤ 7 | dB | 3.359 | 4.137 | 3.663 | 5.767 | 2.275 | 3.729 |
 | s11_max | ≤ -7 | dB | -10.7 | -10.69 | -10.23 | -10.19 | -10.41 | -11.08 |
-| supply_lf | ≤ -20 | dB | -47.71 | -46.85 | -47.13 | -46.74 | -47.67 | -47.45 |
-| supply_band | ≤ -15 | dB | -33 | -32.89 | -32.54 | -33.72 | -30.71 | -32.16 |
+| supply_lf | ≤ -20 | dB | -47.71 | -46.85 | -47.12 | -46.74 | -47.67 | -47.45 |
+| supply_band | ≤ -15 | dB | -33 | -32.89 | -32.53 | -33.72 | -30.71 | -32.16 |
 | power | ≤ 24 at tt | mW | 12.41 | 10.68 | 10.46 | 10.37 | 12.53 | 12.68 |
 | mu_min | ≥ 1 |  | 1.078 | 1.078 | 1.078 | 1.078 | 1.078 | 1.078 |
 | rejection_30 (stretch) | ≥ 30 | dB | 39.81 | 36.92 | 36.4 | 37.59 | 39.26 | 41.03 |
@@ -44,8 +46,11 @@ and stretch rows gate nothing.
 | bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | 1.018 | 1.004 | 0.9897 | 0.9738 | 1.027 | 1.033 |
 | bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | 1.018 | 1.004 | 0.9895 | 0.9736 | 1.027 | 1.033 |
 | cb_base_ripple | ≤ -25 | dB | -41.2 | -42.74 | -41.26 | -45.76 | -39.33 | -42.63 |
-| mu_ground | ≥ 1 |  | 1.078 | 1.078 | 1.078 | 1.078 | 1.027 | 1.078 |
+| mu_ground | ≥ 1 |  | 1.078 | 1.078 | 1.078 | 1.078 | 1.028 | 1.078 |
 | ringing | ≤ 0.1 |  | 0.0022 | 0.0027 | 0.0024 | 0.0024 | 0.0026 | 0.0025 |
+| standby_current | ≤ 1000 | nA | 0.0148 | 1.439 | 0.0085 | 0.3539 | 0.0645 | 20.62 |
+| standby_stages | ≤ 1000 | nA | 0.0038 | 0.121 | 0.003 | 0.2681 | 0.0039 | 0.0704 |
+| wakeup | ≤ 200 | ns | 129.6 | 86.22 | 95.4 | 76.38 | 140.8 | 120 |
 
 ## Operating point
 

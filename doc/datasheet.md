@@ -300,8 +300,8 @@ whole dB on the side of the limit. The specification's rows apply to the on stat
 The standby rows hold the vcc pin current with iref off (its source and 50 kOhm taken out of the
 bench) at the four combinations of -40 and 85 C and 1.4 and 1.6 V at every corner, the larger of
 the two stage currents with iref on, and the wake-up time. Wake-up runs from en crossing 0.6 V to
-both stage currents within 10% of their on-state values, which keeps S21 within 1 dB of its settled
-value over both passbands (Studies, "Stage current and S21"). The table below gives the other
+both stage currents within 10% of their on-state values, which keeps S21 within about 1 dB of its
+settled value over both passbands (Studies, "Stage current and S21"). The table below gives the other
 standby and low-power figures at each corner's own temperature and supply.
 
 In the on state the mode circuits change nothing that the small-signal rows see. Against the last
