@@ -36,8 +36,8 @@ xlow_power_p full_power lp vcc vcc sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd
 xlow_power_n full_power lp vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * standby, both feeds to vss
-* iref then flows through the two filter resistors into the switches, which holds the iref pin
-* near 0.3 V, so the reference is off as well.
+* iref then flows through the two filter resistors into the switches, which holds the iref pin at
+* 0.65 V or less, so the reference is off as well.
 xstandby1 feed1 standby vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xstandby2 feed2 standby vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
@@ -48,7 +48,8 @@ xstandby2 feed2 standby vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8
 xreference2 iref base2 emitter2 vss npn13G2 Nx=1
 xremitter2 emitter2 vss vss rppd w=25u l=0.5u
 xrreference2 switched base2 vss rppd w=0.5u l=80u
-* 40 um keeps the switch near 1 kOhm, a 1 mV drop at 175 uA in the second reference
+* 40 um keeps the switch near 1 kOhm. A short in its place moved the stage currents by 0.3% or
+* less.
 * Junctions as the kit's PCell draws four fingers: the source on both outer strips and the middle
 * one, the drain on the two between.
 xbase_switch switched full_power iref iref sg13_hv_pmos w=40u l=0.4u ng=4
