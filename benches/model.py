@@ -270,9 +270,13 @@ def rapp_fit(lower, upper, what):
         return (math.log(10 ** (shape * high_drop / 10) - 1) - math.log(10 ** (shape * low_drop / 10) - 1)
                 - 2 * shape * math.log(high_amplitude / low_amplitude))
 
+    # A curve softer or sharper than the range allows, as a slipped emitter coil gives stage 1 in low
+    # power, takes the nearer end of the range, fitted at the upper level.
     low, high = SHAPE_RANGE
-    if mismatch(low) <= 0 or mismatch(high) >= 0:
-        raise BenchError(f"{what} needs a shape outside {low:g} to {high:g}")
+    if mismatch(low) <= 0:
+        return low, rapp_saturation(high_amplitude, high_drop, low)
+    if mismatch(high) >= 0:
+        return high, rapp_saturation(high_amplitude, high_drop, high)
     for _ in range(60):
         middle = (low + high) / 2
         if mismatch(middle) > 0:

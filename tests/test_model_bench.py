@@ -386,6 +386,20 @@ def test_rapp_fit_of_a_stage_that_does_not_compress_takes_the_earliest_limiter(d
     assert drop == pytest.approx(model.LEAST_DROP_DB, rel=1e-9)
 
 
+def rapp_drop(amplitude, shape, saturation=1.0):
+    return 10 / shape * math.log10(1 + (amplitude / saturation) ** (2 * shape))
+
+
+@pytest.mark.parametrize("shape, amplitudes, taken", [(40.0, (0.99, 1.0), 20.0), (0.05, (1e-6, 1e-5), 0.1)],
+                         ids=["sharper than the range", "softer than the range"])
+def test_rapp_fit_beyond_the_shape_range_takes_its_nearer_end(shape, amplitudes, taken):
+    points = [(amplitude, rapp_drop(amplitude, shape)) for amplitude in amplitudes]
+    fitted, saturation = model.rapp_fit(*points, "low_power_stage1 at 24 GHz")
+    assert fitted == taken
+    # fitted at the upper level
+    assert rapp_drop(amplitudes[1], fitted, saturation) == pytest.approx(points[1][1], rel=1e-9)
+
+
 def test_rapp_fit_refuses_a_drop_that_vanishes_at_the_upper_level():
     with pytest.raises(model.BenchError, match="do not fit a limiter"):
         model.rapp_fit((0.02, 0.3), (0.05, -0.1), "stage1 at 24 GHz")

@@ -236,3 +236,12 @@ capacitance back to its old value in the extracted netlist recovered part of it 
 and a branch round the plates over bare substrate was worse (1.023). The inverters now sit under the
 trunk on short stacks, with only narrow logic lines up the centre column, and mu_ground reads 1.069
 there again.
+
+## The model bench stopped under the planted emitter-coil fault
+
+With the planted unit slip in stage 1's emitter coil, stage 1 in low power runs at about 0.2 mA, and
+its 24 GHz gain rose with level at tt and needed a limiter shape sharper than the fit's range at
+ss_hot. The model bench stopped on both, so the fault's row had no value instead of a failing one.
+The fit now takes a stage that does not compress at either level as the earliest limiter that its
+runs allow, and a curve beyond the shape range takes the nearer end of the range. Under the fault
+the model's own 24 GHz gain now reads -2.9 to -0.3 dB at the four corners, below its 9 dB row.
