@@ -143,9 +143,9 @@ over the load tanks into doc/retune.md and `make crossed` runs the crossed corne
 doc/crossed.md. `make plots` redraws the datasheet's plots, `make coils` rewrites its coil table and
 `make datasheet` rewrites its result, S22, large-signal, model and mode tables and the results above
 from the last signoff run. `make views` writes a Touchstone file of lna2460 at each corner into
-build/views. `bash .ci/run` is what CI runs. It took 709 s on 8 cores in a fresh clone, most of it
+build/views. `bash .ci/run` is what CI runs. It took 1253 s on 8 cores in a fresh clone, most of it
 in the two `signoff run` calls, where the model bench under its planted fault runs the four corners
-one after another.
+one after another (the faults took 703 s of it).
 
 ## Layout of the project
 
