@@ -406,8 +406,8 @@ around it schematic, unless the entry says otherwise.
      - The standby current row would read the bench's 50 kOhm and miss the worst leakage corner.
      - serious
      - Measure at the vcc pin without the reference source, at every corner with at.
-     - standby_current, with an ammeter at the vcc pin and the reference source and its 50 kOhm
-       taken out, at -40 and 85 C and 1.4 and 1.6 V at every corner.
+     - standby_current, with an ammeter at the vcc pin, the reference source at 0 A and its 50
+       kOhm at 1 TOhm, at -40 and 85 C and 1.4 and 1.6 V at every corner.
 
 The same review saw that the README sent the reader to the datasheet for results, and that S22
 was not reported. The README now opens with a table of each row at its worst corner, and the sparam

@@ -297,8 +297,8 @@ low-power rows (names ending in _lp in the results table) are the datasheet's lo
 set from the first low-power run with the extracted core at its worst corner and rounded to the
 whole dB on the side of the limit. The specification's rows apply to the on state.
 
-The standby rows hold the vcc pin current with iref off (its source and 50 kOhm taken out of the
-bench) at the four combinations of -40 and 85 C and 1.4 and 1.6 V at every corner, the larger of
+The standby rows hold the vcc pin current with iref off (the bench sets its source to 0 A and its
+50 kOhm to 1 TOhm, which leaves the pin open) at the four combinations of -40 and 85 C and 1.4 and 1.6 V at every corner, the larger of
 the two stage currents with iref on, and the wake-up time. Wake-up runs from en crossing 0.6 V to
 both stage currents within 10% of their on-state values, which keeps S21 within about 1 dB of its
 settled value over both passbands (Studies, "Stage current and S21"). The table below gives the other

@@ -245,3 +245,10 @@ ss_hot. The model bench stopped on both, so the fault's row had no value instead
 The fit now takes a stage that does not compress at either level as the earliest limiter that its
 runs allow, and a curve beyond the shape range takes the nearer end of the range. Under the fault
 the model's own 24 GHz gain now reads -2.9 to -0.3 dB at the four corners, below its 9 dB row.
+
+## The crossed corners read an at point as the standby bench's figures
+
+benches/runner.py took the first line that signoff sim prints as the run's figures. A row with an
+at table, such as standby_current, makes signoff print the lines of its temperature and supply
+points ahead of the corner's own line, so `make crossed` refused the standby runs. The runner now
+skips those lines and reads the corner's own, and its tests cover the order.
