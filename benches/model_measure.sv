@@ -1,10 +1,11 @@
 `timescale 1ps/1fs
 
 // Figures of the lna2460 model, measured at its ports one input at a time, at full power, in low
-// power and in standby.
+// power and in standby, and without the compression points where the model is linear.
 module model_measure #(
   parameter string parameter_file = "",
-  parameter integer seed = 1
+  parameter integer seed = 1,
+  parameter bit compression = 1
 );
 
   localparam real BANDWIDTH = 1e9;
@@ -23,7 +24,8 @@ module model_measure #(
   lna2460 #(
     .parameter_file(parameter_file),
     .noise_bandwidth(BANDWIDTH),
-    .seed(seed)
+    .seed(seed),
+    .compression(compression)
   ) amplifier (
     .rfin_24(rfin_24),
     .rfin_40(rfin_40),
@@ -161,8 +163,10 @@ module model_measure #(
   // mode
   task automatic report_stages(string mode);
     measure_gains();
-    compression_point(24, gain_24, ip1db_24);
-    compression_point(60, gain_60, ip1db_60);
+    if (compression) begin
+      compression_point(24, gain_24, ip1db_24);
+      compression_point(60, gain_60, ip1db_60);
+    end
     measure_noise();
     measure_supply();
     $display("model_gain_24%s_db = %.4f", mode, db(gain_24));
@@ -175,8 +179,10 @@ module model_measure #(
     $display("model_supply_low%s_db = %.4f", mode, db(supply_low));
     $display("model_supply_24%s_db = %.4f", mode, db(supply_24));
     $display("model_supply_60%s_db = %.4f", mode, db(supply_60));
-    $display("model_ip1db_24%s_dbm = %.4f", mode, ip1db_24);
-    $display("model_ip1db_60%s_dbm = %.4f", mode, ip1db_60);
+    if (compression) begin
+      $display("model_ip1db_24%s_dbm = %.4f", mode, ip1db_24);
+      $display("model_ip1db_60%s_dbm = %.4f", mode, ip1db_60);
+    end
   endtask
 
   initial begin

@@ -9,7 +9,10 @@ module lna2460 #(
   // Keep this untyped, since Icarus 13 cannot set a string parameter from a parent's parameter.
   parameter parameter_file = "",
   parameter real noise_bandwidth = 1e9,
-  parameter integer seed = 1
+  parameter integer seed = 1,
+  // With compression at 0 the model is linear and its file needs no shape or saturation, which
+  // suits small-signal checks of a chip and the model bench's gain run.
+  parameter bit compression = 1
 ) (
   input real rfin_24,
   input real rfin_40,
@@ -36,6 +39,9 @@ module lna2460 #(
   const int frequencies[4] = '{2, 24, 40, 60};
   const int supply_frequencies[3] = '{2, 24, 60};
   const int bands[3] = '{24, 40, 60};
+  // Each stage has a shape in each passband. The 40 GHz band takes the 24 GHz shape, as its
+  // saturation comes from a 24 GHz tone's fall beside it.
+  const int shape_bands[2] = '{24, 60};
 
   // prefixes of the low-power and standby names in the parameter file
   localparam string LOW_POWER = "low_power_";
@@ -129,7 +135,9 @@ module lna2460 #(
   endfunction
 
   function automatic bit is_compression(string name);
-    if (name == "stage1_shape" || name == "stage2_shape") return 1;
+    foreach (shape_bands[i])
+      if (name == $sformatf("stage1_shape_%0d", shape_bands[i]) ||
+          name == $sformatf("stage2_shape_%0d", shape_bands[i])) return 1;
     foreach (bands[i])
       if (name == $sformatf("stage1_saturation_%0d_v", bands[i]) ||
           name == $sformatf("stage2_saturation_%0d_v", bands[i])) return 1;
@@ -200,12 +208,16 @@ module lna2460 #(
       add_name($sformatf("%sstage1_nf_%0d_db", prefix, bands[i]));
       add_name($sformatf("%sstage2_nf_%0d_db", prefix, bands[i]));
     end
-    foreach (bands[i]) begin
-      add_name($sformatf("%sstage1_saturation_%0d_v", prefix, bands[i]));
-      add_name($sformatf("%sstage2_saturation_%0d_v", prefix, bands[i]));
+    if (compression) begin
+      foreach (bands[i]) begin
+        add_name($sformatf("%sstage1_saturation_%0d_v", prefix, bands[i]));
+        add_name($sformatf("%sstage2_saturation_%0d_v", prefix, bands[i]));
+      end
+      foreach (shape_bands[i]) begin
+        add_name($sformatf("%sstage1_shape_%0d", prefix, shape_bands[i]));
+        add_name($sformatf("%sstage2_shape_%0d", prefix, shape_bands[i]));
+      end
     end
-    add_name($sformatf("%sstage1_shape", prefix));
-    add_name($sformatf("%sstage2_shape", prefix));
   endtask
 
   task automatic read_parameters;
@@ -322,8 +334,8 @@ module lna2460 #(
   // figures of each band in the present mode
   real gain_24, gain_40, gain_60;
   real stage2_incident_24, stage2_incident_40, stage2_incident_60;
-  real stage1_saturation_24, stage1_saturation_40, stage1_saturation_60, stage1_shape;
-  real stage2_saturation_24, stage2_saturation_40, stage2_saturation_60, stage2_shape;
+  real stage1_saturation_24, stage1_saturation_40, stage1_saturation_60, stage1_shape_24, stage1_shape_60;
+  real stage2_saturation_24, stage2_saturation_40, stage2_saturation_60, stage2_shape_24, stage2_shape_60;
   real supply_low, supply_24, supply_60;
   real sigma_24, sigma_40, sigma_60;
   // unit normal draws, which sigma scales at once when the mode changes
@@ -348,15 +360,18 @@ module lna2460 #(
     stage2_incident_24 = stage2_incident(prefix, 24);
     stage2_incident_40 = stage2_incident(prefix, 40);
     stage2_incident_60 = stage2_incident(prefix, 60);
+    limiting = compression;
+    if (!compression) return;
     stage1_saturation_24 = value({prefix, "stage1_saturation_24_v"});
     stage1_saturation_40 = value({prefix, "stage1_saturation_40_v"});
     stage1_saturation_60 = value({prefix, "stage1_saturation_60_v"});
-    stage1_shape = value({prefix, "stage1_shape"});
+    stage1_shape_24 = value({prefix, "stage1_shape_24"});
+    stage1_shape_60 = value({prefix, "stage1_shape_60"});
     stage2_saturation_24 = value({prefix, "stage2_saturation_24_v"});
     stage2_saturation_40 = value({prefix, "stage2_saturation_40_v"});
     stage2_saturation_60 = value({prefix, "stage2_saturation_60_v"});
-    stage2_shape = value({prefix, "stage2_shape"});
-    limiting = 1;
+    stage2_shape_24 = value({prefix, "stage2_shape_24"});
+    stage2_shape_60 = value({prefix, "stage2_shape_60"});
   endtask
 
   // In standby the stages carry leakage only, so the chain is a passive network: no limiter, and
@@ -425,11 +440,11 @@ module lna2460 #(
       stage1_swing_40 = swing(rfin_40, stage1_saturation_40);
       stage1_swing_60 = swing(rfin_60, stage1_saturation_60);
       stage1_factor_24 = limiter(stage1_swing_24 + CROSS_WEIGHT * (stage1_swing_40 + stage1_swing_60),
-                                 stage1_shape);
+                                 stage1_shape_24);
       stage1_factor_40 = limiter(stage1_swing_40 + CROSS_WEIGHT * (stage1_swing_24 + stage1_swing_60),
-                                 stage1_shape);
+                                 stage1_shape_24);
       stage1_factor_60 = limiter(stage1_swing_60 + CROSS_WEIGHT * (stage1_swing_24 + stage1_swing_40),
-                                 stage1_shape);
+                                 stage1_shape_60);
 
       // stage 2, driven by stage 1's output through the loop
       stage2_in_24 = stage1_factor_24 * stage2_incident_24 * rfin_24;
@@ -439,11 +454,11 @@ module lna2460 #(
       stage2_swing_40 = swing(stage2_in_40, stage2_saturation_40);
       stage2_swing_60 = swing(stage2_in_60, stage2_saturation_60);
       stage2_factor_24 = limiter(stage2_swing_24 + CROSS_WEIGHT * (stage2_swing_40 + stage2_swing_60),
-                                 stage2_shape);
+                                 stage2_shape_24);
       stage2_factor_40 = limiter(stage2_swing_40 + CROSS_WEIGHT * (stage2_swing_24 + stage2_swing_60),
-                                 stage2_shape);
+                                 stage2_shape_24);
       stage2_factor_60 = limiter(stage2_swing_60 + CROSS_WEIGHT * (stage2_swing_24 + stage2_swing_40),
-                                 stage2_shape);
+                                 stage2_shape_60);
     end
 
   // outputs

@@ -263,14 +263,19 @@ module model_check #(
     // 60 GHz: G1 = 7.943 / 0.4988 = 15.92, F = 1.9953 + 30.62 / 15.92 = 3.9183
     //   7.0795 * sqrt(3.9183 * 2.0019e-10) = 1.9828e-4 V
     check_noise("_lp", 1.4289e-4, 1.6011e-5, 1.9828e-4);
-    // compression, both compressing saturations halved and stage 1's shape 1
+    // compression, both compressing saturations halved, and stage 1's shape 1 at 24 GHz and 2 at
+    // 60 GHz
     // 24 GHz: stage 2, p = 1 and s = 0.5 V, is 1 dB down at 0.5 sqrt(0.2589) = 0.25443 V into
     //   stage 2. Stage 1's 3.1623 over 1.2512 gives 2.5274 V there per volt at rfin, so rfin is
     //   0.10067 V.
     check_drop("compression_24_lp_db", 24, 0.10067, 1.0);
-    // 60 GHz: stage 1, p = 1 and s = 0.25 V, is 1 dB down at 0.25 sqrt(0.2589) = 0.12721 V, where
-    //   the full-power shape of 2 would put it at 0.21863 V.
-    check_drop("compression_60_lp_db", 60, 0.12721, 1.0);
+    // 60 GHz: stage 1, p = 2 and s = 0.25 V, is 1 dB down at 0.25 sqrt(0.76478) = 0.21863 V, where
+    //   its 24 GHz shape of 1 would put it at 0.12721 V.
+    check_drop("compression_60_lp_db", 60, 0.21863, 1.0);
+    // 24 GHz beside 0.1 V at 60 GHz: stage 1 at d = 2 * 0.16 = 0.32 with its 24 GHz shape of 1
+    //   takes 10 log10(1.32) = 1.2057 dB off 24 GHz, where the 60 GHz shape would take
+    //   5 log10(1 + 0.1024) = 0.2117 dB. Stage 2, whose 60 GHz saturation is 1000 V, takes nothing.
+    check_desense("desense_24_by_60_lp_db", 24, 60, 0.1, 1.2057);
 
     // standby with lp still high, the file's whole-chain feedthrough and ripple
     en = 1'b0;

@@ -11,15 +11,18 @@ CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "model" / "lna2460.sv"
 
 
-def simulate(tmp_path, top, source, parameters):
+def simulate(tmp_path, top, source, parameters, compression=None):
     build = tmp_path / f"{top}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(build), str(MODEL), str(source),
-                    f'-P{top}.parameter_file="{parameters}"'], check=True, timeout=30)
+    settings = [f'-P{top}.parameter_file="{parameters}"']
+    if compression is not None:
+        settings.append(f"-P{top}.compression={int(compression)}")
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), str(MODEL), str(source), *settings], check=True,
+                   timeout=30)
     return subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, timeout=30)
 
 
-def measure(tmp_path, parameters):
-    result = simulate(tmp_path, "model_measure", ROOT / "benches" / "model_measure.sv", parameters)
+def measure(tmp_path, parameters, compression=None):
+    result = simulate(tmp_path, "model_measure", ROOT / "benches" / "model_measure.sv", parameters, compression)
     assert result.returncode == 0, result.stdout + result.stderr
     return {name: float(value)
             for name, value in re.findall(r"^(model_\w+) = (\S+)$", result.stdout, re.MULTILINE)}
@@ -68,9 +71,10 @@ def test_measure_bench_gives_the_low_power_answers(tmp_path):
     assert figures["model_supply_low_lp_db"] == pytest.approx(-28.4456, abs=0.05)
     assert figures["model_supply_24_lp_db"] == pytest.approx(-24.6594, abs=0.05)
     assert figures["model_supply_60_lp_db"] == pytest.approx(-22.5543, abs=0.05)
-    # 0.10067 V and 0.12721 V at rfin, from the low-power saturations and stage 1's shape of 1
+    # 0.10067 V and 0.21863 V at rfin, from the low-power saturations and stage 1's shapes of 1 at 24 GHz
+    # and 2 at 60 GHz
     assert figures["model_ip1db_24_lp_dbm"] == pytest.approx(-9.9424, abs=0.01)
-    assert figures["model_ip1db_60_lp_dbm"] == pytest.approx(-7.9095, abs=0.01)
+    assert figures["model_ip1db_60_lp_dbm"] == pytest.approx(-3.2059, abs=0.01)
 
 
 def test_measure_bench_gives_the_standby_feedthrough(tmp_path):
@@ -110,7 +114,7 @@ def test_missing_file_fails(tmp_path):
     ("noise_figure", "stage1_nf_24_db is below 0 dB"),
     ("unity_match", "stage1_s22_24_db is 0 dB or more"),
     ("saturation_zero", "stage1_saturation_24_v is not above 0"),
-    ("shape_negative", "stage2_shape is not above 0"),
+    ("shape_negative", "stage2_shape_24 is not above 0"),
     ("low_power_word", "thirty is not a decimal number"),
     ("low_power_noise_figure", "low_power_stage2_nf_60_db is below 0 dB"),
     ("low_power_unity_match", "low_power_stage1_s22_60_db is 0 dB or more"),
@@ -124,9 +128,39 @@ def test_garbled_line_fails_naming_file_and_line(tmp_path, case, message):
     assert f"lna2460: {parameters} line 4: {message}" in failure(tmp_path, parameters)
 
 
-@pytest.mark.parametrize("case, name", [("missing", "stage2_nf_60_db"), ("missing_shape", "stage2_shape"),
-                                        ("missing_low_power", "low_power_stage2_shape"),
-                                        ("missing_standby", "standby_supply_60_db")])
-def test_missing_name_fails(tmp_path, case, name):
+@pytest.mark.parametrize("case, name, lines", [("missing", "stage2_nf_60_db", 159),
+                                               ("missing_shape", "stage2_shape_24", 158),
+                                               ("missing_low_power", "low_power_stage2_shape_24", 158),
+                                               ("missing_standby", "standby_supply_60_db", 159)])
+def test_missing_name_fails(tmp_path, case, name, lines):
     parameters = CASES / f"model_{case}.parameters"
-    assert f"lna2460: {parameters} line 155: end of file without {name}" in failure(tmp_path, parameters)
+    assert f"lna2460: {parameters} line {lines}: end of file without {name}" in failure(tmp_path, parameters)
+
+
+def without_compression(tmp_path):
+    """The hand file without its shapes and saturations, as the model bench writes it for the linear model."""
+    text = (CASES / "model_hand.parameters").read_text()
+    path = tmp_path / "small_signal.parameters"
+    path.write_text("".join(line for line in text.splitlines(keepends=True)
+                            if not re.match(r"(low_power_)?stage[12]_(shape|saturation_)", line)))
+    return path
+
+
+def test_linear_model_reads_a_file_without_compression(tmp_path):
+    figures = measure(tmp_path, without_compression(tmp_path), compression=False)
+    assert not any("ip1db" in name for name in figures)
+    # the same small-signal figures as the whole model
+    assert figures["model_gain_24_db"] == pytest.approx(18.0535, abs=0.05)
+    assert figures["model_gain_24_lp_db"] == pytest.approx(15.0535, abs=0.01)
+    assert figures["model_supply_60_lp_db"] == pytest.approx(-22.5543, abs=0.05)
+
+
+def test_whole_model_refuses_a_file_without_compression(tmp_path):
+    assert "end of file without stage1_saturation_24_v" in failure(tmp_path, without_compression(tmp_path))
+
+
+def test_linear_model_refuses_compression_figures(tmp_path):
+    result = simulate(tmp_path, "model_measure", ROOT / "benches" / "model_measure.sv",
+                      CASES / "model_hand.parameters", compression=False)
+    assert result.returncode != 0
+    assert "unknown name stage1_saturation_24_v" in result.stdout + result.stderr

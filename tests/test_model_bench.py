@@ -211,34 +211,51 @@ def test_printed_figures_reads_each_name_once():
             model.printed_figures(garbled, ("ic1_ma", "ic2_ma"))
 
 
-MODEL_IP1DB = {"model_ip1db_24_dbm": -22.0, "model_ip1db_60_dbm": -18.0, "model_gain_24_lp_db": 15.0}
-CHAIN_IP1DB = -22.5
+MODEL_IP1DB = {"model_ip1db_24_dbm": -22.0, "model_ip1db_60_dbm": -18.0, "model_ip1db_24_lp_dbm": -15.0,
+               "model_ip1db_60_lp_dbm": -12.0, "model_gain_24_lp_db": 15.0}
 CHAIN_LP_DB = 15.0
 
 
 @pytest.mark.parametrize("model_db, chain_db", [(18.5, 18.0), (18.0, 18.5)])
 def test_gain_error_is_absolute_either_way(model_db, chain_db):
-    lines = model.report({"ic1_ma": 3.6}, {"model_gain_24_db": model_db, **MODEL_IP1DB}, chain_db, CHAIN_IP1DB,
-                         CHAIN_LP_DB)
+    lines = model.report({"ic1_ma": 3.6}, {"model_gain_24_db": model_db, **MODEL_IP1DB}, chain_db, CHAIN_LP_DB)
     assert "gain_error_24_db = 0.5000" in lines
     assert f"model_gain_24_db = {model_db:.4f}" in lines
     assert f"chain_gain_24_db = {chain_db:.4f}" in lines
 
 
-def test_compression_errors_are_absolute_either_way():
-    lines = model.report({}, {"model_gain_24_db": 18.0, **MODEL_IP1DB}, 18.0, CHAIN_IP1DB, CHAIN_LP_DB)
-    assert "chain_ip1db_24_dbm = -22.5000" in lines and "ip1db_error_24_db = 0.5000" in lines
-    lines = model.report({}, {"model_gain_24_db": 18.0, **MODEL_IP1DB}, 18.0, -21.5, CHAIN_LP_DB)
-    assert "ip1db_error_24_db = 0.5000" in lines
-    assert "model_ip1db_24_dbm = -22.0000" in lines
+@pytest.mark.parametrize("name, model_dbm", [("24", -22.0), ("61", -18.0), ("24_lp", -15.0), ("61_lp", -12.0)])
+@pytest.mark.parametrize("offset", [0.5, -0.5])
+def test_compression_errors_are_absolute_either_way(name, model_dbm, offset):
+    # Each comparison reads its own band and mode of the model, 61 GHz standing in the model's 60 GHz band.
+    lines = model.compression_report(name, MODEL_IP1DB, model_dbm + offset)
+    assert lines == [f"model_ip1db_{name}_dbm = {model_dbm:.4f}", f"chain_ip1db_{name}_dbm = {model_dbm + offset:.4f}",
+                     f"ip1db_error_{name}_db = 0.5000"]
 
 
 @pytest.mark.parametrize("chain_lp_db", [14.75, 15.25])
 def test_low_power_gain_error_is_absolute_either_way(chain_lp_db):
-    lines = model.report({"ic1_lp_ma": 1.8}, {"model_gain_24_db": 18.0, **MODEL_IP1DB}, 18.0, CHAIN_IP1DB,
-                         chain_lp_db)
+    lines = model.report({"ic1_lp_ma": 1.8}, {"model_gain_24_db": 18.0, **MODEL_IP1DB}, 18.0, chain_lp_db)
     assert lines[-2:] == [f"chain_gain_24_lp_db = {chain_lp_db:.4f}", "gain_error_24_lp_db = 0.2500"]
     assert "ic1_lp_ma = 1.8000" in lines
+
+
+def test_comparison_control_sets_the_band_and_mode():
+    control = model.comparison_control("61_lp").splitlines()
+    assert control == ["set swept = vtone61", "set swept_hz = 6.1e+10", "set watch_a = 6.1e+10",
+                       "set watch_b = 6.1e+10", "set record = compression_61_lp", "alter vlow_power dc = 1.2"]
+    assert "alter vlow_power dc = 1.2" not in model.comparison_control("24")
+    assert "set swept = vtone24" in model.comparison_control("24")
+
+
+def test_compression_deck_takes_the_control_lines_after_its_control_line(tmp_path):
+    path = model.write_deck(tmp_path, model.COMPRESSION_DECK, "/run/header.spice", "/run/cells.spice",
+                            control=model.comparison_control("24_lp"))
+    lines = path.read_text().splitlines()
+    start = lines.index(".control")
+    assert lines[start + 1:start + 7] == model.comparison_control("24_lp").splitlines()
+    # the mode is set before the operating point
+    assert lines.index("alter vlow_power dc = 1.2") < lines.index("op")
 
 
 def test_chain_gain_at_24_ghz(tmp_path):
@@ -263,106 +280,167 @@ def test_run_model_fails_when_the_model_stops(tmp_path):
 
 def test_run_model_reads_the_measuring_bench(tmp_path):
     figures = model.run_model(tmp_path, model.ROOT / "tests" / "cases" / "model_hand.parameters")
-    assert set(figures) == set(model.MODEL_FIGURES)
+    assert set(figures) == set(model.SMALL_SIGNAL_FIGURES + model.COMPRESSION_FIGURES)
 
 
-# large-signal records of stages that are Rapp limiters
+# large-signal records of a chain of two Rapp limiters
 # shape and saturating amplitude in V of the incident wave, by band, in each mode
-STAGES = {"": {"stage1": (1.2, {24: 0.15, 40: 0.4, 60: 0.3}), "stage2": (0.9, {24: 0.2, 40: 0.35, 60: 0.25})},
-          model.LOW_POWER: {"stage1": (1.5, {24: 0.06, 40: 0.15, 60: 0.12}),
-                            "stage2": (0.8, {24: 0.12, 40: 0.25, 60: 0.15})}}
-# levels in dBm of the large-signal deck's steps
-LEVELS = {"": {"stage1": {24: (-24, -16), 60: (-16,), 40: (-14,)},
-               "stage2": {24: (-18, -11), 60: (-8,), 40: (-11,)}},
-          model.LOW_POWER: {"stage1": {24: (-27, -19), 60: (-19,), 40: (-17,)},
-                            "stage2": {24: (-21, -14), 60: (-11,), 40: (-14,)}}}
+# The 40 GHz band takes the 24 GHz shape, as in the model.
+STAGES = {"": {"stage1": ({24: 1.2, 40: 1.2, 60: 2.0}, {24: 0.15, 40: 0.4, 60: 0.3}),
+               "stage2": ({24: 0.9, 40: 0.9, 60: 0.7}, {24: 0.2, 40: 0.35, 60: 0.25})},
+          model.LOW_POWER: {"stage1": ({24: 1.5, 40: 1.5, 60: 0.6}, {24: 0.06, 40: 0.15, 60: 0.12}),
+                            "stage2": ({24: 0.8, 40: 0.8, 60: 3.0}, {24: 0.03, 40: 0.1, 60: 0.04})}}
 RECORD_HZ = {24: 24e9, 60: 61e9, 40: 41e9}
 PILOT_DBM = -40
+FORTY_DBM = -14
+# The blocks fixture's S21A / (1 - S22A S11B): 1 at 30 degrees over 1 - 0.5j at full power, and half
+# that with stage 1's S21 6 dB lower in low power.
+INCIDENT = {"": 1 / abs(1 - 0.5j), model.LOW_POWER: 0.5 / abs(1 - 0.5j)}
+# Each ladder climbs 4 dB a rung from 11.7 dB below each stage's 1 dB point and then halves the last
+# step four times, as the deck would, so the closest rungs around each point lie 0.25 dB apart.
+CLIMB_DB = (-11.7, -7.7, -3.7, 0.3)
+HALVINGS_DB = (-1.7, -0.7, -0.2, 0.05)
+# stage 1 from the source's incident wave to the collector node, stage 2 from there to rfout
+STAGE_GAIN = 3.0
 
 
 def emf(dbm):
     return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
 
 
+def dbm(incident):
+    """Power available from 50 ohm of an incident wave, whose EMF is twice its amplitude."""
+    return 10 * math.log10((2 * incident) ** 2 / (8 * 50 * 1e-3))
+
+
 def rapp_factor(incident, shape, saturation, band):
     """Gain factor of band in a stage driven by the incident waves {band: amplitude}."""
     drive = sum((1 if other == band else model.CROSS_WEIGHT) * (amplitude / saturation[other]) ** 2
                 for other, amplitude in incident.items())
-    return (1 + drive**shape) ** (-1 / (2 * shape))
+    return (1 + drive ** shape[band]) ** (-1 / (2 * shape[band]))
 
 
-def write_stage_record(path, tones, shape, saturation, linear=False):
-    """A record of source tones {band: (frequency, EMF)} and the limiter's output of each, at a gain of 3."""
-    time = 0.5e-9 + np.arange(4001) * 0.25e-12
+def chain_factors(prefix, incident):
+    """Each stage's gain factor in each band, for incident waves {band: amplitude} at rfin.
+
+    Stage 2's 40 GHz wave is the rfin wave times the small-signal incident wave alone, as the bench
+    takes it.
+    """
+    (shape1, saturation1), (shape2, saturation2) = STAGES[prefix]["stage1"], STAGES[prefix]["stage2"]
+    stage1 = {band: rapp_factor(incident, shape1, saturation1, band) for band in incident}
+    stage2_incident = {band: INCIDENT[prefix] * amplitude * (1 if band == 40 else stage1[band])
+                       for band, amplitude in incident.items()}
+    stage2 = {band: rapp_factor(stage2_incident, shape2, saturation2, band) for band in incident}
+    return stage1, stage2
+
+
+def write_chain_record(path, prefix, tones, linear=False):
+    """A record of source tones {band: (frequency, EMF)}, the collector node and rfout."""
+    time = 1.5e-9 + np.arange(4001) * 0.25e-12
     incident = {band: amplitude / 2 for band, (_, amplitude) in tones.items()}
-    source = np.zeros_like(time)
-    output = np.zeros_like(time)
+    stage1, stage2 = chain_factors(prefix, incident)
+    columns = np.zeros((3, len(time)))
     for index, (band, (frequency, amplitude)) in enumerate(tones.items()):
         wave = np.sin(2 * np.pi * frequency * time + 0.3 * index)
-        factor = 1 if linear else rapp_factor(incident, shape, saturation, band)
-        source += amplitude * wave
-        output += 3 * factor * amplitude / 2 * wave
-    lines = [" time rfout source"] + [f" {t:.10e} {o:.10e} {v:.10e}" for t, o, v in zip(time, output, source)]
+        factors = (1, 1) if linear else (stage1[band], stage2[band])
+        collector = STAGE_GAIN * factors[0] * amplitude / 2
+        columns += np.outer((STAGE_GAIN * factors[1] * collector, amplitude, collector), wave)
+    lines = [" time rfout source c1"] + [" " + " ".join(f"{value:.10e}" for value in (t, *row))
+                                         for t, row in zip(time, columns.T)]
     path.write_text("\n".join(lines) + "\n")
+
+
+def knee_dbm(prefix, stage, band):
+    """rfin level at which the stage falls by 1 dB, found by bisection on its drop in the chain."""
+    low, high = -60.0, 20.0
+    for _ in range(80):
+        middle = (low + high) / 2
+        factors = chain_factors(prefix, {band: emf(middle) / 2})[STAGES_INDEX[stage]]
+        if -20 * math.log10(factors[band]) >= 1:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+STAGES_INDEX = {"stage1": 0, "stage2": 1}
+
+
+def ladder_levels(prefix, band):
+    """rfin levels of the ladder at the band, around both stages' 1 dB points."""
+    knees = [knee_dbm(prefix, stage, band) for stage in STAGES_INDEX]
+    return sorted({round(knee + offset, 6) for knee in knees for offset in CLIMB_DB + HALVINGS_DB})
 
 
 @pytest.fixture
 def large_signal(tmp_path):
-    for prefix, stages in STAGES.items():
-        for stage, (shape, saturation) in stages.items():
-            # The bench takes the reference as small-signal, so it is linear.
-            write_stage_record(tmp_path / f"{prefix}{stage}_reference.dat",
-                               {24: (24e9, emf(PILOT_DBM)), 60: (61e9, emf(PILOT_DBM))}, shape, saturation,
-                               linear=True)
-            for band, levels in LEVELS[prefix][stage].items():
-                for step, level in enumerate(levels, 1):
-                    tones = {band: (RECORD_HZ[band], emf(level))}
-                    # The 41 GHz records carry a 24 GHz pilot, whose drop the bench reads.
-                    if band == 40:
-                        tones[24] = (24e9, emf(PILOT_DBM))
-                    write_stage_record(tmp_path / f"{prefix}{stage}_{RECORD_HZ[band] / 1e9:g}_{step}.dat", tones,
-                                       shape, saturation)
+    for prefix in STAGES:
+        # The bench takes the reference as small-signal, so it is linear.
+        write_chain_record(tmp_path / f"{prefix}chain_reference.dat", prefix,
+                           {24: (24e9, emf(PILOT_DBM)), 60: (61e9, emf(PILOT_DBM))}, linear=True)
+        for band in (24, 60):
+            for rung, level in enumerate(ladder_levels(prefix, band), 1):
+                write_chain_record(tmp_path / f"{prefix}chain_{RECORD_HZ[band] / 1e9:g}_{rung}.dat", prefix,
+                                   {band: (RECORD_HZ[band], emf(level))})
+        # The 41 GHz record carries a 24 GHz pilot, whose drop the bench reads.
+        write_chain_record(tmp_path / f"{prefix}chain_41.dat", prefix,
+                           {40: (41e9, emf(FORTY_DBM)), 24: (24e9, emf(PILOT_DBM))})
     return tmp_path
 
 
 @pytest.mark.parametrize("prefix", ["", model.LOW_POWER])
-def test_saturation_parameters_of_known_limiters(large_signal, prefix):
-    parameters = model.saturation_parameters(large_signal, prefix)
-    assert len(parameters) == 8
+def test_saturation_parameters_of_known_limiters(blocks, large_signal, prefix):
+    # Both fixtures write into tmp_path, so one folder holds the blocks and the records.
+    parameters = model.saturation_parameters(large_signal, model.block_parameters(blocks, prefix), prefix)
+    assert len(parameters) == 10
     for stage, (shape, saturation) in STAGES[prefix].items():
-        assert parameters[f"{prefix}{stage}_shape"] == pytest.approx(shape, rel=1e-3)
-        assert parameters[f"{prefix}{stage}_saturation_24_v"] == pytest.approx(saturation[24], rel=1e-3)
-        assert parameters[f"{prefix}{stage}_saturation_60_v"] == pytest.approx(saturation[60], rel=1e-3)
+        # Each 1 dB point is read between rungs 0.25 dB apart.
+        assert parameters[f"{prefix}{stage}_shape_24"] == pytest.approx(shape[24], rel=1e-2)
+        assert parameters[f"{prefix}{stage}_shape_60"] == pytest.approx(shape[60], rel=1e-2)
+        assert parameters[f"{prefix}{stage}_saturation_24_v"] == pytest.approx(saturation[24], rel=1e-2)
+        assert parameters[f"{prefix}{stage}_saturation_60_v"] == pytest.approx(saturation[60], rel=1e-2)
         # The pilot's own swing, which the bench leaves out, moves the 40 GHz reading by a little.
-        assert parameters[f"{prefix}{stage}_saturation_40_v"] == pytest.approx(saturation[40], rel=0.02)
+        assert parameters[f"{prefix}{stage}_saturation_40_v"] == pytest.approx(saturation[40], rel=0.03)
 
 
-def test_level_drop_reads_the_incident_wave_and_the_drop(large_signal):
-    shape, saturation = STAGES[""]["stage2"]
-    amplitude, drop = model.level_drop(large_signal, "stage2", 24e9, 2)
-    assert amplitude == pytest.approx(emf(-11) / 2, rel=1e-4)
-    assert drop == pytest.approx(-20 * math.log10(rapp_factor({24: emf(-11) / 2}, shape, saturation, 24)), abs=1e-4)
+def test_stage_drops_split_the_chain_at_the_collector_node(large_signal):
+    level = ladder_levels("", 24)[6]
+    amplitude, stage1, stage2 = model.stage_drops(large_signal, "24_7", 24e9, 24e9)
+    assert amplitude == pytest.approx(emf(level) / 2, rel=1e-4)
+    factors = chain_factors("", {24: emf(level) / 2})
+    assert stage1 == pytest.approx(-20 * math.log10(factors[0][24]), abs=1e-4)
+    assert stage2 == pytest.approx(-20 * math.log10(factors[1][24]), abs=1e-4)
+    assert stage1 != pytest.approx(stage2, abs=0.01)
 
 
-def test_level_drop_reads_the_pilot_beside_41_ghz(large_signal):
-    shape, saturation = STAGES[""]["stage1"]
-    amplitude, drop = model.level_drop(large_signal, "stage1", 41e9, 1, 24e9)
-    assert amplitude == pytest.approx(emf(-14) / 2, rel=1e-4)
-    incident = {40: emf(-14) / 2, 24: emf(PILOT_DBM) / 2}
-    assert drop == pytest.approx(-20 * math.log10(rapp_factor(incident, shape, saturation, 24)), abs=1e-4)
+def test_stage_drops_read_the_pilot_beside_41_ghz(large_signal):
+    amplitude, stage1, stage2 = model.stage_drops(large_signal, "41", 41e9, 24e9, model.LOW_POWER)
+    assert amplitude == pytest.approx(emf(FORTY_DBM) / 2, rel=1e-4)
+    factors = chain_factors(model.LOW_POWER, {40: emf(FORTY_DBM) / 2, 24: emf(PILOT_DBM) / 2})
+    assert stage1 == pytest.approx(-20 * math.log10(factors[0][24]), abs=1e-4)
+    assert stage2 == pytest.approx(-20 * math.log10(factors[1][24]), abs=1e-4)
 
 
-def test_level_drop_reads_the_low_power_records(large_signal):
-    shape, saturation = STAGES[model.LOW_POWER]["stage2"]
-    amplitude, drop = model.level_drop(large_signal, "stage2", 61e9, 1, prefix=model.LOW_POWER)
-    assert amplitude == pytest.approx(emf(-11) / 2, rel=1e-4)
-    assert drop == pytest.approx(-20 * math.log10(rapp_factor({60: emf(-11) / 2}, shape, saturation, 60)), abs=1e-4)
+def test_ladder_reads_its_rungs_in_order_up_to_the_first_absent_one(large_signal):
+    rungs = model.ladder(large_signal, 24e9, model.LOW_POWER)
+    assert [dbm(amplitude) for amplitude, _, _ in rungs] == pytest.approx(ladder_levels(model.LOW_POWER, 24),
+                                                                           abs=1e-3)
+    (large_signal / "low_power_chain_24_3.dat").unlink()
+    assert len(model.ladder(large_signal, 24e9, model.LOW_POWER)) == 2
+
+
+def test_stage2_incident_of_the_blocks(blocks):
+    parameters = model.block_parameters(blocks)
+    assert model.stage2_incident(parameters, "", 24) == pytest.approx(INCIDENT[""], rel=1e-6)
+    # A flipped reflection would give 1 / |1 + 0.5j|, the same magnitude, so S11B carries the sign here.
+    parameters["stage2_s11_24_deg"] = 0.0
+    assert model.stage2_incident(parameters, "", 24) == pytest.approx(2.0, rel=1e-6)
 
 
 def test_mode_parameters_are_what_the_model_reads(blocks, large_signal, tmp_path):
     # Both fixtures write into tmp_path, so one folder holds every record of the three modes.
     parameters = model.mode_parameters(tmp_path)
-    assert len(parameters) == 2 * (56 + 8) + 6
+    assert len(parameters) == 2 * (56 + 10) + 6
     path = tmp_path / "lna2460.parameters"
     model.write_parameters(path, parameters, "tt")
     figures = model.run_model(tmp_path, path)
@@ -372,37 +450,91 @@ def test_mode_parameters_are_what_the_model_reads(blocks, large_signal, tmp_path
     assert figures["model_gain_24_db"] - figures["model_gain_24_lp_db"] == pytest.approx(6.0206, abs=0.01)
 
 
-def test_rapp_fit_refuses_a_falling_drop():
-    with pytest.raises(model.BenchError, match="do not fit a limiter"):
-        model.rapp_fit((0.02, 0.4), (0.05, 0.3), "stage1 at 24 GHz")
+def test_small_signal_parameters_run_the_linear_model(blocks):
+    parameters = model.small_signal_parameters(blocks)
+    assert len(parameters) == 2 * 56 + 6
+    path = blocks / "lna2460.parameters"
+    model.write_parameters(path, parameters, "tt")
+    figures = model.run_model(blocks, path, compression=False)
+    assert set(figures) == set(model.SMALL_SIGNAL_FIGURES)
+    assert figures["model_gain_24_db"] - figures["model_gain_24_lp_db"] == pytest.approx(6.0206, abs=0.01)
+    # The whole model refuses the same file, which has no compression figures.
+    with pytest.raises(model.BenchError, match="end of file without"):
+        model.run_model(blocks, path)
 
 
-@pytest.mark.parametrize("drops", [(-0.184, -0.214), (-0.214, -0.184), (0.01, 0.015)])
-def test_rapp_fit_of_a_stage_that_does_not_compress_takes_the_earliest_limiter(drops):
-    shape, saturation = model.rapp_fit((0.02, drops[0]), (0.05, drops[1]), "low_power_stage1 at 24 GHz")
-    assert shape == model.UNRESOLVED_SHAPE
-    # (10/p) log10(1 + (a/s)^2p) is LEAST_DROP_DB at the upper level
-    drop = 10 / shape * math.log10(1 + (0.05 / saturation) ** (2 * shape))
-    assert drop == pytest.approx(model.LEAST_DROP_DB, rel=1e-9)
+@pytest.mark.parametrize("rungs", [[(0.1, 0.2), (0.2, 0.5), (0.3, 1.5), (0.25, 0.9)],
+                                   [(0.3, 1.5), (0.25, 0.9), (0.1, 0.2), (0.2, 0.5)]], ids=["as run", "reversed"])
+def test_bracket_takes_the_closest_rungs_in_either_order(rungs):
+    assert model.bracket(rungs, "stage1 at 24 GHz (tt, full power)") == ((0.25, 0.9), (0.3, 1.5))
+
+
+@pytest.mark.parametrize("rungs, reason", [([(0.1, 0.1), (0.2, 0.3), (0.3, 0.6)], "never falls"),
+                                           ([(0.1, 1.2), (0.2, 1.5)], "starts past its 1 dB point"),
+                                           ([], "no rungs")])
+def test_bracket_fails_without_a_rung_on_each_side(rungs, reason):
+    with pytest.raises(model.BenchError, match=r"stage2 at 61 GHz \(ss_hot, low power\): no two rungs"):
+        model.bracket(rungs, "stage2 at 61 GHz (ss_hot, low power)")
 
 
 def rapp_drop(amplitude, shape, saturation=1.0):
     return 10 / shape * math.log10(1 + (amplitude / saturation) ** (2 * shape))
 
 
-@pytest.mark.parametrize("shape, amplitudes, taken", [(40.0, (0.99, 1.0), 20.0), (0.05, (1e-6, 1e-5), 0.1)],
-                         ids=["sharper than the range", "softer than the range"])
-def test_rapp_fit_beyond_the_shape_range_takes_its_nearer_end(shape, amplitudes, taken):
-    points = [(amplitude, rapp_drop(amplitude, shape)) for amplitude in amplitudes]
-    fitted, saturation = model.rapp_fit(*points, "low_power_stage1 at 24 GHz")
-    assert fitted == taken
-    # fitted at the upper level
-    assert rapp_drop(amplitudes[1], fitted, saturation) == pytest.approx(points[1][1], rel=1e-9)
+def test_rapp_fit_of_a_known_limiter():
+    rungs = [(amplitude, rapp_drop(amplitude, 1.4, 0.2)) for amplitude in (0.05, 0.1, 0.13, 0.14, 0.145, 0.16)]
+    shape, saturation = model.rapp_fit(rungs, "stage1 at 24 GHz (tt, full power)")
+    assert shape == pytest.approx(1.4, rel=2e-3) and saturation == pytest.approx(0.2, rel=2e-3)
 
 
-def test_rapp_fit_refuses_a_drop_that_vanishes_at_the_upper_level():
-    with pytest.raises(model.BenchError, match="do not fit a limiter"):
-        model.rapp_fit((0.02, 0.3), (0.05, -0.1), "stage1 at 24 GHz")
+def test_rapp_fit_refuses_the_low_power_stage_2_drops_at_ss_hot():
+    # Stage 2 at 24 GHz in low power at ss_hot fell 0.600 dB at -8 dBm and 0.827 dB at -1 dBm, which
+    # levels set at tt gave the fit, and which took its saturation to 842 V.
+    rungs = [(emf(-8) / 2, 0.600), (emf(-1) / 2, 0.827)]
+    with pytest.raises(model.BenchError, match=r"stage2 at 24 GHz \(ss_hot, low power\)"):
+        model.rapp_fit(rungs, "stage2 at 24 GHz (ss_hot, low power)")
+    # a rung past 1 dB on the same slope, which brackets the point but leaves the curve too soft
+    rungs.append((emf(6) / 2, 1.054))
+    with pytest.raises(model.BenchError, match="softer than shapes"):
+        model.rapp_fit(rungs, "stage2 at 24 GHz (ss_hot, low power)")
+
+
+@pytest.mark.parametrize("shape, side", [(60.0, "sharper"), (0.1, "softer")])
+def test_rapp_fit_refuses_a_curve_beyond_the_shape_range(shape, side):
+    knee = (10 ** (shape / 10) - 1) ** (1 / (2 * shape))
+    rungs = [(knee * factor, rapp_drop(knee * factor, shape)) for factor in (0.5, 0.9, 0.97, 1.03)]
+    with pytest.raises(model.BenchError, match=f"{side} than shapes"):
+        model.rapp_fit(rungs, "stage1 at 24 GHz (ff_cold, full power)")
+
+
+def test_rapp_fit_of_a_cliff_takes_the_sharpest_shape():
+    # Nothing below the 1 dB point falls by 0.1 dB, so the stage is a hard limiter there, and its
+    # 1 dB point lies a third of the way from 0.1 to 0.2 V in dB.
+    shape, saturation = model.rapp_fit([(0.05, 0.01), (0.1, 0.05), (0.2, 1.9), (0.3, 4.0)],
+                                       "stage1 at 24 GHz (ff_cold, low power)")
+    assert shape == model.SHAPE_RANGE[1]
+    assert rapp_drop(0.1 * 2 ** (0.95 / 1.85), shape, saturation) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_stage2_curve_ends_where_its_wave_stops_growing():
+    # Stage 1 falls 1 dB over the first 6 dB and then 7 dB over the next 6 dB, so the wave into
+    # stage 2 falls and that rung's drop no longer counts, whatever the order the rungs were run in.
+    rungs = [(0.1, 0.0, 0.2), (0.2, 1.0, 0.6), (0.4, 8.0, 1.5)]
+    curve = model.stage2_curve(rungs, 2.0)
+    assert curve == [(0.2, 0.2), pytest.approx((0.4 * 10 ** (-1 / 20), 0.6))]
+    assert model.stage2_curve(rungs[::-1], 2.0) == curve
+
+
+def test_saturation_beyond_the_reach_of_the_ladder_fails():
+    rungs = [(0.01, 0.3), (0.02, 1.2)]
+    assert model.within_reach(0.15, rungs, "stage2") == 0.15
+    with pytest.raises(model.BenchError, match=r"stage2 at 24 GHz \(ss_hot, low power\): a saturating wave"):
+        model.within_reach(0.21, rungs, "stage2 at 24 GHz (ss_hot, low power)")
+
+
+def test_compression_amplitude_between_two_rungs():
+    # 1 dB lies a third of the way from 0.7 to 1.6 dB, so a third of the 6 dB between the rungs.
+    assert model.compression_amplitude((0.1, 0.7), (0.2, 1.6)) == pytest.approx(0.1 * 2 ** (1 / 3), rel=1e-9)
 
 
 def test_rapp_saturation_reads_a_nil_drop_as_the_least():
@@ -410,20 +542,20 @@ def test_rapp_saturation_reads_a_nil_drop_as_the_least():
     assert model.rapp_saturation(0.05, -0.1, 1.0) == pytest.approx(model.rapp_saturation(0.05, model.LEAST_DROP_DB, 1.0))
 
 
-@pytest.mark.parametrize("prefix, name", [("", "stage1_24_2.dat"), ("", "stage2_41_1.dat"),
-                                          ("", "stage2_reference.dat"), (model.LOW_POWER, "stage1_61_1.dat"),
-                                          (model.LOW_POWER, "stage1_reference.dat")])
-def test_saturation_parameters_fail_on_a_missing_record(large_signal, prefix, name):
+@pytest.mark.parametrize("prefix, name", [("", "chain_24_2.dat"), ("", "chain_41.dat"),
+                                          ("", "chain_reference.dat"), (model.LOW_POWER, "chain_61_1.dat"),
+                                          (model.LOW_POWER, "chain_reference.dat")])
+def test_saturation_parameters_fail_on_a_missing_record(blocks, large_signal, prefix, name):
     (large_signal / f"{prefix}{name}").unlink()
-    with pytest.raises(model.BenchError, match=f"{prefix}{name}"):
-        model.saturation_parameters(large_signal, prefix)
+    with pytest.raises(model.BenchError):
+        model.saturation_parameters(large_signal, model.block_parameters(blocks, prefix), prefix)
 
 
-def test_saturation_parameters_fail_on_a_garbled_record(large_signal):
-    path = large_signal / "stage1_61_1.dat"
+def test_saturation_parameters_fail_on_a_garbled_record(blocks, large_signal):
+    path = large_signal / "chain_61_1.dat"
     path.write_text(path.read_text().replace("e-", "x-", 5))
     with pytest.raises(model.BenchError):
-        model.saturation_parameters(large_signal)
+        model.saturation_parameters(large_signal, model.block_parameters(blocks))
 
 
 def test_run_model_fails_without_a_compression_parameter(tmp_path):
@@ -442,6 +574,7 @@ def test_chain_compression_deck_settles_longer_than_the_bench():
     assert "networks.sp" not in deck and deck.count("bisection.sp") == 1
 
 
-def test_chain_compression_fails_without_its_records(tmp_path):
-    with pytest.raises(model.BenchError, match="compression_24_0.dat"):
-        model.chain_compression(tmp_path)
+@pytest.mark.parametrize("name", list(model.COMPARISONS))
+def test_chain_compression_fails_without_its_records(tmp_path, name):
+    with pytest.raises(model.BenchError, match=f"compression_{name}_0.dat"):
+        model.chain_compression(tmp_path, name)
