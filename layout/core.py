@@ -11,7 +11,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wires import REFERENCE_MA, STAGE_MA, STANDBY_MA, Route  # noqa: E402
+from wires import LARGE_SIGNAL_MA, REFERENCE_MA, STAGE_MA, STANDBY_MA, Route  # noqa: E402
 
 CELL = "lna_core"
 CENTRE = 123.1
@@ -226,8 +226,8 @@ class Sheet:
         return {VIAS[METALS.index(layer)]: self.array(VIAS[METALS.index(layer)], u1, v1, u2, v2)
                 for layer in layers[:-1]}
 
-    def route(self, name, kind, budget, current, length):
-        route = Route(name, kind, budget, current, length)
+    def route(self, name, kind, budget, current, length, large_signal=None):
+        route = Route(name, kind, budget, current, length, large_signal)
         self.routes.append(route)
         return route
 
@@ -259,7 +259,7 @@ def stage(sheet, number, x):
     # cascode node, CE collector bar up to the CB emitter strip
     sheet.rect("Metal2", -9.25, 1.0, 9.25, PITCH - 0.7)
     collector_cuts = sheet.vias("Via1", -9.0, 9.0, 1.24, 0.41)
-    node = sheet.route("node" + n, "internal", ROUTE_OHMS, STAGE_MA, PITCH - 1.24)
+    node = sheet.route("node" + n, "internal", ROUTE_OHMS, STAGE_MA, PITCH - 1.24, LARGE_SIGNAL_MA)
     node.cuts({"Via1": collector_cuts})
     node.strap(("Metal2",), PITCH - 1.24, 18.5)
 
@@ -284,7 +284,7 @@ def stage(sheet, number, x):
     sheet.rect("TopMetal2", -22.5, collector - 0.2, 9.25, 13.0)
     sheet.rect("TopMetal2", -22.5, -20.0, -18.5, 13.0)
     port(sheet, "c" + n, -20.5, -18.0)
-    lc = sheet.route("lc" + n, "route", ROUTE_OHMS, STAGE_MA, 20.5 + collector + 18.0)
+    lc = sheet.route("lc" + n, "route", ROUTE_OHMS, STAGE_MA, 20.5 + collector + 18.0, LARGE_SIGNAL_MA)
     lc.cuts({"Via1": pickup})
     lc.cuts(bar)
     lc.strap(("TopMetal2",), 29.75, 13.0 - collector + 0.2)
@@ -309,7 +309,7 @@ def stage(sheet, number, x):
     emitter.update(sheet.plate("TopMetal1", "TopMetal2", -1.0, -12.0, 9.25, -0.785))
     sheet.rect("TopMetal2", 0.0, -20.0, 8.25, -12.0)
     port(sheet, "e" + n, 4.125, -18.0)
-    le = sheet.route("le" + n, "route", EMITTER_OHMS, STAGE_MA, 4.125 + 18.0)
+    le = sheet.route("le" + n, "route", EMITTER_OHMS, STAGE_MA, 4.125 + 18.0, LARGE_SIGNAL_MA)
     le.cuts(strip)
     le.strap(("Metal2", "Metal3", "Metal4", "Metal5"), 8.25, 1.555)
     le.cuts({"TopVia1": emitter["TopVia1"], "TopVia2": emitter["TopVia2"]})
@@ -374,7 +374,7 @@ def stage(sheet, number, x):
     sheet.resistor(RAIL - width / 2, trunk - 1.5, width, 0.5)
     rail = sheet.plate("Metal1", "TopMetal1", RAIL - 4.0, 50.6, RAIL + 4.0, trunk - 1.63)
     sheet.rect("TopMetal1", RAIL - 4.0, 49.0, RAIL + 4.0, 50.6)
-    lvr = sheet.route("lvr" + n, "route", ROUTE_OHMS, STAGE_MA, (31.8 - 28.0) + 18.0 - 15.9)
+    lvr = sheet.route("lvr" + n, "route", ROUTE_OHMS, STAGE_MA, (31.8 - 28.0) + 18.0 - 15.9, LARGE_SIGNAL_MA)
     lvr.resistor(width)
     lvr.cuts(rail)
     lvr.strap(("TopMetal1",), trunk + 18.0, 8.0)
@@ -411,13 +411,13 @@ def filters(sheet, number, width, rail_cuts):
     sheet.plate("Metal2", "Metal4", min(strap), FILTER_STRAP[0], max(strap), FILTER_STRAP[1])
 
     pin = 1.0 if number == 1 else WIDTH - 1.0
-    supply = sheet.route("supply" + n, "internal", ROUTE_OHMS, STAGE_MA, abs(32.4 - pin) + 4.0)
+    supply = sheet.route("supply" + n, "internal", ROUTE_OHMS, STAGE_MA, abs(32.4 - pin) + 4.0, LARGE_SIGNAL_MA)
     supply.strap(("TopMetal2",), abs(32.4 - pin), TRUNK[1] - TRUNK[0])
     supply.cuts(trunk)
     supply.strap(("Metal1",), 2.0, 8.0)
     supply.resistor(width)
     node = sheet.route("filter" + n, "internal", ROUTE_OHMS, STAGE_MA,
-                       abs(strap[1] - strap[0]) + FILTER_STRAP[1] - TRUNK[0])
+                       abs(strap[1] - strap[0]) + FILTER_STRAP[1] - TRUNK[0], LARGE_SIGNAL_MA)
     node.cuts({"Via1": top["Via1"]})
     node.strap(("Metal2", "Metal3", "Metal4"), abs(strap[1] - strap[0]) + 8.0, FILTER_STRAP[1] - FILTER_STRAP[0])
     node.strap(("Metal2", "Metal3", "Metal4"), FILTER_STRAP[1] - TRUNK[0], 8.0)

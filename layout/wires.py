@@ -16,6 +16,9 @@ NARROW_UM = {"Metal1": 0.36, "Metal2": 0.3, "Metal3": 0.3, "Metal4": 0.3, "Metal
 
 # 3.7 mA, the largest stage current at any corner or crossing, plus 20%
 STAGE_MA = 4.5
+# Stage 2 carried this under a tone at ip1db_24 at ff_cold after 100 ns, so stage routes are rated
+# at it too.
+LARGE_SIGNAL_MA = 5.0
 # the second reference's half of iref in low power, and each feed's half of iref in standby
 REFERENCE_MA = 0.175
 STANDBY_MA = 0.185
@@ -42,6 +45,7 @@ class Route:
     budget_ohms: float
     current_ma: float
     length_um: float = 0.0
+    large_signal_ma: float = None
     steps: list = field(default_factory=list)
 
     def cuts(self, counts):
@@ -75,16 +79,26 @@ class Route:
     def ohms(self):
         return sum(step.ohms for step in self.steps)
 
+    def use_at(self, current_ma):
+        """Largest fraction of a rating that a current takes in any step."""
+        return max((current_ma / step.capacity_ma for step in self.steps), default=0.0)
+
     @property
     def use(self):
-        """Largest fraction of a rating that the design current takes in any step."""
-        return max((self.current_ma / step.capacity_ma for step in self.steps), default=0.0)
+        return self.use_at(self.current_ma)
+
+    @property
+    def large_signal_use(self):
+        return None if self.large_signal_ma is None else self.use_at(self.large_signal_ma)
 
     def line(self, picohenry_per_um):
         widths = [step.width_um for step in self.steps if step.width_um is not None]
         cuts = [step.cuts for step in self.steps if step.cuts is not None]
         if not widths or not cuts:
             raise WireError(f"{self.name}: a route needs a strap and a cut")
-        return (f"{self.kind} {self.name} {self.length_um:.1f} um {self.length_um * picohenry_per_um:.1f} pH "
+        text = (f"{self.kind} {self.name} {self.length_um:.1f} um {self.length_um * picohenry_per_um:.1f} pH "
                 f"{self.ohms:.3f} ohm of {self.budget_ohms:g} at {self.current_ma:g} mA "
                 f"narrowest {min(widths):.2f} um fewest {min(cuts)} cuts use {100 * self.use:.0f}%")
+        if self.large_signal_ma is None:
+            return text
+        return f"{text} and {100 * self.large_signal_use:.0f}% at {self.large_signal_ma:g} mA"

@@ -10,7 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LENGTH = re.compile(r"^(return|line) (\S+) ([\d.]+) um ([\d.]+) pH$")
 WIRE = re.compile(r"^(route|internal) (\S+) ([\d.]+) um ([\d.]+) pH ([\d.]+) ohm of ([\d.]+) at ([\d.]+) mA "
-                  r"narrowest ([\d.]+) um fewest (\d+) cuts use (\d+)%$")
+                  r"narrowest ([\d.]+) um fewest (\d+) cuts use (\d+)%(?: and (\d+)% at ([\d.]+) mA)?$")
 INDUCTOR = re.compile(r"^(l\w+) \S+ \S+ ([\d.]+)p$", re.MULTILINE)
 RESISTOR = re.compile(r"^(r(?:b|e|x|c|vr)[12]) \S+ \S+ ([\d.]+)$", re.MULTILINE)
 TOLERANCE_PH = 0.05
@@ -18,19 +18,22 @@ TOLERANCE_OHMS = 0.0005
 
 
 def parse_drawn(text):
-    """{name: (kind, pH, ohms, budget, use, mA)}, with the last four None for returns and lines."""
+    """{name: (kind, pH, ohms, budget, use, mA, large-signal use, large-signal mA)}, with all but the first two
+    None for returns and lines, and the last two None for routes that carry no stage current."""
     drawn = {}
     for line in text.splitlines():
         match = WIRE.match(line)
         if match:
             kind, name, _, picohenry, ohms, budget, current = match.groups()[:7]
+            large_use, large_current = match.group(11, 12)
             drawn[name] = (kind, float(picohenry), float(ohms), float(budget), int(match.group(10)) / 100,
-                           float(current))
+                           float(current), None if large_use is None else int(large_use) / 100,
+                           None if large_current is None else float(large_current))
             continue
         match = LENGTH.match(line)
         if match is None:
             raise ValueError(f"unparsed line of the layout script: {line!r}")
-        drawn[match.group(2)] = (match.group(1), float(match.group(4)), None, None, None, None)
+        drawn[match.group(2)] = (match.group(1), float(match.group(4))) + (None,) * 6
     return drawn
 
 
@@ -55,9 +58,9 @@ def mismatches(drawn, top_level):
 
 
 def over_limits(drawn):
-    """Routes over their resistance budget or over a current rating."""
-    return sorted(name for name, (kind, _, ohms, budget, use, _) in drawn.items()
-                  if kind in ("route", "internal") and (ohms > budget or use > 1.0))
+    """Routes over their resistance budget or over a current rating at either current."""
+    return sorted(name for name, (kind, _, ohms, budget, use, _, large_use, _) in drawn.items()
+                  if kind in ("route", "internal") and (ohms > budget or use > 1.0 or (large_use or 0.0) > 1.0))
 
 
 @pytest.fixture(scope="module")
@@ -88,6 +91,14 @@ def test_every_mode_route_is_printed_with_its_current(drawn):
     assert {name: drawn[name][5] for name in expected} == pytest.approx(expected)
 
 
+def test_every_stage_route_is_rated_at_the_large_signal_current(drawn):
+    stage = {name for name, line in drawn.items() if line[5] == 4.5}
+    assert stage == {f"{name}{number}" for name in ("lc", "le", "lvr", "node", "supply", "filter") for number in (1, 2)}
+    assert {name: drawn[name][7] for name in stage} == dict.fromkeys(stage, 5.0)
+    unrated = {name for name, line in drawn.items() if line[5] is not None and line[5] != 4.5}
+    assert {name: drawn[name][6:] for name in unrated} == dict.fromkeys(unrated, (None, None))
+
+
 def test_every_route_holds_its_budget_and_current_rating(drawn):
     assert over_limits(drawn) == []
 
@@ -109,13 +120,18 @@ def test_a_route_over_its_budget_or_rating_is_reported():
     text = ("route le1 22.1 um 11.1 pH 0.510 ohm of 0.5 at 4.5 mA narrowest 1.55 um fewest 25 cuts use 36%\n"
             "route lc1 47.7 um 23.9 pH 0.679 ohm of 2 at 4.5 mA narrowest 3.96 um fewest 9 cuts use 100%\n"
             "internal filter1 56.6 um 28.3 pH 0.750 ohm of 2 at 4.5 mA narrowest 3.00 um fewest 80 cuts use 101%\n"
+            "internal supply1 35.4 um 17.7 pH 0.594 ohm of 2 at 4.5 mA narrowest 4.00 um fewest 8 cuts use 91% "
+            "and 101% at 5 mA\n"
+            "route lvr1 5.9 um 3.0 pH 0.648 ohm of 2 at 4.5 mA narrowest 5.00 um fewest 14 cuts use 90% "
+            "and 100% at 5 mA\n"
             "internal reference2_emitter 17.7 um 8.9 pH 1.524 ohm of 1.5 at 0.175 mA narrowest 1.05 um fewest 24 cuts "
             "use 8%\n"
             "internal standby1 16.4 um 8.2 pH 3.611 ohm of 10 at 0.185 mA narrowest 0.40 um fewest 9 cuts use 46%\n"
             "return lrail_return1_a 35.2 um 17.6 pH\n")
     drawn = parse_drawn(text)
     assert drawn["standby1"][5] == 0.185
-    assert over_limits(drawn) == ["filter1", "le1", "reference2_emitter"]
+    assert drawn["supply1"][6:] == (1.01, 5.0)
+    assert over_limits(drawn) == ["filter1", "le1", "reference2_emitter", "supply1"]
 
 
 def test_interstage_base_coil_covers_the_line_between_its_pads(drawn):
@@ -132,3 +148,6 @@ def test_garbled_layout_output_fails():
         parse_drawn("return lb1 20.9 um 10.4 pH\nreturn lb2 twenty um 10.4 pH\n")
     with pytest.raises(ValueError):
         parse_drawn("route le1 22.1 um 11.1 pH 0.415 ohm of 0.5 at 4.5 mA narrowest 1.55 um fewest 25 cuts\n")
+    with pytest.raises(ValueError):
+        parse_drawn("route le1 22.1 um 11.1 pH 0.415 ohm of 0.5 at 4.5 mA narrowest 1.55 um fewest 25 cuts use 36% "
+                    "and 40%\n")

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "layout"))
-from wires import REFERENCE_MA, STANDBY_MA, Route, WireError  # noqa: E402
+from wires import LARGE_SIGNAL_MA, REFERENCE_MA, STANDBY_MA, Route, WireError  # noqa: E402
 
 
 def route(current=4.5):
@@ -90,6 +90,34 @@ def test_printed_line_names_the_figures():
     wire.strap(("TopMetal2",), 11.0, 2.2)
     assert wire.line(0.5) == ("route le1 20.0 um 10.0 pH 0.505 ohm of 0.5 at 4.5 mA "
                               "narrowest 2.20 um fewest 20 cuts use 56%")
+
+
+def test_large_signal_use_scales_the_same_steps():
+    wire = Route("lvr1", "route", 2.0, 4.5, 5.9, LARGE_SIGNAL_MA)
+    wire.resistor(5.0)
+    wire.cuts({"Via1": 18})
+    assert wire.use == pytest.approx(4.5 / 6.0)
+    assert wire.large_signal_use == pytest.approx(5.0 / 6.0)
+    assert wire.line(0.5) == ("route lvr1 5.9 um 3.0 pH 0.500 ohm of 2 at 4.5 mA "
+                              "narrowest 5.00 um fewest 18 cuts use 75% and 83% at 5 mA")
+
+
+def test_large_signal_use_can_pass_100_percent_alone():
+    # twelve Via1 cuts carry 4.8 mA
+    wire = Route("le1", "route", 0.5, 4.5, 20.0, LARGE_SIGNAL_MA)
+    wire.cuts({"Via1": 12})
+    wire.strap(("TopMetal2",), 10.0, 2.0)
+    assert wire.use == pytest.approx(4.5 / 4.8)
+    assert wire.large_signal_use == pytest.approx(5.0 / 4.8)
+    assert wire.line(0.5).endswith("use 94% and 104% at 5 mA")
+
+
+def test_a_route_without_stage_current_has_no_large_signal_figure():
+    wire = Route("standby1", "internal", 10.0, STANDBY_MA, 16.4)
+    wire.cuts({"Via1": 1})
+    wire.strap(("Metal1",), 1.0, 0.4)
+    assert wire.large_signal_use is None
+    assert wire.line(0.5).endswith("use 46%")
 
 
 def test_unrated_or_empty_steps_fail():

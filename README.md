@@ -133,19 +133,21 @@ make test     # pytest, then signoff run on each configuration
 `make layout` draws the core into build/gds with the kit's PCells (layout/core.py) and prints the
 drawn length of every route and bypass return that cells/lna2460.sp holds as an inductor. For every
 route that carries stage current or RF it also prints the resistance at the kit's typical via and
-sheet values and the most that any step of the route uses of the kit's current rating at 4.5 mA,
-and the same for the second reference's leads and the standby switches' paths at their own currents.
-cells/lna2460.sp holds the resistance of each port route beside its inductor, and
-tests/test_layout.py keeps both equal to the printout and every route within its budget. The signoff
-targets build the core first, and no GDS is committed. `make sim` prints the main benches at
-typical, `make studies` runs the study sweeps into doc/studies.md, `make retune` runs the search
-over the load tanks into doc/retune.md and `make crossed` runs the crossed corners into
-doc/crossed.md. `make plots` redraws the datasheet's plots, `make coils` rewrites its coil table and
-`make datasheet` rewrites its result, S22, large-signal, model and mode tables and the results above
-from the last signoff run. `make views` writes a Touchstone file of lna2460 at each corner into
-build/views. `bash .ci/run` is what CI runs. It took 1253 s on 8 cores in a fresh clone, most of it
-in the two `signoff run` calls, where the model bench under its planted fault runs the four corners
-one after another (the faults took 703 s of it).
+sheet values and the most that any step of the route uses of the kit's current rating at 4.5 mA and,
+where the route carries stage current, at 5.0 mA, which stage 2 reaches under a large signal. It
+gives the same for the second reference's leads and the standby switches' paths at their own
+currents. cells/lna2460.sp holds the resistance of each port route beside its inductor, and
+tests/test_layout.py keeps both equal to the printout and every route within its budget and its
+rating at both currents. The signoff targets build the core first, and no GDS is committed.
+`make sim` prints the main benches at typical, `make studies` runs the study sweeps into
+doc/studies.md, `make retune` runs the search over the load tanks into doc/retune.md and
+`make crossed` runs the crossed corners into doc/crossed.md. `make plots` redraws the datasheet's
+plots, `make coils` rewrites its coil table and `make datasheet` rewrites its result, S22,
+large-signal, model and mode tables and the results above from the last signoff run. `make views`
+writes a Touchstone file of lna2460 at each corner into build/views. `bash .ci/run` is what CI runs.
+It took 1253 s on 8 cores in a fresh clone, most of it in the two `signoff run` calls, where the
+model bench under its planted fault runs the four corners one after another (the faults took 703 s
+of it).
 
 ## Layout of the project
 

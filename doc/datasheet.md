@@ -530,29 +530,33 @@ cuts and squares at the kit's typical via and sheet values (SG13G2 process speci
 and via resistances, sheet resistances), one step after another along the route, with the cuts of
 a step and the metals that run side by side in it taken in parallel. Use is the most that any step
 takes of the kit's maximum current density (same document, maximum current densities) at 4.5 mA, the
-largest stage current at any corner or crossing plus 20%. Both stages are drawn alike.
+largest stage current at any corner or crossing plus 20%. Under a large signal the stage current
+rises. With a tone at ip1db_24 at ff_cold, stage 2 carried 5.0 mA after 100 ns on the extracted core
+(Studies, "Settling of the compression reading"), so `make layout` also prints the use at 5.0 mA of
+every route that carries stage current. Both uses must stay within 100%, and every route held at
+5.0 mA as first drawn. Both stages are drawn alike.
 
-| Net | Drawn length | Inductance | Resistance | Budget | Use at 4.5 mA |
-|---|---|---|---|---|---|
-| b1, b2 | 22.4 um | 11.2 pH | 0.714 ohm | 2 ohm | base current only |
-| e1, e2 | 22.1 um | 11.1 pH | 0.415 ohm | 0.5 ohm | 36% |
-| x1, x2 | 36.1 um | 18.1 pH | 0.591 ohm | 2 ohm | RF only |
-| c1, c2 | 47.7 um | 23.9 pH | 0.679 ohm | 2 ohm | 26% |
-| vr1, vr2 | 5.9 um | 3 pH | 0.648 ohm | 2 ohm | 75% and 47% |
-| CB base bypass, four 0.5 pF plates a stage | 21.8 um each | 10.9 pH each | | | |
-| rail and filter, four 1.5 pF plates a stage | 35.2 um each | 17.6 pH each | | | |
+| Net | Drawn length | Inductance | Resistance | Budget | Use at 4.5 mA | Use at 5.0 mA |
+|---|---|---|---|---|---|---|
+| b1, b2 | 22.4 um | 11.2 pH | 0.714 ohm | 2 ohm | base current only | |
+| e1, e2 | 22.1 um | 11.1 pH | 0.415 ohm | 0.5 ohm | 36% | 40% |
+| x1, x2 | 36.1 um | 18.1 pH | 0.591 ohm | 2 ohm | RF only | |
+| c1, c2 | 47.7 um | 23.9 pH | 0.679 ohm | 2 ohm | 26% | 28% |
+| vr1, vr2 | 5.9 um | 3 pH | 0.648 ohm | 2 ohm | 75% and 47% | 83% and 52% |
+| CB base bypass, four 0.5 pF plates a stage | 21.8 um each | 10.9 pH each | | | | |
+| rail and filter, four 1.5 pF plates a stage | 35.2 um each | 17.6 pH each | | | | |
 
 The vr route runs from the rail resistor through the rail plates to the pad, and its use is that
 of the rail resistor's body (5 um wide in stage 1, 8 um in stage 2). The routes inside the core
 cannot be added to an extracted netlist, so they are held to their budget instead:
 
-| Route | Resistance | Budget | Use at 4.5 mA |
-|---|---|---|---|
-| vcc pin to stage 1's first rail resistor | 0.594 ohm | 2 ohm | 75% |
-| vcc pin to stage 2's first rail resistor | 1.093 ohm | 2 ohm | 56% |
-| filter node, stage 1 | 0.750 ohm | 2 ohm | 25% |
-| filter node, stage 2 | 0.321 ohm | 2 ohm | 25% |
-| cascode node bar, each stage | 0.237 ohm | 2 ohm | 26% |
+| Route | Resistance | Budget | Use at 4.5 mA | Use at 5.0 mA |
+|---|---|---|---|---|
+| vcc pin to stage 1's first rail resistor | 0.594 ohm | 2 ohm | 75% | 83% |
+| vcc pin to stage 2's first rail resistor | 1.093 ohm | 2 ohm | 56% | 62% |
+| filter node, stage 1 | 0.750 ohm | 2 ohm | 25% | 28% |
+| filter node, stage 2 | 0.321 ohm | 2 ohm | 25% | 28% |
+| cascode node bar, each stage | 0.237 ohm | 2 ohm | 26% | 28% |
 
 Left out of the netlist, these routes move a rail by at most 4.9 mV at 4.5 mA, on the vcc trunk to
 stage 2. The mode wires carry far less and are rated at their own currents, 175 uA for the second
