@@ -71,6 +71,8 @@ ON_STATE_END = 9e-9
 LOGIC_THRESHOLD_V = 0.6
 STANDBY_STAGE_NAMES = ("ic1_na", "ic2_na", "iref_ua", "iref_v")
 STANDBY_SUPPLY_NAMES = ("vcc_full_power_na", "vcc_low_power_na")
+# wake-up records, from standby with iref kept on and with iref switched off with en
+WAKEUP_RECORDS = {"wakeup_iref_on_ns": "wakeup.dat", "wakeup_iref_off_ns": "wakeup_iref_off.dat"}
 PRINTED_VALUE = re.compile(r"^(\w+) = (\S+)$")
 
 # kick bench
@@ -584,16 +586,24 @@ def wakeup_ns(table, band=WAKE_BAND):
 
 
 def standby_figures(folder):
-    """Stage and vcc pin currents in standby, the iref pin's sink current, and the wake-up time."""
+    """Stage and vcc pin currents in standby, the iref pin's sink current, and the wake-up time from
+    each standby state with the larger of the two."""
     stages = read_printed(os.path.join(folder, "standby_stages.txt"), STANDBY_STAGE_NAMES)
     supply = read_printed(os.path.join(folder, "standby_supply.txt"), STANDBY_SUPPLY_NAMES)
-    table = read_table(os.path.join(folder, "wakeup.dat"), ("time", "en", "ic1", "ic2"))
+    wakeups = {}
+    for name, file_name in WAKEUP_RECORDS.items():
+        path = os.path.join(folder, file_name)
+        table = read_table(path, ("time", "en", "ic1", "ic2"))
+        try:
+            wakeups[name] = wakeup_ns(table)
+        except FigureError as error:
+            raise FigureError(f"{path}: {error}") from None
     return {"stage_na": max(abs(stages["ic1_na"]), abs(stages["ic2_na"])),
             "stage1_na": stages["ic1_na"], "stage2_na": stages["ic2_na"],
             "iref_sink_ua": stages["iref_ua"], "iref_v": stages["iref_v"],
             "vcc_na": max(abs(supply["vcc_full_power_na"]), abs(supply["vcc_low_power_na"])),
             "vcc_full_power_na": supply["vcc_full_power_na"], "vcc_low_power_na": supply["vcc_low_power_na"],
-            "wakeup_ns": wakeup_ns(table)}
+            "wakeup_ns": max(wakeups.values()), **wakeups}
 
 
 def kick_figures(table):

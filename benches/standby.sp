@@ -1,4 +1,4 @@
-lna2460 standby, DC with iref on and off, and wake-up with no RF
+lna2460 standby, DC with iref on and off, and wake-up from each with no RF
 .include cells/lna2460.sp
 .include benches/environment.sp
 xdut rfin rfout iref en lp vcc_pin vss vss_out lna2460
@@ -6,6 +6,11 @@ xdut rfin rfout iref en lp vcc_pin vss vss_out lna2460
 vpin vcc vcc_pin 0
 rsource rfin 0 50
 rload rfout 0 50
+* copy of the reference's 50 kOhm, scaled by reference_on
+* A resistor's value cannot move during a transient, so the wake-up from iref off raises rreference
+* to 1 TOhm and switches this copy with en instead. reference_on stays at 0 V until then.
+vreference_on reference_on 0 0
+breference vcc reference i = v(reference_on) * v(vcc, reference) / 50k
 
 .control
 set num_threads=1
@@ -46,6 +51,18 @@ set wr_singlescale
 set wr_vecnames
 let en = v(en)
 wrdata wakeup.dat en ic1 ic2
+
+* wake-up from iref off, the reference source and its 50 kOhm switched off and on with en's edges
+* With 1 us of standby instead of 100 ns this wake-up moved by 0.22 ns at most over the four corners,
+* so the record's 100 ns stands for a long standby.
+alter rreference 1e12
+alter @ireference[pulse] = [ 350u 0 10n 1n 1n 100n 1 ]
+alter @vreference_on[pulse] = [ 1 0 10n 1n 1n 100n 1 ]
+tran 0.1n 410n 0 1n
+let ic1 = -i(l.xdut.xload1.xparallel.lcoil)
+let ic2 = -i(l.xdut.xload2.xparallel.lcoil)
+let en = v(en)
+wrdata wakeup_iref_off.dat en ic1 ic2
 
 .endc
 .end

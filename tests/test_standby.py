@@ -31,12 +31,18 @@ def wakeup_table(time_constants, on=(3.6e-3, 3.6e-3), delay=0.0):
     return table
 
 
-def write_folder(folder, stages, supply, table):
-    (folder / "standby_stages.txt").write_text("".join(f"{name} = {value:.5e}\n" for name, value in stages.items()))
-    (folder / "standby_supply.txt").write_text("".join(f"{name} = {value:.5e}\n" for name, value in supply.items()))
+def write_record(path, table):
     lines = ["time en ic1 ic2"] + [" ".join(f"{table[name][k]:.8e}" for name in ("time", "en", "ic1", "ic2"))
                                    for k in range(table["time"].size)]
-    (folder / "wakeup.dat").write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_folder(folder, stages, supply, table, iref_off=None):
+    """The bench's files, with the record from iref off the same as the one from iref on unless given."""
+    (folder / "standby_stages.txt").write_text("".join(f"{name} = {value:.5e}\n" for name, value in stages.items()))
+    (folder / "standby_supply.txt").write_text("".join(f"{name} = {value:.5e}\n" for name, value in supply.items()))
+    write_record(folder / "wakeup.dat", table)
+    write_record(folder / "wakeup_iref_off.dat", table if iref_off is None else iref_off)
 
 
 STAGES = {"ic1_na": 2.0, "ic2_na": -5.0, "iref_ua": 370.0, "iref_v": 0.46}
@@ -105,6 +111,24 @@ def test_standby_figures_take_the_larger_stage_current_in_both_orders(tmp_path, 
     assert found["wakeup_ns"] == pytest.approx(20 * math.log(10), abs=0.1)
 
 
+@pytest.mark.parametrize("on_delay, off_delay", [(0.0, 10e-9), (10e-9, 0.0)])
+def test_wakeup_takes_the_slower_state_in_both_orders(tmp_path, on_delay, off_delay):
+    write_folder(tmp_path, STAGES, SUPPLY, wakeup_table((20e-9, 20e-9), delay=on_delay),
+                 wakeup_table((20e-9, 20e-9), delay=off_delay))
+    found = figures.standby_figures(str(tmp_path))
+    assert found["wakeup_iref_on_ns"] == pytest.approx(1e9 * on_delay + 20 * math.log(10), abs=0.1)
+    assert found["wakeup_iref_off_ns"] == pytest.approx(1e9 * off_delay + 20 * math.log(10), abs=0.1)
+    assert found["wakeup_ns"] == pytest.approx(10 + 20 * math.log(10), abs=0.1)
+
+
+def test_wakeup_from_iref_off_of_known_time_constants(tmp_path):
+    # stage 2 slower, at 30 ns, after 15 ns with no current
+    write_folder(tmp_path, STAGES, SUPPLY, wakeup_table((20e-9, 20e-9)), wakeup_table((20e-9, 30e-9), delay=15e-9))
+    found = figures.standby_figures(str(tmp_path))
+    assert found["wakeup_iref_off_ns"] == pytest.approx(15 + 30 * math.log(10), abs=0.1)
+    assert found["wakeup_ns"] == found["wakeup_iref_off_ns"]
+
+
 @pytest.mark.parametrize("full, low", [(0.01, 86.0), (86.0, 0.01)])
 def test_standby_figures_take_the_larger_supply_current_in_both_orders(tmp_path, full, low):
     write_folder(tmp_path, STAGES, {"vcc_full_power_na": full, "vcc_low_power_na": low},
@@ -126,9 +150,33 @@ def test_garbled_printed_values_fail(tmp_path, text, message):
         figures.standby_figures(str(tmp_path))
 
 
-@pytest.mark.parametrize("missing", ["standby_stages.txt", "standby_supply.txt", "wakeup.dat"])
+@pytest.mark.parametrize("missing", ["standby_stages.txt", "standby_supply.txt", "wakeup.dat", "wakeup_iref_off.dat"])
 def test_a_missing_file_fails(tmp_path, missing):
     write_folder(tmp_path, STAGES, SUPPLY, wakeup_table((20e-9, 20e-9)))
     (tmp_path / missing).unlink()
     with pytest.raises(figures.FigureError, match="missing"):
+        figures.standby_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("record", ["wakeup.dat", "wakeup_iref_off.dat"])
+def test_a_garbled_wakeup_record_fails_and_is_named(tmp_path, record):
+    write_folder(tmp_path, STAGES, SUPPLY, wakeup_table((20e-9, 20e-9)))
+    text = (tmp_path / record).read_text()
+    (tmp_path / record).write_text(text[:len(text) // 2])
+    with pytest.raises(figures.FigureError, match=f"{record}: last line is unterminated"):
+        figures.standby_figures(str(tmp_path))
+    lines = text.splitlines()
+    lines[100] = lines[100].replace(lines[100].split()[2], "nan")
+    (tmp_path / record).write_text("\n".join(lines) + "\n")
+    with pytest.raises(figures.FigureError, match=f"{record}: line 101, column ic1"):
+        figures.standby_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("record", ["wakeup.dat", "wakeup_iref_off.dat"])
+def test_a_record_whose_en_never_rises_fails_and_is_named(tmp_path, record):
+    table = wakeup_table((20e-9, 20e-9))
+    stuck = dict(table, en=np.where(table["time"] > FALL, 0.0, 1.2))
+    write_folder(tmp_path, STAGES, SUPPLY, stuck if record == "wakeup.dat" else table,
+                 stuck if record == "wakeup_iref_off.dat" else table)
+    with pytest.raises(figures.FigureError, match=f"{record}: en never rises"):
         figures.standby_figures(str(tmp_path))
