@@ -301,8 +301,22 @@ The standby rows hold the vcc pin current with iref off (the bench sets its sour
 50 kOhm to 1 TOhm, which leaves the pin open) at the four combinations of -40 and 85 C and 1.4 and 1.6 V at every corner, the larger of
 the two stage currents with iref on, and the wake-up time. Wake-up runs from en crossing 0.6 V to
 both stage currents within 10% of their on-state values, which keeps S21 within about 1 dB of its
-settled value over both passbands (Studies, "Stage current and S21"). The table below gives the other
-standby and low-power figures at each corner's own temperature and supply.
+settled value over both passbands (Studies, "Stage current and S21").
+
+A chip may keep iref on through standby or switch its reference off with en, so the standby bench
+times the wake-up from both states and the wakeup row takes the larger. For the second state the
+bench ramps the reference source to 0 A and switches its 50 kOhm out over en's 1 ns falling edge,
+and brings both back over en's rising edge. The iref pin then falls toward vss in standby instead of
+resting where the table further below gives it, and the wake-up takes longer at every corner:
+
+| Wake-up from standby (ns) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| iref kept on | 105.6 | 126.8 | 97.47 | 102.9 |
+| iref switched off and on with en | 114.9 | 137.7 | 119.9 | 107.5 |
+
+From `signoff sim signoff/lna2460.toml standby --corner` at each corner, with lna_core extracted from
+the drawing and every other cell schematic, at each corner's own temperature and supply. The table
+below gives the other standby and low-power figures there too.
 
 In the on state the mode circuits change nothing that the small-signal rows see. Against the last
 main run before they were added, every small-signal row, NF among them, reads the same at every
@@ -333,8 +347,9 @@ From the standby and sparam_lp benches of `signoff run signoff/lna2460.toml`, wi
 
 ![Wake-up from standby](wakeup.png)
 
-Both stage currents after en rises, from `make plots` (runs of the standby bench with the extracted
-core). The transient starts on, takes en low at 10 ns and high again at 110 ns, with no RF.
+Both stage currents after en rises with iref kept on through standby, from `make plots` (runs of the
+standby bench with the extracted core). The transient starts on, takes en low at 10 ns and high again
+at 110 ns, with no RF.
 
 ## Model
 
