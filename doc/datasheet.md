@@ -301,8 +301,22 @@ The standby rows hold the vcc pin current with iref off (the bench sets its sour
 50 kOhm to 1 TOhm, which leaves the pin open) at the four combinations of -40 and 85 C and 1.4 and 1.6 V at every corner, the larger of
 the two stage currents with iref on, and the wake-up time. Wake-up runs from en crossing 0.6 V to
 both stage currents within 10% of their on-state values, which keeps S21 within about 1 dB of its
-settled value over both passbands (Studies, "Stage current and S21"). The table below gives the other
-standby and low-power figures at each corner's own temperature and supply.
+settled value over both passbands (Studies, "Stage current and S21").
+
+A chip may keep iref on through standby or switch its reference off with en, so the standby bench
+times the wake-up from both states and the wakeup row takes the larger. For the second state the
+bench ramps the reference source to 0 A and switches its 50 kOhm out over en's 1 ns falling edge,
+and brings both back over en's rising edge. The iref pin then falls toward vss in standby instead of
+resting where the table further below gives it, and the wake-up takes longer at every corner:
+
+| Wake-up from standby (ns) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| iref kept on | 105.6 | 126.8 | 97.47 | 102.9 |
+| iref switched off and on with en | 114.9 | 137.7 | 119.9 | 107.5 |
+
+From `signoff sim signoff/lna2460.toml standby --corner` at each corner, with lna_core extracted from
+the drawing and every other cell schematic, at each corner's own temperature and supply. The table
+below gives the other standby and low-power figures there too.
 
 In the on state the mode circuits change nothing that the small-signal rows see. Against the last
 main run before they were added, every small-signal row, NF among them, reads the same at every
@@ -333,8 +347,9 @@ From the standby and sparam_lp benches of `signoff run signoff/lna2460.toml`, wi
 
 ![Wake-up from standby](wakeup.png)
 
-Both stage currents after en rises, from `make plots` (runs of the standby bench with the extracted
-core). The transient starts on, takes en low at 10 ns and high again at 110 ns, with no RF.
+Both stage currents after en rises with iref kept on through standby, from `make plots` (runs of the
+standby bench with the extracted core). The transient starts on, takes en low at 10 ns and high again
+at 110 ns, with no RF.
 
 ## Model
 
@@ -530,29 +545,33 @@ cuts and squares at the kit's typical via and sheet values (SG13G2 process speci
 and via resistances, sheet resistances), one step after another along the route, with the cuts of
 a step and the metals that run side by side in it taken in parallel. Use is the most that any step
 takes of the kit's maximum current density (same document, maximum current densities) at 4.5 mA, the
-largest stage current at any corner or crossing plus 20%. Both stages are drawn alike.
+largest stage current at any corner or crossing plus 20%. Under a large signal the stage current
+rises. With a tone at ip1db_24 at ff_cold, stage 2 carried 5.0 mA after 100 ns on the extracted core
+(Studies, "Settling of the compression reading"), so `make layout` also prints the use at 5.0 mA of
+every route that carries stage current. Both uses must stay within 100%, and every route held at
+5.0 mA as first drawn. Both stages are drawn alike.
 
-| Net | Drawn length | Inductance | Resistance | Budget | Use at 4.5 mA |
-|---|---|---|---|---|---|
-| b1, b2 | 22.4 um | 11.2 pH | 0.714 ohm | 2 ohm | base current only |
-| e1, e2 | 22.1 um | 11.1 pH | 0.415 ohm | 0.5 ohm | 36% |
-| x1, x2 | 36.1 um | 18.1 pH | 0.591 ohm | 2 ohm | RF only |
-| c1, c2 | 47.7 um | 23.9 pH | 0.679 ohm | 2 ohm | 26% |
-| vr1, vr2 | 5.9 um | 3 pH | 0.648 ohm | 2 ohm | 75% and 47% |
-| CB base bypass, four 0.5 pF plates a stage | 21.8 um each | 10.9 pH each | | | |
-| rail and filter, four 1.5 pF plates a stage | 35.2 um each | 17.6 pH each | | | |
+| Net | Drawn length | Inductance | Resistance | Budget | Use at 4.5 mA | Use at 5.0 mA |
+|---|---|---|---|---|---|---|
+| b1, b2 | 22.4 um | 11.2 pH | 0.714 ohm | 2 ohm | base current only | |
+| e1, e2 | 22.1 um | 11.1 pH | 0.415 ohm | 0.5 ohm | 36% | 40% |
+| x1, x2 | 36.1 um | 18.1 pH | 0.591 ohm | 2 ohm | RF only | |
+| c1, c2 | 47.7 um | 23.9 pH | 0.679 ohm | 2 ohm | 26% | 28% |
+| vr1, vr2 | 5.9 um | 3 pH | 0.648 ohm | 2 ohm | 75% and 47% | 83% and 52% |
+| CB base bypass, four 0.5 pF plates a stage | 21.8 um each | 10.9 pH each | | | | |
+| rail and filter, four 1.5 pF plates a stage | 35.2 um each | 17.6 pH each | | | | |
 
 The vr route runs from the rail resistor through the rail plates to the pad, and its use is that
 of the rail resistor's body (5 um wide in stage 1, 8 um in stage 2). The routes inside the core
 cannot be added to an extracted netlist, so they are held to their budget instead:
 
-| Route | Resistance | Budget | Use at 4.5 mA |
-|---|---|---|---|
-| vcc pin to stage 1's first rail resistor | 0.594 ohm | 2 ohm | 75% |
-| vcc pin to stage 2's first rail resistor | 1.093 ohm | 2 ohm | 56% |
-| filter node, stage 1 | 0.750 ohm | 2 ohm | 25% |
-| filter node, stage 2 | 0.321 ohm | 2 ohm | 25% |
-| cascode node bar, each stage | 0.237 ohm | 2 ohm | 26% |
+| Route | Resistance | Budget | Use at 4.5 mA | Use at 5.0 mA |
+|---|---|---|---|---|
+| vcc pin to stage 1's first rail resistor | 0.594 ohm | 2 ohm | 75% | 83% |
+| vcc pin to stage 2's first rail resistor | 1.093 ohm | 2 ohm | 56% | 62% |
+| filter node, stage 1 | 0.750 ohm | 2 ohm | 25% | 28% |
+| filter node, stage 2 | 0.321 ohm | 2 ohm | 25% | 28% |
+| cascode node bar, each stage | 0.237 ohm | 2 ohm | 26% | 28% |
 
 Left out of the netlist, these routes move a rail by at most 4.9 mV at 4.5 mA, on the vcc trunk to
 stage 2. The mode wires carry far less and are rated at their own currents, 175 uA for the second
