@@ -78,7 +78,7 @@ LEAST_DROP_DB = 0.02
 FIT_FLOOR_DB = 0.1
 # stage 2's own ladder from the collector node, in dBm as if its source were 50 ohm, and the rungs of
 # both decks' ladders
-INJECTION_START_DBM = 14
+INJECTION_START_DBM = 44
 LADDER_STEP_DB = 6
 LADDER_RESOLUTION_DB = 1.5
 # Stage 2's wave must grow by this many dB for each dB of level from rung to rung for its drop to count.

@@ -578,3 +578,62 @@ def test_chain_compression_deck_settles_longer_than_the_bench():
 def test_chain_compression_fails_without_its_records(tmp_path, name):
     with pytest.raises(model.BenchError, match=f"compression_{name}_0.dat"):
         model.chain_compression(tmp_path, name)
+
+
+def write_injection_record(path, collector, drop_db):
+    """A record of stage 2 driven at the collector node: c1 of this amplitude and rfout 3 times it,
+    less the drop."""
+    time = 1.5e-9 + np.arange(4001) * 0.25e-12
+    wave = np.sin(2 * np.pi * 24e9 * time)
+    rfout = 3 * collector * 10 ** (-drop_db / 20) * wave
+    lines = [" time rfout source c1"] + [f" {t:.10e} {o:.10e} {100 * c:.10e} {c:.10e}"
+                                         for t, o, c in zip(time, rfout, collector * wave)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def injection(tmp_path):
+    write_injection_record(tmp_path / "low_power_injection_24_reference.dat", 0.001, 0.0)
+    for rung, (collector, drop) in enumerate([(0.05, 0.3), (0.1, 1.4), (0.08, 0.9)], 1):
+        write_injection_record(tmp_path / f"low_power_injection_24_{rung}.dat", collector, drop)
+    return tmp_path
+
+
+def test_injection_rungs_read_stage2_from_the_collector_node(injection):
+    rungs = model.injection_rungs(injection, 24e9, model.LOW_POWER)
+    assert rungs == [pytest.approx((0.05, 0.3), abs=1e-6), pytest.approx((0.1, 1.4), abs=1e-6),
+                     pytest.approx((0.08, 0.9), abs=1e-6)]
+
+
+def test_injection_rungs_fail_without_their_reference(injection):
+    (injection / "low_power_injection_24_reference.dat").unlink()
+    with pytest.raises(model.BenchError, match="low_power_injection_24_reference.dat"):
+        model.injection_rungs(injection, 24e9, model.LOW_POWER)
+
+
+def test_injection_rungs_fail_on_a_garbled_rung(injection):
+    path = injection / "low_power_injection_24_2.dat"
+    path.write_text(path.read_text().replace("e-", "x-", 3))
+    with pytest.raises(model.BenchError, match="low_power_injection_24_2.dat"):
+        model.injection_rungs(injection, 24e9, model.LOW_POWER)
+
+
+def test_collector_wave_per_volt_of_incident_wave(large_signal):
+    # The chain fixture's collector node carries STAGE_GAIN times the incident wave at small signal.
+    assert model.collector_wave(large_signal, 61e9) == pytest.approx(STAGE_GAIN, rel=1e-4)
+
+
+def test_injection_control_sets_the_band_and_mode():
+    lines = model.injection_control(60, model.LOW_POWER).splitlines()
+    assert lines[:3] == ["set prefix = low_power_", "set hz = 6.1e+10", "set label = 61"]
+    assert lines[-1] == "alter vlow_power dc = 1.2"
+    lines = model.injection_control(24, "").splitlines()
+    assert lines[:3] == ['set prefix = ""', "set hz = 2.4e+10", "set label = 24"]
+    assert "alter vlow_power dc = 1.2" not in lines
+
+
+def test_decks_climb_as_the_bench_reads_them():
+    deck = model.LARGE_SIGNAL_DECK.read_text(encoding="utf-8")
+    assert re.search(r"(?m)^set ladder_step = (\S+)$", deck).group(1) == f"{model.LADDER_STEP_DB:g}"
+    assert re.search(r"(?m)^set ladder_resolution = (\S+)$", deck).group(1) == f"{model.LADDER_RESOLUTION_DB:g}"
+    assert re.search(r"(?m)^set ladder_rungs = (\S+)$", deck).group(1) == f"{model.LADDER_RUNGS:g}"
