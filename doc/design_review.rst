@@ -445,3 +445,84 @@ The crossed corners of ``make crossed`` (Crossed corners), six crossings of proc
 temperature and passives outside the locked set, found no failing case with the 60 fF
 interstage block. Every row that gates holds there. With 55 fF, S21 read 8.9 dB at the crossing
 of slow HBTs and fast passives at 85 C, which is why the block is 60 fF.
+
+.. list-table:: Review of the wires, large signal and modes as built, and of the plan for drawn networks, EM and model fidelity
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J1
+     - The model's compression was held at 24 GHz at full power only. Its low-power fits used levels
+       set at tt, which at ss_hot gave stage 2 a saturation of 842 V, and the model's low-power
+       ip1db_24 read 7 dB above the chain's.
+     - serious
+     - Ladders in the whole chain bracket each stage's own 1 dB point at each corner and mode, a
+       shape in each band, and the bench refuses a shape outside 0.3 to 30, a saturation more than
+       ten times the ladder's largest wave and a ladder that does not bracket the point.
+     - model_compression_24, model_compression_61, model_compression_24_lp and
+       model_compression_61_lp at every corner, each its own bench. The pytest case
+       test_rapp_fit_refuses_the_low_power_stage_2_drops_at_ss_hot makes the fit fail on the
+       0.600 and 0.827 dB drops.
+   * - J2
+     - iip3_24 is the intercept of the 24/25 GHz pair, whose products lie outside the band, and
+       the datasheet gave it as the band's intercept.
+     - minor
+     - The rows and the datasheet name both figures for their 1 GHz spacing, and an in-band pair
+       runs as a make target.
+     - The in-band intermodulation study in doc/studies.md at every corner, which the datasheet
+       gives beside the rows.
+   * - J3
+     - The desense figures are read while the blocker's own settling still moves them.
+     - minor
+     - The settling study holds each desense figure at its level for 100 ns.
+     - The desense settling study in doc/studies.md at every corner, which the datasheet gives
+       beside the rows.
+   * - J4
+     - Wake-up was timed with iref kept on through standby, a state that the standby-current row
+       does not allow.
+     - minor
+     - The standby bench times wake-up from both states, and the wakeup row takes the larger.
+     - wakeup at every corner, 137.7 ns at ss_cold with iref switched off and on with en, against
+       126.8 ns with iref kept on.
+   * - J5
+     - Stage 2 carries 5.0 mA at ip1db_24 at ff_cold after 100 ns, above the routes' 4.5 mA
+       rating current.
+     - minor
+     - ``make layout`` prints each stage-current route's use at 5.0 mA as well.
+     - tests/test_layout.py fails above 100% at either current. The largest use at 5.0 mA is 83%
+       (stage 1's rail resistor body and supply route).
+   * - K1
+     - No return was chosen for a drawn coil's substrate capacitance. With the stage 2 and output
+       coils' pis on vss, mu_ground read -0.93 at ff_cold.
+     - blocking
+     - Each coil's return is chosen before drawing, the inductor's third terminal a port of its
+       cell.
+     - Not covered yet. The coils as the kit's inductor PCells with their returns, and the
+       mu_ground_q40 and ringing_q40 rows, are the next work and stand in signoff/pending.
+   * - K2
+     - The coil expression left out the PCell's two leads, about 13 pH a coil.
+     - serious
+     - L of loop and leads together, held within 5% of the kit's own estimates.
+     - Not covered yet, by the same work as K1.
+   * - K3
+     - Q of 15 is not conservative for stability. With every coil at Q 24 mu_ground read 0.925
+       at ff_cold.
+     - serious
+     - Rows mu_ground_q40 and ringing_q40, with the design tuned against them.
+     - Not covered yet, by the same work as K1. Both rows stand in signoff/pending.
+   * - K4
+     - ``make em`` as first planned needs about 26 GB for the 277 pH coil on the finer mesh.
+     - serious
+     - Single coils on the coarse mesh, the largest first, with coupling from a Neumann sum.
+     - Not covered yet. The EM check follows the drawn networks and stands in signoff/pending.
+   * - K5
+     - The model bench's chain searches and the emitter-coil fault's reruns of it would take CI
+       past 30 minutes.
+     - serious
+     - Each compression comparison is its own bench, and the fault's model entry runs the model
+       bench, which fits no compression and takes a few seconds a corner.
+     - CI in a fresh clone, with its time in the README.

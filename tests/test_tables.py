@@ -302,3 +302,10 @@ def test_failed_input_leaves_both_documents_untouched(tmp_path, fault):
     with pytest.raises(SystemExit):
         make_datasheet(tmp_path / "run", datasheet, readme)
     assert (datasheet.read_text(), readme.read_text()) == before
+
+
+def test_bench_table_text_names_three_benches_in_a_list():
+    figures = (("model", "a", "A"), ("model_compression_24", "b", "B"), ("model_compression_61", "c", "C"))
+    assert tables.bench_table_text((), "x.toml", figures).startswith(
+        "From the model, model_compression_24 and model_compression_61 benches of `signoff run x.toml`")
+    assert tables.bench_table_text((), "", figures[:1]) == "From the model bench, with every cell schematic."

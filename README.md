@@ -110,10 +110,12 @@ the stage currents in standby.
 model/lna2460.sv is a real-number SystemVerilog model for top-level chip simulation. It carries the
 24 GHz and 60 GHz signals, the 40 GHz interferer and the supply ripple as amplitudes, and gives each
 band's output from the gain, compression, noise and supply coupling of the two stages in cascade.
-Its parameters come from the model bench (benches/model.py), which simulates each stage with its
-networks as a two-port at the corner, small-signal and with single tones, writes the parameter file,
-runs the model in Icarus and compares its 24 GHz gain and compression point with the whole chain on
-the extracted core. The IP has no logic, so no synthesis flow applies and there is no netlist or
+Its parameters come from benches/model.py, which simulates each stage with its networks as a
+two-port at the corner and reads each stage's compression in place in the whole chain with a ladder
+of single tones around its own 1 dB point. The model bench writes the small-signal file and compares
+the linear model's 24 GHz gain with the whole chain's in both power modes. Four compression benches
+each write the whole file and compare the model's input 1 dB compression point with the chain's, at
+24 and 61 GHz in both power modes, all on the extracted core. The IP has no logic, so no synthesis flow applies and there is no netlist or
 timing to sign off.
 
 ## Running it
@@ -154,7 +156,7 @@ of it).
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, with the top level lna2460.sp |
-| benches/ | ngspice decks, one analysis each, and the control snippets that the large-signal decks share (tone_level.sp, bisection.sp, ladder.sp). figures.py turns their data into figures and runner.py runs one bench through signoff. study.py runs the study sweeps, retune.py the load search, crossed.py the crossed corners, views.py the Touchstone files, and model.py with its decks is the model bench |
+| benches/ | ngspice decks, one analysis each, and the control snippets that the large-signal decks share (tone_level.sp, tone_gain.sp, bisection.sp, ladder.sp). figures.py turns their data into figures and runner.py runs one bench through signoff. study.py runs the study sweeps, retune.py the load search, crossed.py the crossed corners, views.py the Touchstone files, and model.py with its decks (model_*.sp) runs the model bench and the four compression benches |
 | model/ | lna2460.sv, the real-number model |
 | layout/ | core.py, which draws lna_core, wires.py, which rates its routes, and picture.py, which draws doc/core.png |
 | signoff/ | the two configurations, the locked limits and the pending list |

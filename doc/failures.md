@@ -224,8 +224,9 @@ the low-power rows from that run, so s21_min_lp holds 6 dB. The design review pu
 The model's low-power stages come from their own single-tone runs, and the model's ip1db_24 in low
 power matches the chain within 0.1 dB at tt. At ss_cold and ss_hot the chain's gain in low power
 falls slowly from about -30 dBm and crosses 1 dB on that slow part, 4 to 7 dB below the model's
-point, which a limiter fitted near the steep fall cannot show. No row holds the model's low-power
-compression, and the datasheet's Model section gives both sets of figures.
+point, which a limiter fitted near the steep fall cannot show. No row held the model's low-power
+compression then. The fits now come from ladders in the whole chain, with a shape in each band
+(below), and the model_compression_24_lp and model_compression_61_lp rows hold both points.
 
 ## A vcc branch over the bias plates cost stability margin
 
@@ -245,6 +246,9 @@ ss_hot. The model bench stopped on both, so the fault's row had no value instead
 The fit now takes a stage that does not compress at either level as the earliest limiter that its
 runs allow, and a curve beyond the shape range takes the nearer end of the range. Under the fault
 the model's own 24 GHz gain now reads -2.9 to -0.3 dB at the four corners, below its 9 dB row.
+Those fallbacks later went, as they also hid fits that did not follow the chain (below). The fault's
+model entry now runs the model bench, which writes the small-signal file for the linear model and
+fits no compression.
 
 ## The crossed corners read an at point as the standby bench's figures
 
@@ -252,3 +256,43 @@ benches/runner.py took the first line that signoff sim prints as the run's figur
 at table, such as standby_current, makes signoff print the lines of its temperature and supply
 points ahead of the corner's own line, so `make crossed` refused the standby runs. The runner now
 skips those lines and reads the corner's own, and its tests cover the order.
+
+## The cut stages missed the chain's compression
+
+The model's stage fits came from the chain cut at the stage 1 collector node, with 50 ohm ports, and
+from levels set at tt. With levels set from a ladder at each corner the fits became sound, but the
+model's low-power 61 GHz point still read 1.5 dB below the chain's at tt, and the chain's low-power
+24 GHz point at ss_cold, -22.7 dBm, lay where the cut stages together fell by under 0.5 dB. In the cut,
+stage 1 drives 50 ohm instead of the load tank and stage 2, so its 61 GHz 1 dB point sat near -5 dBm
+against -16 dBm in place, and stage 2 driven alone fell more slowly than in the chain, where stage 1's
+drive moves the bias that both stages share. The ladders now drive the whole chain at rfin and read
+each stage in place, stage 1 to c1_edge and stage 2 from there to rfout.
+
+## Stage 2 read past stage 1's cliff
+
+In low power at ff_cold stage 1 falls by 23 dB between -10.5 and 0 dBm at 24 GHz, so the wave into
+stage 2 shrinks while stage 2's own gain still falls, and the fit put stage 2's 1 dB point at a
+tenth of its true wave. The model's low-power ip1db_24 read -25.6 dBm against -9.6 dBm. Stage 2 now
+counts only the rungs where its wave still grows, and where it has not fallen by then a second deck
+drives it alone from c1_edge.
+
+## One shape a stage missed 61 GHz in low power
+
+Each stage first had one shape, fitted at 24 GHz. In low power stage 1 falls off a cliff at 24 GHz
+and softly at 61 GHz, so the 61 GHz limiter took the cliff's shape and fell too late, and the model's
+low-power ip1db_61 read 2.2 dB above the chain's at ss_hot and 1.2 dB at ss_cold. Each stage now has
+a shape at 24 and at 60 GHz, and the errors there are 0.01 and 0.34 dB.
+
+## The rung past the 1 dB point set the shape
+
+At ff_cold at full power stage 1 falls by 0.2 to 0.3 dB from -20 dBm, rises by 0.3 dB at -14 dBm and
+falls by 2.1 dB at -11 dBm. With that last rung in the least squares the shape went past the range's
+sharp end and the bench refused the fit. The rungs past the 1 dB point now set only where the point
+lies, and the shape follows the rungs below it.
+
+## The injection deck read a vector as a variable
+
+The first injection deck took its reference gain with $gain_a, which names a variable, where the
+gain is a vector and needs $&gain_a, and it named its reference record 24_reference, which ngspice
+read as the number 24. ngspice stopped with "gain_a: no such variable", and the bench failed at tt.
+Both now follow the large-signal deck.
