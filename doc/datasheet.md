@@ -307,16 +307,8 @@ A chip may keep iref on through standby or switch its reference off with en, so 
 times the wake-up from both states and the wakeup row takes the larger. For the second state the
 bench ramps the reference source to 0 A and switches its 50 kOhm out over en's 1 ns falling edge,
 and brings both back over en's rising edge. The iref pin then falls toward vss in standby instead of
-resting where the table further below gives it, and the wake-up takes longer at every corner:
-
-| Wake-up from standby (ns) | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| iref kept on | 105.6 | 126.8 | 97.47 | 102.9 |
-| iref switched off and on with en | 114.9 | 137.7 | 119.9 | 107.5 |
-
-From `signoff sim signoff/lna2460.toml standby --corner` at each corner, with lna_core extracted from
-the drawing and every other cell schematic, at each corner's own temperature and supply. The table
-below gives the other standby and low-power figures there too.
+resting where the table further below gives it, and the wake-up takes longer at every corner. The
+table below gives both wake-up times and the other standby and low-power figures.
 
 In the on state the mode circuits change nothing that the small-signal rows see. Against the last
 main run before they were added, every small-signal row, NF among them, reads the same at every
