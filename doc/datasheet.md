@@ -197,7 +197,7 @@ delivered into the 50 ohm load.
 | Figure | Bench | Stimulus and reading |
 |---|---|---|
 | ip1db_24, ip1db_60 | compression | one tone at 24 or 61 GHz, eight halvings of -40 to 0 dBm for a 1 dB fall of its gain against -40 dBm, interpolated in the last bracket |
-| iip3_24, iip3_60 | intermodulation | two equal tones, 24/25 GHz at -40 and -36 dBm a tone, 60/61 GHz at -32 and -28 dBm, the intercept from the lower level on the side with the larger product |
+| iip3_24, iip3_60 | intermodulation | the intercepts at 1 GHz spacing, of two equal tones, 24/25 GHz at -40 and -36 dBm a tone and 60/61 GHz at -32 and -28 dBm, from the lower level on the side with the larger product |
 | desense_24_by_60, desense_60_by_24 | desense | a -40 dBm tone in one band and a blocker in the other, searched as above against the tone alone |
 | desense_by_40 | desense | -40 dBm tones at 24 and 61 GHz and a 41 GHz blocker, the level that cuts either tone's gain by 1 dB |
 
