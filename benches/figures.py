@@ -51,6 +51,11 @@ DESENSE_SEARCHES = {"desense_24_by_60": ("desense_24_by_61", (24e9,), 61e9),
                     "desense_by_40": ("desense_by_41", (24e9, 61e9), 41e9)}
 INTERMODULATION_PAIRS = {"24": (24e9, 25e9), "60": (60e9, 61e9)}
 INTERMODULATION_LEVELS = 2
+# Pairs inside the bands sit on a 0.1 GHz grid, so their records hold 10 ns.
+IN_BAND_PAIRS = {"24": (23.9e9, 24.1e9), "60": (59.9e9, 60.1e9)}
+IN_BAND_WINDOW = 10e-9
+# cycles a tone may miss a whole count by in its record
+PERIOD_TOLERANCE = 1e-6
 # Third-order products rise 3 dB for each dB of input below compression, and numerical noise does not.
 # Fifth-order terms, and the 1 GHz beat at the bias nodes, move the slope of one side by several
 # tenths at the corners.
@@ -61,6 +66,8 @@ FUNDAMENTAL_SLOPE_RANGE = (0.9, 1.1)
 SETTLING_HZ = 24e9
 BENCH_WINDOW = (0.5e-9, 1.5e-9)
 MODEL_WINDOW = (1.5e-9, 2.5e-9)
+# The desense settling deck names its records for the figure it holds.
+DESENSE_SETTLING_RECORDS = ("reference", "settling")
 
 # standby bench
 # S21 stays within about 1 dB of its settled value over both passbands while each stage current is
@@ -331,16 +338,23 @@ def delivered_dbm(amplitude):
         return 10 * np.log10(np.abs(amplitude) ** 2 / (2 * SYSTEM_OHMS) / 1e-3)
 
 
-def record_tones(path, frequencies):
+def check_whole_periods(frequencies, window):
+    for frequency in frequencies:
+        cycles = frequency * window
+        if abs(cycles - round(cycles)) > PERIOD_TOLERANCE:
+            raise FigureError(f"{window:g} s holds {cycles:g} periods of {frequency / 1e9:g} GHz, not a whole number")
+
+
+def record_tones(path, frequencies, window=LARGE_SIGNAL_WINDOW):
     """Complex amplitudes of the output and the source EMF at each frequency over one record."""
     table = read_table(path, ("time", "rfout", "source"))
     time = table["time"]
     try:
-        check_uniform(time, max(frequencies), LARGE_SIGNAL_WINDOW)
+        check_uniform(time, max(frequencies), window)
     except FigureError as error:
         raise FigureError(f"{path}: {error}") from None
-    return (tone_amplitudes(time, table["rfout"], frequencies, LARGE_SIGNAL_WINDOW),
-            tone_amplitudes(time, table["source"], frequencies, LARGE_SIGNAL_WINDOW))
+    return (tone_amplitudes(time, table["rfout"], frequencies, window),
+            tone_amplitudes(time, table["source"], frequencies, window))
 
 
 def record_paths(folder, record, steps, first=0):
@@ -358,8 +372,8 @@ def search_records(folder, record):
     return paths[0], paths[1:]
 
 
-def level_for_drop(levels, drops, target=COMPRESSION_DB, widest=BRACKET_DB):
-    """Lowest level at which the gain drop reaches target, interpolated in the bracket that crosses it."""
+def drop_bracket(levels, drops, target=COMPRESSION_DB, widest=BRACKET_DB):
+    """Levels and drops at the ends of the lowest bracket in which the gain drop reaches target."""
     order = np.argsort(levels)
     levels, drops = np.asarray(levels, dtype=float)[order], np.asarray(drops, dtype=float)[order]
     reached = np.flatnonzero(drops >= target)
@@ -371,7 +385,13 @@ def level_for_drop(levels, drops, target=COMPRESSION_DB, widest=BRACKET_DB):
     low, high = levels[index - 1], levels[index]
     if high - low > widest:
         raise FigureError(f"the bracket from {low:.2f} to {high:.2f} dBm is wider than {widest:g} dB")
-    return float(low + (target - drops[index - 1]) * (high - low) / (drops[index] - drops[index - 1]))
+    return low, high, drops[index - 1], drops[index]
+
+
+def level_for_drop(levels, drops, target=COMPRESSION_DB, widest=BRACKET_DB):
+    """Lowest level at which the gain drop reaches target, interpolated in the bracket that crosses it."""
+    low, high, low_drop, high_drop = drop_bracket(levels, drops, target, widest)
+    return float(low + (target - low_drop) * (high - low) / (high_drop - low_drop))
 
 
 def compression_search(folder, record, frequency):
@@ -405,39 +425,63 @@ def check_small_tones(path, levels):
             raise FigureError(f"{path}: small tone at {level:.2f} dBm, expected {SMALL_TONE_DBM:g} dBm")
 
 
-def blocker_falls(reference, steps, watched, blocker):
-    """Blocker levels in dBm and the largest fall of any watched small tone's gain against the
-    reference record, where the blocker is off."""
-    frequencies = (*watched, blocker)
-    output, source = record_tones(reference, frequencies)
+def small_signal_gains(reference, watched, blocker):
+    """Gains of the watched small tones in a reference record, where the blocker is off."""
+    output, source = record_tones(reference, (*watched, blocker))
     check_small_tones(reference, available_dbm(source[:-1]))
     if available_dbm(source[-1]) > SMALL_TONE_DBM - 40:
         raise FigureError(f"{reference}: the blocker is on in the reference record")
-    small_signal = [tone_gain_db(out, src) for out, src in zip(output[:-1], source[:-1])]
+    return [tone_gain_db(out, src) for out, src in zip(output[:-1], source[:-1])]
+
+
+def tone_falls(path, gains, output, source):
+    """Blocker level in dBm and the fall of each watched tone's gain, from the tones of one record
+    with the blocker last."""
+    check_small_tones(path, available_dbm(source[:-1]))
+    return (float(available_dbm(source[-1])),
+            [gain - tone_gain_db(out, src) for gain, out, src in zip(gains, output[:-1], source[:-1])])
+
+
+def blocker_falls(reference, steps, watched, blocker):
+    """Blocker levels in dBm and the largest fall of any watched small tone's gain against the
+    reference record, where the blocker is off."""
+    gains = small_signal_gains(reference, watched, blocker)
     levels, drops = [], []
     for path in steps:
-        output, source = record_tones(path, frequencies)
-        check_small_tones(path, available_dbm(source[:-1]))
-        levels.append(float(available_dbm(source[-1])))
-        drops.append(max(gain - tone_gain_db(out, src)
-                         for gain, out, src in zip(small_signal, output[:-1], source[:-1])))
+        level, falls = tone_falls(path, gains, *record_tones(path, (*watched, blocker)))
+        levels.append(level)
+        drops.append(max(falls))
     return np.array(levels), np.array(drops)
 
 
+def fall_slope(levels, drops, target=COMPRESSION_DB):
+    """dB of fall for each dB of level over the bracket in which level_for_drop interpolates."""
+    low, high, low_drop, high_drop = drop_bracket(levels, drops, target)
+    return float((high_drop - low_drop) / (high - low))
+
+
 def desense_search(folder, record, watched, blocker):
-    """Blocker level that cuts the gain of any watched small tone by 1 dB."""
-    return level_for_drop(*blocker_falls(*search_records(folder, record), watched, blocker))
+    """Blocker level that cuts the gain of any watched small tone by 1 dB, and the fall's slope there."""
+    levels, drops = blocker_falls(*search_records(folder, record), watched, blocker)
+    return level_for_drop(levels, drops), fall_slope(levels, drops)
 
 
 def desense_figures(folder):
-    return {name: desense_search(folder, record, watched, blocker)
-            for name, (record, watched, blocker) in DESENSE_SEARCHES.items()}
+    found = {}
+    for name, (record, watched, blocker) in DESENSE_SEARCHES.items():
+        found[name], found[f"{name}_slope"] = desense_search(folder, record, watched, blocker)
+    return found
 
 
-def intermodulation_level(path, pair):
+def intermodulation_level(path, pair, window=LARGE_SIGNAL_WINDOW):
     """Per-tone input level, the fundamentals' and the third-order products' output powers."""
     low, high = pair
-    output, source = record_tones(path, (low, high, 2 * low - high, 2 * high - low))
+    frequencies = (low, high, 2 * low - high, 2 * high - low)
+    try:
+        check_whole_periods(frequencies, window)
+    except FigureError as error:
+        raise FigureError(f"{path}: {error}") from None
+    output, source = record_tones(path, frequencies, window)
     levels = available_dbm(source[:2])
     if abs(levels[0] - levels[1]) > STIMULUS_TOLERANCE_DB:
         raise FigureError(f"{path}: tones at {levels[0]:.2f} and {levels[1]:.2f} dBm are not equal")
@@ -456,16 +500,17 @@ def slope(rise, level_rise, name, allowed):
     return value
 
 
-def intermodulation_figures(folder):
+def intermodulation_figures(folder, pairs=INTERMODULATION_PAIRS, record="intermodulation",
+                            window=LARGE_SIGNAL_WINDOW):
     """Intercepts from the lower level of each pair, after the slopes from the lower to the upper level."""
     found = {}
-    for band, pair in INTERMODULATION_PAIRS.items():
-        levels = [intermodulation_level(os.path.join(folder, f"intermodulation_{band}_{step}.dat"), pair)
+    for band, pair in pairs.items():
+        levels = [intermodulation_level(os.path.join(folder, f"{record}_{band}_{step}.dat"), pair, window)
                   for step in range(1, INTERMODULATION_LEVELS + 1)]
         (lower, lower_fundamentals, lower_products), (upper, upper_fundamentals, upper_products) = \
             sorted(levels, key=lambda item: item[0])
         if upper - lower < 1:
-            raise FigureError(f"intermodulation_{band}: levels {lower:.2f} and {upper:.2f} dBm are too close")
+            raise FigureError(f"{record}_{band}: levels {lower:.2f} and {upper:.2f} dBm are too close")
         for rise in upper_fundamentals - lower_fundamentals:
             slope(rise, upper - lower, f"the {band} GHz fundamental", FUNDAMENTAL_SLOPE_RANGE)
         rises = upper_products - lower_products
@@ -474,6 +519,11 @@ def intermodulation_figures(folder):
         found[f"im3_slope_{band}"] = float(np.mean(rises) / (upper - lower))
         found[f"iip3_{band}"] = intercept_dbm(lower, lower_fundamentals, lower_products)
     return found
+
+
+def in_band_figures(folder):
+    """Intercepts of the pairs 0.2 GHz apart inside the bands, from 10 ns records."""
+    return intermodulation_figures(folder, IN_BAND_PAIRS, "intermodulation_in_band", IN_BAND_WINDOW)
 
 
 def window_of(table, start, end):
@@ -486,12 +536,17 @@ def window_of(table, start, end):
     return {name: values[inside] for name, values in table.items()}
 
 
+def window_tones(table, start, end, frequencies):
+    """Complex amplitudes of the output and the source EMF at each frequency over one window."""
+    part = window_of(table, start, end)
+    check_uniform(part["time"], max(frequencies), end - start)
+    return tuple(tone_amplitudes(part["time"], part[name], frequencies, end - start) for name in ("rfout", "source"))
+
+
 def window_figures(table, start, end):
     """Gain at SETTLING_HZ and mean stage currents over one window."""
     part = window_of(table, start, end)
-    check_uniform(part["time"], SETTLING_HZ, end - start)
-    output, source = (tone_amplitudes(part["time"], part[name], (SETTLING_HZ,), end - start)[0]
-                      for name in ("rfout", "source"))
+    output, source = (tones[0] for tones in window_tones(table, start, end, (SETTLING_HZ,)))
     duration = part["time"][-1] - part["time"][0]
     currents = [1e3 * trapezoid(part[name], part["time"]) / duration for name in ("ic1", "ic2")]
     return tone_gain_db(output, source), *currents
@@ -513,6 +568,43 @@ def settling_figures(folder):
             "drop_settled_db": small_signal - settled_gain,
             "ic1_early_ma": early_ic1, "ic1_settled_ma": settled_ic1,
             "ic2_early_ma": early_ic2, "ic2_settled_ma": settled_ic2}
+
+
+def desense_settling_record(folder):
+    """Name of the desense figure whose records the folder holds, which must be exactly one."""
+    held = [name for name in DESENSE_SEARCHES
+            if any(os.path.exists(os.path.join(folder, f"{name}_{part}.dat")) for part in DESENSE_SETTLING_RECORDS)]
+    if len(held) != 1:
+        raise FigureError(f"{folder}: records of {len(held)} desense figures ({', '.join(held) or 'none'}), "
+                          f"expected one")
+    return held[0]
+
+
+def desense_settling_figures(folder):
+    """Fall of each small tone's gain with the blocker held at one level, over the benches' window and
+    over the last 1 ns."""
+    name = desense_settling_record(folder)
+    _, watched, blocker = DESENSE_SEARCHES[name]
+    frequencies = (*watched, blocker)
+    reference, path = (os.path.join(folder, f"{name}_{part}.dat") for part in DESENSE_SETTLING_RECORDS)
+    gains = small_signal_gains(reference, watched, blocker)
+    table = read_table(path, ("time", "rfout", "source"))
+    end = float(table["time"][-1])
+    found = {}
+    for window, (start, stop) in (("early", BENCH_WINDOW), ("settled", (end - LARGE_SIGNAL_WINDOW, end))):
+        try:
+            tones = window_tones(table, start, stop, frequencies)
+        except FigureError as error:
+            raise FigureError(f"{path}: {error}") from None
+        level, falls = tone_falls(path, gains, *tones)
+        if window == "early":
+            found["blocker_dbm"] = level
+        elif abs(level - found["blocker_dbm"]) > STIMULUS_TOLERANCE_DB:
+            raise FigureError(f"{path}: blocker at {found['blocker_dbm']:.2f} dBm early and {level:.2f} dBm at the end")
+        for frequency, fall in zip(watched, falls):
+            found[f"drop_{window}_{frequency / 1e9:g}_db"] = fall
+        found[f"drop_{window}_db"] = max(falls)
+    return found
 
 
 def read_printed(path, names):
@@ -807,8 +899,9 @@ BENCHES = {
 
 # benches that read their ngspice log or several records of their folder
 FOLDER_BENCHES = {"coils": coil_figures, "compression": compression_figures,
-                  "intermodulation": intermodulation_figures, "desense": desense_figures,
-                  "settling": settling_figures, "standby": standby_figures}
+                  "intermodulation": intermodulation_figures, "intermodulation_in_band": in_band_figures,
+                  "desense": desense_figures, "settling": settling_figures,
+                  "desense_settling": desense_settling_figures, "standby": standby_figures}
 
 
 def bench_figures(bench, folder):

@@ -172,6 +172,18 @@ def test_cubic_desense(tmp_path):
         assert found[name] == pytest.approx(expected, abs=0.02), name
 
 
+def test_cubic_desense_slope(tmp_path):
+    write_all_desense(tmp_path)
+    found = figures.desense_figures(tmp_path)
+    level = bisect_exact(lambda level: tone_drop_db(level, small=-40))
+    # The cubic takes the tone down in proportion to the blocker's power, so at 1 dB the slope is
+    # 2 (1 - 10**-0.05) / 10**-0.05.
+    slope = (tone_drop_db(level + 0.01, small=-40) - tone_drop_db(level - 0.01, small=-40)) / 0.02
+    assert slope == pytest.approx(0.245, abs=0.005)
+    for name in ("desense_24_by_60", "desense_60_by_24"):
+        assert found[f"{name}_slope"] == pytest.approx(slope, abs=0.01), name
+
+
 def bisect_exact(drop, low=-40.0, high=0.0):
     for _ in range(60):
         middle = (low + high) / 2
@@ -199,7 +211,10 @@ def test_desense_by_40_takes_the_band_that_loses_1_db_first(tmp_path, stronger):
         tones[blocker] = emf(level)
         write_shaped(tmp_path / f"{record}_{step}.dat", tones, level_of=emf(-40))
     expected = 10 * math.log10(1 / fast)
-    assert figures.desense_figures(tmp_path)["desense_by_40"] == pytest.approx(expected, abs=0.02)
+    found = figures.desense_figures(tmp_path)
+    assert found["desense_by_40"] == pytest.approx(expected, abs=0.02)
+    # a fall of 1 dB in proportion to power rises by ln(10) / 10 dB for each dB
+    assert found["desense_by_40_slope"] == pytest.approx(math.log(10) / 10, abs=0.01)
 
 
 def write_shaped(path, tones, level_of):
