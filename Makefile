@@ -3,7 +3,7 @@ CONFIG := signoff/lna2460.toml
 BENCHES := sparam mu_ground noise supply power concurrent kick coils resonators compression intermodulation desense \
 	standby sparam_lp noise_lp supply_lp power_lp
 
-.PHONY: setup sim test pytest layout signoff datasheet coils studies retune crossed plots views clean
+.PHONY: setup sim test pytest layout signoff datasheet coils studies in_band retune crossed plots views clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -48,8 +48,14 @@ coils: layout
 	$(PYTHON) doc/coils.py doc/datasheet.md
 
 # study sweeps on copies under build/study, tables in doc/studies.md
+# With STUDIES set to some of their names, only those run, and the document keeps the others' sections.
+STUDIES ?=
 studies: layout
-	$(PYTHON) benches/study.py
+	$(PYTHON) benches/study.py $(STUDIES)
+
+# pairs 0.2 GHz apart inside the bands beside the 1 GHz pairs, at every corner, into doc/studies.md
+in_band: layout
+	$(PYTHON) benches/study.py in_band
 
 # coordinate search over the load tanks from the values in the cells, record in doc/retune.md
 retune: layout

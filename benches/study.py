@@ -1,5 +1,6 @@
 """Study sweeps of lna2460 on patched copies of the cells."""
 
+import argparse
 import math
 import re
 import shutil
@@ -10,7 +11,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from crossed import CONFIG as CROSSED_CONFIG, CROSSINGS, config_text  # noqa: E402
-from figures import SPARAM_COLUMNS, FigureError, read_table, s21_shift_db  # noqa: E402
+from figures import (COMPRESSION_DB, DESENSE_SEARCHES, SPARAM_COLUMNS, STIMULUS_TOLERANCE_DB,  # noqa: E402
+                     FigureError, read_table, s21_shift_db)
 from runner import RunError, run_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,6 +41,11 @@ INTERSTAGE = "cells/lna_interstage.sp"
 BLOCK_SIZE = r"(?m)^(xcblock c a cap_cmim )(w=\S+ l=\S+)$"
 STAGE2_EMITTER = r"(?m)^(xlemitter e vss vss coil inductance=)(\S+)( .*)$"
 SETTLING_LEVEL = r"(?m)^(let level = )(\S+)$"
+DESENSE_SETTLING = "benches/desense_settling.sp"
+DESENSE_FIGURE = r"(?m)^(set figure = )(\S+)$"
+DESENSE_BLOCKER = r"(?m)^(set blocker = )(\S+)$"
+DESENSE_BLOCKER_HZ = r"(?m)^(set blocker_hz = )(\S+)$"
+DESENSE_LEVEL = r"(?m)^(set level = )(\S+)$"
 IREFERENCE = r"(?m)^(ireference vcc reference )(\S+)$"
 
 STUDIES = {
@@ -66,13 +73,23 @@ STUDIES = {
                    "also runs sparam at the crossed corner hbt_wcs_passives_bcs_hot of `make "
                    "crossed`, where a smaller block takes the most S21 at 23.5 GHz. We took 60 fF. "
                    "55 fF gains 0.5 dB more ip1db_24 but leaves S21 at that crossing below 9 dB."),
-    "settling": ("Settling of the compression reading",
-                 "Settling of the compression reading holds one 24 GHz tone at the compression "
+    "in_band": ("Intermodulation inside the bands",
+                "Intermodulation inside the bands runs the pairs 23.9/24.1 and 59.9/60.1 GHz beside the "
+                "intermodulation bench's 24/25 and 60/61 GHz, at the same levels and settling. The "
+                "pairs sit on a 0.1 GHz grid, so each record holds 10 ns, and no product of order 7 or "
+                "less of a pair lands on a tone that we read other than its own third-order products. "
+                "Both tones of each in-band pair and their third-order products lie inside the band."),
+    "settling": ("Settling of the large-signal readings",
+                 "Settling of the large-signal readings holds one 24 GHz tone at the compression "
                  "bench's ip1db_24 of the 60 fF case for 100 ns. It gives the gain drop over the "
                  "1 ns up to 1.5 ns, the benches' window, over the 1 ns up to 2.5 ns, the model "
                  "bench's window for the chain, and over the last 1 ns. The bias feeds settle over "
                  "about 100 ns, and the mean stage currents show how far the operating point has "
-                 "moved."),
+                 "moved. It then holds the blocker of each desense figure at the level that the "
+                 "desense bench found at the corner, beside its -40 dBm tones, for 100 ns, and gives "
+                 "each tone's gain drop over the benches' window and over the last 1 ns. The settled "
+                 "figure is estimated from the larger settled drop and the slope of the drop in the "
+                 "desense bench's last bracket."),
     "current": ("Stage current and S21",
                 "Stage current and S21 scales the bench's 350 uA reference source by 0.9 and 1.1 and "
                 "gives the largest change of S21 over both passbands against the unscaled run at the "
@@ -158,17 +175,41 @@ CASES += [Case("current", "baseline", (), "sparam", ALL_CORNERS, CURRENT_FIGURES
 CASES += [Case("current", name, (Edit(ENVIRONMENT, IREFERENCE, factor, 1),), "sparam", ALL_CORNERS,
                CURRENT_FIGURES) for name, factor in CURRENT_CASES.items()]
 
+# intercepts at 1 GHz spacing and inside the bands, side by side
+INTERCEPTS = ("iip3_24", "iip3_60")
+for intercept in INTERCEPTS:
+    CASES += [Case("in_band", "baseline", (), bench, ALL_CORNERS, (intercept,))
+              for bench in ("intermodulation", "intermodulation_in_band")]
+CASES += [Case("in_band", "baseline", (), "intermodulation_in_band", ALL_CORNERS, ("im3_slope_24", "im3_slope_60"))]
+
 # settling runs, at the level that the named case's compression run finds
 SETTLING_CASE = "block_60f"
 SETTLING_CORNERS = ALL_CORNERS
 SETTLING_FIGURES = ("drop_early_db", "drop_model_db", "drop_settled_db", "ic1_early_ma", "ic1_settled_ma",
                     "ic2_early_ma", "ic2_settled_ma")
-# The 100 ns run is far too long for CI, so only the copies' configuration lists it.
-SETTLING_BENCH = """
+# desense settling runs, at the levels of the baseline's desense runs
+DESENSE_NAMES = tuple(DESENSE_SEARCHES)
+DESENSE_FIGURES = DESENSE_NAMES + tuple(f"{name}_slope" for name in DESENSE_NAMES)
+SMALL_TONES_HZ = tuple(sorted({frequency for _, watched, _ in DESENSE_SEARCHES.values() for frequency in watched}))
+CASES += [Case("settling", SETTLING_CASE, (Edit(INTERSTAGE, BLOCK_SIZE, BLOCKS[SETTLING_CASE], 1),), "compression",
+               SETTLING_CORNERS, ("ip1db_24",)),
+          Case("settling", "baseline", (), "desense", SETTLING_CORNERS, DESENSE_FIGURES)]
+# The study benches are far too long for CI, so only the copies' configuration lists them.
+STUDY_BENCHES = """
 [[bench]]
 name = "settling"
 deck = "benches/settling.sp"
 post = "python3 benches/figures.py settling"
+
+[[bench]]
+name = "desense_settling"
+deck = "benches/desense_settling.sp"
+post = "python3 benches/figures.py desense_settling"
+
+[[bench]]
+name = "intermodulation_in_band"
+deck = "benches/intermodulation_in_band.sp"
+post = "python3 benches/figures.py intermodulation_in_band"
 """
 
 # shared ground search
@@ -221,6 +262,8 @@ def make_copy(name, edits):
     shutil.rmtree(folder, ignore_errors=True)
     for part in COPIED:
         shutil.copytree(ROOT / part, folder / part)
+    with open(folder / "signoff" / "lna2460.toml", "a", encoding="utf-8") as stream:
+        stream.write(STUDY_BENCHES)
     try:
         apply_edits(folder, edits)
     except StudyError as error:
@@ -310,18 +353,56 @@ def search_ground(corner):
 def settle(corner, level):
     """Figures of the 100 ns run at one corner, with the tone at LEVEL dBm."""
     folder = make_copy(f"settling_{corner}", (Edit("benches/settling.sp", SETTLING_LEVEL, f"{level:.3f}", 1),))
-    with open(folder / "signoff" / "lna2460.toml", "a", encoding="utf-8") as stream:
-        stream.write(SETTLING_BENCH)
     return {"level": level, **read_run(folder, "settling", corner, SETTLING_FIGURES)}
 
 
-def settling_table(settled):
+def desense_edits(name, level):
+    blocker_ghz = f"{DESENSE_SEARCHES[name][2] / 1e9:g}"
+    return (Edit(DESENSE_SETTLING, DESENSE_FIGURE, name, 1),
+            Edit(DESENSE_SETTLING, DESENSE_BLOCKER, f"vtone{blocker_ghz}", 1),
+            Edit(DESENSE_SETTLING, DESENSE_BLOCKER_HZ, f"{blocker_ghz}g", 1),
+            Edit(DESENSE_SETTLING, DESENSE_LEVEL, f"{level:.3f}", 1))
+
+
+def tone_names(name):
+    return tuple(f"drop_{window}_{frequency / 1e9:g}_db" for frequency in DESENSE_SEARCHES[name][1]
+                 for window in ("early", "settled"))
+
+
+def settled_level(level, drop, slope):
+    """Level of a 1 dB drop after settling, from the settled drop at LEVEL and the drop's slope there."""
+    if not slope > 0:
+        raise StudyError(f"the drop's slope of {slope:g} dB a dB does not rise with the blocker")
+    return level + (COMPRESSION_DB - drop) / slope
+
+
+def settle_desense(corner, name, level, slope):
+    """Figures of the 100 ns run of one desense figure at one corner, with the blocker at LEVEL dBm."""
+    folder = make_copy(f"{name}_settling_{corner}", desense_edits(name, level))
+    found = read_run(folder, "desense_settling", corner, ("blocker_dbm", "drop_settled_db", *tone_names(name)))
+    if abs(found["blocker_dbm"] - level) > STIMULUS_TOLERANCE_DB:
+        raise StudyError(f"{name} at {corner}: blocker at {found['blocker_dbm']:.2f} dBm, not {level:.2f} dBm")
+    return {"level": level, "slope": slope, "settled_level": settled_level(level, found["drop_settled_db"], slope),
+            **found}
+
+
+def settling_table(settled, desense_settled):
     lines = ["| corner | level (dBm) | drop to 1.5 ns (dB) | drop to 2.5 ns (dB) | drop to 100 ns (dB) "
              "| ic1 to 1.5 ns (mA) | ic1 to 100 ns (mA) | ic2 to 1.5 ns (mA) | ic2 to 100 ns (mA) |",
              "|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for corner, found in settled.items():
         lines.append(f"| {corner} | {found['level']:.2f} | "
                      + " | ".join(f"{found[name]:.3f}" for name in SETTLING_FIGURES) + " |")
+    tones = [f"{frequency / 1e9:g}" for frequency in SMALL_TONES_HZ]
+    lines += ["", "| corner | figure | blocker (dBm) | "
+              + " | ".join(f"{tone} GHz drop to {end} (dB)" for tone in tones for end in ("1.5 ns", "100 ns"))
+              + " | slope (dB a dB) | settled figure, estimated (dBm) |",
+              "|---|---|---:|" + "---:|" * (2 * len(tones) + 2)]
+    for (corner, name), found in desense_settled.items():
+        drops = [f"{found[f'drop_{window}_{tone}_db']:.3f}" if f"drop_{window}_{tone}_db" in found else ""
+                 for tone in tones for window in ("early", "settled")]
+        lines.append(f"| {corner} | {name} | {found['level']:.2f} | " + " | ".join(drops)
+                     + f" | {found['slope']:.3f} | {found['settled_level']:.2f} |")
     return lines + [""]
 
 
@@ -388,14 +469,21 @@ def ground_table(searches):
     return lines
 
 
-def tables(results, searches, settled, folders):
+def tables(results, searches, settled, desense_settled, folders, kept=None, note=None):
+    """Sections of the studies in their order, those in KEPT as they stand and the others from the
+    results, each opening with NOTE where one is given."""
     lines = []
     for study, (title, _) in STUDIES.items():
         lines += [f"## {title}", ""]
+        if kept and title in kept:
+            lines += [*kept[title], ""]
+            continue
+        if note:
+            lines += [note, ""]
         if study == "ground":
             lines += ground_table(searches)
         elif study == "settling":
-            lines += settling_table(settled)
+            lines += settling_table(settled, desense_settled)
         elif study == "current":
             lines += current_table(results, folders)
         else:
@@ -403,10 +491,39 @@ def tables(results, searches, settled, folders):
     return "\n".join(lines)
 
 
-def planned_runs():
+def sections(text):
+    """Lines of each `## ` section of a document by its title, without the blank lines at either end."""
+    found, title = {}, None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            title = line[3:]
+            found[title] = []
+        elif title is not None:
+            found[title].append(line)
+    return {title: "\n".join(lines).strip("\n").split("\n") for title, lines in found.items()}
+
+
+def kept_sections(studies):
+    """Sections of the studies that this run leaves out, from the document as it stands."""
+    left = [title for study, (title, _) in STUDIES.items() if study not in studies]
+    if not left:
+        return {}
+    try:
+        found = sections(DOCUMENT.read_text(encoding="utf-8"))
+    except OSError as error:
+        raise StudyError(f"{DOCUMENT}: cannot read the sections to keep ({error.strerror})") from None
+    missing = [title for title in left if title not in found]
+    if missing:
+        raise StudyError(f"{DOCUMENT} has no section {', '.join(missing)} to keep, so run those studies too")
+    return {title: found[title] for title in left}
+
+
+def planned_runs(studies=tuple(STUDIES)):
     """Figure names of each run, keyed by case, bench and corner."""
     runs, edits = {}, {}
     for case in CASES:
+        if case.study not in studies:
+            continue
         if edits.setdefault(case.name, case.edits) != case.edits:
             raise StudyError(f"case {case.name} is given two sets of edits")
         for corner in case.corners:
@@ -423,9 +540,24 @@ def collect(futures, found, failures, what):
             failures.append(f"{what(key)} failed: {error}")
 
 
-def main():
+def parse_arguments(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("studies", nargs="*", metavar="STUDY",
+                        help=f"studies to run, of {', '.join(STUDIES)}, the others kept from the document as it "
+                             f"stands (default all)")
+    studies = parser.parse_args(arguments).studies
+    unknown = [study for study in studies if study not in STUDIES]
+    if unknown:
+        parser.error(f"no study {', '.join(unknown)}")
+    return tuple(dict.fromkeys(studies)) or tuple(STUDIES)
+
+
+def main(arguments=()):
+    studies = parse_arguments(arguments)
+    whole = set(studies) == set(STUDIES)
     try:
-        runs, edits = planned_runs()
+        kept = kept_sections(studies)
+        runs, edits = planned_runs(studies)
         folders = {name: make_copy(name, case_edits) for name, case_edits in edits.items()}
     except StudyError as error:
         print(error, file=sys.stderr)
@@ -435,28 +567,41 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {key: pool.submit(read_run, folders[key[0]], key[1], key[2], names)
                    for key, names in runs.items()}
-        ground_futures = {corner: pool.submit(search_ground, corner) for corner in GROUND_CORNERS}
+        ground_futures = ({corner: pool.submit(search_ground, corner) for corner in GROUND_CORNERS}
+                          if "ground" in studies else {})
         collect(futures, results, failures, lambda key: f"case {key[0]}, {key[1]} at {key[2]}")
         collect(ground_futures, searches, failures, lambda corner: f"case lcommon_{corner}, sparam at {corner}")
     if failures:
         print("\n".join(failures), file=sys.stderr)
         return 1
-    settled = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {corner: pool.submit(settle, corner, results[SETTLING_CASE, "compression", corner]["ip1db_24"])
-                   for corner in SETTLING_CORNERS}
-        collect(futures, settled, failures, lambda corner: f"case settling_{corner}")
+    settled, desense_settled = {}, {}
+    if "settling" in studies:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            futures = {corner: pool.submit(settle, corner, results[SETTLING_CASE, "compression", corner]["ip1db_24"])
+                       for corner in SETTLING_CORNERS}
+            desense_futures = {}
+            for corner in SETTLING_CORNERS:
+                found = results["baseline", "desense", corner]
+                for name in DESENSE_NAMES:
+                    desense_futures[corner, name] = pool.submit(settle_desense, corner, name, found[name],
+                                                                found[f"{name}_slope"])
+            collect(futures, settled, failures, lambda corner: f"case settling_{corner}")
+            collect(desense_futures, desense_settled, failures, lambda key: f"case {key[1]}_settling_{key[0]}")
     if failures:
         print("\n".join(failures), file=sys.stderr)
         return 1
+    note = None if whole else (f"From `python3 benches/study.py {' '.join(studies)}`, a run of "
+                               f"{' and '.join(STUDIES[study][0] for study in studies)} alone.")
     try:
-        body = tables(results, searches, settled, folders)
+        body = tables(results, searches, settled, desense_settled, folders, kept, note)
     except StudyError as error:
         print(error, file=sys.stderr)
         return 1
     intro = " ".join(text for _, text in STUDIES.values())
-    document = (f"Generated by `make studies` (benches/study.py) from runs with the extracted core.\n\n"
-                f"# Studies\n\n{intro} Each case runs on a copy of the cells under build/study, "
+    source = ("Generated by `make studies` (benches/study.py) from runs with the extracted core." if whole else
+              "Generated by benches/study.py from runs with the extracted core, by `make studies` where a "
+              "section names no run of its own.")
+    document = (f"{source}\n\n# Studies\n\n{intro} Each case runs on a copy of the cells under build/study, "
                 f"with the signoff benches at the corners given.\n\n{body}")
     print(document, end="")
     DOCUMENT.parent.mkdir(exist_ok=True)
@@ -465,4 +610,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
