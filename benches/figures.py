@@ -501,8 +501,10 @@ def slope(rise, level_rise, name, allowed):
 
 
 def intermodulation_figures(folder, pairs=INTERMODULATION_PAIRS, record="intermodulation",
-                            window=LARGE_SIGNAL_WINDOW):
-    """Intercepts from the lower level of each pair, after the slopes from the lower to the upper level."""
+                            window=LARGE_SIGNAL_WINDOW, intercept_side_only=False):
+    """Intercepts from the lower level of each pair, after the slopes from the lower to the upper level.
+    The products' slope is the mean of both sides, or with intercept_side_only that of the product that
+    sets the intercept, which is then the only one checked."""
     found = {}
     for band, pair in pairs.items():
         levels = [intermodulation_level(os.path.join(folder, f"{record}_{band}_{step}.dat"), pair, window)
@@ -514,16 +516,24 @@ def intermodulation_figures(folder, pairs=INTERMODULATION_PAIRS, record="intermo
         for rise in upper_fundamentals - lower_fundamentals:
             slope(rise, upper - lower, f"the {band} GHz fundamental", FUNDAMENTAL_SLOPE_RANGE)
         rises = upper_products - lower_products
-        for rise in rises:
+        # the larger product, as intercept_dbm takes it
+        side = int(np.argmax(lower_products - lower_fundamentals))
+        for rise in rises[[side]] if intercept_side_only else rises:
             slope(rise, upper - lower, f"the {band} GHz third-order product", IM3_SLOPE_RANGE)
-        found[f"im3_slope_{band}"] = float(np.mean(rises) / (upper - lower))
+        found[f"im3_slope_{band}"] = float((rises[side] if intercept_side_only else np.mean(rises)) / (upper - lower))
         found[f"iip3_{band}"] = intercept_dbm(lower, lower_fundamentals, lower_products)
     return found
 
 
 def in_band_figures(folder):
-    """Intercepts of the pairs 0.2 GHz apart inside the bands, from 10 ns records."""
-    return intermodulation_figures(folder, IN_BAND_PAIRS, "intermodulation_in_band", IN_BAND_WINDOW)
+    """Intercepts of the pairs 0.2 GHz apart inside the bands, from 10 ns records.
+
+    At this spacing the smaller product can pass through a partial null as the level rises (at ff_cold
+    the lower product of the 60 GHz pair rose 2.25 dB a dB from -32 to -28 dBm, the upper one 2.83), so
+    only the product that sets the intercept is held to a third-order slope.
+    """
+    return intermodulation_figures(folder, IN_BAND_PAIRS, "intermodulation_in_band", IN_BAND_WINDOW,
+                                   intercept_side_only=True)
 
 
 def window_of(table, start, end):

@@ -78,6 +78,38 @@ def test_in_band_intercept_takes_the_larger_product(tmp_path, larger):
     assert found["iip3_24"] == pytest.approx(intercept(75.0) - 6.02, abs=0.01)
 
 
+def write_sides(folder, larger, smaller_at_upper, larger_at_upper=300.0):
+    """Both pairs at -44 and -40 dBm, with the larger product on side LARGER and each side's product
+    coefficient at -40 dBm given, so that a coefficient other than at -44 dBm bends its slope."""
+    smaller = "upper" if larger == "lower" else "lower"
+    for band, pair in figures.IN_BAND_PAIRS.items():
+        for step, level, products in ((1, -44, {larger: 300.0, smaller: 75.0}),
+                                      (2, -40, {larger: larger_at_upper, smaller: smaller_at_upper})):
+            write_pair(folder / f"intermodulation_in_band_{band}_{step}.dat", pair, level,
+                       lower_product=products["lower"], upper_product=products["upper"])
+
+
+@pytest.mark.parametrize("larger", ["lower", "upper"])
+def test_in_band_smaller_product_in_a_null_passes(tmp_path, larger):
+    # 75 falling to 30 over 4 dB is a rise of 12 - 7.96 dB, about 1 dB a dB
+    write_sides(tmp_path, larger, smaller_at_upper=30.0)
+    found = figures.in_band_figures(tmp_path)
+    assert found["iip3_24"] == pytest.approx(intercept(300.0), abs=0.01)
+    assert found["im3_slope_24"] == pytest.approx(3.0, abs=0.01)
+    # the 1 GHz bench still holds both sides
+    with pytest.raises(figures.FigureError, match="third-order product rises 1.01 dB a dB"):
+        figures.intermodulation_figures(tmp_path, figures.IN_BAND_PAIRS, "intermodulation_in_band",
+                                        figures.IN_BAND_WINDOW)
+
+
+@pytest.mark.parametrize("larger", ["lower", "upper"])
+def test_in_band_larger_product_off_third_order_fails(tmp_path, larger):
+    # 300 rising to 750 over 4 dB is a rise of 12 + 7.96 dB, about 5 dB a dB
+    write_sides(tmp_path, larger, smaller_at_upper=75.0, larger_at_upper=750.0)
+    with pytest.raises(figures.FigureError, match="third-order product rises 4.99 dB a dB"):
+        figures.in_band_figures(tmp_path)
+
+
 def test_in_band_level_missing_fails(tmp_path):
     write_in_band(tmp_path)
     (tmp_path / "intermodulation_in_band_24_2.dat").unlink()
