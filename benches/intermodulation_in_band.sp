@@ -20,8 +20,8 @@ set wr_vecnames
 set settle = 1e-9
 set record_end = 11e-9
 
-* The 24 GHz pair runs 4 dB below the intermodulation bench's levels. Its products rose 3.6 to 4.1 dB
-* a dB from -40 to -36 dBm at the slow corners and ff_cold, and 3.0 to 3.4 from -44 to -40 dBm.
+* The 24 GHz pair runs 4 dB below the intermodulation bench's levels. One of its products rose 3.6 to
+* 4.1 dB a dB from -40 to -36 dBm at the slow corners and ff_cold, and both 3.0 to 3.4 from -44 to -40.
 set step = 1
 foreach level -44 -40
   destroy all

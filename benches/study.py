@@ -75,10 +75,14 @@ STUDIES = {
                    "55 fF gains 0.5 dB more ip1db_24 but leaves S21 at that crossing below 9 dB."),
     "in_band": ("Intermodulation inside the bands",
                 "Intermodulation inside the bands runs the pairs 23.9/24.1 and 59.9/60.1 GHz beside the "
-                "intermodulation bench's 24/25 and 60/61 GHz, at the same levels and settling. The "
-                "pairs sit on a 0.1 GHz grid, so each record holds 10 ns, and no product of order 7 or "
-                "less of a pair lands on a tone that we read other than its own third-order products. "
-                "Both tones of each in-band pair and their third-order products lie inside the band."),
+                "intermodulation bench's 24/25 and 60/61 GHz. Both tones of each in-band pair and their "
+                "third-order products lie inside the band. The pairs sit on a 0.1 GHz grid, so each "
+                "record holds 10 ns, and no product of order 7 or less of a pair lands on a tone that we "
+                "read other than its own third-order products. The records settle as the bench's do, and "
+                "the 60 GHz pair runs at the bench's levels. The 24 GHz pair runs 4 dB lower, at -44 and "
+                "-40 dBm, as its products rise faster than third order above -40 dBm. At this spacing the "
+                "smaller product of a pair can pass through a partial null, so only the larger one, which "
+                "sets the intercept, must rise 2.5 to 3.5 dB for each dB, and its slope is the one given."),
     "settling": ("Settling of the large-signal readings",
                  "Settling of the large-signal readings holds one 24 GHz tone at the compression "
                  "bench's ip1db_24 of the 60 fF case for 100 ns. It gives the gain drop over the "
