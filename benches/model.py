@@ -245,21 +245,24 @@ def standby_parameters(folder):
     return parameters
 
 
+def record_tones(path, frequencies, columns):
+    """Complex amplitude of each named column at each frequency, over the record's last 1 ns."""
+    try:
+        table = read_table(path, ("time", *columns))
+        check_uniform(table["time"], max(frequencies), LARGE_SIGNAL_WINDOW)
+    except FigureError as error:
+        raise BenchError(f"{path}: {error}") from error
+    return [tone_amplitudes(table["time"], table[name], frequencies, LARGE_SIGNAL_WINDOW) for name in columns]
+
+
 def record_gains(folder, record, driven, watched, prefix=""):
     """Incident wave of the driven tone at rfin, and the chain's and stage 1's gains at the watched tone,
     in dB, in one record.
 
     The incident wave is half the source EMF. Stage 1's gain runs to the collector node c1_edge.
     """
-    path = Path(folder) / f"{prefix}chain_{record}.dat"
-    frequencies = (driven, watched)
-    try:
-        table = read_table(path, ("time", "rfout", "source", "c1"))
-        check_uniform(table["time"], max(frequencies), LARGE_SIGNAL_WINDOW)
-    except FigureError as error:
-        raise BenchError(f"{path}: {error}") from error
-    rfout, source, collector = (tone_amplitudes(table["time"], table[name], frequencies, LARGE_SIGNAL_WINDOW)
-                                for name in ("rfout", "source", "c1"))
+    rfout, source, collector = record_tones(Path(folder) / f"{prefix}chain_{record}.dat", (driven, watched),
+                                            ("rfout", "source", "c1"))
     return float(abs(source[0])) / 2, tone_gain_db(rfout[1], source[1]), tone_gain_db(collector[1], source[1])
 
 
@@ -294,14 +297,8 @@ def injection_rungs(folder, tone, prefix=""):
     """(collector node amplitude, stage 2 drop) of each rung of stage 2's own ladder, with stage 2 driven
     from the collector node and stage 1 quiet."""
     def gain(record):
-        path = Path(folder) / f"{prefix}injection_{tone / 1e9:g}_{record}.dat"
-        try:
-            table = read_table(path, ("time", "rfout", "c1"))
-            check_uniform(table["time"], tone, LARGE_SIGNAL_WINDOW)
-        except FigureError as error:
-            raise BenchError(f"{path}: {error}") from error
-        rfout, collector = (tone_amplitudes(table["time"], table[name], (tone,), LARGE_SIGNAL_WINDOW)[0]
-                            for name in ("rfout", "c1"))
+        (rfout,), (collector,) = record_tones(Path(folder) / f"{prefix}injection_{tone / 1e9:g}_{record}.dat",
+                                              (tone,), ("rfout", "c1"))
         return float(abs(collector)), tone_gain_db(rfout, collector)
 
     _, reference = gain("reference")
@@ -316,14 +313,8 @@ def injection_rungs(folder, tone, prefix=""):
 
 def collector_wave(folder, tone, prefix=""):
     """Collector node amplitude per volt of incident wave at rfin, from the chain's reference record."""
-    path = Path(folder) / f"{prefix}chain_reference.dat"
-    try:
-        table = read_table(path, ("time", "source", "c1"))
-        check_uniform(table["time"], tone, LARGE_SIGNAL_WINDOW)
-    except FigureError as error:
-        raise BenchError(f"{path}: {error}") from error
-    source, collector = (tone_amplitudes(table["time"], table[name], (tone,), LARGE_SIGNAL_WINDOW)[0]
-                         for name in ("source", "c1"))
+    (source,), (collector,) = record_tones(Path(folder) / f"{prefix}chain_reference.dat", (tone,),
+                                           ("source", "c1"))
     return float(abs(collector) / (abs(source) / 2))
 
 
