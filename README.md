@@ -74,11 +74,14 @@ From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the dr
 | ip1db_24_goal (stretch) | ≥ -20 | dBm | extracted | ss_cold | -24.8 |
 | ip1db_60_goal (stretch) | ≥ -20 | dBm | extracted | ss_cold | -19.53 |
 | model_gain_own | ≥ 9 | dB | model | ss_hot | 13.87 |
-| model_gain_24_lp | ≤ 1 | dB | model against extracted | ss_hot | 0.0199 |
-| model_compression_24 | ≤ 1 | dB | model against extracted | tt | 0.2652 |
+| model_gain_24_lp | ≤ 1 | dB | model against extracted | ss_cold | 0.0001 |
+| model_compression_24 | ≤ 1 | dB | model against extracted | ff_cold | 0.7716 |
+| model_compression_61 | ≤ 1 | dB | model against extracted | ss_cold | 0.2441 |
+| model_compression_24_lp | ≤ 1 | dB | model against extracted | ff_cold | 0.796 |
+| model_compression_61_lp | ≤ 1 | dB | model against extracted | ss_cold | 0.3405 |
 | standby_current | ≤ 1000 | nA | extracted | ff_cold temp=85 vdd=1.6 | 86.61 |
 | standby_stages | ≤ 1000 | nA | extracted | ss_hot | 2.588 |
-| wakeup | ≤ 200 | ns | extracted | ss_cold | 126.8 |
+| wakeup | ≤ 200 | ns | extracted | ss_cold | 137.7 |
 | bias_stage1_lp | ≥ 0.95 and ≤ 1.05 |  | extracted | tt | 1.017 |
 | bias_stage2_lp | ≥ 0.95 and ≤ 1.05 |  | extracted | tt | 1.017 |
 | s21_min_lp | ≥ 6 | dB | extracted | ss_hot | 6.285 |
@@ -147,9 +150,9 @@ doc/studies.md, `make retune` runs the search over the load tanks into doc/retun
 plots, `make coils` rewrites its coil table and `make datasheet` rewrites its result, S22,
 large-signal, model and mode tables and the results above from the last signoff run. `make views`
 writes a Touchstone file of lna2460 at each corner into build/views. `bash .ci/run` is what CI runs.
-It took 1253 s on 8 cores in a fresh clone, most of it in the two `signoff run` calls, where the
-model bench under its planted fault runs the four corners one after another (the faults took 703 s
-of it).
+It took 1610 s on 8 cores in a fresh clone, while a study run took three of the cores, most of it
+in the rows of `signoff run signoff/lna2460.toml` (1484 s), where the four compression benches
+each run their ladders at every corner. The faults took 14 s.
 
 ## Layout of the project
 
