@@ -140,7 +140,9 @@ tests/test_layout.py keeps both equal to the printout and every route within its
 targets build the core first, and no GDS is committed. `make sim` prints the main benches at
 typical, `make studies` runs the study sweeps into doc/studies.md, `make retune` runs the search
 over the load tanks into doc/retune.md and `make crossed` runs the crossed corners into
-doc/crossed.md. `make plots` redraws the datasheet's plots, `make coils` rewrites its coil table and
+doc/crossed.md. The whole of `make studies` took 2677 s on its three workers. `make in_band` reruns
+only the study of intermodulation inside the bands (234 s), and `make studies STUDIES="..."` the
+studies named, while doc/studies.md keeps the other sections as they stand. `make plots` redraws the datasheet's plots, `make coils` rewrites its coil table and
 `make datasheet` rewrites its result, S22, large-signal, model and mode tables and the results above
 from the last signoff run. `make views` writes a Touchstone file of lna2460 at each corner into
 build/views. `bash .ci/run` is what CI runs. It took 1253 s on 8 cores in a fresh clone, most of it

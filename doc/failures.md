@@ -252,3 +252,14 @@ benches/runner.py took the first line that signoff sim prints as the run's figur
 at table, such as standby_current, makes signoff print the lines of its temperature and supply
 points ahead of the corner's own line, so `make crossed` refused the standby runs. The runner now
 skips those lines and reads the corner's own, and its tests cover the order.
+
+## In-band intermodulation off third order at -36 dBm
+
+The first in-band study ran the 23.9/24.1 GHz pair at the intermodulation bench's -40 and -36 dBm,
+and its figures stopped at ss_cold, ss_hot and ff_cold, where one product rose by 3.9, 4.1 and 3.6 dB
+for each dB. One-off ladders of the pair from -48 to -36 dBm with the extracted core showed both
+products rising by 3.0 to 3.4 dB for each dB up to -40 dBm, and the intercept from -44 dBm within
+0.15 dB of the one from -48 dBm. The pair now runs at -44 and -40 dBm. In the same run the 59.9/60.1
+GHz pair's smaller product at ff_cold rose by only 2.25 dB for each dB from -32 to -28 dBm, while
+the larger one, which sets the intercept, rose by 2.83. At 0.2 GHz spacing one product can pass
+through a partial null, so the in-band figures hold only the larger product to a third-order slope.
