@@ -474,13 +474,18 @@ of slow HBTs and fast passives at 85 C, which is why the block is 60 fF.
      - The rows and the datasheet name both figures for their 1 GHz spacing, and an in-band pair
        runs as a make target.
      - The in-band intermodulation study in doc/studies.md at every corner, which the datasheet
-       gives beside the rows.
+       gives beside the rows. The 23.9/24.1 GHz pair reads 2.5 to 4.1 dB above iip3_24. The
+       59.9/60.1 GHz pair reads -10.27 dBm at ss_cold, 0.6 dB below iip3_60 there and below its
+       -10 dBm minimum, which no row holds for the in-band pair.
    * - J3
      - The desense figures are read while the blocker's own settling still moves them.
      - minor
      - The settling study holds each desense figure at its level for 100 ns.
      - The desense settling study in doc/studies.md at every corner, which the datasheet gives
-       beside the rows.
+       beside the rows. The settled levels are estimates from the drop after 100 ns and the slope
+       of the drop at the bench's level. The cross-band figures settle up to 0.6 dB lower than the
+       benches read (desense_24_by_60 at ss_hot), so the rows are not conservative everywhere, and
+       every settled estimate still holds its row.
    * - J4
      - Wake-up was timed with iref kept on through standby, a state that the standby-current row
        does not allow.

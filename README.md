@@ -146,10 +146,13 @@ tests/test_layout.py keeps both equal to the printout and every route within its
 rating at both currents. The signoff targets build the core first, and no GDS is committed.
 `make sim` prints the main benches at typical, `make studies` runs the study sweeps into
 doc/studies.md, `make retune` runs the search over the load tanks into doc/retune.md and
-`make crossed` runs the crossed corners into doc/crossed.md. `make plots` redraws the datasheet's
-plots, `make coils` rewrites its coil table and `make datasheet` rewrites its result, S22,
-large-signal, model and mode tables and the results above from the last signoff run. `make views`
-writes a Touchstone file of lna2460 at each corner into build/views. `bash .ci/run` is what CI runs.
+`make crossed` runs the crossed corners into doc/crossed.md. The whole of `make studies` took 2677 s
+on its three workers. `make in_band` reruns only the study of intermodulation inside the bands
+(234 s), and `make studies STUDIES="..."` the studies named, while doc/studies.md keeps the other
+sections as they stand. `make plots` redraws the datasheet's plots, `make coils` rewrites its coil
+table and `make datasheet` rewrites its result, S22, large-signal, model and mode tables and the
+results above from the last signoff run. `make views` writes a Touchstone file of lna2460 at each
+corner into build/views. `bash .ci/run` is what CI runs.
 It took 1610 s on 8 cores in a fresh clone, while a study run took three of the cores, most of it
 in the rows of `signoff run signoff/lna2460.toml` (1484 s), where the four compression benches
 each run their ladders at every corner. The faults took 14 s.
