@@ -153,9 +153,9 @@ sections as they stand. `make plots` redraws the datasheet's plots, `make coils`
 table and `make datasheet` rewrites its result, S22, large-signal, model and mode tables and the
 results above from the last signoff run. `make views` writes a Touchstone file of lna2460 at each
 corner into build/views. `bash .ci/run` is what CI runs.
-It took 1610 s on 8 cores in a fresh clone, while a study run took three of the cores, most of it
-in the rows of `signoff run signoff/lna2460.toml` (1484 s), where the four compression benches
-each run their ladders at every corner. The faults took 14 s.
+It took 1078 s on 8 cores in a fresh clone with an empty HOME, most of it in the rows of
+`signoff run signoff/lna2460.toml` (943 s), where the four compression benches each run their
+ladders at every corner. The faults took 17 s.
 
 ## Layout of the project
 
