@@ -488,7 +488,8 @@ The large-signal runs read each stage in place in the whole chain, stage 1 from 
 collector node c1_edge and stage 2 from there to rfout, so each sees the impedances and the shared
 bias that the chain gives it. The cut that the bench first used, at c1_edge with 50 ohm ports, put
 stage 1's 61 GHz 1 dB point near -5 dBm against -16 dBm in place, and left the model's low-power
-61 GHz point 1.5 dB from the chain's at tt even with levels set at each corner (Design failures). In each mode and at 24 and 61 GHz a ladder drives rfin in 6 dB rungs
+61 GHz point 1.5 dB from the chain's at tt even with levels set at each corner, in `signoff sim`
+runs of the compression benches with the extracted core (Design failures). In each mode and at 24 and 61 GHz a ladder drives rfin in 6 dB rungs
 from below both stages' 1 dB points, halves the bracket around each stage's fall down to 1.5 dB and
 climbs until both have fallen. Each record settles for 1.5 ns and is read over the next 1 ns, as the
 chain's search is. Stage 2's wave is the rfin wave times stage 1's gain factor and the small-signal

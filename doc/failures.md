@@ -260,8 +260,9 @@ skips those lines and reads the corner's own, and its tests cover the order.
 ## The cut stages missed the chain's compression
 
 The model's stage fits came from the chain cut at the stage 1 collector node, with 50 ohm ports, and
-from levels set at tt. With levels set from a ladder at each corner the fits became sound, but the
-model's low-power 61 GHz point still read 1.5 dB below the chain's at tt, and the chain's low-power
+from levels set at tt. The figures here come from `signoff sim` runs of the compression benches and
+one-off decks, all with the extracted core. With levels set from a ladder at each corner the fits
+became sound, but the model's low-power 61 GHz point still read 1.5 dB below the chain's at tt, and the chain's low-power
 24 GHz point at ss_cold, -22.7 dBm, lay where the cut stages together fell by under 0.5 dB. In the cut,
 stage 1 drives 50 ohm instead of the load tank and stage 2, so its 61 GHz 1 dB point sat near -5 dBm
 against -16 dBm in place, and stage 2 driven alone fell more slowly than in the chain, where stage 1's
@@ -272,7 +273,8 @@ each stage in place, stage 1 to c1_edge and stage 2 from there to rfout.
 
 In low power at ff_cold stage 1 falls by 23 dB between -10.5 and 0 dBm at 24 GHz, so the wave into
 stage 2 shrinks while stage 2's own gain still falls, and the fit put stage 2's 1 dB point at a
-tenth of its true wave. The model's low-power ip1db_24 read -25.6 dBm against -9.6 dBm. Stage 2 now
+tenth of its true wave. The model's low-power ip1db_24 read -25.6 dBm against -9.6 dBm (model
+against the extracted chain, from records of a `signoff sim` run of model_compression_61_lp). Stage 2 now
 counts only the rungs where its wave still grows, and where it has not fallen by then a second deck
 drives it alone from c1_edge.
 
@@ -280,12 +282,14 @@ drives it alone from c1_edge.
 
 Each stage first had one shape, fitted at 24 GHz. In low power stage 1 falls off a cliff at 24 GHz
 and softly at 61 GHz, so the 61 GHz limiter took the cliff's shape and fell too late, and the model's
-low-power ip1db_61 read 2.2 dB above the chain's at ss_hot and 1.2 dB at ss_cold. Each stage now has
-a shape at 24 and at 60 GHz, and the errors there are 0.01 and 0.34 dB.
+low-power ip1db_61 read 2.2 dB above the chain's at ss_hot and 1.2 dB at ss_cold (`signoff sim` of
+model_compression_61_lp, model against the extracted chain). Each stage now has a shape at 24 and at
+60 GHz, and the errors there are 0.01 and 0.34 dB in the main run of `signoff run`.
 
 ## The rung past the 1 dB point set the shape
 
-At ff_cold at full power stage 1 falls by 0.2 to 0.3 dB from -20 dBm, rises by 0.3 dB at -14 dBm and
+At ff_cold at full power stage 1 in the extracted chain (`signoff sim` of model_compression_24)
+falls by 0.2 to 0.3 dB from -20 dBm, rises by 0.3 dB at -14 dBm and
 falls by 2.1 dB at -11 dBm. With that last rung in the least squares the shape went past the range's
 sharp end and the bench refused the fit. The rungs past the 1 dB point now set only where the point
 lies, and the shape follows the rungs below it.
