@@ -59,7 +59,6 @@ STANDBY_BIAS_FIGURES = ("ic1_standby_pa", "ic2_standby_pa")
 # Each model band's tone, on the 1 GHz grid of the records.
 TONE_HZ = {24: 24e9, 60: 61e9, 40: 41e9}
 PILOT_HZ = 24e9
-STAGES = ("stage1", "stage2")
 MODES = {"": "full power", LOW_POWER: "low power"}
 # A strong tone in another band counts this many times in a stage's drive, as in model/lna2460.sv.
 CROSS_WEIGHT = 2.0
