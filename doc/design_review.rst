@@ -531,3 +531,19 @@ of slow HBTs and fast passives at 85 C, which is why the block is 60 fF.
      - Each compression comparison is its own bench, and the fault's model entry runs the model
        bench, which fits no compression and takes a few seconds a corner.
      - CI in a fresh clone, with its time in the README.
+
+.. list-table:: Found in the low-power claims
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Low-power minimums read as holding over all conditions. S21 in low power fails at ff, 85 C,
+       and at ss_hot with 350 uA into iref.
+     - minor
+     - The Modes section names where they hold.
+     - None, words only.

@@ -141,11 +141,11 @@ the same netlist as the function row above and reads the same at every corner. m
 with the corner because its least value sits at 1 GHz, the low edge of the range, where the input
 and output networks alone set it. The sparam bench also prints mu_min_above_10_ghz, which shows the
 amplifier itself and reads 1.119 at worst (ss_cold, from the sparam runs of the same signoff run).
-`make crossed` runs the short benches once more at six crossings of process, supply, temperature
-and passives that the four corners leave out (Crossed corners), with the extracted core, and every
-row that gates holds there. The nearest are S21 at 9.53 dB at 23.5 GHz with slow HBTs, fast passives,
-1.4 V and 85 C, and mu_ground at 1.027 with fast HBTs, slow passives, 1.6 V and -40 C. The balance
-stretch row is missed at one crossing, fast at 1.4 V and 85 C, by 0.19 dB.
+`make crossed` runs the short benches once more at six crossings of process, supply, temperature and
+passives that the four corners leave out (Crossed corners), with the extracted core but no low-power
+bench (Modes), and every row that gates holds there. The nearest are S21 at 9.53 dB at 23.5 GHz with
+slow HBTs, fast passives, 1.4 V and 85 C, and mu_ground at 1.027 with fast HBTs, slow passives,
+1.6 V and -40 C. The balance stretch row is missed at one crossing, fast at 1.4 V and 85 C, by 0.19 dB.
 
 The resonator rows hold the series resonance of each notch and load trap, in place with its route,
 inside a window that takes in the four corners with about 2.5% to spare. A unit slip in one notch
@@ -342,7 +342,10 @@ Vbe loop. At full power an NMOS holds the far end of the base resistor at vss. T
 networks stay as tuned for full current, so gain falls and noise rises. The
 low-power rows (names ending in _lp in the results table) are the datasheet's low-power minimums,
 set from the first low-power run with the extracted core at its worst corner and rounded to the
-whole dB on the side of the limit. The specification's rows apply to the on state.
+whole dB on the side of the limit. They hold at the four corners with the bench's 360 to 364 uA
+into iref (Current budget). With fast transistors at 85 C, S21 in low power fails its 6 dB minimum
+at every supply, and with 350 uA into iref it also fails at ss_hot, as does NF in low power there.
+The specification's rows apply to the on state.
 
 The standby rows hold the vcc pin current with iref off (the bench sets its source to 0 A and its
 50 kOhm to 1 TOhm, which leaves the pin open) at the four combinations of -40 and 85 C and 1.4 and 1.6 V at every corner, the larger of
