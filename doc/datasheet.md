@@ -342,10 +342,10 @@ Vbe loop. At full power an NMOS holds the far end of the base resistor at vss. T
 networks stay as tuned for full current, so gain falls and noise rises. The
 low-power rows (names ending in _lp in the results table) are the datasheet's low-power minimums,
 set from the first low-power run with the extracted core at its worst corner and rounded to the
-whole dB on the side of the limit. They hold at the four corners with the bench's 360 to 364 uA
-into iref (Current budget). With fast transistors at 85 C, S21 in low power fails its 6 dB minimum
-at every supply, and with 350 uA into iref it also fails at ss_hot, as does NF in low power there.
-The specification's rows apply to the on state.
+whole dB on the side of the limit. They hold at the four corners with the bench's reference, which
+puts a little more than 350 uA into iref (Current budget). With fast transistors at 85 C, S21 in
+low power fails its 6 dB minimum at every supply, and with 350 uA into iref it also fails at
+ss_hot, as does NF in low power there. The specification's rows apply to the on state.
 
 The standby rows hold the vcc pin current with iref off (the bench sets its source to 0 A and its
 50 kOhm to 1 TOhm, which leaves the pin open) at the four combinations of -40 and 85 C and 1.4 and 1.6 V at every corner, the larger of
