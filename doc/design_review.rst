@@ -547,3 +547,20 @@ of slow HBTs and fast passives at 85 C, which is why the block is 60 fF.
      - minor
      - The Modes section names where they hold.
      - None, words only.
+
+.. list-table:: Found in the wide-line spacing
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Each stage's cascode node bar stood 0.23 um from the CE emitter strip, under M2.e, and the
+       kit's deck passed it.
+     - serious
+     - The bar starts 0.24 um above the strip.
+     - tests/test_spacing.py runs M1.e, M1.f, Mn.e and Mn.f unshielded on the drawn core, and finds
+       both places in the planted tests/faults/node_bar_space.patch.

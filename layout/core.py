@@ -257,7 +257,8 @@ def stage(sheet, number, x):
     sheet.place(npn, 0.0, PITCH, centre=(NPN10_CENTRE, 0.0))
 
     # cascode node, CE collector bar up to the CB emitter strip
-    sheet.rect("Metal2", -9.25, 1.0, 9.25, PITCH - 0.7)
+    # The bar starts 0.24 um above the CE emitter strip, since both are wide and M2.e holds.
+    sheet.rect("Metal2", -9.25, 1.01, 9.25, PITCH - 0.7)
     collector_cuts = sheet.vias("Via1", -9.0, 9.0, 1.24, 0.41)
     node = sheet.route("node" + n, "internal", ROUTE_OHMS, STAGE_MA, PITCH - 1.24, LARGE_SIGNAL_MA)
     node.cuts({"Via1": collector_cuts})

@@ -102,11 +102,13 @@ rules for integrating the block are in the lna2460 datasheet. Every row runs on 
 the main run, `signoff run signoff/lna2460.toml`, lna_core is the netlist that signoff extracts
 from build/gds/lna_core.gds, and the networks around it (coils, matching, notches and loads, which
 are never drawn) are schematic. The core's own run, `signoff run signoff/lna2460_core.toml`, checks
-DRC (the kit's KLayout deck), LVS (Magic and netgen) and extraction. It catches the planted
-unconnected emitter in LVS and runs the main function with the extracted core at every corner. The
-standby and low-power rows run in the main run, and the planted standby switch wired to the wrong
-side of its inverter, made in the cell and the layout script alike, is caught there by the row on
-the stage currents in standby.
+DRC (the kit's KLayout deck), LVS (Magic and netgen) and extraction. The kit's deck passes two wide
+lines that stand too close together, so layout/spacing.py runs the kit's wide-line spacing rules
+without shielding and tests/test_spacing.py holds the drawn core to them. The core's run catches the
+planted unconnected emitter in LVS and runs the main function with the extracted core at every
+corner. The standby and low-power rows run in the main run, and the planted standby switch wired to
+the wrong side of its inverter, made in the cell and the layout script alike, is caught there by the
+row on the stage currents in standby.
 
 ## Model
 
@@ -164,7 +166,7 @@ ladders at every corner. The faults took 17 s.
 | cells/ | one subcircuit a file, with the top level lna2460.sp |
 | benches/ | ngspice decks, one analysis each, and the control snippets that the large-signal decks share (tone_level.sp, tone_gain.sp, bisection.sp, ladder.sp). figures.py turns their data into figures and runner.py runs one bench through signoff. study.py runs the study sweeps, retune.py the load search, crossed.py the crossed corners, views.py the Touchstone files, and model.py with its decks (model_*.sp) runs the model bench and the four compression benches |
 | model/ | lna2460.sv, the real-number model |
-| layout/ | core.py, which draws lna_core, wires.py, which rates its routes, and picture.py, which draws doc/core.png |
+| layout/ | core.py, which draws lna_core, wires.py, which rates its routes, spacing.py, which checks its wide-line spacing, and picture.py, which draws doc/core.png |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | pytest cases and the model's Icarus bench, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design failures, study, retune and crossed-corner results, plots, the picture of the core, and the scripts that write the datasheet's tables and plots and the results above |

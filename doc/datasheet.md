@@ -136,16 +136,19 @@ Mismatch, 20 fixed seeds at tt:
 <!-- end of results -->
 
 The core's configuration, `signoff run signoff/lna2460_core.toml`, checks DRC, LVS and extraction of
-lna_core and ends SIGNOFF PASS. Its one row, the main function with the extracted core, simulates
-the same netlist as the function row above and reads the same at every corner. mu_min does not move
-with the corner because its least value sits at 1 GHz, the low edge of the range, where the input
-and output networks alone set it. The sparam bench also prints mu_min_above_10_ghz, which shows the
-amplifier itself and reads 1.119 at worst (ss_cold, from the sparam runs of the same signoff run).
-`make crossed` runs the short benches once more at six crossings of process, supply, temperature and
-passives that the four corners leave out (Crossed corners), with the extracted core but no low-power
-bench (Modes), and every row that gates holds there. The nearest are S21 at 9.53 dB at 23.5 GHz with
-slow HBTs, fast passives, 1.4 V and 85 C, and mu_ground at 1.027 with fast HBTs, slow passives,
-1.6 V and -40 C. The balance stretch row is missed at one crossing, fast at 1.4 V and 85 C, by 0.19 dB.
+lna_core and ends SIGNOFF PASS. Its DRC is the kit's deck, which checks the wide-line spacing rules
+M1.e, M1.f, Mn.e and Mn.f shielded and so passes two wide lines too close together. The drawn core
+also holds them unshielded in tests/test_spacing.py. The core's one row, the main function with the
+extracted core, simulates the same netlist as the function row above and reads the same at every
+corner. mu_min does not move with the corner because its least value sits at 1 GHz, the low edge of
+the range, where the input and output networks alone set it. The sparam bench also prints
+mu_min_above_10_ghz, which shows the amplifier itself and reads 1.119 at worst (ss_cold, from the
+sparam runs of the same signoff run). `make crossed` runs the short benches once more at six
+crossings of process, supply, temperature and passives that the four corners leave out (Crossed
+corners), with the extracted core but no low-power bench (Modes), and every row that gates holds
+there. The nearest are S21 at 9.53 dB at 23.5 GHz with slow HBTs, fast passives, 1.4 V and 85 C, and
+mu_ground at 1.027 with fast HBTs, slow passives, 1.6 V and -40 C. The balance stretch row is missed
+at one crossing, fast at 1.4 V and 85 C, by 0.19 dB.
 
 The resonator rows hold the series resonance of each notch and load trap, in place with its route,
 inside a window that takes in the four corners with about 2.5% to spare. A unit slip in one notch

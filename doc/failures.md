@@ -311,3 +311,12 @@ products rising by 3.0 to 3.4 dB for each dB up to -40 dBm, and the intercept fr
 GHz pair's smaller product at ff_cold rose by only 2.25 dB for each dB from -32 to -28 dBm, while
 the larger one, which sets the intercept, rose by 2.83. At 0.2 GHz spacing one product can pass
 through a partial null, so the in-band figures hold only the larger product to a third-order slope.
+
+## The node bar stood 0.23 um from the emitter strip
+
+Each stage's cascode node bar on Metal2 started 0.23 um above the CE device's emitter strip. Both
+are wider than 0.39 um and run side by side for 18.5 um, so rule M2.e asks 0.24 um. The kit's deck,
+and with it signoff's DRC, passed the core, because it checks M2.e as a shielded separation between
+the metal and its wide part, where each wide line's own copy hides the edge that faces its
+neighbour. The bar now starts 0.24 um above the strip, and layout/spacing.py runs the wide-line
+rules without shielding.
