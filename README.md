@@ -36,26 +36,26 @@ From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the dr
 | Row | Limit | Unit | Source | Worst at | Value |
 |---|---|---|---|---|---|
 | function_tt | ≥ 0 | dB | extracted | tt | 7.85 |
-| function | ≥ 0 | dB | extracted | ss_hot | 3.822 |
-| s21_min | ≥ 9 | dB | extracted | ss_hot | 12.07 |
+| function | ≥ 0 | dB | extracted | ss_hot | 3.809 |
+| s21_min | ≥ 9 | dB | extracted | ss_hot | 12.06 |
 | rejection | ≥ 20 | dB | extracted | ff_cold | 35.77 |
 | nf_max | ≤ 7 | dB | extracted | ss_hot | 5.556 |
-| s11_max | ≤ -7 | dB | extracted | ff_cold | -10.03 |
+| s11_max | ≤ -7 | dB | extracted | ff_cold | -10.04 |
 | supply_lf | ≤ -20 | dB | extracted | tt | -47.21 |
-| supply_band | ≤ -15 | dB | extracted | tt | -32.01 |
+| supply_band | ≤ -15 | dB | extracted | tt | -32.02 |
 | power | ≤ 24 | mW | extracted | tt | 11.53 |
 | mu_min | ≥ 1 |  | extracted | tt | 1.078 |
-| s21_mismatch | ≥ 9 | dB | extracted | tt sample 17 | 14.27 |
+| s21_mismatch | ≥ 9 | dB | extracted | tt sample 17 | 14.26 |
 | rejection_mismatch | ≥ 20 | dB | extracted | tt sample 3 | 41.31 |
-| s11_mismatch | ≤ -7 | dB | extracted | tt sample 10 | -10.21 |
+| s11_mismatch | ≤ -7 | dB | extracted | tt sample 10 | -10.22 |
 | mu_mismatch | ≥ 1 |  | extracted | tt sample 1 | 1.078 |
 | nf_mismatch | ≤ 7 | dB | extracted | tt sample 20 | 3.885 |
-| model_gain_24 | ≤ 1 | dB | model against extracted | tt | 0.0001 |
+| model_gain_24 | ≤ 1 | dB | model against extracted | ss_cold | 0.0001 |
 | rejection_30 (stretch) | ≥ 30 | dB | extracted | ff_cold | 35.77 |
-| balance (stretch) | ≤ 2 | dB | extracted | tt | 1.017 |
+| balance (stretch) | ≤ 2 | dB | extracted | tt | 1.005 |
 | bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | extracted | ss_hot | 0.9876 |
 | bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | extracted | ss_hot | 0.9874 |
-| rejection_typical | ≥ 35 | dB | extracted | tt | 41.83 |
+| rejection_typical | ≥ 35 | dB | extracted | tt | 41.84 |
 | cb_base_ripple | ≤ -25 | dB | extracted | ff_cold | -38.78 |
 | mu_ground | ≥ 1 |  | extracted | ff_cold | 1.069 |
 | ringing | ≤ 0.1 |  | extracted | ff_cold | 0.0032 |
@@ -65,32 +65,32 @@ From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the dr
 | trap1_resonance | ≥ 37.5 and ≤ 43.5 | GHz | extracted | ss_hot | 38.53 |
 | trap2_resonance | ≥ 29.5 and ≤ 34 | GHz | extracted | ss_hot | 30.27 |
 | ip1db_24 | ≥ -25 | dBm | extracted | ss_cold | -24.8 |
-| ip1db_60 | ≥ -20 | dBm | extracted | ss_cold | -19.53 |
+| ip1db_60 | ≥ -20 | dBm | extracted | ss_cold | -19.52 |
 | iip3_24 | ≥ -18 | dBm | extracted | ss_cold | -17.59 |
-| iip3_60 | ≥ -10 | dBm | extracted | ss_cold | -9.668 |
+| iip3_60 | ≥ -10 | dBm | extracted | ss_cold | -9.653 |
 | desense_24_by_60 | ≥ -24 | dBm | extracted | ff_cold | -23.69 |
 | desense_60_by_24 | ≥ -29 | dBm | extracted | ss_cold | -28.18 |
-| desense_by_40 | ≥ -15 | dBm | extracted | ff_cold | -14.83 |
+| desense_by_40 | ≥ -15 | dBm | extracted | ff_cold | -14.84 |
 | ip1db_24_goal (stretch) | ≥ -20 | dBm | extracted | ss_cold | -24.8 |
-| ip1db_60_goal (stretch) | ≥ -20 | dBm | extracted | ss_cold | -19.53 |
+| ip1db_60_goal (stretch) | ≥ -20 | dBm | extracted | ss_cold | -19.52 |
 | model_gain_own | ≥ 9 | dB | model | ss_hot | 13.87 |
 | model_gain_24_lp | ≤ 1 | dB | model against extracted | ss_cold | 0.0001 |
-| model_compression_24 | ≤ 1 | dB | model against extracted | ff_cold | 0.7716 |
-| model_compression_61 | ≤ 1 | dB | model against extracted | ss_cold | 0.2441 |
-| model_compression_24_lp | ≤ 1 | dB | model against extracted | ff_cold | 0.796 |
-| model_compression_61_lp | ≤ 1 | dB | model against extracted | ss_cold | 0.3405 |
+| model_compression_24 | ≤ 1 | dB | model against extracted | ff_cold | 0.7738 |
+| model_compression_61 | ≤ 1 | dB | model against extracted | ss_cold | 0.2445 |
+| model_compression_24_lp | ≤ 1 | dB | model against extracted | ff_cold | 0.7985 |
+| model_compression_61_lp | ≤ 1 | dB | model against extracted | ss_cold | 0.355 |
 | standby_current | ≤ 1000 | nA | extracted | ff_cold temp=85 vdd=1.6 | 86.61 |
 | standby_stages | ≤ 1000 | nA | extracted | ss_hot | 2.588 |
 | wakeup | ≤ 200 | ns | extracted | ss_cold | 137.7 |
 | bias_stage1_lp | ≥ 0.95 and ≤ 1.05 |  | extracted | tt | 1.017 |
 | bias_stage2_lp | ≥ 0.95 and ≤ 1.05 |  | extracted | tt | 1.017 |
-| s21_min_lp | ≥ 6 | dB | extracted | ss_hot | 6.285 |
-| rejection_lp | ≥ 37 | dB | extracted | ff_cold | 37.43 |
+| s21_min_lp | ≥ 6 | dB | extracted | ss_hot | 6.287 |
+| rejection_lp | ≥ 37 | dB | extracted | ff_cold | 37.44 |
 | nf_max_lp | ≤ 7 | dB | extracted | ss_hot | 6.887 |
-| s11_max_lp | ≤ -9 | dB | extracted | ss_hot | -9.132 |
+| s11_max_lp | ≤ -9 | dB | extracted | ss_hot | -9.13 |
 | mu_min_lp | ≥ 1 |  | extracted | tt | 1.078 |
 | supply_lf_lp | ≤ -20 | dB | extracted | tt | -46.87 |
-| supply_band_lp | ≤ -15 | dB | extracted | tt | -34.34 |
+| supply_band_lp | ≤ -15 | dB | extracted | tt | -34.36 |
 | power_lp | ≤ 6.5 | mW | extracted | tt | 6.095 |
 
 <!-- end of summary -->
@@ -155,9 +155,9 @@ sections as they stand. `make plots` redraws the datasheet's plots, `make coils`
 table and `make datasheet` rewrites its result, S22, large-signal, model and mode tables and the
 results above from the last signoff run. `make views` writes a Touchstone file of lna2460 at each
 corner into build/views. `bash .ci/run` is what CI runs.
-It took 1078 s on 8 cores in a fresh clone with an empty HOME, most of it in the rows of
-`signoff run signoff/lna2460.toml` (943 s), where the four compression benches each run their
-ladders at every corner. The faults took 17 s.
+It took 928 s on 8 cores in a fresh clone with an empty HOME, most of it in the rows of
+`signoff run signoff/lna2460.toml` (814 s), where the four compression benches each run their
+ladders at every corner. The faults took 15 s.
 
 ## Layout of the project
 

@@ -71,21 +71,21 @@ From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the dr
 | Row | Limit | Unit | Source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
 | function_tt | ≥ 0 | dB | extracted | 7.85 |  |  |  |
-| function | ≥ 0 | dB | extracted | 7.85 | 8.595 | 3.822 | 9.322 |
-| s21_min | ≥ 9 | dB | extracted | 15.9 | 16.99 | 12.07 | 16.89 |
-| rejection | ≥ 20 | dB | extracted | 41.83 | 39.76 | 40.46 | 35.77 |
+| function | ≥ 0 | dB | extracted | 7.85 | 8.583 | 3.809 | 9.322 |
+| s21_min | ≥ 9 | dB | extracted | 15.9 | 16.98 | 12.06 | 16.89 |
+| rejection | ≥ 20 | dB | extracted | 41.84 | 39.76 | 40.45 | 35.77 |
 | nf_max | ≤ 7 | dB | extracted | 3.742 | 3.434 | 5.556 | 2.571 |
-| s11_max | ≤ -7 | dB | extracted | -10.78 | -10.53 | -10.36 | -10.03 |
+| s11_max | ≤ -7 | dB | extracted | -10.79 | -10.53 | -10.36 | -10.04 |
 | supply_lf | ≤ -20 | dB | extracted | -47.21 | -47.69 | -47.44 | -47.24 |
-| supply_band | ≤ -15 | dB | extracted | -32.01 | -33.13 | -35 | -32.42 |
+| supply_band | ≤ -15 | dB | extracted | -32.02 | -33.14 | -35.01 | -32.43 |
 | power | ≤ 24 | mW | extracted | 11.53 |  |  |  |
 | mu_min | ≥ 1 |  | extracted | 1.078 | 1.078 | 1.078 | 1.078 |
-| model_gain_24 | ≤ 1 | dB | model against extracted | 0.0001 | 0.0001 | 0.0001 | 0 |
-| rejection_30 (stretch) | ≥ 30 | dB | extracted | 41.83 | 39.76 | 40.46 | 35.77 |
-| balance (stretch) | ≤ 2 | dB | extracted | 1.017 | 0.0285 | 0.9877 | 0.7695 |
+| model_gain_24 | ≤ 1 | dB | model against extracted | 0 | 0.0001 | 0.0001 | 0.0001 |
+| rejection_30 (stretch) | ≥ 30 | dB | extracted | 41.84 | 39.76 | 40.45 | 35.77 |
+| balance (stretch) | ≤ 2 | dB | extracted | 1.005 | 0.0401 | 1 | 0.7619 |
 | bias_stage1 | ≥ 0.95 and ≤ 1.05 |  | extracted | 1.01 | 1.006 | 0.9876 | 1.012 |
 | bias_stage2 | ≥ 0.95 and ≤ 1.05 |  | extracted | 1.01 | 1.005 | 0.9874 | 1.012 |
-| rejection_typical | ≥ 35 | dB | extracted | 41.83 |  |  |  |
+| rejection_typical | ≥ 35 | dB | extracted | 41.84 |  |  |  |
 | cb_base_ripple | ≤ -25 | dB | extracted | -41.5 | -41.25 | -44.77 | -38.78 |
 | mu_ground | ≥ 1 |  | extracted | 1.078 | 1.078 | 1.078 | 1.069 |
 | ringing | ≤ 0.1 |  | extracted | 0.0021 | 0.0021 | 0.0026 | 0.0032 |
@@ -95,43 +95,43 @@ From `signoff run signoff/lna2460.toml`. Netlist: lna_core extracted from the dr
 | trap1_resonance | ≥ 37.5 and ≤ 43.5 | GHz | extracted | 40.2 | 38.54 | 38.53 | 42.1 |
 | trap2_resonance | ≥ 29.5 and ≤ 34 | GHz | extracted | 31.61 | 30.27 | 30.27 | 33.16 |
 | ip1db_24 | ≥ -25 | dBm | extracted | -21.49 | -24.8 | -22.25 | -21.86 |
-| ip1db_60 | ≥ -20 | dBm | extracted | -18.81 | -19.53 | -17.02 | -18.94 |
+| ip1db_60 | ≥ -20 | dBm | extracted | -18.79 | -19.52 | -17 | -18.93 |
 | iip3_24 | ≥ -18 | dBm | extracted | -13.47 | -17.59 | -13.81 | -15.12 |
-| iip3_60 | ≥ -10 | dBm | extracted | -9.508 | -9.668 | -7.654 | -8.693 |
-| desense_24_by_60 | ≥ -24 | dBm | extracted | -22.39 | -22.61 | -19.03 | -23.69 |
-| desense_60_by_24 | ≥ -29 | dBm | extracted | -24.66 | -28.18 | -25.53 | -23.79 |
-| desense_by_40 | ≥ -15 | dBm | extracted | -13.62 | -14.21 | -12.23 | -14.83 |
+| iip3_60 | ≥ -10 | dBm | extracted | -9.493 | -9.653 | -7.644 | -8.682 |
+| desense_24_by_60 | ≥ -24 | dBm | extracted | -22.38 | -22.6 | -19.02 | -23.69 |
+| desense_60_by_24 | ≥ -29 | dBm | extracted | -24.66 | -28.18 | -25.53 | -23.8 |
+| desense_by_40 | ≥ -15 | dBm | extracted | -13.63 | -14.22 | -12.24 | -14.84 |
 | ip1db_24_goal (stretch) | ≥ -20 | dBm | extracted | -21.49 | -24.8 | -22.25 | -21.86 |
-| ip1db_60_goal (stretch) | ≥ -20 | dBm | extracted | -18.81 | -19.53 | -17.02 | -18.94 |
-| model_gain_own | ≥ 9 | dB | model | 16.85 | 17.67 | 13.87 | 18.34 |
-| model_gain_24_lp | ≤ 1 | dB | model against extracted | 0 | 0.0001 | 0 | 0.0001 |
-| model_compression_24 | ≤ 1 | dB | model against extracted | 0.5736 | 0.1142 | 0.0742 | 0.7716 |
-| model_compression_61 | ≤ 1 | dB | model against extracted | 0.1269 | 0.2441 | 0.1704 | 0.0699 |
-| model_compression_24_lp | ≤ 1 | dB | model against extracted | 0.6136 | 0.1822 | 0.2054 | 0.796 |
-| model_compression_61_lp | ≤ 1 | dB | model against extracted | 0.045 | 0.3405 | 0.0132 | 0.0524 |
+| ip1db_60_goal (stretch) | ≥ -20 | dBm | extracted | -18.79 | -19.52 | -17 | -18.93 |
+| model_gain_own | ≥ 9 | dB | model | 16.85 | 17.67 | 13.87 | 18.33 |
+| model_gain_24_lp | ≤ 1 | dB | model against extracted | 0 | 0.0001 | 0.0001 | 0 |
+| model_compression_24 | ≤ 1 | dB | model against extracted | 0.5739 | 0.1187 | 0.0715 | 0.7738 |
+| model_compression_61 | ≤ 1 | dB | model against extracted | 0.1281 | 0.2445 | 0.1707 | 0.0701 |
+| model_compression_24_lp | ≤ 1 | dB | model against extracted | 0.6095 | 0.1776 | 0.2017 | 0.7985 |
+| model_compression_61_lp | ≤ 1 | dB | model against extracted | 0.0594 | 0.355 | 0.0126 | 0.0529 |
 | standby_current | ≤ 1000 | nA | extracted | 20.62 | 4.611 | 4.611 | 86.61 |
 | standby_stages | ≤ 1000 | nA | extracted | 0.0043 | 0.003 | 2.588 | 0.0039 |
 | wakeup | ≤ 200 | ns | extracted | 114.9 | 137.7 | 119.9 | 107.5 |
 | bias_stage1_lp | ≥ 0.95 and ≤ 1.05 |  | extracted | 1.017 | 1.013 | 1.017 | 1.012 |
 | bias_stage2_lp | ≥ 0.95 and ≤ 1.05 |  | extracted | 1.017 | 1.013 | 1.017 | 1.012 |
-| s21_min_lp | ≥ 6 | dB | extracted | 9.21 | 11.88 | 6.285 | 11.15 |
-| rejection_lp | ≥ 37 | dB | extracted | 44.78 | 43.15 | 45.67 | 37.43 |
-| nf_max_lp | ≤ 7 | dB | extracted | 4.537 | 4.046 | 6.887 | 3.179 |
-| s11_max_lp | ≤ -9 | dB | extracted | -9.583 | -9.759 | -9.132 | -10.13 |
+| s21_min_lp | ≥ 6 | dB | extracted | 9.21 | 11.88 | 6.287 | 11.15 |
+| rejection_lp | ≥ 37 | dB | extracted | 44.79 | 43.15 | 45.68 | 37.44 |
+| nf_max_lp | ≤ 7 | dB | extracted | 4.538 | 4.046 | 6.887 | 3.178 |
+| s11_max_lp | ≤ -9 | dB | extracted | -9.582 | -9.758 | -9.13 | -10.13 |
 | mu_min_lp | ≥ 1 |  | extracted | 1.078 | 1.078 | 1.078 | 1.078 |
 | supply_lf_lp | ≤ -20 | dB | extracted | -46.87 | -47.47 | -47.11 | -46.95 |
-| supply_band_lp | ≤ -15 | dB | extracted | -34.34 | -35.09 | -37.11 | -34.64 |
+| supply_band_lp | ≤ -15 | dB | extracted | -34.36 | -35.09 | -37.12 | -34.65 |
 | power_lp | ≤ 6.5 | mW | extracted | 6.095 |  |  |  |
 
 Mismatch, 20 fixed seeds at tt:
 
 | Row | Limit | Unit | Source | Samples | Least | Greatest |
 |---|---|---|---|---|---|---|
-| s21_mismatch | ≥ 9 | dB | extracted | 20 | 14.27 | 16.93 |
-| rejection_mismatch | ≥ 20 | dB | extracted | 20 | 41.31 | 42.39 |
-| s11_mismatch | ≤ -7 | dB | extracted | 20 | -11.05 | -10.21 |
+| s21_mismatch | ≥ 9 | dB | extracted | 20 | 14.26 | 16.93 |
+| rejection_mismatch | ≥ 20 | dB | extracted | 20 | 41.31 | 42.4 |
+| s11_mismatch | ≤ -7 | dB | extracted | 20 | -11.05 | -10.22 |
 | mu_mismatch | ≥ 1 |  | extracted | 20 | 1.078 | 1.078 |
-| nf_mismatch | ≤ 7 | dB | extracted | 20 | 3.691 | 3.885 |
+| nf_mismatch | ≤ 7 | dB | extracted | 20 | 3.692 | 3.885 |
 
 <!-- end of results -->
 
@@ -167,7 +167,7 @@ From the sparam bench of `signoff run signoff/lna2460.toml`, with lna_core extra
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | S22, highest over 23.5 to 24.5 GHz (dB) | -10.74 | -4.782 | -4.659 | -4.899 |
-| S22, highest over 59 to 61 GHz (dB) | -7.592 | -5.799 | -5.681 | -8.171 |
+| S22, highest over 59 to 61 GHz (dB) | -7.596 | -5.802 | -5.685 | -8.172 |
 
 <!-- end of s22 -->
 
@@ -218,10 +218,10 @@ From the compression and intermodulation benches of `signoff run signoff/lna2460
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Output at 1 dB compression, 24 GHz (dBm) | -5.641 | -8.146 | -9.389 | -4.522 |
-| Output at 1 dB compression, 61 GHz (dBm) | -1.985 | -3.576 | -5.987 | 0.4294 |
-| Rise of the 24/25 GHz products, dB for each dB | 3.032 | 3.076 | 3.095 | 3.019 |
-| Rise of the 60/61 GHz products, dB for each dB | 2.96 | 3.078 | 3.343 | 2.795 |
+| Output at 1 dB compression, 24 GHz (dBm) | -5.641 | -8.147 | -9.389 | -4.523 |
+| Output at 1 dB compression, 61 GHz (dBm) | -1.981 | -3.574 | -5.987 | 0.428 |
+| Rise of the 24/25 GHz products, dB for each dB | 3.033 | 3.08 | 3.096 | 3.02 |
+| Rise of the 60/61 GHz products, dB for each dB | 2.961 | 3.079 | 3.348 | 2.794 |
 
 <!-- end of large signal -->
 
@@ -388,7 +388,7 @@ From the standby and sparam_lp benches of `signoff run signoff/lna2460.toml`, wi
 | Stage 1 current in low power (mA) | 1.849 | 1.825 | 1.841 | 1.846 |
 | Stage 2 current in low power (mA) | 1.848 | 1.824 | 1.841 | 1.845 |
 | S22 in low power, highest over 23.5 to 24.5 GHz (dB) | -10.6 | -4.755 | -4.641 | -4.84 |
-| S22 in low power, highest over 59 to 61 GHz (dB) | -7.528 | -5.726 | -5.611 | -8.342 |
+| S22 in low power, highest over 59 to 61 GHz (dB) | -7.534 | -5.73 | -5.615 | -8.344 |
 
 <!-- end of modes -->
 
@@ -474,19 +474,19 @@ From the model, model_compression_24 and model_compression_61 benches of `signof
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Gain at 60 GHz (dB) | 17.87 | 17.67 | 12.89 | 19.12 |
-| Rejection at 40 GHz (dB) | 42.79 | 40.44 | 41.27 | 37.22 |
-| NF at 24 GHz (dB) | 2.923 | 2.569 | 3.967 | 2.115 |
-| NF at 60 GHz (dB) | 3.841 | 3.449 | 5.538 | 2.496 |
+| Gain at 60 GHz (dB) | 17.86 | 17.66 | 12.88 | 19.11 |
+| Rejection at 40 GHz (dB) | 42.79 | 40.43 | 41.26 | 37.22 |
+| NF at 24 GHz (dB) | 2.923 | 2.569 | 3.966 | 2.115 |
+| NF at 60 GHz (dB) | 3.842 | 3.449 | 5.539 | 2.496 |
 | Supply transfer at 2 GHz (dB) | -47.18 | -47.72 | -47.44 | -47.11 |
-| Supply transfer at 24 GHz (dB) | -41.38 | -41.57 | -45.11 | -38.4 |
-| Supply transfer at 60 GHz (dB) | -32.88 | -33.16 | -35.01 | -34.89 |
-| Input 1 dB compression at 24 GHz (dBm) | -20.19 | -24.29 | -22.06 | -19.73 |
+| Supply transfer at 24 GHz (dB) | -41.38 | -41.58 | -45.11 | -38.41 |
+| Supply transfer at 60 GHz (dB) | -32.89 | -33.17 | -35.02 | -34.89 |
+| Input 1 dB compression at 24 GHz (dBm) | -20.19 | -24.28 | -22.06 | -19.72 |
 | The same for the chain after 1.5 ns to settle (dBm) | -20.76 | -24.4 | -22.14 | -20.5 |
-| Error of the model's point (dB) | 0.5736 | 0.1142 | 0.0742 | 0.7716 |
-| Input 1 dB compression at 61 GHz (dBm) | -18.92 | -19.26 | -16.84 | -19.03 |
-| The same for the chain after 1.5 ns to settle (dBm) | -18.79 | -19.51 | -17.01 | -18.96 |
-| Error of the model's point (dB) | 0.1269 | 0.2441 | 0.1704 | 0.0699 |
+| Error of the model's point (dB) | 0.5739 | 0.1187 | 0.0715 | 0.7738 |
+| Input 1 dB compression at 61 GHz (dBm) | -18.9 | -19.25 | -16.83 | -19.02 |
+| The same for the chain after 1.5 ns to settle (dBm) | -18.78 | -19.49 | -17 | -18.95 |
+| Error of the model's point (dB) | 0.1281 | 0.2445 | 0.1707 | 0.0701 |
 
 <!-- end of model -->
 
@@ -529,22 +529,22 @@ From the model, model_compression_24_lp and model_compression_61_lp benches of `
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Gain at 24 GHz in low power (dB) | 10.15 | 12.08 | 6.473 | 12.61 |
-| The same for the chain (dB) | 10.15 | 12.08 | 6.473 | 12.61 |
-| Gain at 60 GHz in low power (dB) | 13.33 | 13.46 | 7.75 | 15.7 |
+| Gain at 24 GHz in low power (dB) | 10.15 | 12.09 | 6.475 | 12.61 |
+| The same for the chain (dB) | 10.15 | 12.09 | 6.475 | 12.61 |
+| Gain at 60 GHz in low power (dB) | 13.31 | 13.45 | 7.737 | 15.7 |
 | Rejection at 40 GHz in low power (dB) | 45.73 | 43.35 | 45.86 | 38.9 |
-| NF at 24 GHz in low power (dB) | 3.694 | 3.161 | 5.303 | 2.551 |
-| NF at 60 GHz in low power (dB) | 4.871 | 4.193 | 6.991 | 3.145 |
-| Input 1 dB compression at 24 GHz in low power (dBm) | -9.211 | -22.48 | -15.26 | -10.44 |
-| The same for the chain (dBm) | -8.597 | -22.66 | -15.46 | -9.64 |
-| Error of the model's point (dB) | 0.6136 | 0.1822 | 0.2054 | 0.796 |
-| Input 1 dB compression at 61 GHz in low power (dBm) | -13.94 | -19.33 | -14.76 | -15 |
-| The same for the chain (dBm) | -13.9 | -19.67 | -14.75 | -15.05 |
-| Error of the model's point (dB) | 0.045 | 0.3405 | 0.0132 | 0.0524 |
-| S21 at 24 GHz in standby (dB) | -84.77 | -84.48 | -84.18 | -86.9 |
-| S21 at 60 GHz in standby (dB) | -35.22 | -38.58 | -39.42 | -35.81 |
+| NF at 24 GHz in low power (dB) | 3.694 | 3.161 | 5.302 | 2.55 |
+| NF at 60 GHz in low power (dB) | 4.872 | 4.193 | 6.992 | 3.145 |
+| Input 1 dB compression at 24 GHz in low power (dBm) | -9.209 | -22.48 | -15.25 | -10.44 |
+| The same for the chain (dBm) | -8.599 | -22.66 | -15.45 | -9.637 |
+| Error of the model's point (dB) | 0.6095 | 0.1776 | 0.2017 | 0.7985 |
+| Input 1 dB compression at 61 GHz in low power (dBm) | -13.89 | -19.29 | -14.74 | -14.99 |
+| The same for the chain (dBm) | -13.83 | -19.65 | -14.72 | -15.04 |
+| Error of the model's point (dB) | 0.0594 | 0.355 | 0.0126 | 0.0529 |
+| S21 at 24 GHz in standby (dB) | -84.74 | -84.46 | -84.15 | -86.88 |
+| S21 at 60 GHz in standby (dB) | -35.13 | -38.45 | -39.29 | -35.73 |
 | Supply transfer at 2 GHz in standby (dB) | -45.99 | -46.7 | -46.46 | -45.63 |
-| Supply transfer at 60 GHz in standby (dB) | -44.34 | -45.94 | -45.71 | -40.84 |
+| Supply transfer at 60 GHz in standby (dB) | -44.34 | -45.97 | -45.73 | -40.83 |
 
 <!-- end of model modes -->
 
