@@ -27,9 +27,9 @@ def write(path, boxes):
     return str(path)
 
 
-def draw(folder):
+def draw(layout, folder):
     output = folder / "lna_core.gds"
-    result = subprocess.run(["klayout", "-zz", "-r", str(folder / "layout" / "core.py"), "-rd", f"output={output}"],
+    result = subprocess.run(["klayout", "-zz", "-r", str(layout / "core.py"), "-rd", f"output={output}"],
                             capture_output=True, text=True, timeout=120, env=ENVIRONMENT)
     assert result.returncode == 0 and output.exists(), result.stderr
     return str(output)
@@ -90,12 +90,11 @@ def test_missing_or_garbled_layout_fails(tmp_path):
 
 
 def test_drawn_core_keeps_wide_line_spacing(tmp_path):
-    shutil.copytree(ROOT / "layout", tmp_path / "layout")
-    assert spacing.violations(draw(tmp_path)) == []
+    assert spacing.violations(draw(ROOT / "layout", tmp_path)) == []
 
 
 def test_planted_node_bar_is_found(tmp_path):
     shutil.copytree(ROOT / "layout", tmp_path / "layout")
     subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "node_bar_space.patch")], cwd=tmp_path,
                    check=True)
-    assert spacing.violations(draw(tmp_path)) == [("M2.e", 37.5, 20.885, 0.23), ("M2.e", 175.0, 20.885, 0.23)]
+    assert spacing.violations(draw(tmp_path / "layout", tmp_path)) == [("M2.e", 37.5, 20.885, 0.23), ("M2.e", 175.0, 20.885, 0.23)]
